@@ -1,6 +1,6 @@
 """GRANT_1: nk = !(REQ | HG), KILL = !nk, GNT = !(nk | HG). Columns: INV(nk) NOR2(nk) NOR2(HG) | NOR1(HG) NOR1(REQ).
 n: KILL -nk- VGND -nk- GNT -HG- VGND | VGND -HG- nk -REQ- VGND
-p: KILL -nk- VPWR -nk- pg -HG- GNT | VPWR -HG- pn -REQ- nk   (pg, pn bare)
+p: KILL -nk- VPWR -nk- pgnt -HG- GNT | VPWR -HG- pnk -REQ- nk   (pgnt, pnk bare)
 The p network has four odd nodes (VPWR, nk, GNT, KILL), so it needs two diffusion strips: the break sits
 between the two NORs, where the n side only has VGND. The nk pads meet on the shared rail column, the HG pads
 face each other across the break (li1 on the middle line). A NOR output sits one column apart in n and p:

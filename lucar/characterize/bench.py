@@ -3,13 +3,16 @@
 The deck instantiates the R+C extraction (build/<LIB>/pex/<CELL>_rc.spice), every input driven by a PWL source
 and every output loaded by a capacitor. Its .control block walks every bench (one toggling input under one
 sensitizing side state, see arcs.py) x input slew x output load: `alter` sets the sources and loads, `tran` runs
-one rising then one falling input ramp, `meas` takes per window and per sensitized output the 50 % delay, the
-20-80 % transition, the output level at the window's end (settling), the VPWR supply charge and the input charge.
-Then `op` per input state gives the leakage. Conventions as in the kit's hd Liberty: the input ramp's 20-80 %
-time is the table slew (a linear 0-100 % ramp of slew / 0.6); internal energy of a window is the supply energy
-minus 1/2 C VDD^2 per switching output, shared equally between the outputs that switch; input capacitance is the
-input charge / VDD, averaged over all points of the input's benches. A table entry of an arc is the worst (max)
-over the arc's side states; an energy entry is the mean. Results: build/<LIB>/char/<corner>/<CELL>.json.
+one rising then one falling input ramp and `wrdata` keeps the waves, from which waves.py takes per window and
+per sensitized output the 50 % delay, the 20-80 % transition, the output level at the window's end (settling),
+the VPWR supply charge and the input charge. Points whose outputs did not settle within 2 % of VDD run again,
+in a second run, with longer windows. `op` per input state gives the leakage.
+
+Conventions as in the kit's hd Liberty: the input ramp's 20-80 % time is the table slew (a linear 0-100 % ramp
+of slew / 0.6); internal energy of a window is the supply energy minus 1/2 C VDD^2 per switching output, shared
+equally between the outputs that switch; input capacitance is the input charge / VDD, averaged over all points
+of the input's benches. A table entry of an arc is the worst (max) over the arc's side states; an energy entry
+is the mean. Results: build/<LIB>/char/<corner>/<CELL>.json.
 """
 from __future__ import annotations
 
@@ -17,7 +20,7 @@ import argparse
 import json
 import os
 import re
-import shutil
+import resource
 import statistics
 import subprocess
 import sys
@@ -25,20 +28,26 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..checks.kit import model_lib, write_spiceinit
 from ..checks.pex import read_subckt
 from ..checks.sim import POWER, SUPPLY_NODE, combinations, pininfo
 from ..row import load_cells
 from ..writers.atomic import write_atomic
 from . import arcs as arcs_mod
 from .corners import CORNERS, Corner, Grid, grid
+from .waves import cross, integral, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parents[2]
 SLEW_LO, SLEW_HI = 0.2, 0.8        # slew thresholds (fraction of VDD)
 START_NS = 0.05                    # first input edge
 SETTLE_NS = 0.5                    # wait after the ramp at zero load ...
-SETTLE_PER_MAX_LOAD_NS = 15.0      # ... plus this at the grid's largest load (scaled linearly)
+SETTLE_NS_PER_PF = 100.0           # ... plus this per pF of load (a weak output at ss; points that do not
+                                   # settle run again with longer windows)
 SETTLE_TOL = 0.02                  # output within 2 % of VDD of its rail at the end of a window
-STRETCHES = (1.0, 3.0, 9.0)        # whole run repeated with longer windows if any output did not settle
+RUNS, RETRY_FACTOR = 3, 3.0         # points that did not settle run again with windows this much longer
+# the time step cap follows the input ramp and the load's part of the settling time; against a fixed 2 ps cap
+# the INV_1 tt tables differ by < 1.3 % (the largest at a 15 ps delay) and the energies by < 0.6 %
+STEP_PER_RAMP, STEP_PER_LOAD_SETTLE, STEP_MIN, STEP_MAX = 100, 100, 1e-12, 100e-12
 
 
 @dataclass
@@ -53,12 +62,14 @@ class Spec:
     function: dict[str, str]
 
 
-def load_spec(lib: str, cell: str, build: Path, design: Path = ROOT / "design") -> Spec:
+def load_spec(lib: str, cell: str, build: Path, design: Path = ROOT / "design", extracted: bool = True) -> Spec:
+    """Pins and directions from the xschem netlist; port order from the R+C extraction when `extracted`
+    (the deck instantiates it), else from the netlist."""
     rc = load_cells(design / lib / "cells.toml")[cell]
     netlist = build / lib / "netlist" / f"{cell}.spice"
     dirs = pininfo(netlist, cell)
-    ports = read_subckt(netlist, cell)[0] if rc.kind in ("tap", "fill") else \
-        read_subckt(rc_path(build, lib, cell), cell)[0]
+    from_rc = extracted and rc.kind not in ("tap", "fill")
+    ports = read_subckt(rc_path(build, lib, cell) if from_rc else netlist, cell)[0]
     signal = [p for p in dirs if p not in POWER]
     inputs = [p for p in signal if dirs[p] == "I"]
     outputs = [p for p in signal if dirs[p] == "O"]
@@ -99,15 +110,15 @@ class Window:
     end: float
 
 
-def windows(slew_ns: float, load_pf: float, max_load: float, stretch: float) -> tuple[float, Window, Window]:
+def windows(slew_ns: float, load_pf: float, stretch: float) -> tuple[float, Window, Window]:
     ramp = slew_ns / (SLEW_HI - SLEW_LO) * 1e-9
-    half = ramp + stretch * (SETTLE_NS + SETTLE_PER_MAX_LOAD_NS * load_pf / max_load) * 1e-9
+    half = ramp + stretch * (SETTLE_NS + SETTLE_NS_PER_PF * load_pf) * 1e-9
     t0 = START_NS * 1e-9
     return ramp, Window(t0, t0 + half), Window(t0 + half, t0 + 2 * half)
 
 
 def header(spec: Spec, corner: Corner, rc_spice: Path) -> list[str]:
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lib = model_lib()
     lines = [f"* {spec.cell} characterization, corner {corner.libname}",
              f".lib {lib} {corner.name}", f".include {rc_spice.resolve()}", f".temp {corner.temp:g}",
              f"VVPWR vpwr 0 {corner.vdd:g}", "VVGND vgnd 0 0",
@@ -121,67 +132,130 @@ def name(b: int, i: int, j: int, what: str) -> str:
     return f"m{b}_{i}_{j}_{what}"
 
 
-def deck(spec: Spec, corner: Corner, g: Grid, rc_spice: Path, stretch: float = 1.0) -> str:
+Point = tuple[int, int, int]          # bench, slew index, load index
+
+
+def deck(spec: Spec, corner: Corner, g: Grid, rc_spice: Path, stretch: dict[Point, float],
+         leakage: bool = True) -> str:
+    """The deck for every point in `stretch` (point -> window stretch), with the leakage states if `leakage`."""
     vdd = corner.vdd
-    ctl = [".control", "set noaskquit"]
-    for k, env in enumerate(combinations(spec.inputs) if spec.inputs else [{}]):
+    benches = arcs_mod.benches(spec.inputs, spec.function)
+    ctl = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for k, env in enumerate(combinations(spec.inputs) if leakage and spec.inputs else [{}] if leakage else []):
         ctl += [f"alter @{_src(p)}[pwl] = {_pwl([(0, v * vdd), (1, v * vdd)])}" for p, v in env.items()]
         ctl += ["op", f"let leak{k} = -i(vvpwr) * {vdd:g}", f"print leak{k}"]
-    for b, bench in enumerate(arcs_mod.benches(spec.inputs, spec.function)):
-        ctl += [f"alter @{_src(p)}[pwl] = {_pwl([(0, v * vdd), (1, v * vdd)])}" for p, v in bench.side]
-        src, node = _src(bench.pin), bench.pin.lower()
-        for i, slew in enumerate(g.slews):
-            for j, load in enumerate(g.loads):
-                ramp, up, down = windows(slew, load, g.loads[-1], stretch)
-                ctl.append(f"alter @{src}[pwl] = " + _pwl([(0, 0), (up.start, 0), (up.start + ramp, vdd),
-                                                           (down.start, vdd), (down.start + ramp, 0)]))
-                ctl += [f"alter @{_load(o)}[capacitance] = {_g(load * 1e-12)}" for o in spec.outputs]
-                tmax = min(max(ramp / 20, 1e-12), 20e-12)
-                ctl.append(f"tran {_g(tmax)} {_g(down.end)} 0 {_g(tmax)}")
-                for w, (win, in_dir) in enumerate(((up, "rise"), (down, "fall"))):
-                    td = _g(win.start)
-                    ctl.append(f"meas tran {name(b, i, j, f'e{w}')} integ i(vvpwr) from={td} to={_g(win.end)}")
-                    ctl.append(f"meas tran {name(b, i, j, f'q{w}')} integ i({src}) from={td} to={_g(win.end)}")
-                    for o, sense in bench.outputs:
-                        out_dir = in_dir if sense == "positive" else ("fall" if in_dir == "rise" else "rise")
-                        lo, hi = (SLEW_LO * vdd, SLEW_HI * vdd) if out_dir == "rise" else (SLEW_HI * vdd, SLEW_LO * vdd)
-                        ol = o.lower()
-                        ctl += [
-                            f"meas tran {name(b, i, j, f'd{w}{ol}')} trig v({node}) val={_g(vdd / 2)} {in_dir}=1 "
-                            f"td={td} targ v({ol}) val={_g(vdd / 2)} {out_dir}=1 td={td}",
-                            f"meas tran {name(b, i, j, f't{w}{ol}')} trig v({ol}) val={_g(lo)} {out_dir}=1 td={td} "
-                            f"targ v({ol}) val={_g(hi)} {out_dir}=1 td={td}",
-                            f"meas tran {name(b, i, j, f's{w}{ol}')} find v({ol}) at={_g(win.end - 1e-12)}"]
+    for b, bench in enumerate(benches):
+        points = sorted(p for p in stretch if p[0] == b)
+        if points:
+            ctl += [f"alter @{_src(p)}[pwl] = {_pwl([(0, v * vdd), (1, v * vdd)])}" for p, v in bench.side]
+        for _, i, j in points:
+            ctl += transient(spec, bench, b, i, j, g, vdd, stretch[(b, i, j)])
     return "\n".join(header(spec, corner, rc_spice) + ctl + [".endc", ".end", ""])
+
+
+def transient(spec: Spec, bench: arcs_mod.Bench, b: int, i: int, j: int, g: Grid, vdd: float,
+              stretch: float) -> list[str]:
+    """alter + tran + wrdata of one point: the input rises, settles, falls, settles."""
+    src = _src(bench.pin)
+    slew, load = g.slews[i], g.loads[j]
+    ramp, up, down = windows(slew, load, stretch)
+    ctl = [f"alter @{src}[pwl] = " + _pwl([(0, 0), (up.start, 0), (up.start + ramp, vdd),
+                                          (down.start, vdd), (down.start + ramp, 0)])]
+    ctl += [f"alter @{_load(o)}[capacitance] = {_g(load * 1e-12)}" for o in spec.outputs]
+    tmax = min(max(ramp / STEP_PER_RAMP, SETTLE_NS_PER_PF * load * 1e-9 / STEP_PER_LOAD_SETTLE, STEP_MIN), STEP_MAX)
+    ctl.append(f"tran {_g(tmax)} {_g(down.end)} 0 {_g(tmax)}")
+    vecs = [f"v({bench.pin.lower()})"] + [f"v({o.lower()})" for o, _ in bench.outputs] + ["i(vvpwr)", f"i({src})"]
+    ctl.append(f"wrdata {wave_file(b, i, j)} {' '.join(vecs)}")
+    return ctl
+
+
+def wave_file(b: int, i: int, j: int) -> str:
+    return f"w{b}_{i}_{j}.txt"
+
+
+def measure(spec: Spec, corner: Corner, g: Grid, rundir: Path, stretch: dict[Point, float]) -> dict[str, float]:
+    """Per point and window: 50 % delay (d), 20-80 % transition (t), output level at the window's end (s), supply
+    charge (e) and input charge (q), named as name(b, i, j, what). A point whose waves are missing or whose
+    crossings are not found leaves those names out."""
+    vdd, out = corner.vdd, {}
+    benches = arcs_mod.benches(spec.inputs, spec.function)
+    for (b, i, j), st in stretch.items():
+        path = rundir / wave_file(b, i, j)
+        if not path.exists():
+            continue
+        wv = read_wrdata(path)
+        t, bench = wv.time, benches[b]
+        ramp, up, down = windows(g.slews[i], g.loads[j], st)
+        if not t or t[-1] < float(_g(down.end)) * (1 - 1e-9):
+            continue                                  # the transient stopped early (tstop as written in the deck)
+        vin = wv[f"v({bench.pin.lower()})"]
+        for w, (win, in_rise) in enumerate(((up, True), (down, False))):
+            out[name(b, i, j, f"e{w}")] = integral(t, wv["i(vvpwr)"], win.start, win.end)
+            out[name(b, i, j, f"q{w}")] = integral(t, wv[f"i({_src(bench.pin)})"], win.start, win.end)
+            t_in = cross(t, vin, vdd / 2, in_rise, win.start)
+            for o, sense in bench.outputs:
+                ol, v = o.lower(), wv[f"v({o.lower()})"]
+                rise = in_rise == (sense == "positive")
+                out[name(b, i, j, f"s{w}{ol}")] = value_at(t, v, win.end - 1e-12)
+                t_out = cross(t, v, vdd / 2, rise, win.start)
+                first, second = (SLEW_LO, SLEW_HI) if rise else (SLEW_HI, SLEW_LO)
+                lo, hi = (cross(t, v, f * vdd, rise, win.start) for f in (first, second))
+                if None not in (t_in, t_out):
+                    out[name(b, i, j, f"d{w}{ol}")] = t_out - t_in
+                if None not in (lo, hi):
+                    out[name(b, i, j, f"t{w}{ol}")] = hi - lo
+    return out
 
 
 # ---- running and reducing -----------------------------------------------------------------------------------------
 
-VALUE = re.compile(r"^((?:m\d+|leak)\w*)\s*=\s*([-+0-9.eE]+)", re.M)
+VALUE = re.compile(r"^(leak\d+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
-def run_ngspice(text: str, rundir: Path) -> tuple[dict[str, float], str, float]:
+def run_ngspice(text: str, rundir: Path) -> tuple[dict[str, float], str, float, float]:
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit",
-                    rundir / ".spiceinit")
+    write_spiceinit(rundir)
     write_atomic(rundir / "deck.spice", text)
-    t0 = time.monotonic()
-    # one thread per ngspice: cells run in parallel, and the numbers do not depend on thread scheduling
+    t0, cpu0 = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     env = {**os.environ, "OMP_NUM_THREADS": "1"}
     run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=rundir, capture_output=True, text=True,
                          timeout=3600, env=env)
     seconds = time.monotonic() - t0
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - cpu0
     log = run.stdout + run.stderr
     write_atomic(rundir / "ngspice.log", log)
-    if run.returncode != 0 or re.search(r"singular matrix|simulation\(s\) aborted|timestep too small", log, re.I):
-        raise RuntimeError(f"ngspice rc={run.returncode} in {rundir}: "
-                           + " | ".join(ln for ln in log.splitlines() if re.search("error|singular|abort|timestep",
-                                                                                    ln, re.I) and "error = 7" not in ln)[:300])
-    return {k.lower(): float(v) for k, v in VALUE.findall(run.stdout)}, log, seconds
+    problems = [ln.strip() for ln in log.splitlines() if re.search(r"singular matrix|timestep too small", ln, re.I)
+                and not _at_stop(ln, text)]
+    if run.returncode != 0 or problems:
+        raise RuntimeError(f"ngspice rc={run.returncode} in {rundir}: {' | '.join(problems[:3])}")
+    return {k.lower(): float(v) for k, v in VALUE.findall(run.stdout)}, log, seconds, cpu
 
 
-class Unsettled(Exception):
-    pass
+STOP_TOL = 1e-15
+
+
+def _at_stop(line: str, deck_text: str) -> bool:
+    """ngspice gives up on the last step of a transient when rounding leaves a sliver (1e-22 s) before tstop;
+    every point is then already computed, so that message is harmless. Any other abort is not."""
+    m = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", line)
+    if not m:
+        return False
+    stops = [float(x) for x in re.findall(r"^tran \S+ (\S+)", deck_text, re.M)]
+    return any(abs(float(m.group(1)) - t) < STOP_TOL for t in stops)
+
+
+def unsettled(spec: Spec, corner: Corner, vals: dict[str, float], points: list[Point]) -> list[Point]:
+    """Points where an output missed its rail at the end of a window (or was not measured)."""
+    benches = arcs_mod.benches(spec.inputs, spec.function)
+    bad = []
+    for b, i, j in points:
+        for w in (0, 1):
+            for o, sense in benches[b].outputs:
+                rising = (w == 0) == (sense == "positive")
+                level = vals.get(name(b, i, j, f"s{w}{o.lower()}"))
+                if level is None or abs(level - (corner.vdd if rising else 0.0)) > SETTLE_TOL * corner.vdd:
+                    bad.append((b, i, j))
+    return sorted(set(bad))
 
 
 def reduce(spec: Spec, corner: Corner, g: Grid, vals: dict[str, float]) -> dict:
@@ -209,9 +283,6 @@ def reduce(spec: Spec, corner: Corner, g: Grid, vals: dict[str, float]) -> dict:
                     for o, sense in bench.outputs:
                         ol = o.lower()
                         rising = (w == 0) == (sense == "positive")
-                        level = get(name(b, i, j, f"s{w}{ol}"))
-                        if abs(level - (vdd if rising else 0.0)) > SETTLE_TOL * vdd:
-                            raise Unsettled(f"{o} at {level:.3f} V at the end of bench {b} point {i},{j} w{w}")
                         meas[(b, i, j, w, o)] = {"delay": get(name(b, i, j, f"d{w}{ol}")) * 1e9,
                                                  "transition": get(name(b, i, j, f"t{w}{ol}")) * 1e9,
                                                  "energy": e_int, "rising": rising}
@@ -251,18 +322,28 @@ def characterize(spec: Spec, corner: Corner, rc_spice: Path, rundir: Path) -> di
             "power_pins": spec.power, "function": spec.function,
             "corner": {"name": corner.name, "lib": corner.libname, "vdd": corner.vdd, "temp": corner.temp}}
     if spec.kind in ("tap", "fill"):
-        return {**base, "seconds": 0.0, "stretch": 0.0}
+        return {**base, "seconds": 0.0, "cpu_seconds": 0.0, "retried": 0}
     g = grid(corner, spec.hd)
     base["grid"] = {"slews": list(g.slews), "loads": list(g.loads), "source": g.source}
-    seconds = 0.0
-    for stretch in STRETCHES:
-        vals, _, s = run_ngspice(deck(spec, corner, g, rc_spice, stretch), rundir)
-        seconds += s
-        try:
-            return {**base, **reduce(spec, corner, g, vals), "seconds": round(seconds, 1), "stretch": stretch}
-        except Unsettled as e:
-            last = e
-    raise RuntimeError(f"{spec.cell} {corner.name}: output never settled: {last}")
+    seconds = cpu = 0.0
+    todo: dict[Point, float] | None = None        # first run: every point at stretch 1
+    vals: dict[str, float] = {}
+    every = {(b, i, j): 1.0 for b in range(len(arcs_mod.benches(spec.inputs, spec.function)))
+             for i in range(len(g.slews)) for j in range(len(g.loads))}
+    for stale in rundir.glob("w*_*_*.txt"):
+        stale.unlink()
+    for attempt in range(1, RUNS + 1):
+        points = todo or every
+        got, _, sec, c = run_ngspice(deck(spec, corner, g, rc_spice, points, leakage=todo is None), rundir)
+        seconds, cpu = seconds + sec, cpu + c
+        vals.update(got)
+        vals.update(measure(spec, corner, g, rundir, points))
+        late = unsettled(spec, corner, vals, list(points))
+        if not late:
+            return {**base, **reduce(spec, corner, g, vals), "seconds": round(seconds, 1),
+                    "cpu_seconds": round(cpu, 1), "retried": len(todo or {})}
+        todo = {p: RETRY_FACTOR ** attempt for p in late}
+    raise RuntimeError(f"{spec.cell} {corner.name}: outputs never settled at {len(todo)} points, e.g. {min(todo)}")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -283,9 +364,9 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     write_atomic(result_path(a.build, a.lib, corner.name, a.cell), json.dumps(res, indent=1, sort_keys=True) + "\n")
     n_b = len(arcs_mod.benches(spec.inputs, spec.function))
-    pts = len(res.get("grid", {}).get("slews", [])) * len(res.get("grid", {}).get("loads", []))
+    pts = n_b * len(res.get("grid", {}).get("slews", [])) * len(res.get("grid", {}).get("loads", []))
     print(f"CHAR {a.cell} {corner.name} {spec.kind} arcs={len(res.get('arcs', []))} benches={n_b} points={pts} "
-          f"ngspice={res['seconds']:.1f}s wall={time.monotonic() - t0:.1f}s ok")
+          f"ngspice={res['seconds']:.1f}s cpu={res['cpu_seconds']:.1f}s wall={time.monotonic() - t0:.1f}s ok")
     return 0
 
 

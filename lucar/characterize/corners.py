@@ -51,3 +51,7 @@ def grid(corner: Corner, hd: str) -> Grid:
         if tab is not None:
             return Grid(tab.index_1, tab.index_2, name)
     raise FileNotFoundError(f"no hd Liberty table for {hd} or {DEFAULT_HD} at {corner.libname}")
+
+# the one point the datasheets and the Verilog specify delays are read at (interpolated in the tables)
+REF_SLEW_NS = 0.1
+REF_LOAD_PF = 0.005

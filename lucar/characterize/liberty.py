@@ -44,7 +44,7 @@ class W:
         self.depth = 0
 
     def __call__(self, line: str) -> None:
-        self.lines.append("    " * self.depth + line)
+        self.lines.append("    " * self.depth + line if line else "")
 
     def open(self, head: str) -> None:
         self(head + " {")
@@ -58,7 +58,7 @@ class W:
         return "\n".join(self.lines) + "\n"
 
 
-def header(w: W, name: str, corner: Corner) -> None:
+def header(w: W, name: str, corner: Corner, max_slew: float) -> None:
     w.open(f'library ("{name}")')
     for line in ['technology ("cmos");', 'delay_model : "table_lookup";', 'time_unit : "1ns";',
                  'voltage_unit : "1V";', 'current_unit : "1mA";', 'leakage_power_unit : "1nW";',
@@ -71,7 +71,8 @@ def header(w: W, name: str, corner: Corner) -> None:
                  f"nom_temperature : {corner.temp:g};", f"nom_voltage : {corner.vdd:g};",
                  "default_cell_leakage_power : 0;", "default_fanout_load : 1;", "default_inout_pin_cap : 0;",
                  "default_input_pin_cap : 0;", "default_output_pin_cap : 0;", "default_leakage_power_density : 0;",
-                 "default_max_transition : 1.5;", f'default_operating_conditions : "{corner.libname}";']:
+                 f"default_max_transition : {num(max_slew, 4)};",
+                 f'default_operating_conditions : "{corner.libname}";']:
         w(line)
     w.open(f'operating_conditions ("{corner.libname}")')
     w("process : 1;")
@@ -194,14 +195,17 @@ def cell_lef(build: Path, lib: str, cell_name: str) -> Path:
 def library(lib: str, corner: Corner, build: Path) -> str:
     cells = load_cells(ROOT / "design" / lib / "cells.toml")
     areas = lef_areas([cell_lef(build, lib, c).read_text() for c in cells])
-    w = W()
-    header(w, lib_name(lib, corner), corner)
+    results = {}
     for c in sorted(cells):
         path = result_path(build, lib, corner.name, c)
         if not path.exists():
             raise FileNotFoundError(f"{path}: {c} is not characterized at {corner.name} (make liberty)")
+        results[c] = json.loads(path.read_text())
+    w = W()
+    header(w, lib_name(lib, corner), corner, max(d["grid"]["slews"][-1] for d in results.values() if "grid" in d))
+    for c, d in results.items():
         w("")
-        cell(w, json.loads(path.read_text()), areas[c])
+        cell(w, d, areas[c])
     w.close()
     return w.text()
 

@@ -21,14 +21,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..writers.atomic import write_atomic
+from .kit import pdk_root
 
 MATCH = "Circuits match uniquely."
 PROPERTY_ERRORS = ("Property errors were found.", "match uniquely with property errors")
 NOT_CHECKED = "has no elements and/or nodes"
-
-
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
 @dataclass

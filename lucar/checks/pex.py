@@ -18,10 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..writers.atomic import write_atomic
-
-
-def pdk_root() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+from .kit import pdk_root
 
 
 @dataclass

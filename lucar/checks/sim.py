@@ -22,9 +22,7 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
-import shutil
 import subprocess
 import sys
 import time
@@ -34,6 +32,7 @@ from pathlib import Path
 
 from ..writers.atomic import write_atomic
 from ..row import load_cells
+from .kit import model_lib, write_spiceinit
 from .pex import read_subckt
 
 POWER = ("VPWR", "VGND", "VPB", "VNB")
@@ -220,7 +219,7 @@ def _node(port: str) -> str:
 
 
 def _header(spec: CellSpec, corner: Corner, rc_spice: Path) -> list[str]:
-    lib = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    lib = model_lib()
     return [f"* {spec.cell} {spec.kind} check, corner {corner.name}",
             f".lib {lib} {corner.name}",
             f".include {rc_spice.resolve()}",
@@ -307,8 +306,7 @@ VALUE = re.compile(r"^(m_\w+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 def run_ngspice(deck: str, rundir: Path) -> tuple[dict[str, float], str, float, int]:
     rundir.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/ngspice/spinit",
-                    rundir / ".spiceinit")
+    write_spiceinit(rundir)
     write_atomic(rundir / "deck.spice", deck)
     t0 = time.monotonic()
     run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=rundir, capture_output=True, text=True, timeout=900)
