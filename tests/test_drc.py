@@ -3,10 +3,8 @@ INV_1 (li1 spacing cut below li.3) fails in both; the cell GDS carries full-widt
 import itertools
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest

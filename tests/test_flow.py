@@ -1,7 +1,6 @@
 """sch2mag end to end: files written atomically, record round trip, Magic reads the .mag back."""
 import json
 import os
-import re
 import subprocess
 from pathlib import Path
 

@@ -1,0 +1,57 @@
+"""Damaged copies of a built cell for the planted-fault tests: port labels moved, schematic nets exchanged."""
+import re
+import subprocess
+
+from conftest import ROOT
+from lucar.checks import pex, sim
+
+BUILD = ROOT / "build" / "lucar_sc"
+CELLS_TOML = ROOT / "design" / "lucar_sc" / "cells.toml"
+
+
+def netlist(cell: str):
+    return BUILD / "netlist" / f"{cell}.spice"
+
+
+def build_cells():
+    subprocess.run(["make", "cells"], cwd=ROOT, check=True, capture_output=True)
+
+
+def swap_label_places(mag_text: str, a: str, b: str) -> str:
+    """Exchange where the port labels a and b sit; names, indices and directions stay."""
+    lines = mag_text.splitlines()
+    at = {}
+    for i, line in enumerate(lines):
+        f = line.split()
+        if f[:1] == ["flabel"] and f[-1] in (a, b):
+            at[f[-1]] = (i, f[3:7])
+    assert set(at) == {a, b}
+    (ia, ra), (ib, rb) = at[a], at[b]
+    assert ra != rb
+    for i, r in ((ia, rb), (ib, ra)):
+        f = lines[i].split()
+        f[3:7] = r
+        lines[i] = " ".join(f)
+    return "\n".join(lines) + "\n"
+
+
+def swap_nets_in_devices(spice_text: str, a: str, b: str) -> str:
+    """Exchange nets a and b on the device lines of the schematic netlist, leaving the port list alone."""
+    out = []
+    for line in spice_text.splitlines():
+        if line[:1].upper() in "XM":
+            line = re.sub(rf"\b({a}|{b})\b", lambda m: b if m.group(1) == a else a, line)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def run_sim(cell: str, mag, tmp):
+    """Extract mag with R and C and check it against the cell's function at every corner."""
+    p = pex.extract_rc(mag, tmp / f"{cell}_rc.spice", pex.read_subckt(netlist(cell), cell)[0])
+    assert p.ok, p.record()["summary"]
+    spec = sim.cell_spec(cell, p.spice, netlist(cell), CELLS_TOML)
+    return sim.check_cell(spec, p.spice, tmp / "sim")
+
+
+def failures(res) -> list[str]:
+    return [f"{c.corner.name}: {f}" for c in res.corners for f in c.failures]

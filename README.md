@@ -105,6 +105,8 @@ An exception names the cell and the hook. The API:
 | `make lvs` | Magic extraction against the xschem LVS netlist of the cell's own schematic, netgen with the kit setup | "Circuits match uniquely." with no property errors; cells without devices: port nets |
 | `make sim` | Magic R+C extraction, ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), every input combination | outputs within 10% of the rail after settling; ties: level under 10 uA; tap/fill: < 1 nA between rails |
 | `make lef-check` | LEF regenerated equals `views/lef/`, pins cover their layout, sizes are whole sites | equal |
+| `make views-check` | Liberty, Verilog and datasheets regenerated into `build/` equal the committed ones; one arc per cell re-simulated by a separate bench (`lucar/characterize/resim.py`) | equal; within 10 % of the table |
+| `make originality` | KLayout XOR of diffusion, poly and met1 of every cell against every sky130_fd_sc_hd cell, in R0, MX, MY and R180 | no cell equal to a kit cell |
 | `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS against the routed netlist | 0 / 0 / match; cells the router cannot use are left out and named |
 
 The route-short / connectivity check runs inside `lucar sch2mag` before any of these, and so does pin access:
@@ -114,6 +116,23 @@ JSON record, "pin access" in `reports/cells.md`) and the block leaves such cells
 that damages a copy and shows the check fails on it (`tests/test_drc.py`, `test_lvs.py`, `test_sim.py`,
 `test_lef.py`, `test_fault_*.py`). `reports/cells.md` lists each cell's sites and area against the nearest
 sky130_fd_sc_hd cell.
+
+## Views (`views/`, `docs/datasheets/`)
+
+```
+make liberty      # characterize every cell at tt and ss with ngspice on its R+C extraction -> views/lib
+make liberty-ff   # the ff corner (1.95 V, -40 C), into build/ only
+make verilog      # views/verilog/lucar_sc.v: behaviour and specify blocks
+make datasheets   # docs/datasheets/<CELL>.md with a KLayout picture of the cell
+```
+
+- Liberty `views/lib/lucar_sc__tt_025C_1v80.lib` and `lucar_sc__ss_100C_1v60.lib`: NLDM tables (cell_rise/fall,
+  rise/fall_transition) on a 7x7 grid of input slew and output load covering hd's own range, internal power,
+  leakage per input state, pin capacitance, functions. One ngspice run per cell and corner loads the models once
+  and sweeps inside it; cells run in parallel (`JOBS`). Whole library, both corners: 135 s on 8 cores, 173 s with
+  `JOBS=2` on this machine.
+- The committed views are checked byte for byte against regenerated ones (`tests/test_liberty.py`); OpenSTA, Yosys,
+  Icarus and OpenROAD read them in tests.
 
 ## Packages
 
