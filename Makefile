@@ -10,8 +10,8 @@ STAMP := $(BUILD)/.installed
 # run this checkout's code, whatever another clone may have installed
 LUCAR := PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.cli
 
-.PHONY: all setup cells check test clean
-all: cells
+.PHONY: all setup cells views check test clean
+all: cells views
 
 setup: $(STAMP)
 $(STAMP): pyproject.toml
@@ -29,6 +29,9 @@ CHECKS :=
 -include mk/*.mk
 
 check: $(CHECKS)
+
+# the committed views, regenerated from this checkout's cells
+views: lef liberty verilog datasheets
 
 test: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

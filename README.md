@@ -1,7 +1,8 @@
 # Lucar
 
 ```
-make          # set-up and build: installs Lucar from pyproject.toml (pip), then builds every cell of design/lucar_sc
+make          # set-up and build: installs Lucar from pyproject.toml (pip), builds every cell of design/lucar_sc
+              # and regenerates its views (LEF, Liberty at tt and ss, Verilog, datasheets)
 make test     # runs the tests (pytest): core rules, and every cell through DRC, LVS and extracted simulation
 ```
 
