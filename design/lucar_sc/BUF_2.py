@@ -1,17 +1,28 @@
-"""BUF_2 / BUF_4: output stage (MA, nf fingers) then input stage (MB), sharing a rail contact.
-n1 runs on met1 from the input stage's drains to the output stage's gate contact, which sits on the
-outer rail column (rail contacts kept to the outer end to make room for the cut array). Both stages
-have the same finger width, so the shared diffusion has no step next to a gate endcap (poly.4)."""
+"""BUF_2 / BUF_4: input stage (MB) on the left, a diffusion break, then the output stage (MA, nf fingers).
+Columns: VGND/VPWR -A- n1 | break | rail -n1- X -n1- rail ...; A's gate contact sits on the outer rail column,
+MA's on its first rail column, facing MB's drain. So n1 joins drain and gate in li1 along the middle line and
+X climbs its columns in li1: no met1 inside the cell but the rail ties, which leaves every landing and a
+router's via above it clear."""
+
+
+def _break(t):
+    """Contact column to the diffusion's end on each side of the break (licon.1/2 + licon.5a), difftap.3 between."""
+    return 2 * (t.rule("licon.1") // 2 + t.rule("licon.5a")) + t.rule("difftap.3")
+
+
+def beforePlace(layout):
+    # the default placement (MA, then MB) with the break between sets the cell's width; afterPlace swaps them
+    layout.place_xspace = [_break(layout.tech)]
 
 
 def afterPlace(layout):
-    for name in ("XMA1", "XMA2"):
-        layout.reshape(name, pad="left", s="outer")
-    for name in ("XMB1", "XMB2"):
-        layout.reshape(name, s="outer")
+    for name in ("XMA1", "XMA2", "XMB1", "XMB2"):
+        layout.reshape(name, pad="left")
+    layout.place_group("MB", layout.tech.row["edge_margin"], 0)
+    layout.abut_right("MA", of="MB", space=_break(layout.tech))
 
 
 def beforeRoute(layout):
     mid = layout.tech.row["implant_y"]
     layout.route("X", "locali", track=mid)
-    layout.route("n1", "metal1", track=mid, array="vertical")
+    layout.route("n1", "locali", track=mid)

@@ -113,7 +113,7 @@ MACRO BUF_2
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.105 2.155 1.275 ;
+        RECT 0.145 1.005 0.315 1.175 ;
     END
   END A
   PIN X
@@ -122,7 +122,7 @@ MACRO BUF_2
     ANTENNADIFFAREA 0.318600 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.405 0.775 0.575 ;
+        RECT 1.525 0.405 1.695 0.575 ;
     END
   END X
   PIN VPWR
@@ -161,28 +161,27 @@ MACRO BUF_2
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 1.755 0.345 2.285 ;
-        RECT 0.175 1.275 0.345 1.455 ;
-        RECT 0.095 1.105 0.425 1.275 ;
-        RECT 0.175 0.925 0.345 1.105 ;
-        RECT 0.175 0.095 0.345 0.675 ;
-        RECT 0.595 0.575 0.765 2.160 ;
-        RECT 1.015 1.755 1.185 2.285 ;
-        RECT 1.435 1.480 1.605 2.160 ;
-        RECT 1.145 1.105 1.985 1.275 ;
-        RECT 0.595 0.405 0.605 0.575 ;
-        RECT 1.015 0.095 1.185 0.675 ;
-        RECT 1.435 0.370 1.605 0.900 ;
+        RECT 0.175 1.490 0.345 2.285 ;
+        RECT 0.595 1.275 0.765 2.160 ;
+        RECT 1.115 1.490 1.285 2.285 ;
+        RECT 0.095 1.175 0.425 1.275 ;
+        RECT 0.095 1.105 0.145 1.175 ;
+        RECT 0.315 1.105 0.425 1.175 ;
+        RECT 0.595 1.105 1.365 1.275 ;
+        RECT 0.175 0.095 0.345 0.805 ;
+        RECT 0.595 0.475 0.765 1.105 ;
+        RECT 1.115 0.095 1.285 0.805 ;
+        RECT 1.535 0.575 1.705 2.160 ;
+        RECT 1.955 1.490 2.125 2.285 ;
+        RECT 1.695 0.405 1.705 0.575 ;
+        RECT 1.955 0.095 2.125 0.805 ;
       LAYER met1 ;
         RECT 0.115 1.725 0.405 2.210 ;
-        RECT 0.955 1.725 1.245 2.210 ;
-        RECT 0.145 1.260 0.375 1.515 ;
-        RECT 1.405 1.260 1.635 2.070 ;
-        RECT 0.145 1.120 1.635 1.260 ;
-        RECT 0.145 0.865 0.375 1.120 ;
+        RECT 1.055 1.725 1.345 2.210 ;
+        RECT 1.895 1.725 2.185 2.210 ;
         RECT 0.115 0.170 0.405 0.655 ;
-        RECT 0.955 0.170 1.245 0.655 ;
-        RECT 1.405 0.310 1.635 1.120 ;
+        RECT 1.055 0.170 1.345 0.655 ;
+        RECT 1.895 0.170 2.185 0.655 ;
   END
 END BUF_2
 MACRO BUF_4
@@ -198,7 +197,7 @@ MACRO BUF_4
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 2.905 1.105 3.075 1.275 ;
+        RECT 0.145 1.005 0.315 1.175 ;
     END
   END A
   PIN X
@@ -207,7 +206,7 @@ MACRO BUF_4
     ANTENNADIFFAREA 0.637200 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.405 0.775 0.575 ;
+        RECT 1.525 0.405 1.695 0.575 ;
     END
   END X
   PIN VPWR
@@ -246,36 +245,35 @@ MACRO BUF_4
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 1.755 0.345 2.285 ;
-        RECT 0.175 1.275 0.345 1.455 ;
+        RECT 0.175 1.490 0.345 2.285 ;
         RECT 0.595 1.275 0.765 2.160 ;
-        RECT 1.015 1.755 1.185 2.285 ;
-        RECT 1.435 1.275 1.605 2.160 ;
-        RECT 1.855 1.755 2.025 2.285 ;
-        RECT 2.275 1.480 2.445 2.160 ;
-        RECT 0.095 1.105 0.425 1.275 ;
-        RECT 0.595 1.105 1.605 1.275 ;
-        RECT 1.985 1.105 2.905 1.275 ;
-        RECT 0.175 0.925 0.345 1.105 ;
-        RECT 0.175 0.095 0.345 0.675 ;
-        RECT 0.595 0.575 0.765 1.105 ;
-        RECT 0.595 0.405 0.605 0.575 ;
-        RECT 1.015 0.095 1.185 0.675 ;
-        RECT 1.435 0.475 1.605 1.105 ;
-        RECT 1.855 0.095 2.025 0.675 ;
-        RECT 2.275 0.370 2.445 0.900 ;
+        RECT 1.115 1.490 1.285 2.285 ;
+        RECT 1.535 1.275 1.705 2.160 ;
+        RECT 1.955 1.490 2.125 2.285 ;
+        RECT 2.375 1.275 2.545 2.160 ;
+        RECT 2.795 1.490 2.965 2.285 ;
+        RECT 0.095 1.175 0.425 1.275 ;
+        RECT 0.095 1.105 0.145 1.175 ;
+        RECT 0.315 1.105 0.425 1.175 ;
+        RECT 0.595 1.105 1.365 1.275 ;
+        RECT 1.535 1.105 2.545 1.275 ;
+        RECT 0.175 0.095 0.345 0.805 ;
+        RECT 0.595 0.475 0.765 1.105 ;
+        RECT 1.115 0.095 1.285 0.805 ;
+        RECT 1.535 0.575 1.705 1.105 ;
+        RECT 1.695 0.405 1.705 0.575 ;
+        RECT 1.955 0.095 2.125 0.805 ;
+        RECT 2.375 0.475 2.545 1.105 ;
+        RECT 2.795 0.095 2.965 0.805 ;
       LAYER met1 ;
         RECT 0.115 1.725 0.405 2.210 ;
-        RECT 0.955 1.725 1.245 2.210 ;
-        RECT 1.795 1.725 2.085 2.210 ;
-        RECT 0.145 1.260 0.375 1.515 ;
-        RECT 2.245 1.260 2.475 2.070 ;
-        RECT 0.145 1.120 2.475 1.260 ;
-        RECT 0.145 0.865 0.375 1.120 ;
+        RECT 1.055 1.725 1.345 2.210 ;
+        RECT 1.895 1.725 2.185 2.210 ;
+        RECT 2.735 1.725 3.025 2.210 ;
         RECT 0.115 0.170 0.405 0.655 ;
-        RECT 0.955 0.170 1.245 0.655 ;
-        RECT 1.795 0.170 2.085 0.655 ;
-        RECT 2.245 0.310 2.475 1.120 ;
+        RECT 1.055 0.170 1.345 0.655 ;
+        RECT 1.895 0.170 2.185 0.655 ;
+        RECT 2.735 0.170 3.025 0.655 ;
   END
 END BUF_4
 MACRO FILL_1
