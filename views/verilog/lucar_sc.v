@@ -42,7 +42,7 @@ module BUF_2 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1222, 0.1528);
+        (A +=> X) = (0.1184, 0.1465);
     endspecify
 endmodule
 `endcelldefine
@@ -63,7 +63,7 @@ module BUF_4 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1306, 0.1925);
+        (A +=> X) = (0.1268, 0.1845);
     endspecify
 endmodule
 `endcelldefine

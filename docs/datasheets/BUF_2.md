@@ -37,11 +37,11 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> X positive_unate: delay, output rise (ps) | 122.2 | 119.9 | 171.7 | 197.4 |
-| A -> X positive_unate: delay, output fall (ps) | 152.8 | 145.5 | 210.7 | 251.4 |
-| A -> X positive_unate: transition, rise (ps) | 64.6 | 37.7 | 91.3 | 63.0 |
-| A -> X positive_unate: transition, fall (ps) | 35.0 | 29.4 | 50.8 | 54.7 |
-| A -> X: internal energy, rise (fJ) | 15.88 | 18.85 | 12.90 | 15.79 |
-| A -> X: internal energy, fall (fJ) | 6.70 | 7.20 | 5.41 | 6.28 |
-| A: input capacitance (fF) | 1.97 | 1.73 | 1.92 | 1.69 |
+| A -> X positive_unate: delay, output rise (ps) | 118.4 | 119.9 | 166.6 | 197.4 |
+| A -> X positive_unate: delay, output fall (ps) | 146.5 | 145.5 | 201.3 | 251.4 |
+| A -> X positive_unate: transition, rise (ps) | 62.3 | 37.7 | 88.7 | 63.0 |
+| A -> X positive_unate: transition, fall (ps) | 33.7 | 29.4 | 49.2 | 54.7 |
+| A -> X: internal energy, rise (fJ) | 15.86 | 18.85 | 12.88 | 15.79 |
+| A -> X: internal energy, fall (fJ) | 6.03 | 7.20 | 4.86 | 6.28 |
+| A: input capacitance (fF) | 1.94 | 1.73 | 1.89 | 1.69 |
 | leakage, mean over input states (pW) | 13.8 | 3.9 | 19.4 | 5622.1 |
