@@ -15,7 +15,8 @@ proc um {dbu} { return [expr {$dbu / double([[ord::get_db_block] getDbUnitsPerMi
 read_lef $::env(TECH_LEF)
 read_lef $::env(SITE_LEF)
 foreach lef $::env(SC_LEF) { read_lef $lef }
-# Liberty hook: LIB_FILES (empty until lucar_sc has a Liberty); placement and routing are not timing-driven
+# Liberty (LIB_FILES, set by lucar/block.py from views/lib) for the timing report; placement and routing are not
+# timing-driven
 foreach lib $::env(LIB_FILES) { read_liberty $lib }
 read_verilog $::env(BLOCK_VERILOG)
 link_design $top
@@ -98,11 +99,10 @@ write_verilog $out/${top}_routed.v
 write_verilog -include_pwr_gnd $out/${top}_routed_pwr.v
 write_db $out/$top.odb
 
-# Liberty hook: OpenSTA's worst path through the block, once LIB_FILES names our Liberty
+# OpenSTA's worst path through the block on our Liberty (LIB_FILES), wires estimated from the global route
 if {[llength $::env(LIB_FILES)]} {
   source $::env(PLATFORM_DIR)/setRC.tcl
   read_sdc [file join [file dirname [file normalize [info script]]] block.sdc]
   estimate_parasitics -global_routing
-  report_checks -path_delay max > $out/worst_path.rpt
-  report_worst_slack -max >> $out/worst_path.rpt
+  report_checks -path_delay max -fields {slew cap input_pin} -digits 3 > $out/worst_path.rpt
 }

@@ -2,8 +2,9 @@
 then Magic drc(full) + the KLayout deck and netgen LVS (Magic extraction against the routed netlist).
 
 The netlist is generated from the row cells (lucar.row.load_cells) and each cell's xschem netlist (pin directions),
-so a new cell joins the block without a change here: every logic and tie cell once per slice, each input fed by
-the oldest output nobody reads yet (a chain; tie outputs come first), the outputs left unread made block outputs.
+so a new cell joins the block without a change here: every logic and tie cell once per slice, each logic input fed
+by the oldest logic output nobody reads yet (a chain), tie outputs and the outputs left unread made block outputs.
+OpenSTA reports the worst path through the chain on the tt Liberty of views/lib.
 The tap and fill cells come from tapcell and filler_placement: the cell kinds say which cells those are.
 A cell with a pin the router cannot reach (DRT-0073) leaves the block and is reported with the met1 rule at fault.
 """
@@ -31,6 +32,7 @@ FLOW_TCL = ROOT / "blocks" / "flow.tcl"
 TOP = "lucar_block"
 TECH_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
 SITE_LEF = ROOT / "views" / "lef" / "lucar_sc_site.lef"
+STA_CORNER = "tt_025C_1v80"      # the corner OpenSTA reports the block's worst path at
 
 
 @dataclass(frozen=True)
@@ -87,9 +89,12 @@ def kind_names(cells: list[CellPins], kind: str) -> list[str]:
 
 
 def make_netlist(cells: list[CellPins], *, slices: int, top: str = TOP) -> Netlist:
-    """`slices` copies of every logic and tie cell, chained: oldest unread net first, block input when none."""
+    """`slices` copies of every logic and tie cell. Logic inputs are chained: oldest unread logic output first,
+    block input when none. Tie outputs go straight to block outputs: a constant on a logic input would stop
+    every timing path through it (OpenSTA propagates constants)."""
     nl = Netlist(top, [], [])
     unread: deque[str] = deque()
+    ties: list[str] = []
     users = [c for c in cells if c.kind in ("logic", "tie") and c.outputs]
     if not any(c.kind == "logic" for c in users):
         raise ValueError("no logic cell with outputs in the library")
@@ -104,10 +109,10 @@ def make_netlist(cells: list[CellPins], *, slices: int, top: str = TOP) -> Netli
                     conns[pin] = nl.inputs[-1]
             for pin in c.outputs:
                 conns[pin] = f"n{s}_{c.name.lower()}_{pin.lower()}"
-                unread.append(conns[pin])
+                (ties if c.kind == "tie" else unread).append(conns[pin])
             nl.instances.append(Instance(f"s{s}_{c.name.lower()}", c.name, conns))
         nl.outputs.append(unread.pop())      # each slice shows its newest result
-    nl.outputs += unread
+    nl.outputs += list(unread) + ties
     rename = {net: f"o{k}" for k, net in enumerate(nl.outputs)}
     nl.outputs = list(rename.values())
     for inst in nl.instances:
@@ -187,8 +192,9 @@ def _key_values(line: str) -> dict[str, float]:
     return {k: float(v) for k, v in (w.split("=", 1) for w in line.split()[1:] if "=" in w)}
 
 
-def run_openroad(netlist: Path, out: Path, *, cells: list[CellPins], lefs: list[Path], threads: int) -> Route:
-    env = dict(os.environ, PLATFORM_DIR=str(PLATFORM), TECH_LEF=str(TECH_LEF), SITE_LEF=str(SITE_LEF),
+def run_openroad(netlist: Path, out: Path, *, cells: list[CellPins], lefs: list[Path], threads: int,
+                 libs: list[Path] = ()) -> Route:
+    env = dict(os.environ, LIB_FILES=" ".join(str(p.resolve()) for p in libs), PLATFORM_DIR=str(PLATFORM), TECH_LEF=str(TECH_LEF), SITE_LEF=str(SITE_LEF),
                BLOCK_VERILOG=str(netlist.resolve()), BLOCK_TOP=TOP, BLOCK_OUT=str(out.resolve()),
                SC_LEF=" ".join(str(p.resolve()) for p in lefs), THREADS=str(threads),
                TAP_CELL_NAME=kind_names(cells, "tap")[0], FILL_CELLS=" ".join(kind_names(cells, "fill")))
@@ -209,6 +215,25 @@ def route_violations(log: str) -> int:
     """The detailed router's count after its last iteration (DRT-0199); -1 when it never reported one."""
     counts = re.findall(r"DRT-0199\]\s+Number of violations = (\d+)", log)
     return int(counts[-1]) if counts else -1
+
+
+# ---------------------------------------------------------------- timing
+
+def worst_path(report: str) -> dict:
+    """Start, end, arrival and slack (ns) of OpenSTA's report_checks -path_delay max; {} when it has no path."""
+    start = re.search(r"^Startpoint: (\S+)", report, re.M)
+    end = re.search(r"^Endpoint: (\S+)", report, re.M)
+    arrival = re.search(r"^\s*(-?[\d.]+)\s+data arrival time", report, re.M)
+    slack = re.search(r"^\s*(-?[\d.]+)\s+slack \((MET|VIOLATED)\)", report, re.M)
+    if not (start and end and arrival and slack):
+        return {}
+    stages: list[tuple[str, str]] = []       # (instance, cell) in path order, from the "inst/pin (CELL)" lines
+    for inst, cell in re.findall(r"[\^v] (\S+)/\S+ \((\S+)\)\s*$", report, re.M):
+        if not stages or stages[-1][0] != inst:
+            stages.append((inst, cell))
+    return {"from": start.group(1), "to": end.group(1), "arrival_ns": float(arrival.group(1)),
+            "slack_ns": float(slack.group(1)), "met": slack.group(2) == "MET",
+            "stages": [list(s) for s in stages]}
 
 
 # ---------------------------------------------------------------- GDS
@@ -306,6 +331,12 @@ class Paths:
     def gds(self, cell: str) -> Path:
         return self.build / self.lib / "gds" / f"{cell}.gds"
 
+    @property
+    def liberty(self) -> list[Path]:
+        """The STA corner's Liberty next to the design (views/lib), when it has been generated."""
+        lib = self.design.resolve().parent / "views" / "lib" / f"{self.lib}__{STA_CORNER}.lib"
+        return [lib] if lib.exists() else []
+
     def spice(self, cell: str) -> Path:
         return self.build / self.lib / "netlist" / f"{cell}.spice"
 
@@ -339,11 +370,13 @@ def route_usable(cells: list[CellPins], paths: Paths, work: Path, *, slices: int
         nl = make_netlist(usable, slices=slices)
         write_atomic(work / f"{TOP}.v", verilog(nl))
         route = run_openroad(work / f"{TOP}.v", work, cells=cells, lefs=[paths.lef(c.name) for c in usable],
-                             threads=threads)
+                             threads=threads, libs=paths.liberty)
         if route.ok:
             return nl, route, excluded
         if not route.access:
             blamed = route_blame(work / "route_drc.rpt", nl)
+            if blamed:      # kept: the violations that sent these cells out
+                shutil.copy(work / "route_drc.rpt", work / f"route_drc.{'_'.join(sorted(blamed))}.rpt")
             if not blamed:
                 return nl, route, excluded
             for cell, n in blamed.items():
@@ -365,7 +398,9 @@ def run(paths: Paths, *, slices: int, threads: int) -> dict:
     nl, route, excluded = route_usable(cells, paths, work, slices=slices, threads=threads)
     details = {"excluded": excluded, "route": {"ok": route.ok, "drc": route.route_drc, "seconds": route.times},
                "core": route.core, "inputs": len(nl.inputs), "outputs": len(nl.outputs),
-               "masters": _masters(route.log)}
+               "masters": _masters(route.log), "liberty": [str(p) for p in paths.liberty]}
+    rpt = work / "worst_path.rpt"
+    details["worst_path"] = worst_path(rpt.read_text()) if rpt.exists() else {}
     print(f"BLOCK route {'ok' if route.ok else 'FAIL'}: {len(nl.instances)} logic and tie instances, "
           f"route_drc={route.route_drc}, {route.times}")
     drc = lvs = None
@@ -415,6 +450,9 @@ def summary(ok: bool, d: dict, drc, lvs) -> str:
         parts.append(f"magic={drc.magic.count} klayout={drc.klayout.count}")
     if lvs is not None:
         parts.append(f"lvs={'match' if lvs['ok'] else 'FAIL: ' + (lvs['final'] or 'no result')}")
+    wp = d.get("worst_path")
+    if wp:
+        parts.append(f"worst={wp['arrival_ns']:.3f}ns {wp['from']}->{wp['to']} ({len(wp['stages'])} stages)")
     if d["excluded"]:
         parts.append("excluded=" + ",".join(d["excluded"]))
     return " ".join(parts) + (" ok" if ok else " FAIL")

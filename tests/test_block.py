@@ -1,5 +1,6 @@
 """The routed test block: netlist generation, pin-access diagnosis, and the full OpenROAD -> GDS -> DRC/LVS run,
 with damaged copies of the merged GDS that each check must reject."""
+import json
 import shutil
 import subprocess
 from pathlib import Path
@@ -7,8 +8,8 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT
-from lucar.block import (TOP, CellPins, Paths, access_failures, block_lvs, library_cells, make_netlist,
-                         mcon_diagnosis, route_violations, run, verilog)
+from lucar.block import (STA_CORNER, TOP, CellPins, Paths, access_failures, block_lvs, library_cells,
+                         make_netlist, mcon_diagnosis, route_violations, run, verilog, worst_path)
 from lucar.geometry import Rect
 from lucar.views.lef import Macro, Pin
 
@@ -39,6 +40,51 @@ def test_netlist_uses_every_logic_and_tie_cell_and_every_net():
     assert all(set(i.conns) == set(cells[i.cell].inputs + cells[i.cell].outputs) for i in nl.instances)
     text = verilog(nl)
     assert text.startswith(f"module {TOP} (") and text.count("HA_1 s") == 3
+
+
+def test_tie_outputs_feed_no_logic_input():
+    """A constant on a logic input would stop OpenSTA's paths through the chain: ties drive block outputs only."""
+    nl = make_netlist(fake_cells(), slices=3)
+    ties = {n for i in nl.instances if i.cell == "TIEHI" for n in i.conns.values()}
+    read = {n for i in nl.instances if i.cell != "TIEHI" for n in i.conns.values()}
+    assert ties and ties <= set(nl.outputs) and not ties & read
+
+
+def _new_cell_library(root: Path) -> tuple[Path, Path]:
+    """A design folder with INV_1 in cells.toml and a new cell, XOR2_1, only in its own XOR2_1.toml, with the
+    xschem netlists make cells would write."""
+    design, build = root / "design", root / "build"
+    (design / LIB).mkdir(parents=True)
+    (build / LIB / "netlist").mkdir(parents=True)
+    (design / LIB / "cells.toml").write_text('[TAP]\nkind = "tap"\nsites = 2\n[INV_1]\nfunction = { Y = "!A" }\n')
+    (design / LIB / "XOR2_1.toml").write_text('[XOR2_1]\nfunction = { X = "A ^ B" }\n')
+    pins = {"TAP": ("", ""), "INV_1": ("A", "Y"), "XOR2_1": ("A B", "X")}
+    for cell, (ins, outs) in pins.items():
+        (design / LIB / f"{cell}.sch").write_text("")
+        ports = " ".join(filter(None, (ins, outs, "VPWR VGND")))
+        info = " ".join([f"{p}:I" for p in ins.split()] + [f"{p}:O" for p in outs.split()] + ["VPWR:B", "VGND:B"])
+        (build / LIB / "netlist" / f"{cell}.spice").write_text(f".subckt {cell} {ports}\n*.PININFO {info}\n.ends\n")
+    return design, build
+
+
+def test_a_new_cell_joins_the_netlist_without_a_block_edit(tmp_path):
+    design, build = _new_cell_library(tmp_path)
+    cells = library_cells(LIB, design=design, build=build)
+    assert {c.name: (c.kind, c.inputs, c.outputs) for c in cells} == {
+        "TAP": ("tap", [], []), "INV_1": ("logic", ["A"], ["Y"]), "XOR2_1": ("logic", ["A", "B"], ["X"])}
+    nl = make_netlist(cells, slices=2)
+    xor = [i for i in nl.instances if i.cell == "XOR2_1"]
+    assert len(xor) == 2 and all(set(i.conns) == {"A", "B", "X"} for i in xor)
+    assert "TAP" not in {i.cell for i in nl.instances}      # taps come from tapcell, not the netlist
+
+
+def test_worst_path_from_an_opensta_report():
+    text = (ROOT / "tests" / "cases" / "block" / "worst_path.rpt").read_text()
+    wp = worst_path(text)
+    assert (wp["from"], wp["to"], wp["arrival_ns"], wp["slack_ns"], wp["met"]) == ("i3", "o1", 0.328, 4.672, True)
+    assert [c for _, c in wp["stages"]] == ["INV_1", "INV_2", "NAND2_1", "NOR2_1"]
+    assert worst_path("No paths found.\n") == {}
+    assert worst_path(text.replace("slack (MET)", "slack (VIOLATED)"))["met"] is False
 
 
 def test_netlist_needs_a_logic_cell():
@@ -104,12 +150,39 @@ def test_block_routes_and_passes_drc_and_lvs(block):
         assert (out / f).exists()
 
 
-@pytest.mark.xfail(strict=True, reason="AOI21_1, OAI21_1, MUX2_1: inputs without a met1 landing clear of the cell's "
-                                       "own met1 crossings (recorded by lucar's pin access); BUF_2, BUF_4: the "
-                                       "router leaves shorts between X and the cell's n1 met1")
+@pytest.mark.xfail(strict=True, reason="AOI21_1, OAI21_1, MUX2_1: inputs without a met1 landing clear of the cells' "
+                                       "own signal met1 (2x1 mcon arrays on the contact columns next to the landings, "
+                                       "recorded by lucar's pin access)")
 def test_block_uses_every_row_cell(block):
     rec, _ = block
     assert rec["details"]["excluded"] == {}
+
+
+def test_only_cells_without_a_landing_are_left_out(block):
+    """The router itself leaves nothing out: every cell that lucar's pin access gives a landing on every signal
+    pin routes clean (BUF_2 and BUF_4 among them)."""
+    rec, _ = block
+    d = rec["details"]
+    recorded = {c.name for c in library_cells(LIB, design=ROOT / "design", build=ROOT / "build")
+                if json.loads((ROOT / "build" / LIB / f"{c.name}.json").read_text()).get("unreachable_pins")}
+    assert set(d["excluded"]) == recorded
+    assert all("lucar pin access" in r for reasons in d["excluded"].values() for r in reasons)
+    used = {c.name for c in library_cells(LIB, design=ROOT / "design", build=ROOT / "build")
+            if c.kind in ("logic", "tie")} - recorded
+    assert used <= set(d["masters"]) and {"BUF_2", "BUF_4"} <= used
+
+
+def test_block_worst_path_on_our_liberty(block):
+    rec, out = block
+    d = rec["details"]
+    assert d["liberty"] == [str(ROOT / "views" / "lib" / f"{LIB}__{STA_CORNER}.lib")]
+    wp = d["worst_path"]
+    assert wp, (out / "worst_path.rpt").read_text()
+    assert wp["from"].startswith("i") and wp["to"].startswith("o") and wp["met"]
+    assert 0 < wp["arrival_ns"] < 5 and abs(wp["arrival_ns"] + wp["slack_ns"] - 5.0) < 1e-3    # block.sdc period
+    logic = {c.name for c in library_cells(LIB, design=ROOT / "design", build=ROOT / "build") if c.kind == "logic"}
+    assert len(wp["stages"]) >= 2 and {c for _, c in wp["stages"]} <= logic
+    assert f"worst={wp['arrival_ns']:.3f}ns" in rec["summary"]
 
 
 def _damaged(src: Path, dst: Path, edit) -> Path:

@@ -105,12 +105,15 @@ An exception names the cell and the hook. The API:
 | `make lvs` | Magic extraction against the xschem LVS netlist of the cell's own schematic, netgen with the kit setup | "Circuits match uniquely." with no property errors; cells without devices: port nets |
 | `make sim` | Magic R+C extraction, ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), every input combination | outputs within 10% of the rail after settling; ties: level under 10 uA; tap/fill: < 1 nA between rails |
 | `make lef-check` | LEF regenerated equals `views/lef/`, pins cover their layout, sizes are whole sites | equal |
-| `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS against the routed netlist | 0 / 0 / match; cells the router cannot use are left out and named |
+| `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS against the routed netlist; OpenSTA's worst path on `views/lib/lucar_sc__tt_025C_1v80.lib` (global-route parasitics, a 5 ns virtual clock, blocks/block.sdc) | 0 / 0 / match, a worst path reported; cells the router cannot use are left out and named |
 
 The route-short / connectivity check runs inside `lucar sch2mag` before any of these, and so does pin access:
 every signal pin of a row cell gets an li1 landing on a site centre where a block router's mcon and met1 keep
 met1.2 from the cell's other met1 (and li.3 in li1); pins without one are recorded (`unreachable_pins` in the cell's
-JSON record, "pin access" in `reports/cells.md`) and the block leaves such cells out. Every check has a test
+JSON record, "pin access" in `reports/cells.md`) and the block leaves such cells out. The block's netlist comes
+from the cell list and each cell's xschem pin directions (`lucar/block.py`), so a new cell joins it with no block
+edit: logic inputs are chained to earlier logic outputs or block inputs, tie outputs go to block outputs (a
+constant on a logic input would cut OpenSTA's paths). Every check has a test
 that damages a copy and shows the check fails on it (`tests/test_drc.py`, `test_lvs.py`, `test_sim.py`,
 `test_lef.py`, `test_fault_*.py`). `reports/cells.md` lists each cell's sites and area against the nearest
 sky130_fd_sc_hd cell.
