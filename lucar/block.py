@@ -194,7 +194,8 @@ def _key_values(line: str) -> dict[str, float]:
 
 def run_openroad(netlist: Path, out: Path, *, cells: list[CellPins], lefs: list[Path], threads: int,
                  libs: list[Path] = ()) -> Route:
-    env = dict(os.environ, LIB_FILES=" ".join(str(p.resolve()) for p in libs), PLATFORM_DIR=str(PLATFORM), TECH_LEF=str(TECH_LEF), SITE_LEF=str(SITE_LEF),
+    env = dict(os.environ, PLATFORM_DIR=str(PLATFORM), TECH_LEF=str(TECH_LEF), SITE_LEF=str(SITE_LEF),
+               LIB_FILES=" ".join(str(p.resolve()) for p in libs),
                BLOCK_VERILOG=str(netlist.resolve()), BLOCK_TOP=TOP, BLOCK_OUT=str(out.resolve()),
                SC_LEF=" ".join(str(p.resolve()) for p in lefs), THREADS=str(threads),
                TAP_CELL_NAME=kind_names(cells, "tap")[0], FILL_CELLS=" ".join(kind_names(cells, "fill")))
@@ -375,10 +376,10 @@ def route_usable(cells: list[CellPins], paths: Paths, work: Path, *, slices: int
             return nl, route, excluded
         if not route.access:
             blamed = route_blame(work / "route_drc.rpt", nl)
-            if blamed:      # kept: the violations that sent these cells out
-                shutil.copy(work / "route_drc.rpt", work / f"route_drc.{'_'.join(sorted(blamed))}.rpt")
             if not blamed:
                 return nl, route, excluded
+            # kept: the violations that sent these cells out
+            shutil.copy(work / "route_drc.rpt", work / f"route_drc.{'_'.join(sorted(blamed))}.rpt")
             for cell, n in blamed.items():
                 excluded[cell] = [f"{cell}: detailed route left {n} violation(s) against the cell's own shapes"]
                 print(f"BLOCK route: {excluded[cell][0]}")
@@ -406,7 +407,8 @@ def run(paths: Paths, *, slices: int, threads: int) -> dict:
     drc = lvs = None
     if route.ok:
         drc, lvs = check_routed(nl, [c for c in cells if c.name in details["masters"]], paths, work, details)
-    ok = route.ok and drc is not None and drc.ok and details.get("merge_errors") == 0 and lvs["ok"]
+    timed = bool(details["worst_path"]) or not paths.liberty     # with a Liberty, a worst path is required
+    ok = route.ok and drc is not None and drc.ok and details.get("merge_errors") == 0 and lvs["ok"] and timed
     details["seconds"] = round(time.monotonic() - t0, 1)
     rec = {"cell": TOP, "check": "block", "ok": ok, "summary": summary(ok, details, drc, lvs), "details": details}
     (work / f"{TOP}.json").write_text(json.dumps(rec, indent=1).replace(str(work), str(paths.out)) + "\n")
