@@ -5,7 +5,7 @@ MACRO AOI21_1
   CLASS CORE ;
   FOREIGN AOI21_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.840 BY 2.380 ;
+  SIZE 2.760 BY 2.380 ;
   SYMMETRY X Y ;
   SITE lucar_site ;
   PIN A1
@@ -14,7 +14,7 @@ MACRO AOI21_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.105 1.055 1.275 ;
+        RECT 1.525 1.105 1.695 1.275 ;
     END
   END A1
   PIN A2
@@ -23,7 +23,7 @@ MACRO AOI21_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 1.355 1.105 1.695 1.275 ;
+        RECT 2.445 1.005 2.615 1.175 ;
     END
   END A2
   PIN B1
@@ -32,16 +32,16 @@ MACRO AOI21_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.095 1.105 0.425 1.275 ;
+        RECT 0.145 0.955 0.315 1.125 ;
     END
   END B1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.312300 ;
+    ANTENNADIFFAREA 0.449800 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.455 0.315 1.625 ;
+        RECT 1.065 0.355 1.235 0.525 ;
     END
   END Y
   PIN VPWR
@@ -50,7 +50,7 @@ MACRO AOI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.210 1.840 2.550 ;
+        RECT 0.000 2.210 2.760 2.550 ;
     END
   END VPWR
   PIN VGND
@@ -59,7 +59,7 @@ MACRO AOI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.170 1.840 0.170 ;
+        RECT 0.000 -0.170 2.760 0.170 ;
     END
   END VGND
   PIN VPB
@@ -67,7 +67,7 @@ MACRO AOI21_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.300 2.030 2.570 ;
+        RECT -0.190 1.300 2.950 2.570 ;
     END
   END VPB
   PIN VNB
@@ -80,24 +80,34 @@ MACRO AOI21_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 1.625 0.345 2.160 ;
-        RECT 0.315 1.455 0.345 1.625 ;
-        RECT 0.595 1.480 0.765 2.160 ;
-        RECT 1.015 1.490 1.185 2.285 ;
-        RECT 1.435 1.480 1.605 2.160 ;
-        RECT 0.175 0.095 0.345 0.805 ;
-        RECT 0.595 0.370 0.765 0.900 ;
-        RECT 1.435 0.095 1.605 0.805 ;
+        RECT 0.635 1.480 0.805 2.160 ;
+        RECT 0.145 1.125 0.885 1.275 ;
+        RECT 0.315 1.105 0.885 1.125 ;
+        RECT 1.055 0.935 1.225 2.160 ;
+        RECT 1.575 1.490 1.745 2.285 ;
+        RECT 1.995 1.480 2.165 2.160 ;
+        RECT 2.415 1.490 2.585 2.285 ;
+        RECT 1.495 1.105 1.525 1.275 ;
+        RECT 1.695 1.105 1.825 1.275 ;
+        RECT 2.335 1.175 2.665 1.275 ;
+        RECT 2.335 1.105 2.445 1.175 ;
+        RECT 2.615 1.105 2.665 1.175 ;
+        RECT 0.635 0.095 0.805 0.805 ;
+        RECT 1.055 0.765 1.745 0.935 ;
+        RECT 1.055 0.525 1.225 0.765 ;
+        RECT 1.055 0.355 1.065 0.525 ;
+        RECT 1.575 0.475 1.745 0.765 ;
+        RECT 2.415 0.095 2.585 0.805 ;
       LAYER met1 ;
-        RECT 0.145 1.090 0.375 2.070 ;
-        RECT 0.565 1.430 0.795 2.070 ;
-        RECT 0.955 1.725 1.245 2.210 ;
-        RECT 1.405 1.430 1.635 2.070 ;
-        RECT 0.565 1.290 1.635 1.430 ;
-        RECT 0.145 0.950 0.795 1.090 ;
-        RECT 0.115 0.170 0.405 0.655 ;
-        RECT 0.565 0.310 0.795 0.950 ;
-        RECT 1.375 0.170 1.665 0.655 ;
+        RECT 0.605 1.585 0.835 2.070 ;
+        RECT 1.515 1.725 1.805 2.210 ;
+        RECT 1.965 1.585 2.195 2.070 ;
+        RECT 2.355 1.725 2.645 2.210 ;
+        RECT 0.605 1.445 2.195 1.585 ;
+        RECT 0.605 1.420 0.835 1.445 ;
+        RECT 1.965 1.420 2.195 1.445 ;
+        RECT 0.575 0.170 0.865 0.655 ;
+        RECT 2.355 0.170 2.645 0.655 ;
   END
 END AOI21_1
 MACRO BUF_2
