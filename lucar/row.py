@@ -141,3 +141,31 @@ def site_centre_in(rect: Rect, tech) -> int | None:
     k = -(-(rect.x1 + half - p // 2) // p)
     x = p // 2 + k * p
     return x if x + half <= rect.x2 else None
+
+
+# ---- helpers for cell hooks that keep the gate-contact line free for the inputs' pin landings
+
+def diffusion_break(tech) -> int:
+    """Spacing between two device groups that do not share a contact: from each contact column to its
+    diffusion's end (licon.1/2 + licon.5a), difftap.3 between."""
+    return 2 * (tech.rule("licon.1") // 2 + tech.rule("licon.5a")) + tech.rule("difftap.3")
+
+
+def band_track(tech, layer: str, side: int) -> int:
+    """The y nearest the gate-contact line (side -1: n band, +1: p band) for a horizontal route that leaves the
+    line to the inputs: on locali li.3 from the gate pads' li1, on metal1 met1.2 from a router's landing pad
+    (an mcon with met1.4 above and below it)."""
+    r = tech.rule
+    if layer == "locali":
+        clear = r("licon.1") // 2 + r("li.3") + r("li.1") // 2
+    elif layer == "metal1":
+        clear = r("ct.1") // 2 + r("met1.4") + r("met1.2") + r("met1.1") // 2
+    else:
+        raise LucarError(f"band_track: no rule for {layer}")
+    return tech.row["implant_y"] + side * clear
+
+
+def gate_line_li(tech, net: str, x1: int, x2: int) -> Rect:
+    """li1 along the gate-contact line, as tall as a gate pad: to lead a pad on to a free site centre."""
+    half = tech.rule("licon.1") // 2
+    return Rect("locali", x1, tech.row["implant_y"] - half, x2, tech.row["implant_y"] + half, net)

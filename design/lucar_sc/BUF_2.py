@@ -3,23 +3,19 @@ Columns: VGND/VPWR -A- n1 | break | rail -n1- X -n1- rail ...; A's gate contact 
 MA's on its first rail column, facing MB's drain. So n1 joins drain and gate in li1 along the middle line and
 X climbs its columns in li1: no met1 inside the cell but the rail ties, which leaves every landing and a
 router's via above it clear."""
-
-
-def _break(t):
-    """Contact column to the diffusion's end on each side of the break (licon.1/2 + licon.5a), difftap.3 between."""
-    return 2 * (t.rule("licon.1") // 2 + t.rule("licon.5a")) + t.rule("difftap.3")
+from lucar.row import diffusion_break
 
 
 def beforePlace(layout):
     # the default placement (MA, then MB) with the break between sets the cell's width; afterPlace swaps them
-    layout.place_xspace = [_break(layout.tech)]
+    layout.place_xspace = [diffusion_break(layout.tech)]
 
 
 def afterPlace(layout):
     for name in ("XMA1", "XMA2", "XMB1", "XMB2"):
         layout.reshape(name, pad="left")
     layout.place_group("MB", layout.tech.row["edge_margin"], 0)
-    layout.abut_right("MA", of="MB", space=_break(layout.tech))
+    layout.abut_right("MA", of="MB", space=diffusion_break(layout.tech))
 
 
 def beforeRoute(layout):

@@ -941,7 +941,7 @@ MACRO OAI21_1
   CLASS CORE ;
   FOREIGN OAI21_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.840 BY 2.380 ;
+  SIZE 2.760 BY 2.380 ;
   SYMMETRY X Y ;
   SITE lucar_site ;
   PIN A1
@@ -950,7 +950,7 @@ MACRO OAI21_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.105 1.055 1.275 ;
+        RECT 1.525 1.105 1.695 1.275 ;
     END
   END A1
   PIN A2
@@ -959,7 +959,7 @@ MACRO OAI21_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 1.355 1.105 1.695 1.275 ;
+        RECT 2.445 1.005 2.615 1.175 ;
     END
   END A2
   PIN B1
@@ -968,16 +968,16 @@ MACRO OAI21_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.095 1.105 0.425 1.275 ;
+        RECT 0.145 0.955 0.315 1.125 ;
     END
   END B1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.313100 ;
+    ANTENNADIFFAREA 0.470600 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.355 0.315 0.525 ;
+        RECT 1.065 1.105 1.235 1.275 ;
     END
   END Y
   PIN VPWR
@@ -986,7 +986,7 @@ MACRO OAI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.210 1.840 2.550 ;
+        RECT 0.000 2.210 2.760 2.550 ;
     END
   END VPWR
   PIN VGND
@@ -995,7 +995,7 @@ MACRO OAI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.170 1.840 0.170 ;
+        RECT 0.000 -0.170 2.760 0.170 ;
     END
   END VGND
   PIN VPB
@@ -1003,7 +1003,7 @@ MACRO OAI21_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.300 2.030 2.570 ;
+        RECT -0.190 1.300 2.950 2.570 ;
     END
   END VPB
   PIN VNB
@@ -1016,24 +1016,36 @@ MACRO OAI21_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 1.490 0.345 2.285 ;
-        RECT 0.595 1.480 0.765 2.160 ;
-        RECT 1.435 1.490 1.605 2.285 ;
-        RECT 0.175 0.525 0.345 0.900 ;
-        RECT 0.315 0.355 0.345 0.525 ;
-        RECT 0.595 0.370 0.765 0.900 ;
-        RECT 1.015 0.095 1.185 0.805 ;
-        RECT 1.435 0.370 1.605 0.900 ;
+        RECT 0.635 1.490 0.805 2.285 ;
+        RECT 1.055 1.615 1.225 2.160 ;
+        RECT 1.575 1.615 1.745 2.160 ;
+        RECT 1.055 1.445 1.745 1.615 ;
+        RECT 2.415 1.490 2.585 2.285 ;
+        RECT 1.055 1.275 1.225 1.445 ;
+        RECT 0.145 1.125 0.885 1.275 ;
+        RECT 0.315 1.105 0.885 1.125 ;
+        RECT 1.055 1.105 1.065 1.275 ;
+        RECT 1.495 1.105 1.525 1.275 ;
+        RECT 1.695 1.105 1.825 1.275 ;
+        RECT 2.335 1.175 2.665 1.275 ;
+        RECT 2.335 1.105 2.445 1.175 ;
+        RECT 2.615 1.105 2.665 1.175 ;
+        RECT 0.635 0.370 0.805 0.900 ;
+        RECT 1.055 0.720 1.235 1.105 ;
+        RECT 1.055 0.475 1.225 0.720 ;
+        RECT 1.575 0.095 1.745 0.805 ;
+        RECT 1.995 0.370 2.165 0.900 ;
+        RECT 2.415 0.095 2.585 0.805 ;
       LAYER met1 ;
-        RECT 0.115 1.725 0.405 2.210 ;
-        RECT 0.565 1.430 0.795 2.070 ;
-        RECT 1.375 1.725 1.665 2.210 ;
-        RECT 0.145 1.290 0.795 1.430 ;
-        RECT 0.145 0.310 0.375 1.290 ;
-        RECT 0.565 0.950 1.635 1.090 ;
-        RECT 0.565 0.310 0.795 0.950 ;
-        RECT 0.955 0.170 1.245 0.655 ;
-        RECT 1.405 0.310 1.635 0.950 ;
+        RECT 0.575 1.725 0.865 2.210 ;
+        RECT 2.355 1.725 2.645 2.210 ;
+        RECT 0.605 0.935 0.835 0.960 ;
+        RECT 1.965 0.935 2.195 0.960 ;
+        RECT 0.605 0.795 2.195 0.935 ;
+        RECT 0.605 0.310 0.835 0.795 ;
+        RECT 1.515 0.170 1.805 0.655 ;
+        RECT 1.965 0.310 2.195 0.795 ;
+        RECT 2.355 0.170 2.645 0.655 ;
   END
 END OAI21_1
 MACRO TAP
