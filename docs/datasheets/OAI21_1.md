@@ -28,7 +28,7 @@ Kind: logic.
 
 | cell | sites | width (um) | height (um) | area (um2) |
 |---|---|---|---|---|
-| OAI21_1 | 4 | 1.84 | 2.38 | 4.3792 |
+| OAI21_1 | 6 | 2.76 | 2.38 | 6.5688 |
 | sky130_fd_sc_hd__o21ai_1 | 4 | 1.84 | 2.72 | 5.0048 |
 
 ## Layout
@@ -41,25 +41,25 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A1 -> Y negative_unate: delay, output rise (ps) | 276.2 | 173.5 | 396.6 | 273.0 |
-| A1 -> Y negative_unate: delay, output fall (ps) | 97.9 | 91.1 | 146.8 | 174.9 |
-| A1 -> Y negative_unate: transition, rise (ps) | 281.0 | 139.4 | 409.9 | 231.7 |
-| A1 -> Y negative_unate: transition, fall (ps) | 70.6 | 61.3 | 113.2 | 127.1 |
-| A2 -> Y negative_unate: delay, output rise (ps) | 289.1 | 160.7 | 417.3 | 250.5 |
-| A2 -> Y negative_unate: delay, output fall (ps) | 106.9 | 78.9 | 160.7 | 149.4 |
-| A2 -> Y negative_unate: transition, rise (ps) | 281.0 | 139.7 | 409.9 | 231.7 |
-| A2 -> Y negative_unate: transition, fall (ps) | 80.7 | 49.9 | 127.7 | 102.9 |
-| B1 -> Y negative_unate: delay, output rise (ps) | 140.4 | 113.1 | 186.5 | 169.7 |
-| B1 -> Y negative_unate: delay, output fall (ps) | 100.6 | 87.2 | 144.9 | 158.6 |
-| B1 -> Y negative_unate: transition, rise (ps) | 135.5 | 106.1 | 191.5 | 180.9 |
-| B1 -> Y negative_unate: transition, fall (ps) | 82.7 | 64.2 | 128.3 | 127.6 |
-| A1 -> Y: internal energy, rise (fJ) | 18.99 | 17.56 | 14.85 | 14.04 |
-| A1 -> Y: internal energy, fall (fJ) | -7.58 | -3.38 | -5.84 | -2.29 |
-| A2 -> Y: internal energy, rise (fJ) | 20.37 | 15.07 | 16.01 | 12.12 |
-| A2 -> Y: internal energy, fall (fJ) | -6.85 | -4.46 | -5.22 | -3.18 |
-| B1 -> Y: internal energy, rise (fJ) | 15.53 | 12.88 | 12.42 | 10.60 |
-| B1 -> Y: internal energy, fall (fJ) | -7.56 | -4.94 | -5.80 | -3.45 |
-| A1: input capacitance (fF) | 2.07 | 2.33 | 2.02 | 2.34 |
+| A1 -> Y negative_unate: delay, output rise (ps) | 273.9 | 173.5 | 394.1 | 273.0 |
+| A1 -> Y negative_unate: delay, output fall (ps) | 100.1 | 91.1 | 150.3 | 174.9 |
+| A1 -> Y negative_unate: transition, rise (ps) | 278.7 | 139.4 | 407.6 | 231.7 |
+| A1 -> Y negative_unate: transition, fall (ps) | 74.1 | 61.3 | 117.3 | 127.1 |
+| A2 -> Y negative_unate: delay, output rise (ps) | 286.3 | 160.7 | 414.0 | 250.5 |
+| A2 -> Y negative_unate: delay, output fall (ps) | 106.5 | 78.9 | 160.4 | 149.4 |
+| A2 -> Y negative_unate: transition, rise (ps) | 278.7 | 139.7 | 407.6 | 231.7 |
+| A2 -> Y negative_unate: transition, fall (ps) | 80.2 | 49.9 | 127.1 | 102.9 |
+| B1 -> Y negative_unate: delay, output rise (ps) | 139.0 | 113.1 | 184.7 | 169.7 |
+| B1 -> Y negative_unate: delay, output fall (ps) | 99.8 | 87.2 | 143.9 | 158.6 |
+| B1 -> Y negative_unate: transition, rise (ps) | 134.3 | 106.1 | 190.1 | 180.9 |
+| B1 -> Y negative_unate: transition, fall (ps) | 82.1 | 64.2 | 127.5 | 127.6 |
+| A1 -> Y: internal energy, rise (fJ) | 18.32 | 17.56 | 14.33 | 14.04 |
+| A1 -> Y: internal energy, fall (fJ) | -7.15 | -3.38 | -5.44 | -2.29 |
+| A2 -> Y: internal energy, rise (fJ) | 19.62 | 15.07 | 15.43 | 12.12 |
+| A2 -> Y: internal energy, fall (fJ) | -6.38 | -4.46 | -4.79 | -3.18 |
+| B1 -> Y: internal energy, rise (fJ) | 14.85 | 12.88 | 11.88 | 10.60 |
+| B1 -> Y: internal energy, fall (fJ) | -7.16 | -4.94 | -5.42 | -3.45 |
+| A1: input capacitance (fF) | 2.04 | 2.33 | 2.00 | 2.34 |
 | A2: input capacitance (fF) | 1.94 | 2.46 | 1.89 | 2.46 |
-| B1: input capacitance (fF) | 2.10 | 2.00 | 2.05 | 1.97 |
-| leakage, mean over input states (pW) | 7.7 | 1.0 | 10.3 | 2221.1 |
+| B1: input capacitance (fF) | 2.07 | 2.00 | 2.02 | 1.97 |
+| leakage, mean over input states (pW) | 7.7 | 1.0 | 11.5 | 2221.1 |
