@@ -150,9 +150,8 @@ def test_block_routes_and_passes_drc_and_lvs(block):
         assert (out / f).exists()
 
 
-@pytest.mark.xfail(strict=True, reason="AOI21_1, OAI21_1, MUX2_1: inputs without a met1 landing clear of the cells' "
-                                       "own signal met1 (2x1 mcon arrays on the contact columns next to the landings, "
-                                       "recorded by lucar's pin access)")
+@pytest.mark.xfail(strict=True, reason="MUX2_1: inputs without a met1 landing clear of the cell's own signal met1 "
+                                       "(2x1 mcon arrays of pm and Y on the input columns, recorded by lucar's pin access)")
 def test_block_uses_every_row_cell(block):
     rec, _ = block
     assert rec["details"]["excluded"] == {}
@@ -160,7 +159,7 @@ def test_block_uses_every_row_cell(block):
 
 def test_only_cells_without_a_landing_are_left_out(block):
     """The router itself leaves nothing out: every cell that lucar's pin access gives a landing on every signal
-    pin routes clean (BUF_2 and BUF_4 among them)."""
+    pin routes clean (AOI21_1, OAI21_1, BUF_2 and BUF_4 among them)."""
     rec, _ = block
     d = rec["details"]
     recorded = {c.name for c in library_cells(LIB, design=ROOT / "design", build=ROOT / "build")
@@ -169,7 +168,7 @@ def test_only_cells_without_a_landing_are_left_out(block):
     assert all("lucar pin access" in r for reasons in d["excluded"].values() for r in reasons)
     used = {c.name for c in library_cells(LIB, design=ROOT / "design", build=ROOT / "build")
             if c.kind in ("logic", "tie")} - recorded
-    assert used <= set(d["masters"]) and {"BUF_2", "BUF_4"} <= used
+    assert used <= set(d["masters"]) and {"AOI21_1", "OAI21_1", "BUF_2", "BUF_4"} <= used
 
 
 def test_block_worst_path_on_our_liberty(block):
