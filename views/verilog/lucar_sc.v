@@ -19,9 +19,9 @@ module AOI21_1 (Y, A1, A2, B1
 `endif
     assign Y = !((A1 & A2) | B1);
     specify
-        (A1 -=> Y) = (0.2532, 0.1005);
-        (A2 -=> Y) = (0.2876, 0.1015);
-        (B1 -=> Y) = (0.2619, 0.0702);
+        (A1 -=> Y) = (0.2578, 0.0997);
+        (A2 -=> Y) = (0.2857, 0.1009);
+        (B1 -=> Y) = (0.2593, 0.0694);
     endspecify
 endmodule
 `endcelldefine
@@ -42,7 +42,7 @@ module BUF_2 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1222, 0.1528);
+        (A +=> X) = (0.1184, 0.1465);
     endspecify
 endmodule
 `endcelldefine
@@ -63,7 +63,7 @@ module BUF_4 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1306, 0.1925);
+        (A +=> X) = (0.1268, 0.1845);
     endspecify
 endmodule
 `endcelldefine
@@ -257,9 +257,9 @@ module OAI21_1 (Y, A1, A2, B1
 `endif
     assign Y = !((A1 | A2) & B1);
     specify
-        (A1 -=> Y) = (0.2762, 0.0979);
-        (A2 -=> Y) = (0.2891, 0.1069);
-        (B1 -=> Y) = (0.1404, 0.1006);
+        (A1 -=> Y) = (0.2739, 0.1001);
+        (A2 -=> Y) = (0.2863, 0.1065);
+        (B1 -=> Y) = (0.1390, 0.0998);
     endspecify
 endmodule
 `endcelldefine
