@@ -630,6 +630,137 @@ MACRO INV_2
         RECT 0.955 0.170 1.245 0.655 ;
   END
 END INV_2
+MACRO MAJ3I_1
+  CLASS CORE ;
+  FOREIGN MAJ3I_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE lucar_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.354000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.885 1.105 2.215 1.275 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.354000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.525 0.355 1.695 0.525 ;
+    END
+  END B
+  PIN C
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.177000 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.095 1.105 0.425 1.275 ;
+    END
+  END C
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.613600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.355 0.775 0.525 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.210 3.680 2.550 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.170 3.680 0.170 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 3.870 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.175 1.480 0.345 2.160 ;
+        RECT 0.595 1.870 0.765 2.160 ;
+        RECT 1.125 1.870 1.295 2.160 ;
+        RECT 0.595 1.700 1.295 1.870 ;
+        RECT 0.175 0.370 0.345 0.900 ;
+        RECT 0.595 0.680 0.765 1.700 ;
+        RECT 1.125 1.490 1.295 1.700 ;
+        RECT 1.965 1.490 2.135 2.285 ;
+        RECT 2.385 1.870 2.555 2.160 ;
+        RECT 2.915 1.870 3.085 2.160 ;
+        RECT 2.385 1.700 3.085 1.870 ;
+        RECT 2.385 1.480 2.555 1.700 ;
+        RECT 2.915 1.490 3.085 1.700 ;
+        RECT 3.335 1.490 3.505 2.285 ;
+        RECT 1.155 1.190 1.685 1.275 ;
+        RECT 1.155 1.105 1.695 1.190 ;
+        RECT 2.945 1.105 3.475 1.275 ;
+        RECT 1.125 0.680 1.295 0.805 ;
+        RECT 0.595 0.525 1.295 0.680 ;
+        RECT 1.525 0.525 1.695 1.105 ;
+        RECT 0.595 0.355 0.605 0.525 ;
+        RECT 0.775 0.510 1.295 0.525 ;
+        RECT 1.125 0.475 1.295 0.510 ;
+        RECT 1.965 0.095 2.135 0.805 ;
+        RECT 2.385 0.680 2.555 0.900 ;
+        RECT 2.915 0.680 3.085 0.805 ;
+        RECT 2.385 0.510 3.085 0.680 ;
+        RECT 2.385 0.370 2.555 0.510 ;
+        RECT 2.915 0.475 3.085 0.510 ;
+        RECT 3.335 0.095 3.505 0.805 ;
+      LAYER met1 ;
+        RECT 0.145 1.585 0.375 2.070 ;
+        RECT 1.905 1.725 2.195 2.210 ;
+        RECT 2.355 1.585 2.585 2.070 ;
+        RECT 3.275 1.725 3.565 2.210 ;
+        RECT 0.145 1.445 2.585 1.585 ;
+        RECT 0.145 1.420 0.375 1.445 ;
+        RECT 2.355 1.420 2.585 1.445 ;
+        RECT 1.095 1.260 1.745 1.305 ;
+        RECT 2.885 1.260 3.535 1.305 ;
+        RECT 1.095 1.120 3.535 1.260 ;
+        RECT 1.095 1.075 1.745 1.120 ;
+        RECT 2.885 1.075 3.535 1.120 ;
+        RECT 0.145 0.935 0.375 0.960 ;
+        RECT 2.355 0.935 2.585 0.960 ;
+        RECT 0.145 0.795 2.585 0.935 ;
+        RECT 0.145 0.310 0.375 0.795 ;
+        RECT 1.905 0.170 2.195 0.655 ;
+        RECT 2.355 0.310 2.585 0.795 ;
+        RECT 3.275 0.170 3.565 0.655 ;
+  END
+END MAJ3I_1
 MACRO MUX2_1
   CLASS CORE ;
   FOREIGN MUX2_1 ;
