@@ -168,6 +168,31 @@ endmodule
 `endcelldefine
 
 `celldefine
+module MAJ3I_1 (Y, A, B, C
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+    input B;
+    input C;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = !((A & B) | (A & C) | (B & C));
+    specify
+        (A -=> Y) = (0.3183, 0.1163);
+        (B -=> Y) = (0.3205, 0.1119);
+        (C -=> Y) = (0.2784, 0.1060);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module MUX2_1 (X, A0, A1, S
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
