@@ -14,7 +14,7 @@ from .netlist.spice import read_spice
 from .place.default import default_place, group_of
 from .primitives.library import CellLibrary
 from .route.router import default_route
-from .pins import find_landing, nearest_track, place_landings
+from .pins import find_landing, nearest_track, own_met1_at, place_landings
 from .row import fit_to_row, load_cells, paint_frame, power_routes
 from .schematic.xschem import netlist_schematic
 from .tech import load_tech
@@ -120,6 +120,9 @@ def add_ports(layout: Layout, frame_ports: dict) -> None:
         if not shapes:
             continue
         ports.append(Port(name, shapes[0].with_net(name), index, direction, POWER.get(name, "signal")))
+        if name in landings and layout.pin_met1:    # own met1 at the landing joins the pin (pins.own_met1_at)
+            ports += [Port(name, r.with_net(name), index, direction, "signal")
+                      for r in own_met1_at(layout, name, landings[name][0])]
     layout.port_shapes = ports
 
 

@@ -108,6 +108,15 @@ def find_landing(layout, net: str, extra: list[Rect] = (), step: int = 500) -> t
     return best[1], best[2]
 
 
+def own_met1_at(layout, net: str, land: Rect) -> list[Rect]:
+    """The net's own met1 when a router's landing on `land` would meet it (closer than met1.2): that met1 must
+    be part of the pin, or the LEF makes it an obstruction the landing may not touch. Empty otherwise."""
+    tech = layout.tech
+    own = [s for s in layout.all_shapes() if s.net == net and s.layer == "metal1"]
+    pads = landing_met1(tech, *land.centre)
+    return own if any(_gap(p, o) < tech.rule("met1.2") for p in pads for o in own) else []
+
+
 def place_landings(layout, nets: list[str]) -> dict[str, tuple[Rect, list[Rect]]]:
     """Landings for all signal pins: each pin in turn takes its nearest landing; if one is left without,
     the pins are tried in another order (a landing's li1 can shut out a neighbour's). Raises if no order

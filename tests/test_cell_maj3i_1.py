@@ -1,5 +1,6 @@
 """MAJ3I_1 passes LVS and simulation, and a layout with C and Y's labels swapped fails both; every pin has a
-landing, and A's comes from the li1 tail its hooks draw (without it, A is recorded unreachable)."""
+landing (B's under its own met1, which joins pin B), and A's comes from the li1 tail its hooks draw (without
+it, A is recorded unreachable)."""
 import json
 import shutil
 import subprocess
@@ -64,8 +65,10 @@ def test_every_pin_lands_on_a_site_centre(tmp_path, tech):
     assert rec["unreachable_pins"] == []
     site = tech.row["site_width"]
     for p in res.layout.port_shapes:
-        if p.use == "signal":
+        if p.use == "signal" and p.rect.layer == "locali":
             assert ((p.rect.x1 + p.rect.x2) // 2 - site // 2) % site == 0, p
+    # B lands under its own met1, which is therefore part of pin B; no other pin carries met1
+    assert {p.name for p in res.layout.port_shapes if p.use == "signal" and p.rect.layer == "metal1"} == {"B"}
 
 
 def test_without_the_tail_a_is_unreachable(tmp_path):

@@ -61,6 +61,9 @@ def test_committed_equals_regenerated(fresh, tech):
     assert L.macro_blocks(again)[cell] == _block(fresh, cell)
 
 
+PIN_MET1 = {("MAJ3I_1", "B")}     # B lands under its own met1 trunk (design/lucar_sc/MAJ3I_1.py)
+
+
 @needs_magic
 def test_every_cell_and_class(fresh):
     macros = L.parse_lef(fresh)
@@ -77,8 +80,9 @@ def test_every_cell_and_class(fresh):
             assert {r.layer for r in m.pins["VPB"].rects} == {"nwell"}
             assert {r.layer for r in m.pins["VNB"].rects} == {"pwell"}
         for p in m.pins.values():
-            if p.use == "SIGNAL":
-                assert {r.layer for r in p.rects} == {"li1"}, (name, p.name)
+            if p.use == "SIGNAL":   # li1, and met1 only where a cell's hooks set pin_met1 and the landing meets it
+                want = {"li1", "met1"} if (name, p.name) in PIN_MET1 else {"li1"}
+                assert {r.layer for r in p.rects} == want, (name, p.name)
     kinds = {c.kind: L.lef_class(c) for c in cells.values()}
     assert kinds.get("tap") == "CORE WELLTAP" and kinds.get("fill") == "CORE SPACER"
     assert {L.lef_class(c) for c in cells.values() if c.kind == "tie"} <= {"CORE TIEHIGH", "CORE TIELOW"}

@@ -165,3 +165,14 @@ def test_ports_only_rails_shorted_fails(cells, tmp_path):
     bad = good_and_bad(tmp_path, "TAP", mag_text=text)
     assert bad.details["mode"] == "ports"
     assert ["VGND", "VPWR"] in bad.details["layout_port_nets"]
+
+
+def test_port_with_several_labels_is_one_port_and_joined_ports_still_fail(tmp_path):
+    # B is labelled on li1 and on met1 (one port, twice in the .ext); Y and Z are two ports on one net
+    from lucar.checks.lvs import compare_ports, ext_port_nets
+    ext = tmp_path / "port_labels.ext"
+    ext.write_text('port "A" 1 0 0 34 34 li\nport "B" 2 100 0 134 34 li\nport "B" 2 80 40 160 70 m1\n'
+                   'port "Y" 3 200 0 234 34 li\nport "Z" 4 300 0 334 34 li\nequiv "Z" "Y"\n')
+    nets = ext_port_nets(ext)
+    assert nets.ports == ["A", "B", "Y", "Z"]
+    assert compare_ports(nets, ["A", "B", "Y", "Z"]) == ["ports joined in layout: Y Z"]

@@ -9,7 +9,8 @@ site centre, so no pad sits on a column with an mcon array or under another net'
   bare nser column on a site centre: A's pad, shared on the rail column, reaches along the middle line and
   down over that column to a landing in the n band, under the npar trunk and clear of the rail ties (the
   n rail column has its contact at the rail end for that).
-- B's first pad is on the first Y column of the middle strip; its met1 array stays clear of C's landing."""
+- B's first pad is on the first Y column of the middle strip; its met1 array stays clear of C's landing. B's
+  landing is on that pad, under its own met1, so the trunk is part of pin B (pin_met1) for a block router."""
 from lucar.geometry import Rect
 
 BREAK = 5300        # difftap.3 between strips needs 5200
@@ -21,6 +22,7 @@ Y_BREAK = 9700
 
 def beforePlace(layout):
     layout.place_xspace = [Y_BREAK, 0, 0, BREAK]
+    layout.pin_met1 = True      # B lands under its own trunk: the trunk is part of pin B, not an obstruction
 
 
 def afterPlace(layout):

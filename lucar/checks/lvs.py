@@ -97,8 +97,9 @@ def ext_port_nets(ext: Path) -> PortNets:
         if not words:
             continue
         names = [w.strip('"') for w in words[1:3]]
-        if words[0] == "port":
-            ports.append(names[0])
+        if words[0] == "port":     # a port with several labels (li1 landing and met1) is listed once each
+            if names[0] not in ports:
+                ports.append(names[0])
             find(names[0])
         elif words[0] in ("equiv", "merge"):
             parent[find(names[0])] = find(names[1])

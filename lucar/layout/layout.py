@@ -61,6 +61,7 @@ class Layout:
         self.row_cell = None            # the row template entry (design/<LIB>/cells.toml), if any
         self.library = None
         self.unreachable_pins: list[str] = []   # signal pins with no met1 landing a block router can reach
+        self.pin_met1 = False   # a pin's own met1 at its landing joins the pin (pins.own_met1_at); hooks opt in
 
     # ---- lookup
     def inst(self, name: str) -> Instance:

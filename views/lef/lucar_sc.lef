@@ -654,6 +654,14 @@ MACRO MAJ3I_1
       LAYER li1 ;
         RECT 1.525 1.105 1.695 1.275 ;
     END
+    PORT
+      LAYER met1 ;
+        RECT 1.325 1.075 1.975 1.305 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 3.325 1.075 3.975 1.305 ;
+    END
   END B
   PIN C
     DIRECTION INPUT ;
@@ -755,11 +763,7 @@ MACRO MAJ3I_1
         RECT 0.145 1.445 3.025 1.585 ;
         RECT 0.145 1.420 0.375 1.445 ;
         RECT 2.795 1.420 3.025 1.445 ;
-        RECT 1.325 1.260 1.975 1.305 ;
-        RECT 3.325 1.260 3.975 1.305 ;
-        RECT 1.325 1.120 3.975 1.260 ;
-        RECT 1.325 1.075 1.975 1.120 ;
-        RECT 3.325 1.075 3.975 1.120 ;
+        RECT 1.975 1.120 3.325 1.260 ;
         RECT 0.145 0.935 0.375 0.960 ;
         RECT 2.795 0.935 3.025 0.960 ;
         RECT 0.145 0.795 3.025 0.935 ;

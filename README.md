@@ -58,6 +58,8 @@ An exception names the cell and the hook. The API:
 - routing (beforeRoute): `layout.route(net, layer, track=y)`: one horizontal trunk joining every terminal of
   the net; on `locali` the access shapes are extended to it, on `metal1` each access gets a 2x1 or 1x2 mcon array.
 - raw geometry, only where no API fits: `layout.add_shape(Rect(layer, x1, y1, x2, y2, net))`
+- pins (beforePlace): `layout.pin_met1 = True` makes a signal's own met1 part of its pin when the landing meets
+  it (closer than met1.2), so the LEF does not turn that met1 into an obstruction a router may not touch
 
 ## Layout of the tree (the flow, in order)
 
