@@ -84,15 +84,38 @@ def rail_tie(tech, x: int, net: str) -> list[Rect]:
     return [li, *cuts, m1]
 
 
+def side_tie(tech, col: Rect, net: str, side: str) -> list[Rect]:
+    """li1 -> met1 on a rail-net column by a 1x2 mcon array lying along the rail, beside the column (to its
+    "left" or "right"), half of ct.2 from the rail line as in rail_tie. Its li1 ends one mcon from the rail line
+    where rail_tie's ends two mcons and a space away, which leaves room for an li1 strip above it in the band."""
+    row, c = tech.row, tech.cuts["viali"]
+    h, g = row["height"], c.space // 2
+    span = 2 * c.size + c.space
+    x1 = col.x1 if side == "right" else col.x2 - span
+    y1 = g if net == "VGND" else h - g - c.size
+    cuts = [Rect("viali", x1, y1, x1 + c.size, y1 + c.size, net),
+            Rect("viali", x1 + span - c.size, y1, x1 + span, y1 + c.size, net)]
+    li = Rect("locali", x1, y1, x1 + span, y1 + c.size, net)
+    # met1.5 on the two ends, met1.4 at the inner edge, the rail on the fourth side (see rail_tie)
+    m1 = (Rect("metal1", x1 - c.top_end, 0, x1 + span + c.top_end, y1 + c.size + c.top_side, net) if net == "VGND" else
+          Rect("metal1", x1 - c.top_end, y1 - c.top_side, x1 + span + c.top_end, h, net))
+    return [li, *cuts, m1]
+
+
 def power_routes(layout) -> None:
-    """Every source contact column on VGND / VPWR is tied to its met1 rail (see rail_tie)."""
+    """Every source contact column on VGND / VPWR is tied to its met1 rail (see rail_tie), or beside it where
+    a hook asked for it (`layout.side_ties`: (instance, pin) -> "left" / "right", see side_tie)."""
     from .layout.layout import Route
+    sides = {a.centre[0]: side for (i, p), side in layout.side_ties.items()
+             for a in layout.inst(i).access(p)}
     for net in ("VGND", "VPWR"):
         route = Route(net)
         for inst, pin in layout.terminals(net):
             for a in inst.access(pin):
                 if a.layer == "locali" and pin in ("S", "D"):
-                    li, *cuts, m1 = rail_tie(layout.tech, a.centre[0], net)
+                    side = sides.get(a.centre[0])
+                    li, *cuts, m1 = (side_tie(layout.tech, a, net, side) if side else
+                                     rail_tie(layout.tech, a.centre[0], net))
                     route.rects += [Rect("locali", a.x1, min(a.y1, li.y1), a.x2, max(a.y2, li.y2), net), li, m1]
                     route.cuts += cuts
         if route.rects:

@@ -31,6 +31,7 @@ class RouteRequest:
     track: int | None = None     # y of a horizontal trunk; None lets the router choose
     array: str = "auto"          # cut arrays: "vertical" (2x1), "horizontal" (1x2) or "auto" (along each access)
     terminals: tuple = ()        # (instance, pin) pairs to join; empty = every terminal of the net
+    arrays: tuple = ()           # ((instance, pin), orientation) pairs overriding `array` for those terminals
 
 
 class Layout:
@@ -61,6 +62,7 @@ class Layout:
         self.row_cell = None            # the row template entry (design/<LIB>/cells.toml), if any
         self.library = None
         self.unreachable_pins: list[str] = []   # signal pins with no met1 landing a block router can reach
+        self.side_ties: dict[tuple[str, str], str] = {}    # rail-net columns tied beside, not on, the column
 
     # ---- lookup
     def inst(self, name: str) -> Instance:
@@ -127,19 +129,24 @@ class Layout:
 
     # ---- routing API for hooks
     def route(self, net: str, layer: str = "metal1", track: int | None = None, array: str = "auto",
-              terminals: list[tuple[str, str]] | None = None) -> None:
+              terminals: list[tuple[str, str]] | None = None,
+              arrays: dict[tuple[str, str], str] | None = None) -> None:
         """Ask the router to join the terminals of `net` with one horizontal trunk on `layer`: all of them, or
-        the (instance, pin) pairs given, so that one net can be joined in parts on different layers."""
-        for inst, pin in terminals or ():
+        the (instance, pin) pairs given, so that one net can be joined in parts on different layers.
+        `arrays` gives some terminals a cut-array orientation other than `array`."""
+        arrays = dict(arrays or {})
+        for inst, pin in [*(terminals or ()), *arrays]:
             if self.inst(inst).nets.get(pin) != net:
                 raise PlacementError(f"cell {self.name}: net {net}: {inst}.{pin} is not on this net")
-        if array not in ("auto", "vertical", "horizontal"):
-            raise PlacementError(f"cell {self.name}: net {net}: cut array {array!r} is not auto, vertical or horizontal")
+        for a in (array, *arrays.values()):
+            if a not in ("auto", "vertical", "horizontal"):
+                raise PlacementError(f"cell {self.name}: net {net}: cut array {a!r} is not auto, vertical or horizontal")
         if not self.terminals(net):
             raise PlacementError(f"cell {self.name}: route request for net {net!r}, which no instance uses")
         if layer not in self.tech.routing_layers:
             raise PlacementError(f"cell {self.name}: net {net}: {layer!r} is not a routing layer")
-        self.route_requests.append(RouteRequest(net, layer, track, array, tuple(terminals or ())))
+        self.route_requests.append(RouteRequest(net, layer, track, array, tuple(terminals or ()),
+                                                tuple(arrays.items())))
 
     def add_shape(self, rect: Rect) -> None:
         """Raw geometry, for what no API expresses."""

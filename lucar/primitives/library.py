@@ -68,7 +68,8 @@ class CellLibrary:
         p = view.params
         if "kind" not in p:
             raise PlacementError(f"{view.name} is not a primitive device; it cannot be reshaped")
-        spec = MosSpec(p["kind"], int(p["w"]), int(p["l"]), int(p["nf"]), p["pad"], p["s"], p["d"])
+        spec = MosSpec(p["kind"], int(p["w"]), int(p["l"]), int(p["nf"]), p["pad"], p["s"], p["d"],
+                       int(p.get("pad_dx", 0)))
         return self.mosfet(replace(spec, **changes))
 
     def _find_record(self, name: str) -> dict | None:

@@ -28,11 +28,14 @@ class MosSpec:
     pad: str = "gate"  # gate contact over the gate(s), or on the "left" / "right" contact column
     s: str = "full"    # source contacts: "full" column, one at the "inner" (middle-line) or "outer" (rail) end, "none"
     d: str = "full"    # drain contacts, the same choices
+    pad_dx: int = 0    # gate contact moved this far along the middle line (e.g. past a run end); poly joins it
 
     def name(self) -> str:
         dev = "nfet" if self.kind == "n" else "pfet_hvt"
         opts = "".join(f"_{k}{v}" for k, v in (("pad", self.pad), ("s", self.s), ("d", self.d))
                        if v != MosSpec.__dataclass_fields__[k].default)
+        if self.pad_dx:
+            opts += f"_dx{'m' if self.pad_dx < 0 else ''}{abs(self.pad_dx)}"
         return f"lucar_{dev}_w{self.w}_l{self.l}_nf{self.nf}{opts}"
 
 
@@ -98,7 +101,10 @@ def make_mosfet(spec: MosSpec, tech) -> CellView:
     shapes: list[Rect] = []
     access: dict[str, list[Rect]] = {"D": [], "S": [], "G": []}
     gxs = [P // 2 + i * P for i in range(spec.nf)]
+    if spec.pad_dx % tech.grid:
+        raise GeometryError(f"{what}: pad_dx={spec.pad_dx} A is off the {tech.grid} A grid")
     pcs = {"gate": gxs, "left": [gxs[0] - P // 2], "right": [gxs[-1] + P // 2]}[spec.pad]
+    pcs = [x + spec.pad_dx for x in pcs]
     g_lo, g_hi = (d_bot - r("poly.8"), gate_y) if spec.kind == "n" else (gate_y, d_top + r("poly.8"))
     for i in range(spec.nf + 1):
         pin = "S" if i % 2 == 0 else "D"
@@ -136,7 +142,9 @@ def make_mosfet(spec: MosSpec, tech) -> CellView:
         shapes.append(li)
         shapes.extend(cut.with_net(pin) for cut in cuts)
         access[pin].append(li)
+    params = {"kind": spec.kind, "w": str(spec.w), "l": str(spec.l), "nf": str(spec.nf),
+              "pad": spec.pad, "s": spec.s, "d": spec.d}
+    if spec.pad_dx:         # only when used, so records of cells without it stay as they were
+        params["pad_dx"] = str(spec.pad_dx)
     return CellView(name=spec.name(), width=width, height=band, pins=PINS, shapes=tuple(shapes),
-                    access={k: tuple(v) for k, v in access.items()}, flatten=True,
-                    params={"kind": spec.kind, "w": str(spec.w), "l": str(spec.l), "nf": str(spec.nf),
-                            "pad": spec.pad, "s": spec.s, "d": spec.d})
+                    access={k: tuple(v) for k, v in access.items()}, flatten=True, params=params)

@@ -116,8 +116,10 @@ def route_request(layout, req: RouteRequest) -> Route:
         raise RouteError(f"cell {layout.name}: net {req.net}: routing on {req.layer} is not supported yet")
     cut = tech.cut_between("locali", "metal1")
     pads = []
+    orient = {a: o for (i, p), o in req.arrays for a in layout.inst(i).access(p)}
     for a in access:
-        vertical = a.height >= a.width if req.array == "auto" else req.array == "vertical"
+        mode = orient.get(a, req.array)
+        vertical = a.height >= a.width if mode == "auto" else mode == "vertical"
         need = cut.size + 2 * cut.bottom_side
         if (a.width if vertical else a.height) < need:
             raise RouteError(f"cell {layout.name}: net {req.net}: access shape at "

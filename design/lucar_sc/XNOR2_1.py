@@ -1,0 +1,22 @@
+"""XNOR2_1, Y = !(A ^ B) = !((A | B) & nand), nand = !(A & B): OAI21 on NAND2, 10 transistors.
+The XOR2_1 form with the bands exchanged (see XOR2_1.py):
+n: Y -nand- pm -B- VGND -A- pm | nand -A- nn -B- VGND     (nn bare)
+p: Y -nand- VPWR -B- m -A- Y | VPWR -A- nand -B- VPWR     (m bare)"""
+import importlib.util
+from pathlib import Path
+
+_spec = importlib.util.spec_from_file_location("lucar_xor2_form", Path(__file__).with_name("XOR2_1.py"))
+_form = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(_form)
+
+
+def beforePlace(layout):
+    _form.beforePlace(layout)
+
+
+def afterPlace(layout):
+    _form.form_place(layout, "2", "1")
+
+
+def beforeRoute(layout):
+    _form.form_route(layout, "2", "1", "Y", "nand")
