@@ -1196,4 +1196,230 @@ MACRO TIELO
         RECT 0.115 0.170 0.405 0.655 ;
   END
 END TIELO
+MACRO XNOR2_1
+  CLASS CORE ;
+  FOREIGN XNOR2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE lucar_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.384000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 1.105 2.615 1.275 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.384000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.105 1.235 1.275 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.496600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.355 0.775 0.525 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.210 3.680 2.550 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.170 3.680 0.170 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 3.870 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.585 1.615 0.755 2.160 ;
+        RECT 1.005 2.115 1.535 2.285 ;
+        RECT 1.005 1.830 1.175 2.115 ;
+        RECT 1.845 1.615 2.015 2.160 ;
+        RECT 0.165 1.275 0.335 1.455 ;
+        RECT 0.585 1.445 2.015 1.615 ;
+        RECT 2.365 1.490 2.535 2.285 ;
+        RECT 0.085 1.105 0.415 1.275 ;
+        RECT 0.165 0.925 0.335 1.105 ;
+        RECT 0.585 0.525 0.755 1.445 ;
+        RECT 1.035 1.105 1.065 1.275 ;
+        RECT 1.235 1.105 1.565 1.275 ;
+        RECT 1.765 1.105 2.445 1.275 ;
+        RECT 2.785 0.935 2.955 2.160 ;
+        RECT 3.205 1.755 3.375 2.285 ;
+        RECT 3.205 1.275 3.375 1.455 ;
+        RECT 3.125 1.105 3.455 1.275 ;
+        RECT 1.005 0.765 2.015 0.935 ;
+        RECT 1.005 0.605 1.175 0.765 ;
+        RECT 1.845 0.605 2.015 0.765 ;
+        RECT 2.365 0.765 2.955 0.935 ;
+        RECT 3.205 0.925 3.375 1.105 ;
+        RECT 0.585 0.355 0.605 0.525 ;
+        RECT 0.585 0.255 0.755 0.355 ;
+        RECT 1.425 0.265 1.595 0.575 ;
+        RECT 1.425 0.095 1.955 0.265 ;
+        RECT 2.365 0.255 2.535 0.765 ;
+        RECT 3.205 0.095 3.375 0.625 ;
+      LAYER met1 ;
+        RECT 0.945 2.085 1.595 2.210 ;
+        RECT 2.305 1.725 2.595 2.210 ;
+        RECT 2.755 1.585 2.985 2.070 ;
+        RECT 3.145 1.725 3.435 2.210 ;
+        RECT 0.135 1.445 2.985 1.585 ;
+        RECT 0.135 0.865 0.365 1.445 ;
+        RECT 2.755 1.420 2.985 1.445 ;
+        RECT 0.975 0.935 1.625 1.305 ;
+        RECT 3.175 0.935 3.405 1.515 ;
+        RECT 0.975 0.795 3.405 0.935 ;
+        RECT 1.365 0.170 2.015 0.295 ;
+        RECT 3.145 0.170 3.435 0.655 ;
+  END
+END XNOR2_1
+MACRO XOR2_1
+  CLASS CORE ;
+  FOREIGN XOR2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE lucar_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.369000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.445 1.105 2.615 1.275 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.369000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.065 1.105 1.235 1.275 ;
+    END
+  END B
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.501800 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.405 0.775 0.575 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.210 3.680 2.550 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.170 3.680 0.170 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 3.870 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.165 1.275 0.335 1.455 ;
+        RECT 0.085 1.105 0.415 1.275 ;
+        RECT 0.165 0.925 0.335 1.105 ;
+        RECT 0.585 0.935 0.755 2.160 ;
+        RECT 1.425 2.115 1.955 2.285 ;
+        RECT 1.425 1.830 1.595 2.115 ;
+        RECT 1.005 1.615 1.175 1.820 ;
+        RECT 1.845 1.615 2.015 1.820 ;
+        RECT 1.005 1.445 2.015 1.615 ;
+        RECT 2.365 1.615 2.535 2.160 ;
+        RECT 3.205 1.755 3.375 2.285 ;
+        RECT 2.365 1.445 2.955 1.615 ;
+        RECT 1.035 1.105 1.065 1.275 ;
+        RECT 1.235 1.105 1.565 1.275 ;
+        RECT 1.765 1.105 2.445 1.275 ;
+        RECT 0.585 0.765 2.015 0.935 ;
+        RECT 0.585 0.575 0.755 0.765 ;
+        RECT 0.585 0.405 0.605 0.575 ;
+        RECT 0.585 0.255 0.755 0.405 ;
+        RECT 1.005 0.265 1.175 0.575 ;
+        RECT 1.005 0.095 1.535 0.265 ;
+        RECT 1.845 0.255 2.015 0.765 ;
+        RECT 2.365 0.095 2.535 0.805 ;
+        RECT 2.785 0.370 2.955 1.445 ;
+        RECT 3.205 1.275 3.375 1.455 ;
+        RECT 3.125 1.105 3.455 1.275 ;
+        RECT 3.205 0.925 3.375 1.105 ;
+        RECT 3.205 0.095 3.375 0.675 ;
+      LAYER met1 ;
+        RECT 1.365 2.085 2.015 2.210 ;
+        RECT 3.145 1.725 3.435 2.210 ;
+        RECT 0.135 0.935 0.365 1.515 ;
+        RECT 0.975 1.445 3.405 1.585 ;
+        RECT 0.975 1.075 1.625 1.445 ;
+        RECT 2.755 0.935 2.985 0.960 ;
+        RECT 0.135 0.795 2.985 0.935 ;
+        RECT 3.175 0.865 3.405 1.445 ;
+        RECT 0.945 0.170 1.595 0.295 ;
+        RECT 2.305 0.170 2.595 0.655 ;
+        RECT 2.755 0.310 2.985 0.795 ;
+        RECT 3.145 0.170 3.435 0.655 ;
+  END
+END XOR2_1
 END LIBRARY
