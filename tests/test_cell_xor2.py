@@ -1,0 +1,87 @@
+"""XOR2_1 / XNOR2_1 and the core options they use: a gate contact moved along the middle line (pad_dx),
+per-terminal cut-array orientation, and rail ties lying along the rail beside their column. Without the
+side ties, the li1 strips over the rail columns break li.3 in both decks (the 0.03 um the ties leave)."""
+import shutil
+import subprocess
+
+import pytest
+
+from conftest import ROOT, needs
+from lucar.checks.drc import Library, check_cell
+from lucar.flow import Options, sch2mag
+from lucar.primitives.mosfet import MosSpec, make_mosfet
+from lucar.row import rail_tie, side_tie
+from lucar.geometry import Rect
+from lucar.views.gds import write_cell_gds
+
+LIB = "lucar_sc"
+
+
+def test_pad_dx_moves_the_gate_contact_and_poly_joins_it(tech):
+    plain = make_mosfet(MosSpec("n", 6500, 1500, 1, "left"), tech)
+    moved = make_mosfet(MosSpec("n", 6500, 1500, 1, "left", pad_dx=-4200), tech)
+    pc = lambda v: [s for s in v.shapes if s.layer == "polycont"][0]
+    assert pc(moved).x1 == pc(plain).x1 - 4200 and pc(moved).y1 == pc(plain).y1
+    assert moved.access["G"][0].centre[0] == plain.access["G"][0].centre[0] - 4200
+    gate = [s for s in moved.shapes if s.layer == "poly" and s.height < 5000 and s.width > 2000][0]
+    assert gate.x1 <= pc(moved).x1 and gate.x2 >= 2100 + 750      # one poly piece from the contact to the gate
+    assert "pad_dx" in moved.params and "pad_dx" not in plain.params
+    assert moved.name != plain.name
+    with pytest.raises(Exception, match="grid"):
+        make_mosfet(MosSpec("n", 6500, 1500, 1, "left", pad_dx=-4225), tech)
+
+
+@pytest.mark.parametrize("net", ["VGND", "VPWR"])
+def test_side_tie_lies_along_the_rail_and_ends_lower_than_rail_tie(tech, net):
+    h, col = tech.row["height"], Rect("locali", 10050, 2450, 11750, 5750, net)
+    li, *cuts, m1 = side_tie(tech, col, net, "right")
+    li0 = rail_tie(tech, col.centre[0], net)[0]
+    g = tech.rule("ct.2") // 2
+    assert len(cuts) == 2 and cuts[0].y1 == cuts[1].y1 and cuts[1].x1 - cuts[0].x2 == tech.rule("ct.2")
+    assert li.x1 == col.x1 and li.height == tech.rule("ct.1")
+    if net == "VGND":
+        assert li.y1 == g and li.y2 < li0.y2 and m1.y1 == 0
+    else:
+        assert li.y2 == h - g and li.y1 > li0.y1 and m1.y2 == h
+    left = side_tie(tech, col, net, "left")[0]
+    assert left.x2 == col.x2
+
+
+def copy_design(tmp_path, cell, edit=lambda s: s):
+    d = tmp_path / "design" / LIB
+    d.mkdir(parents=True)
+    src = ROOT / "design" / LIB
+    for f in ("cells.toml", f"{cell}.sch", f"{cell}.toml", "XOR2_1.py"):
+        shutil.copy(src / f, d)
+    (d / f"{cell}.py").write_text(edit((src / f"{cell}.py").read_text()))
+    return tmp_path / "design"
+
+
+@needs["xschem"]
+def test_b_gets_one_flat_and_one_upright_array(tmp_path):
+    res = sch2mag(LIB, "XOR2_1", Options(design_dir=copy_design(tmp_path, "XOR2_1"), build_dir=tmp_path / "b",
+                                         check_connectivity=True))
+    cuts = [c for r in res.layout.routes if r.net == "B" for c in r.cuts if c.layer == "viali"]
+    pairs = [cuts[i:i + 2] for i in range(0, len(cuts), 2)]
+    assert sorted(a.y1 == b.y1 for a, b in pairs) == [False, True]       # one 2x1 and one 1x2
+    assert res.layout.unreachable_pins == []
+
+
+@needs["xschem"]
+@needs["magic"]
+@needs["klayout"]
+@pytest.mark.parametrize("cell", ["XOR2_1", "XNOR2_1"])
+def test_ties_on_the_columns_break_li3(tmp_path, tech, cell):
+    """The same cell with its rail ties back on the rail columns: li.3 fails in both decks."""
+    subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, check=True, capture_output=True)
+    edit = lambda s: s.replace("    layout.side_ties = {", "    _unused = {")
+    design = copy_design(tmp_path, cell, edit)
+    if cell == "XNOR2_1":
+        (design / LIB / "XOR2_1.py").write_text(edit((design / LIB / "XOR2_1.py").read_text()))
+    res = sch2mag(LIB, cell, Options(design_dir=design, build_dir=tmp_path / "b"))
+    gds = write_cell_gds(res.mag, tmp_path / "gds" / f"{cell}.gds", kind="logic", tech=tech)
+    lib = Library(LIB, ROOT / "build", ROOT / "design")
+    tap = lib.tap()
+    bad = check_cell(cell, gds, tap, lib.gds(tap), tmp_path, tech=tech)
+    magic_li3 = sum(n for m, n in bad.magic.rules.items() if m.endswith("(li.3)"))
+    assert bad.klayout.rules.get("li.3", 0) > 0 and magic_li3 > 0, bad.line()
