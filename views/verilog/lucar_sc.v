@@ -310,3 +310,53 @@ module TIELO (LO
     assign LO = 1'b0;
 endmodule
 `endcelldefine
+
+`celldefine
+module XNOR2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = !(A ^ B);
+    specify
+        if (((B == 1'b1))) (A +=> Y) = (0.1787, 0.1715);
+        if (((B == 1'b0))) (A -=> Y) = (0.2892, 0.0925);
+        if (((A == 1'b1))) (B +=> Y) = (0.1827, 0.1976);
+        if (((A == 1'b0))) (B -=> Y) = (0.3059, 0.0946);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module XOR2_1 (X, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign X = A ^ B;
+    specify
+        if (((B == 1'b0))) (A +=> X) = (0.2817, 0.2173);
+        if (((B == 1'b1))) (A -=> X) = (0.2781, 0.0890);
+        if (((A == 1'b0))) (B +=> X) = (0.2784, 0.2337);
+        if (((A == 1'b1))) (B -=> X) = (0.3013, 0.0910);
+    endspecify
+endmodule
+`endcelldefine
