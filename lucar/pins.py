@@ -76,6 +76,8 @@ def find_landing(layout, net: str, extra: list[Rect] = (), step: int = 500) -> t
     own_m1 = [s for s in shapes if s.net == net and s.layer == "metal1"]
     li_other = [s for s in shapes if s.layer == "locali" and s.net != net]
     m1_other = [s for s in shapes if s.layer == "metal1" and s.net != net]
+    if layout.landings_clear_own_met1:      # the LEF pin is the li1 landing alone; the net's met1 is OBS
+        m1_other, own_m1 = m1_other + own_m1, []
     if not own:
         raise LucarError(f"cell {layout.name}: pin {net} has no li1 shape")
     _, _, w, h = layout.box

@@ -1,7 +1,7 @@
 """XNOR2_1, Y = !(A ^ B) = !((A | B) & nand), nand = !(A & B): OAI21 on NAND2, 10 transistors.
 The XOR2_1 form with the bands exchanged (see XOR2_1.py):
 n: Y -nand- pm -B- VGND -A- pm | nand -A- nn -B- VGND     (nn bare)
-p: Y -nand- VPWR -B- m -A- Y | VPWR -A- nand -B- VPWR     (m bare)"""
+p: Y -nand- VPWR -B- m -A- Y | nand -A- VPWR -B- nand     (m bare)"""
 import importlib.util
 from pathlib import Path
 

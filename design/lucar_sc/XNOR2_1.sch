@@ -47,8 +47,8 @@ C {devices/lab_pin.sym} 920 70 0 0 {name=l_MD1_D sig_type=std_logic lab=nn}
 C {devices/lab_pin.sym} 880 100 0 1 {name=l_MD1_G sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l_MD1_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -100 0 0 {name=MD2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -130 0 0 {name=l_MD2_S sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 920 -70 0 0 {name=l_MD2_D sig_type=std_logic lab=nand}
+C {devices/lab_pin.sym} 920 -130 0 0 {name=l_MD2_S sig_type=std_logic lab=nand}
+C {devices/lab_pin.sym} 920 -70 0 0 {name=l_MD2_D sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 880 -100 0 1 {name=l_MD2_G sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l_MD2_B sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=ME1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 1220 70 0 0 {name=l_ME1_D sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 1180 100 0 1 {name=l_ME1_G sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l_ME1_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -100 0 0 {name=ME2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 0 {name=l_ME2_S sig_type=std_logic lab=nand}
-C {devices/lab_pin.sym} 1220 -70 0 0 {name=l_ME2_D sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l_ME2_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=l_ME2_D sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 1180 -100 0 1 {name=l_ME2_G sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1220 -100 0 0 {name=l_ME2_B sig_type=std_logic lab=VPB}

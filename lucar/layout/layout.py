@@ -31,7 +31,7 @@ class RouteRequest:
     track: int | None = None     # y of a horizontal trunk; None lets the router choose
     array: str = "auto"          # cut arrays: "vertical" (2x1), "horizontal" (1x2) or "auto" (along each access)
     terminals: tuple = ()        # (instance, pin) pairs to join; empty = every terminal of the net
-    arrays: tuple = ()           # ((instance, pin), orientation) pairs overriding `array` for those terminals
+    arrays: tuple = ()           # ((instance, pin), orientation) pairs overriding `array`; also "slide" (2x1)
 
 
 class Layout:
@@ -63,6 +63,7 @@ class Layout:
         self.library = None
         self.unreachable_pins: list[str] = []   # signal pins with no met1 landing a block router can reach
         self.side_ties: dict[tuple[str, str], str] = {}    # rail-net columns tied beside, not on, the column
+        self.landings_clear_own_met1 = False    # pin landings keep met1.2 from the pin's own met1 too
 
     # ---- lookup
     def inst(self, name: str) -> Instance:
@@ -133,13 +134,14 @@ class Layout:
               arrays: dict[tuple[str, str], str] | None = None) -> None:
         """Ask the router to join the terminals of `net` with one horizontal trunk on `layer`: all of them, or
         the (instance, pin) pairs given, so that one net can be joined in parts on different layers.
-        `arrays` gives some terminals a cut-array orientation other than `array`."""
+        `arrays` gives some terminals a cut-array orientation other than `array`; "slide" is a 2x1 array that
+        moves along an access shorter than itself toward the trunk, as far as it still covers the access."""
         arrays = dict(arrays or {})
         for inst, pin in [*(terminals or ()), *arrays]:
             if self.inst(inst).nets.get(pin) != net:
                 raise PlacementError(f"cell {self.name}: net {net}: {inst}.{pin} is not on this net")
         for a in (array, *arrays.values()):
-            if a not in ("auto", "vertical", "horizontal"):
+            if a not in ("auto", "vertical", "horizontal", "slide"):
                 raise PlacementError(f"cell {self.name}: net {net}: cut array {a!r} is not auto, vertical or horizontal")
         if not self.terminals(net):
             raise PlacementError(f"cell {self.name}: route request for net {net!r}, which no instance uses")

@@ -119,7 +119,7 @@ def route_request(layout, req: RouteRequest) -> Route:
     orient = {a: o for (i, p), o in req.arrays for a in layout.inst(i).access(p)}
     for a in access:
         mode = orient.get(a, req.array)
-        vertical = a.height >= a.width if mode == "auto" else mode == "vertical"
+        vertical = a.height >= a.width if mode == "auto" else mode in ("vertical", "slide")
         need = cut.size + 2 * cut.bottom_side
         if (a.width if vertical else a.height) < need:
             raise RouteError(f"cell {layout.name}: net {req.net}: access shape at "
@@ -128,6 +128,8 @@ def route_request(layout, req: RouteRequest) -> Route:
         if vertical:    # the array sits on the access where it can, nearest the trunk; met1 joins it to the trunk
             long_half = (2 * cut.size + cut.space) // 2
             lo, hi = a.y1 + long_half, a.y2 - long_half
+            if mode == "slide" and lo > hi:     # a short access: the array slides toward the trunk, still over it
+                lo, hi = _snap(a.y2 - long_half, tech.grid), _snap(a.y1 + long_half, tech.grid)
             cy = min(max(track, lo), hi) if lo <= hi else _snap(a.centre[1], tech.grid)
             cy = _in_band(layout, a, cy, long_half, long_half + cut.top_end)
         else:
