@@ -1,5 +1,6 @@
 """XOR2_1 / XNOR2_1 and the core options they use: a gate contact moved along the middle line (pad_dx),
-per-terminal cut-array orientation, and rail ties lying along the rail beside their column. Without the
+per-terminal cut-array orientation (and the "slide" 2x1 array), rail ties lying along the rail beside their
+column, and pin landings clear of the pin's own met1. Without the
 side ties, the li1 strips over the rail columns break li.3 in both decks (the 0.03 um the ties leave)."""
 import shutil
 import subprocess
@@ -12,6 +13,7 @@ from lucar.flow import Options, sch2mag
 from lucar.primitives.mosfet import MosSpec, make_mosfet
 from lucar.row import rail_tie, side_tie
 from lucar.geometry import Rect
+from lucar.pins import landing_met1
 from lucar.views.gds import write_cell_gds
 
 LIB = "lucar_sc"
@@ -64,21 +66,33 @@ def test_b_gets_one_flat_and_one_upright_array(tmp_path):
     cuts = [c for r in res.layout.routes if r.net == "B" for c in r.cuts if c.layer == "viali"]
     pairs = [cuts[i:i + 2] for i in range(0, len(cuts), 2)]
     assert sorted(a.y1 == b.y1 for a, b in pairs) == [False, True]       # one 2x1 and one 1x2
+    upright = [p for p in pairs if p[0].y1 != p[1].y1][0]
+    pad = res.layout.inst("XME1").access("G")[0]
+    mid = (upright[0].y1 + upright[1].y2) // 2
+    assert mid > pad.centre[1] and upright[0].y1 < pad.y2 and upright[1].y2 > pad.y1    # slid up, still over it
     assert res.layout.unreachable_pins == []
+    # every landing keeps met1.2 from all of the cell's met1, its own net's too
+    m1 = [s for s in res.layout.all_shapes() if s.layer == "metal1"]
+    for p in res.layout.port_shapes:
+        if p.use == "signal":
+            x, y = p.rect.centre
+            assert any(all(max(o.x1 - q.x2, q.x1 - o.x2, o.y1 - q.y2, q.y1 - o.y2) >= 1400 for o in m1)
+                       for q in landing_met1(res.layout.tech, x, y)), p.name
 
 
 @needs["xschem"]
 @needs["magic"]
 @needs["klayout"]
-@pytest.mark.parametrize("cell", ["XOR2_1", "XNOR2_1"])
-def test_ties_on_the_columns_break_li3(tmp_path, tech, cell):
-    """The same cell with its rail ties back on the rail columns: li.3 fails in both decks."""
+@pytest.mark.parametrize("cell, net", [("XOR2_1", "VGND"), ("XNOR2_1", "VPWR")])
+def test_a_tie_on_the_column_breaks_li3(tmp_path, tech, cell, net):
+    """The same cell with the li1 of a rail_tie added on c1, under the output strip: li.3 fails in both decks."""
+    hook = ("\nfrom lucar.row import rail_tie as _rail_tie\n"
+            "def afterRoute(layout):\n"
+            f"    col = layout.inst('XMA1').access('D')[0] if '{net}' == 'VGND' else layout.inst('XMA2').access('D')[0]\n"
+            f"    layout.add_shape(_rail_tie(layout.tech, col.centre[0], '{net}')[0])\n")
+    design = copy_design(tmp_path, cell, lambda s: s + hook)
     subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, check=True, capture_output=True)
-    edit = lambda s: s.replace("    layout.side_ties = {", "    _unused = {")
-    design = copy_design(tmp_path, cell, edit)
-    if cell == "XNOR2_1":
-        (design / LIB / "XOR2_1.py").write_text(edit((design / LIB / "XOR2_1.py").read_text()))
-    res = sch2mag(LIB, cell, Options(design_dir=design, build_dir=tmp_path / "b"))
+    res = sch2mag(LIB, cell, Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
     gds = write_cell_gds(res.mag, tmp_path / "gds" / f"{cell}.gds", kind="logic", tech=tech)
     lib = Library(LIB, ROOT / "build", ROOT / "design")
     tap = lib.tap()
