@@ -1209,7 +1209,7 @@ MACRO XNOR2_1
     ANTENNAGATEAREA 0.384000 ;
     PORT
       LAYER li1 ;
-        RECT 2.445 1.105 2.615 1.275 ;
+        RECT 1.985 1.105 2.155 1.275 ;
     END
   END A
   PIN B
@@ -1218,7 +1218,7 @@ MACRO XNOR2_1
     ANTENNAGATEAREA 0.384000 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.105 1.235 1.275 ;
+        RECT 3.365 0.755 3.535 0.925 ;
     END
   END B
   PIN Y
@@ -1272,41 +1272,42 @@ MACRO XNOR2_1
         RECT 1.845 1.615 2.015 2.160 ;
         RECT 0.165 1.275 0.335 1.455 ;
         RECT 0.585 1.445 2.015 1.615 ;
-        RECT 2.365 1.490 2.535 2.285 ;
+        RECT 2.365 1.615 2.535 2.160 ;
+        RECT 2.785 2.115 3.315 2.285 ;
+        RECT 2.785 1.830 2.955 2.115 ;
+        RECT 3.205 1.615 3.375 1.820 ;
+        RECT 2.365 1.445 3.375 1.615 ;
         RECT 0.085 1.105 0.415 1.275 ;
         RECT 0.165 0.925 0.335 1.105 ;
         RECT 0.585 0.525 0.755 1.445 ;
-        RECT 1.035 1.105 1.065 1.275 ;
-        RECT 1.235 1.105 1.565 1.275 ;
-        RECT 1.765 1.105 2.445 1.275 ;
-        RECT 2.785 0.935 2.955 2.160 ;
-        RECT 3.205 1.755 3.375 2.285 ;
-        RECT 3.205 1.275 3.375 1.455 ;
-        RECT 3.125 1.105 3.455 1.275 ;
+        RECT 1.035 1.105 1.565 1.275 ;
+        RECT 1.765 1.105 1.985 1.275 ;
         RECT 1.005 0.765 2.015 0.935 ;
         RECT 1.005 0.605 1.175 0.765 ;
         RECT 1.845 0.605 2.015 0.765 ;
-        RECT 2.365 0.765 2.955 0.935 ;
-        RECT 3.205 0.925 3.375 1.105 ;
         RECT 0.585 0.355 0.605 0.525 ;
         RECT 0.585 0.255 0.755 0.355 ;
         RECT 1.425 0.265 1.595 0.575 ;
         RECT 1.425 0.095 1.955 0.265 ;
-        RECT 2.365 0.255 2.535 0.765 ;
-        RECT 3.205 0.095 3.375 0.625 ;
+        RECT 2.365 0.255 2.535 1.445 ;
+        RECT 2.915 1.105 3.245 1.275 ;
+        RECT 2.995 0.925 3.165 1.105 ;
+        RECT 2.995 0.755 3.365 0.925 ;
+        RECT 2.995 0.745 3.165 0.755 ;
+        RECT 3.205 0.265 3.375 0.575 ;
+        RECT 2.845 0.095 3.375 0.265 ;
       LAYER met1 ;
         RECT 0.945 2.085 1.595 2.210 ;
-        RECT 2.305 1.725 2.595 2.210 ;
-        RECT 2.755 1.585 2.985 2.070 ;
-        RECT 3.145 1.725 3.435 2.210 ;
-        RECT 0.135 1.445 2.985 1.585 ;
-        RECT 0.135 0.865 0.365 1.445 ;
-        RECT 2.755 1.420 2.985 1.445 ;
-        RECT 0.975 0.935 1.625 1.305 ;
-        RECT 3.175 0.935 3.405 1.515 ;
-        RECT 0.975 0.795 3.405 0.935 ;
+        RECT 2.725 2.085 3.375 2.210 ;
+        RECT 2.335 1.945 2.565 2.070 ;
+        RECT 0.135 1.805 2.565 1.945 ;
+        RECT 0.135 0.865 0.365 1.805 ;
+        RECT 2.335 1.420 2.565 1.805 ;
+        RECT 0.975 0.575 1.625 1.305 ;
+        RECT 2.965 0.575 3.195 1.335 ;
+        RECT 0.975 0.435 3.195 0.575 ;
         RECT 1.365 0.170 2.015 0.295 ;
-        RECT 3.145 0.170 3.435 0.655 ;
+        RECT 2.785 0.170 3.435 0.295 ;
   END
 END XNOR2_1
 MACRO XOR2_1
@@ -1319,19 +1320,19 @@ MACRO XOR2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.369000 ;
+    ANTENNAGATEAREA 0.384000 ;
     PORT
       LAYER li1 ;
-        RECT 2.445 1.105 2.615 1.275 ;
+        RECT 1.985 1.105 2.155 1.275 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.369000 ;
+    ANTENNAGATEAREA 0.384000 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.105 1.235 1.275 ;
+        RECT 3.365 1.455 3.535 1.625 ;
     END
   END B
   PIN X
@@ -1340,7 +1341,7 @@ MACRO XOR2_1
     ANTENNADIFFAREA 0.501800 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.405 0.775 0.575 ;
+        RECT 0.605 0.755 0.775 0.925 ;
     END
   END X
   PIN VPWR
@@ -1388,38 +1389,39 @@ MACRO XOR2_1
         RECT 1.005 1.615 1.175 1.820 ;
         RECT 1.845 1.615 2.015 1.820 ;
         RECT 1.005 1.445 2.015 1.615 ;
-        RECT 2.365 1.615 2.535 2.160 ;
-        RECT 3.205 1.755 3.375 2.285 ;
-        RECT 2.365 1.445 2.955 1.615 ;
-        RECT 1.035 1.105 1.065 1.275 ;
-        RECT 1.235 1.105 1.565 1.275 ;
-        RECT 1.765 1.105 2.445 1.275 ;
-        RECT 0.585 0.765 2.015 0.935 ;
-        RECT 0.585 0.575 0.755 0.765 ;
-        RECT 0.585 0.405 0.605 0.575 ;
-        RECT 0.585 0.255 0.755 0.405 ;
+        RECT 1.035 1.105 1.565 1.275 ;
+        RECT 1.765 1.105 1.985 1.275 ;
+        RECT 2.365 0.935 2.535 2.160 ;
+        RECT 2.845 2.115 3.375 2.285 ;
+        RECT 3.205 1.830 3.375 2.115 ;
+        RECT 2.995 1.625 3.165 1.635 ;
+        RECT 2.995 1.455 3.365 1.625 ;
+        RECT 2.995 1.275 3.165 1.455 ;
+        RECT 2.915 1.105 3.245 1.275 ;
+        RECT 0.585 0.925 2.015 0.935 ;
+        RECT 0.585 0.755 0.605 0.925 ;
+        RECT 0.775 0.765 2.015 0.925 ;
+        RECT 0.585 0.255 0.755 0.755 ;
         RECT 1.005 0.265 1.175 0.575 ;
         RECT 1.005 0.095 1.535 0.265 ;
         RECT 1.845 0.255 2.015 0.765 ;
-        RECT 2.365 0.095 2.535 0.805 ;
-        RECT 2.785 0.370 2.955 1.445 ;
-        RECT 3.205 1.275 3.375 1.455 ;
-        RECT 3.125 1.105 3.455 1.275 ;
-        RECT 3.205 0.925 3.375 1.105 ;
-        RECT 3.205 0.095 3.375 0.675 ;
+        RECT 2.365 0.765 3.375 0.935 ;
+        RECT 2.365 0.255 2.535 0.765 ;
+        RECT 3.205 0.605 3.375 0.765 ;
+        RECT 2.785 0.265 2.955 0.575 ;
+        RECT 2.785 0.095 3.315 0.265 ;
       LAYER met1 ;
         RECT 1.365 2.085 2.015 2.210 ;
-        RECT 3.145 1.725 3.435 2.210 ;
-        RECT 0.135 0.935 0.365 1.515 ;
-        RECT 0.975 1.445 3.405 1.585 ;
-        RECT 0.975 1.075 1.625 1.445 ;
-        RECT 2.755 0.935 2.985 0.960 ;
-        RECT 0.135 0.795 2.985 0.935 ;
-        RECT 3.175 0.865 3.405 1.445 ;
+        RECT 2.785 2.085 3.435 2.210 ;
+        RECT 0.975 1.805 3.195 1.945 ;
+        RECT 0.135 0.575 0.365 1.515 ;
+        RECT 0.975 1.075 1.625 1.805 ;
+        RECT 2.965 1.045 3.195 1.805 ;
+        RECT 2.335 0.575 2.565 0.960 ;
+        RECT 0.135 0.435 2.565 0.575 ;
+        RECT 2.335 0.310 2.565 0.435 ;
         RECT 0.945 0.170 1.595 0.295 ;
-        RECT 2.305 0.170 2.595 0.655 ;
-        RECT 2.755 0.310 2.985 0.795 ;
-        RECT 3.145 0.170 3.435 0.655 ;
+        RECT 2.725 0.170 3.375 0.295 ;
   END
 END XOR2_1
 END LIBRARY
