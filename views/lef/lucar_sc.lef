@@ -1359,4 +1359,232 @@ MACRO TIELO
         RECT 0.115 0.170 0.405 0.655 ;
   END
 END TIELO
+MACRO XNOR2_1
+  CLASS CORE ;
+  FOREIGN XNOR2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE lucar_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.384000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 1.105 2.155 1.275 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.384000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.365 0.755 3.535 0.925 ;
+    END
+  END B
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.496600 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.355 0.775 0.525 ;
+    END
+  END Y
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.210 3.680 2.550 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.170 3.680 0.170 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 3.870 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.585 1.615 0.755 2.160 ;
+        RECT 1.005 2.115 1.535 2.285 ;
+        RECT 1.005 1.830 1.175 2.115 ;
+        RECT 1.845 1.615 2.015 2.160 ;
+        RECT 0.165 1.275 0.335 1.455 ;
+        RECT 0.585 1.445 2.015 1.615 ;
+        RECT 2.365 1.615 2.535 2.160 ;
+        RECT 2.785 2.115 3.315 2.285 ;
+        RECT 2.785 1.830 2.955 2.115 ;
+        RECT 3.205 1.615 3.375 1.820 ;
+        RECT 2.365 1.445 3.375 1.615 ;
+        RECT 0.085 1.105 0.415 1.275 ;
+        RECT 0.165 0.925 0.335 1.105 ;
+        RECT 0.585 0.525 0.755 1.445 ;
+        RECT 1.035 1.105 1.565 1.275 ;
+        RECT 1.765 1.105 1.985 1.275 ;
+        RECT 1.005 0.765 2.015 0.935 ;
+        RECT 1.005 0.605 1.175 0.765 ;
+        RECT 1.845 0.605 2.015 0.765 ;
+        RECT 0.585 0.355 0.605 0.525 ;
+        RECT 0.585 0.255 0.755 0.355 ;
+        RECT 1.425 0.265 1.595 0.575 ;
+        RECT 1.425 0.095 1.955 0.265 ;
+        RECT 2.365 0.255 2.535 1.445 ;
+        RECT 2.915 1.105 3.245 1.275 ;
+        RECT 2.995 0.925 3.165 1.105 ;
+        RECT 2.995 0.755 3.365 0.925 ;
+        RECT 2.995 0.745 3.165 0.755 ;
+        RECT 3.205 0.265 3.375 0.575 ;
+        RECT 2.845 0.095 3.375 0.265 ;
+      LAYER met1 ;
+        RECT 0.945 2.085 1.595 2.210 ;
+        RECT 2.725 2.085 3.375 2.210 ;
+        RECT 2.335 1.945 2.565 2.070 ;
+        RECT 0.135 1.805 2.565 1.945 ;
+        RECT 0.135 0.865 0.365 1.805 ;
+        RECT 2.335 1.420 2.565 1.805 ;
+        RECT 0.975 0.575 1.625 1.305 ;
+        RECT 2.965 0.575 3.195 1.335 ;
+        RECT 0.975 0.435 3.195 0.575 ;
+        RECT 1.365 0.170 2.015 0.295 ;
+        RECT 2.785 0.170 3.435 0.295 ;
+  END
+END XNOR2_1
+MACRO XOR2_1
+  CLASS CORE ;
+  FOREIGN XOR2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE lucar_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.384000 ;
+    PORT
+      LAYER li1 ;
+        RECT 1.985 1.105 2.155 1.275 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.384000 ;
+    PORT
+      LAYER li1 ;
+        RECT 3.365 1.455 3.535 1.625 ;
+    END
+  END B
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.501800 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.755 0.775 0.925 ;
+    END
+  END X
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.210 3.680 2.550 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.170 3.680 0.170 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 3.870 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.165 1.275 0.335 1.455 ;
+        RECT 0.085 1.105 0.415 1.275 ;
+        RECT 0.165 0.925 0.335 1.105 ;
+        RECT 0.585 0.935 0.755 2.160 ;
+        RECT 1.425 2.115 1.955 2.285 ;
+        RECT 1.425 1.830 1.595 2.115 ;
+        RECT 1.005 1.615 1.175 1.820 ;
+        RECT 1.845 1.615 2.015 1.820 ;
+        RECT 1.005 1.445 2.015 1.615 ;
+        RECT 1.035 1.105 1.565 1.275 ;
+        RECT 1.765 1.105 1.985 1.275 ;
+        RECT 2.365 0.935 2.535 2.160 ;
+        RECT 2.845 2.115 3.375 2.285 ;
+        RECT 3.205 1.830 3.375 2.115 ;
+        RECT 2.995 1.625 3.165 1.635 ;
+        RECT 2.995 1.455 3.365 1.625 ;
+        RECT 2.995 1.275 3.165 1.455 ;
+        RECT 2.915 1.105 3.245 1.275 ;
+        RECT 0.585 0.925 2.015 0.935 ;
+        RECT 0.585 0.755 0.605 0.925 ;
+        RECT 0.775 0.765 2.015 0.925 ;
+        RECT 0.585 0.255 0.755 0.755 ;
+        RECT 1.005 0.265 1.175 0.575 ;
+        RECT 1.005 0.095 1.535 0.265 ;
+        RECT 1.845 0.255 2.015 0.765 ;
+        RECT 2.365 0.765 3.375 0.935 ;
+        RECT 2.365 0.255 2.535 0.765 ;
+        RECT 3.205 0.605 3.375 0.765 ;
+        RECT 2.785 0.265 2.955 0.575 ;
+        RECT 2.785 0.095 3.315 0.265 ;
+      LAYER met1 ;
+        RECT 1.365 2.085 2.015 2.210 ;
+        RECT 2.785 2.085 3.435 2.210 ;
+        RECT 0.975 1.805 3.195 1.945 ;
+        RECT 0.135 0.575 0.365 1.515 ;
+        RECT 0.975 1.075 1.625 1.805 ;
+        RECT 2.965 1.045 3.195 1.805 ;
+        RECT 2.335 0.575 2.565 0.960 ;
+        RECT 0.135 0.435 2.565 0.575 ;
+        RECT 2.335 0.310 2.565 0.435 ;
+        RECT 0.945 0.170 1.595 0.295 ;
+        RECT 2.725 0.170 3.375 0.295 ;
+  END
+END XOR2_1
 END LIBRARY

@@ -335,3 +335,53 @@ module TIELO (LO
     assign LO = 1'b0;
 endmodule
 `endcelldefine
+
+`celldefine
+module XNOR2_1 (Y, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = !(A ^ B);
+    specify
+        if (((B == 1'b1))) (A +=> Y) = (0.1810, 0.1778);
+        if (((B == 1'b0))) (A -=> Y) = (0.2894, 0.0926);
+        if (((A == 1'b1))) (B +=> Y) = (0.1844, 0.2008);
+        if (((A == 1'b0))) (B -=> Y) = (0.3066, 0.0948);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module XOR2_1 (X, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign X = A ^ B;
+    specify
+        if (((B == 1'b0))) (A +=> X) = (0.2760, 0.2278);
+        if (((B == 1'b1))) (A -=> X) = (0.2780, 0.0891);
+        if (((A == 1'b0))) (B +=> X) = (0.2731, 0.2440);
+        if (((A == 1'b1))) (B -=> X) = (0.3016, 0.0911);
+    endspecify
+endmodule
+`endcelldefine
