@@ -24,13 +24,17 @@ class Port:
     use: str = "signal"          # signal | power | ground
 
 
+ARRAYS = ("auto", "vertical", "horizontal")
+
+
 @dataclass(frozen=True)
 class RouteRequest:
     net: str
     layer: str
     track: int | None = None     # y of a horizontal trunk; None lets the router choose
     array: str = "auto"          # cut arrays: "vertical" (2x1), "horizontal" (1x2) or "auto" (along each access)
-    terminals: tuple = ()        # (instance, pin) pairs to join; empty = every terminal of the net
+    terminals: tuple = ()        # (instance, pin) pairs to join; empty = every terminal of the net. A metal1
+                                 # terminal may add (instance, pin, array, dx): its own cut array, shifted dx in x
 
 
 class Layout:
@@ -127,19 +131,24 @@ class Layout:
 
     # ---- routing API for hooks
     def route(self, net: str, layer: str = "metal1", track: int | None = None, array: str = "auto",
-              terminals: list[tuple[str, str]] | None = None) -> None:
+              terminals: list[tuple] | None = None) -> None:
         """Ask the router to join the terminals of `net` with one horizontal trunk on `layer`: all of them, or
-        the (instance, pin) pairs given, so that one net can be joined in parts on different layers."""
-        for inst, pin in terminals or ():
+        the (instance, pin) pairs given, so that one net can be joined in parts on different layers. On metal1
+        a terminal given as (instance, pin, array, dx) gets that cut array instead of `array`, moved dx in x
+        (a gate pad at the end of a run, with room on one side only)."""
+        for inst, pin, *how in terminals or ():
             if self.inst(inst).nets.get(pin) != net:
                 raise PlacementError(f"cell {self.name}: net {net}: {inst}.{pin} is not on this net")
-        if array not in ("auto", "vertical", "horizontal"):
+            if how and (layer != "metal1" or len(how) != 2 or how[0] not in ARRAYS or how[1] % self.tech.grid):
+                raise PlacementError(f"cell {self.name}: net {net}: {inst}.{pin}: a terminal's own cut array is "
+                                     f"(array, dx) on metal1, array one of {ARRAYS}, dx on the grid")
+        if array not in ARRAYS:
             raise PlacementError(f"cell {self.name}: net {net}: cut array {array!r} is not auto, vertical or horizontal")
         if not self.terminals(net):
             raise PlacementError(f"cell {self.name}: route request for net {net!r}, which no instance uses")
         if layer not in self.tech.routing_layers:
             raise PlacementError(f"cell {self.name}: net {net}: {layer!r} is not a routing layer")
-        self.route_requests.append(RouteRequest(net, layer, track, array, tuple(terminals or ())))
+        self.route_requests.append(RouteRequest(net, layer, track, array, tuple(tuple(t) for t in terminals or ())))
 
     def add_shape(self, rect: Rect) -> None:
         """Raw geometry, for what no API expresses."""

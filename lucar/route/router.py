@@ -42,15 +42,17 @@ def cut_array(tech, cut_name: str, cx: int, cy: int, vertical: bool, net: str) -
     return cuts, bottom, top
 
 
-def _access_for(layout, net: str, only: tuple = ()) -> list[Rect]:
-    """Every access shape of the terminals asked for (default: all on the net): each finger's contact
-    column is its own island."""
-    out = []
-    terms = [(layout.inst(i), p) for i, p in only] if only else layout.terminals(net)
-    for inst, pin in terms:
+def _access_for(layout, net: str, only: tuple = ()) -> list[tuple[Rect, tuple]]:
+    """Every access shape of the terminals asked for (default: all on the net), each with the terminal's own
+    (array, dx) if it gave one: each finger's contact column is its own island."""
+    out, seen = [], []
+    terms = [(layout.inst(i), p, tuple(how)) for i, p, *how in only] if only else \
+        [(i, p, ()) for i, p in layout.terminals(net)]
+    for inst, pin, how in terms:
         for a in inst.access(pin):
-            if a not in out:
-                out.append(a)
+            if a not in seen:
+                seen.append(a)
+                out.append((a, how))
     return out
 
 
@@ -101,7 +103,8 @@ def _extend(a: Rect, y1: int, y2: int) -> Rect:
 def route_request(layout, req: RouteRequest) -> Route:
     tech = layout.tech
     track = req.track if req.track is not None else _choose_track(layout, req.net)
-    access = _access_for(layout, req.net, req.terminals)
+    terms = _access_for(layout, req.net, req.terminals)
+    access = [a for a, _ in terms]
     route = Route(req.net)
     if len(access) < 2:
         return route
@@ -116,13 +119,14 @@ def route_request(layout, req: RouteRequest) -> Route:
         raise RouteError(f"cell {layout.name}: net {req.net}: routing on {req.layer} is not supported yet")
     cut = tech.cut_between("locali", "metal1")
     pads = []
-    for a in access:
-        vertical = a.height >= a.width if req.array == "auto" else req.array == "vertical"
+    for a, how in terms:
+        array, dx = how or (req.array, 0)
+        vertical = a.height >= a.width if array == "auto" else array == "vertical"
         need = cut.size + 2 * cut.bottom_side
         if (a.width if vertical else a.height) < need:
             raise RouteError(f"cell {layout.name}: net {req.net}: access shape at "
                              f"({a.x1 / 1e4:.3f}, {a.y1 / 1e4:.3f}) um is narrower than a {cut.name} cut")
-        cx = _snap(a.centre[0], tech.grid)
+        cx = _snap(a.centre[0], tech.grid) + dx
         if vertical:    # the array sits on the access where it can, nearest the trunk; met1 joins it to the trunk
             long_half = (2 * cut.size + cut.space) // 2
             lo, hi = a.y1 + long_half, a.y2 - long_half
