@@ -99,6 +99,35 @@ endmodule
 `endcelldefine
 
 `celldefine
+module GP_1 (GN, PN, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output GN;
+    output PN;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign GN = !(A & B);
+    assign PN = !(A ^ B);
+    specify
+        (A -=> GN) = (0.1802, 0.0991);
+        (B -=> GN) = (0.2068, 0.1024);
+        if (((B == 1'b1))) (A +=> PN) = (0.2445, 0.2852);
+        if (((B == 1'b0))) (A -=> PN) = (0.3034, 0.0952);
+        if (((A == 1'b1))) (B +=> PN) = (0.2476, 0.3209);
+        if (((A == 1'b0))) (B -=> PN) = (0.2917, 0.0900);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module GRANT_1 (GNT, KILL, HG, REQ
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
