@@ -7,6 +7,8 @@ from ..errors import PlacementError
 from ..geometry import Rect, bbox
 from .instance import Instance
 
+ARRAYS = ("auto", "vertical", "horizontal", "slide")
+
 
 @dataclass
 class Route:
@@ -31,7 +33,7 @@ class RouteRequest:
     track: int | None = None     # y of a horizontal trunk; None lets the router choose
     array: str = "auto"          # cut arrays: "vertical" (2x1), "horizontal" (1x2) or "auto" (along each access)
     terminals: tuple = ()        # (instance, pin) pairs to join; empty = every terminal of the net
-    arrays: tuple = ()           # ((instance, pin), orientation) pairs overriding `array`; also "slide" (2x1)
+    arrays: tuple = ()           # ((instance, pin), (orientation, dx)) pairs overriding `array` on metal1
 
 
 class Layout:
@@ -132,24 +134,31 @@ class Layout:
     # ---- routing API for hooks
     def route(self, net: str, layer: str = "metal1", track: int | None = None, array: str = "auto",
               terminals: list[tuple[str, str]] | None = None,
-              arrays: dict[tuple[str, str], str] | None = None) -> None:
+              arrays: dict[tuple[str, str], str | tuple[str, int]] | None = None) -> None:
         """Ask the router to join the terminals of `net` with one horizontal trunk on `layer`: all of them, or
         the (instance, pin) pairs given, so that one net can be joined in parts on different layers.
-        `arrays` gives some terminals a cut-array orientation other than `array`; "slide" is a 2x1 array that
-        moves along an access shorter than itself toward the trunk, as far as it still covers the access."""
-        arrays = dict(arrays or {})
-        for inst, pin in [*(terminals or ()), *arrays]:
+        On metal1, `arrays` gives some terminals a cut array other than `array`, as an orientation or as
+        (orientation, dx): moved dx in x (a gate pad at the end of a run, with room on one side only).
+        "slide" is a 2x1 array that moves along an access shorter than itself toward the trunk, as far as it
+        still covers the access."""
+        own = {t: (h, 0) if isinstance(h, str) else tuple(h) for t, h in (arrays or {}).items()}
+        for inst, pin in [*(terminals or ()), *own]:
             if self.inst(inst).nets.get(pin) != net:
                 raise PlacementError(f"cell {self.name}: net {net}: {inst}.{pin} is not on this net")
-        for a in (array, *arrays.values()):
-            if a not in ("auto", "vertical", "horizontal", "slide"):
-                raise PlacementError(f"cell {self.name}: net {net}: cut array {a!r} is not auto, vertical or horizontal")
+        if own and layer != "metal1":
+            raise PlacementError(f"cell {self.name}: net {net}: a terminal's own cut array is for metal1 routes")
+        for a, dx in ((array, 0), *own.values()):
+            if a not in ARRAYS:
+                raise PlacementError(f"cell {self.name}: net {net}: cut array {a!r} is not one of {ARRAYS}")
+            if dx % self.tech.grid:
+                raise PlacementError(f"cell {self.name}: net {net}: cut array shift {dx} A is off the "
+                                     f"{self.tech.grid} A grid")
         if not self.terminals(net):
             raise PlacementError(f"cell {self.name}: route request for net {net!r}, which no instance uses")
         if layer not in self.tech.routing_layers:
             raise PlacementError(f"cell {self.name}: net {net}: {layer!r} is not a routing layer")
         self.route_requests.append(RouteRequest(net, layer, track, array, tuple(terminals or ()),
-                                                tuple(arrays.items())))
+                                                tuple(own.items())))
 
     def add_shape(self, rect: Rect) -> None:
         """Raw geometry, for what no API expresses."""

@@ -116,15 +116,15 @@ def route_request(layout, req: RouteRequest) -> Route:
         raise RouteError(f"cell {layout.name}: net {req.net}: routing on {req.layer} is not supported yet")
     cut = tech.cut_between("locali", "metal1")
     pads = []
-    orient = {a: o for (i, p), o in req.arrays for a in layout.inst(i).access(p)}
+    orient = {a: how for (i, p), how in req.arrays for a in layout.inst(i).access(p)}
     for a in access:
-        mode = orient.get(a, req.array)
+        mode, dx = orient.get(a, (req.array, 0))
         vertical = a.height >= a.width if mode == "auto" else mode in ("vertical", "slide")
         need = cut.size + 2 * cut.bottom_side
         if (a.width if vertical else a.height) < need:
             raise RouteError(f"cell {layout.name}: net {req.net}: access shape at "
                              f"({a.x1 / 1e4:.3f}, {a.y1 / 1e4:.3f}) um is narrower than a {cut.name} cut")
-        cx = _snap(a.centre[0], tech.grid)
+        cx = _snap(a.centre[0], tech.grid) + dx
         if vertical:    # the array sits on the access where it can, nearest the trunk; met1 joins it to the trunk
             long_half = (2 * cut.size + cut.space) // 2
             lo, hi = a.y1 + long_half, a.y2 - long_half
