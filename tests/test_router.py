@@ -33,7 +33,7 @@ def _two_terminal_layout(tech):
 def test_terminal_array_and_shift(tech):
     from lucar.route.router import route_request
     ly = _two_terminal_layout(tech)
-    ly.route("n", "metal1", track=3000, array="vertical", terminals=[("XA", "P"), ("XB", "P", "horizontal", 2000)])
+    ly.route("n", "metal1", track=3000, array="vertical", arrays={("XB", "P"): ("horizontal", 2000)})
     r = route_request(ly, ly.route_requests[0])
     cuts = sorted((c.x1, c.y1, c.x2, c.y2) for c in r.cuts)
     # the column gets the request's upright 2x1 array; the pad a flat 1x2 array centred 0.2 um right of its centre
@@ -47,8 +47,8 @@ def test_terminal_array_rejected_off_metal1_or_grid(tech):
     from lucar.errors import PlacementError
     ly = _two_terminal_layout(tech)
     with pytest.raises(PlacementError):
-        ly.route("n", "locali", terminals=[("XA", "P"), ("XB", "P", "horizontal", 0)])
+        ly.route("n", "locali", arrays={("XB", "P"): ("horizontal", 0)})
     with pytest.raises(PlacementError):
-        ly.route("n", "metal1", terminals=[("XA", "P"), ("XB", "P", "horizontal", 25)])
+        ly.route("n", "metal1", arrays={("XB", "P"): ("horizontal", 25)})
     with pytest.raises(PlacementError):
-        ly.route("n", "metal1", terminals=[("XA", "P"), ("XB", "P", "sideways", 0)])
+        ly.route("n", "metal1", arrays={("XB", "P"): "sideways"})
