@@ -55,6 +55,11 @@ source $::env(PLATFORM_DIR)/tapcell.tcl
 source $::env(PLATFORM_DIR)/pdn.tcl
 pdngen
 
+# a free site beside every cell (CELL_PAD_SITES): dense cells keep their landings close to their edges, and a
+# neighbour's landing one track away leaves the router no room for both vias
+if {$::env(CELL_PAD_SITES) > 0} {
+  set_placement_padding -global -left 0 -right $::env(CELL_PAD_SITES)
+}
 set t0 [clock milliseconds]
 global_placement -density $::env(PLACE_DENSITY)
 detailed_placement

@@ -22,6 +22,7 @@ PULL = 2000     # flat arrays on the last column: li.3 from PN's column, met1.2 
 
 def beforePlace(layout):
     layout.place_xspace = [0, BREAK_A, 0, BREAK_B]
+    layout.landings_clear_own_met1 = True   # B's met1 is OBS in the LEF: its landing must clear it
 
 
 def afterPlace(layout):

@@ -19,6 +19,7 @@ platform_default IO_VER_LAYER met2
 platform_default TAP_DISTANCE 14
 platform_default CORE_UTILIZATION 45
 platform_default PLACE_DENSITY 0.6
+platform_default CELL_PAD_SITES 1
 # core margin in rows and sites, so that the core origin stays on the li1 and met1 track grids
 platform_default CORE_MARGIN_ROWS 2
 platform_default CORE_MARGIN_SITES 10

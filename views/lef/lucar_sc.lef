@@ -392,7 +392,7 @@ MACRO GP_1
     ANTENNAGATEAREA 0.384000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.955 0.315 1.125 ;
+        RECT 2.425 1.480 2.615 2.010 ;
     END
   END B
   PIN GN
@@ -452,21 +452,18 @@ MACRO GP_1
       LAYER li1 ;
         RECT 0.175 1.755 0.345 2.285 ;
         RECT 0.175 1.275 0.345 1.455 ;
-        RECT 0.095 1.125 0.425 1.275 ;
-        RECT 0.095 1.105 0.145 1.125 ;
-        RECT 0.315 1.105 0.425 1.125 ;
-        RECT 0.315 0.955 0.345 1.105 ;
-        RECT 0.175 0.925 0.345 0.955 ;
+        RECT 0.095 1.105 0.425 1.275 ;
+        RECT 0.175 0.925 0.345 1.105 ;
         RECT 0.595 0.675 0.765 2.160 ;
         RECT 1.015 1.490 1.185 2.285 ;
         RECT 2.005 1.490 2.175 2.285 ;
-        RECT 2.425 1.275 2.595 2.010 ;
         RECT 2.845 1.910 3.015 2.160 ;
         RECT 3.365 1.910 3.535 2.160 ;
         RECT 2.845 1.775 3.535 1.910 ;
         RECT 2.845 1.605 2.905 1.775 ;
         RECT 3.075 1.740 3.535 1.775 ;
         RECT 2.845 1.490 3.015 1.605 ;
+        RECT 2.425 1.275 2.595 1.480 ;
         RECT 0.935 1.105 2.255 1.275 ;
         RECT 2.425 1.105 2.885 1.275 ;
         RECT 1.525 0.925 1.695 1.105 ;

@@ -55,28 +55,28 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 | B -> GN negative_unate: transition, fall (ps) | 82.4 | - | 129.3 | - |
 | A -> PN positive_unate: delay, output rise (ps) | 244.5 | - | 367.8 | - |
 | A -> PN positive_unate: delay, output fall (ps) | 285.2 | - | 419.5 | - |
-| A -> PN positive_unate: transition, rise (ps) | 130.6 | - | 189.9 | - |
+| A -> PN positive_unate: transition, rise (ps) | 130.7 | - | 189.9 | - |
 | A -> PN positive_unate: transition, fall (ps) | 87.2 | - | 133.1 | - |
 | A -> PN negative_unate: delay, output rise (ps) | 303.4 | - | 442.1 | - |
 | A -> PN negative_unate: delay, output fall (ps) | 95.2 | - | 142.3 | - |
-| A -> PN negative_unate: transition, rise (ps) | 296.7 | - | 433.8 | - |
+| A -> PN negative_unate: transition, rise (ps) | 296.8 | - | 433.9 | - |
 | A -> PN negative_unate: transition, fall (ps) | 67.5 | - | 106.0 | - |
-| B -> PN positive_unate: delay, output rise (ps) | 247.6 | - | 376.9 | - |
-| B -> PN positive_unate: delay, output fall (ps) | 320.9 | - | 469.6 | - |
-| B -> PN positive_unate: transition, rise (ps) | 130.7 | - | 189.9 | - |
+| B -> PN positive_unate: delay, output rise (ps) | 247.7 | - | 377.0 | - |
+| B -> PN positive_unate: delay, output fall (ps) | 321.0 | - | 469.6 | - |
+| B -> PN positive_unate: transition, rise (ps) | 130.7 | - | 190.0 | - |
 | B -> PN positive_unate: transition, fall (ps) | 95.3 | - | 144.1 | - |
-| B -> PN negative_unate: delay, output rise (ps) | 291.7 | - | 422.6 | - |
-| B -> PN negative_unate: delay, output fall (ps) | 90.0 | - | 133.4 | - |
-| B -> PN negative_unate: transition, rise (ps) | 296.6 | - | 433.7 | - |
+| B -> PN negative_unate: delay, output rise (ps) | 291.8 | - | 422.7 | - |
+| B -> PN negative_unate: delay, output fall (ps) | 89.9 | - | 133.4 | - |
+| B -> PN negative_unate: transition, rise (ps) | 296.7 | - | 433.8 | - |
 | B -> PN negative_unate: transition, fall (ps) | 62.0 | - | 96.6 | - |
 | A -> GN: internal energy, rise (fJ) | 10.51 | - | 8.42 | - |
 | A -> GN: internal energy, fall (fJ) | 2.41 | - | 2.08 | - |
 | B -> GN: internal energy, rise (fJ) | 13.00 | - | 10.36 | - |
-| B -> GN: internal energy, fall (fJ) | 2.55 | - | 2.17 | - |
-| A -> PN: internal energy, rise (fJ) | 12.46 | - | 10.07 | - |
+| B -> GN: internal energy, fall (fJ) | 2.56 | - | 2.18 | - |
+| A -> PN: internal energy, rise (fJ) | 12.47 | - | 10.08 | - |
 | A -> PN: internal energy, fall (fJ) | 1.99 | - | 1.81 | - |
-| B -> PN: internal energy, rise (fJ) | 12.44 | - | 9.90 | - |
-| B -> PN: internal energy, fall (fJ) | 1.83 | - | 1.58 | - |
+| B -> PN: internal energy, rise (fJ) | 12.45 | - | 9.90 | - |
+| B -> PN: internal energy, fall (fJ) | 1.83 | - | 1.59 | - |
 | A: input capacitance (fF) | 4.24 | 3.03 | 4.16 | 2.90 |
 | B: input capacitance (fF) | 5.51 | 2.84 | 5.43 | 2.74 |
 | leakage, mean over input states (pW) | 16.7 | 7.8 | 23.5 | 9258.8 |
