@@ -41,26 +41,26 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> Y positive_unate: delay, output rise (ps) | 178.7 | 137.8 | 259.3 | 235.0 |
-| A -> Y positive_unate: delay, output fall (ps) | 171.5 | 157.1 | 243.6 | 252.6 |
-| A -> Y positive_unate: transition, rise (ps) | 132.2 | 73.7 | 189.0 | 107.5 |
-| A -> Y positive_unate: transition, fall (ps) | 71.0 | 52.8 | 112.3 | 109.6 |
-| A -> Y negative_unate: delay, output rise (ps) | 289.2 | 199.9 | 417.3 | 308.6 |
-| A -> Y negative_unate: delay, output fall (ps) | 92.5 | 91.8 | 138.1 | 172.6 |
-| A -> Y negative_unate: transition, rise (ps) | 298.4 | 163.1 | 435.4 | 266.0 |
-| A -> Y negative_unate: transition, fall (ps) | 68.5 | 61.3 | 105.6 | 124.9 |
-| B -> Y positive_unate: delay, output rise (ps) | 182.7 | 137.8 | 268.1 | 227.4 |
-| B -> Y positive_unate: delay, output fall (ps) | 197.6 | 153.8 | 279.3 | 241.8 |
-| B -> Y positive_unate: transition, rise (ps) | 132.2 | 73.9 | 189.0 | 107.7 |
-| B -> Y positive_unate: transition, fall (ps) | 72.2 | 61.9 | 111.3 | 126.6 |
-| B -> Y negative_unate: delay, output rise (ps) | 305.9 | 181.4 | 443.9 | 279.1 |
-| B -> Y negative_unate: delay, output fall (ps) | 94.6 | 83.4 | 141.0 | 154.1 |
-| B -> Y negative_unate: transition, rise (ps) | 298.5 | 163.0 | 435.4 | 266.1 |
-| B -> Y negative_unate: transition, fall (ps) | 66.9 | 52.9 | 105.0 | 107.7 |
-| A -> Y: internal energy, rise (fJ) | 16.92 | 11.49 | 13.58 | 9.26 |
-| A -> Y: internal energy, fall (fJ) | 0.98 | 14.06 | 0.98 | 11.57 |
-| B -> Y: internal energy, rise (fJ) | 16.85 | 12.79 | 13.52 | 10.55 |
-| B -> Y: internal energy, fall (fJ) | 2.77 | 12.40 | 2.38 | 9.86 |
-| A: input capacitance (fF) | 3.73 | 4.51 | 3.66 | 4.43 |
-| B: input capacitance (fF) | 4.87 | 4.56 | 4.77 | 4.45 |
-| leakage, mean over input states (pW) | 16.7 | 2.1 | 23.5 | 3128.3 |
+| A -> Y positive_unate: delay, output rise (ps) | 181.0 | 137.8 | 263.0 | 235.0 |
+| A -> Y positive_unate: delay, output fall (ps) | 177.8 | 157.1 | 252.9 | 252.6 |
+| A -> Y positive_unate: transition, rise (ps) | 132.1 | 73.7 | 188.9 | 107.5 |
+| A -> Y positive_unate: transition, fall (ps) | 72.2 | 52.8 | 113.8 | 109.6 |
+| A -> Y negative_unate: delay, output rise (ps) | 289.4 | 199.9 | 417.5 | 308.6 |
+| A -> Y negative_unate: delay, output fall (ps) | 92.6 | 91.8 | 138.2 | 172.6 |
+| A -> Y negative_unate: transition, rise (ps) | 298.3 | 163.1 | 435.2 | 266.0 |
+| A -> Y negative_unate: transition, fall (ps) | 68.5 | 61.3 | 105.5 | 124.9 |
+| B -> Y positive_unate: delay, output rise (ps) | 184.4 | 137.8 | 271.3 | 227.4 |
+| B -> Y positive_unate: delay, output fall (ps) | 200.8 | 153.8 | 284.6 | 241.8 |
+| B -> Y positive_unate: transition, rise (ps) | 132.1 | 73.9 | 188.9 | 107.7 |
+| B -> Y positive_unate: transition, fall (ps) | 73.0 | 61.9 | 112.4 | 126.6 |
+| B -> Y negative_unate: delay, output rise (ps) | 306.6 | 181.4 | 445.0 | 279.1 |
+| B -> Y negative_unate: delay, output fall (ps) | 94.8 | 83.4 | 141.3 | 154.1 |
+| B -> Y negative_unate: transition, rise (ps) | 298.4 | 163.0 | 435.2 | 266.1 |
+| B -> Y negative_unate: transition, fall (ps) | 66.8 | 52.9 | 105.0 | 107.7 |
+| A -> Y: internal energy, rise (fJ) | 17.42 | 11.49 | 14.01 | 9.26 |
+| A -> Y: internal energy, fall (fJ) | 0.75 | 14.06 | 0.80 | 11.57 |
+| B -> Y: internal energy, rise (fJ) | 17.36 | 12.79 | 13.95 | 10.55 |
+| B -> Y: internal energy, fall (fJ) | 2.53 | 12.40 | 2.19 | 9.86 |
+| A: input capacitance (fF) | 3.68 | 4.51 | 3.60 | 4.43 |
+| B: input capacitance (fF) | 5.03 | 4.56 | 4.93 | 4.45 |
+| leakage, mean over input states (pW) | 16.7 | 2.1 | 24.3 | 3128.3 |

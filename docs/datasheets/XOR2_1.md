@@ -41,26 +41,26 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> X positive_unate: delay, output rise (ps) | 281.7 | 172.0 | 420.0 | 288.4 |
-| A -> X positive_unate: delay, output fall (ps) | 217.3 | 186.1 | 318.6 | 322.9 |
-| A -> X positive_unate: transition, rise (ps) | 289.8 | 140.4 | 424.4 | 229.3 |
-| A -> X positive_unate: transition, fall (ps) | 61.6 | 46.5 | 91.3 | 86.6 |
-| A -> X negative_unate: delay, output rise (ps) | 278.1 | 194.2 | 398.7 | 301.5 |
-| A -> X negative_unate: delay, output fall (ps) | 89.0 | 85.9 | 127.1 | 162.9 |
-| A -> X negative_unate: transition, rise (ps) | 278.8 | 154.6 | 403.1 | 253.0 |
-| A -> X negative_unate: transition, fall (ps) | 71.0 | 59.0 | 108.1 | 124.5 |
-| B -> X positive_unate: delay, output rise (ps) | 278.4 | 177.3 | 406.3 | 304.1 |
-| B -> X positive_unate: delay, output fall (ps) | 233.7 | 167.5 | 344.8 | 292.6 |
-| B -> X positive_unate: transition, rise (ps) | 278.9 | 154.4 | 403.4 | 253.1 |
-| B -> X positive_unate: transition, fall (ps) | 61.3 | 46.6 | 90.8 | 87.0 |
-| B -> X negative_unate: delay, output rise (ps) | 301.3 | 174.2 | 437.0 | 269.9 |
-| B -> X negative_unate: delay, output fall (ps) | 91.0 | 83.9 | 134.4 | 155.0 |
-| B -> X negative_unate: transition, rise (ps) | 289.9 | 140.5 | 424.4 | 229.3 |
-| B -> X negative_unate: transition, fall (ps) | 68.8 | 61.4 | 107.7 | 125.0 |
-| A -> X: internal energy, rise (fJ) | 17.77 | 26.40 | 14.31 | 21.55 |
-| A -> X: internal energy, fall (fJ) | 0.02 | -9.77 | 0.23 | -7.60 |
-| B -> X: internal energy, rise (fJ) | 19.30 | 22.78 | 15.47 | 18.87 |
-| B -> X: internal energy, fall (fJ) | -0.00 | -8.11 | 0.20 | -6.30 |
-| A: input capacitance (fF) | 3.54 | 4.38 | 3.47 | 4.41 |
-| B: input capacitance (fF) | 4.75 | 4.34 | 4.66 | 4.38 |
-| leakage, mean over input states (pW) | 15.4 | 4.3 | 24.5 | 4694.8 |
+| A -> X positive_unate: delay, output rise (ps) | 276.0 | 172.0 | 412.1 | 288.4 |
+| A -> X positive_unate: delay, output fall (ps) | 227.8 | 186.1 | 337.9 | 322.9 |
+| A -> X positive_unate: transition, rise (ps) | 289.3 | 140.4 | 423.7 | 229.3 |
+| A -> X positive_unate: transition, fall (ps) | 63.4 | 46.5 | 94.2 | 86.6 |
+| A -> X negative_unate: delay, output rise (ps) | 278.0 | 194.2 | 398.4 | 301.5 |
+| A -> X negative_unate: delay, output fall (ps) | 89.1 | 85.9 | 127.2 | 162.9 |
+| A -> X negative_unate: transition, rise (ps) | 278.4 | 154.6 | 402.5 | 253.0 |
+| A -> X negative_unate: transition, fall (ps) | 70.9 | 59.0 | 107.9 | 124.5 |
+| B -> X positive_unate: delay, output rise (ps) | 273.1 | 177.3 | 399.0 | 304.1 |
+| B -> X positive_unate: delay, output fall (ps) | 244.0 | 167.5 | 364.0 | 292.6 |
+| B -> X positive_unate: transition, rise (ps) | 278.4 | 154.4 | 402.7 | 253.1 |
+| B -> X positive_unate: transition, fall (ps) | 63.0 | 46.6 | 93.7 | 87.0 |
+| B -> X negative_unate: delay, output rise (ps) | 301.6 | 174.2 | 437.5 | 269.9 |
+| B -> X negative_unate: delay, output fall (ps) | 91.1 | 83.9 | 134.7 | 155.0 |
+| B -> X negative_unate: transition, rise (ps) | 289.5 | 140.5 | 423.8 | 229.3 |
+| B -> X negative_unate: transition, fall (ps) | 68.7 | 61.4 | 107.6 | 125.0 |
+| A -> X: internal energy, rise (fJ) | 17.71 | 26.40 | 14.27 | 21.55 |
+| A -> X: internal energy, fall (fJ) | 0.50 | -9.77 | 0.68 | -7.60 |
+| B -> X: internal energy, rise (fJ) | 19.28 | 22.78 | 15.46 | 18.87 |
+| B -> X: internal energy, fall (fJ) | 0.49 | -8.11 | 0.66 | -6.30 |
+| A: input capacitance (fF) | 3.63 | 4.38 | 3.55 | 4.41 |
+| B: input capacitance (fF) | 5.06 | 4.34 | 4.97 | 4.38 |
+| leakage, mean over input states (pW) | 15.4 | 4.3 | 25.2 | 4694.8 |
