@@ -21,6 +21,14 @@ def _clear(shape: Rect, others: list[Rect], space: int) -> bool:
     return all(_gap(shape, o) >= space for o in others)
 
 
+def _clamp(v: int, lo: int, hi: int, margin: int) -> int:
+    return min(max(v, lo + margin), hi - margin)
+
+
+def _overlap(a: Rect, b: Rect) -> int:
+    return max(0, min(a.x2, b.x2) - max(a.x1, b.x1)) * max(0, min(a.y2, b.y2) - max(a.y1, b.y1))
+
+
 def _touch_or_clear(shape: Rect, same: list[Rect], space: int) -> bool:
     """Against the pin's own net a shape may overlap or abut, or keep the full spacing (no notches)."""
     return all(g == 0 or g >= space for g in (_gap(shape, o) for o in same))
@@ -39,9 +47,11 @@ def _escapes(m: Rect, reach: int) -> list[Rect]:
             Rect(m.layer, m.x1, m.y1 - reach, m.x2, m.y2), Rect(m.layer, m.x1, m.y1, m.x2, m.y2 + reach)]
 
 
-def _paths(own: Rect, land: Rect, half: int) -> list[list[Rect]]:
+def _paths(own: Rect, land: Rect, half: int, inside: bool = False) -> list[list[Rect]]:
     """li1 paths from the pin's shape to the landing: none needed, one straight piece, or an L of two
-    (a drop from the shape, as near the landing as the shape allows, then a run to the landing)."""
+    (a drop from the shape, as near the landing as the shape allows, then a run to the landing). `inside`: the
+    L's first leg lies within the shape's extent where the shape is wide enough (a leg only half on the shape
+    leaves an li.1 neck between the two inner corners)."""
     if land.x1 < own.x2 and own.x1 < land.x2 and land.y1 < own.y2 and own.y1 < land.y2:
         # the landing overlaps the shape: fill the box of both where they meet, so no sliver is left
         if own.height >= own.width:
@@ -58,10 +68,11 @@ def _paths(own: Rect, land: Rect, half: int) -> list[list[Rect]]:
         return out
     cx, cy = land.centre
     # a drop from the shape then a run across, or a run then a drop; each leg overlaps the shape by half its width
-    x = min(max(cx, own.x1), own.x2)
+    # (or, `inside`, lies within its extent)
+    x = _clamp(cx, own.x1, own.x2, half if inside and own.width >= 2 * half else 0)
     out.append([Rect("locali", x - half, min(cy - half, own.y2), x + half, max(cy + half, own.y1)),
                 Rect("locali", min(x - half, land.x1), land.y1, max(x + half, land.x2), land.y2)])
-    y = min(max(cy, own.y1), own.y2)
+    y = _clamp(cy, own.y1, own.y2, half if inside and own.height >= 2 * half else 0)
     out.append([Rect("locali", min(cx - half, own.x2), y - half, max(cx + half, own.x1), y + half),
                 Rect("locali", land.x1, min(land.y1, y - half), land.x2, max(land.y2, y + half))])
     return out
@@ -80,6 +91,9 @@ def find_landing(layout, net: str, extra: list[Rect] = (), step: int = 500) -> t
         m1_other, own_m1 = m1_other + own_m1, []
     if not own:
         raise LucarError(f"cell {layout.name}: pin {net} has no li1 shape")
+    # opt-in: a piece costs its li1 outside the pin's shape (by default a piece overlapping the shape costs
+    # nothing, so the lowest of several L landings wins) and an L's first leg keeps within the shape
+    exact = layout.landings_exact_cost
     _, _, w, h = layout.box
     p, half = row["site_width"], tech.rule("ct.1") // 2
     li_sp, m1_sp = tech.rule("li.3"), tech.rule("met1.2")
@@ -97,8 +111,9 @@ def find_landing(layout, net: str, extra: list[Rect] = (), step: int = 500) -> t
             if not _clear(land, li_other, li_sp):
                 continue
             for r in own:
-                for path in _paths(r, land, half):
-                    cost = sum(q.width * q.height for q in path if not q.overlaps(r))
+                for path in _paths(r, land, half, exact):
+                    cost = (sum(q.width * q.height - _overlap(q, r) for q in path) if exact else
+                            sum(q.width * q.height for q in path if not q.overlaps(r)))
                     if best is not None and cost >= best[0]:
                         continue
                     if all(_clear(q, li_other, li_sp) and _touch_or_clear(q, own, li_sp)

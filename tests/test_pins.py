@@ -44,3 +44,30 @@ def test_met1_over_a_pin_is_reported_unreachable(tmp_path):
             "    layout.add_shape(Rect('metal1', 0, 7000, layout.box[2], 16800, 'VGND'))\n")
     res = sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path, "INV_1", hook), build_dir=tmp_path / "b"))
     assert "A" in json.loads(res.record.read_text())["unreachable_pins"]
+
+
+def test_l_path_first_leg_inside_a_wide_pad():
+    """A landing below and past a gate pad's end: the default L's drop hangs half off the pad, which leaves an
+    li.1 neck (0.094 um) between the two inner corners; `inside` keeps the drop within the pad's extent."""
+    from lucar.geometry import Rect
+    from lucar.pins import _paths
+    pad = Rect("locali", 7750, 11050, 11050, 12750, "A1")
+    land = Rect("locali", 10650, 4050, 12350, 5750, "A1")
+    drop = _paths(pad, land, 850)[0][0]
+    assert drop.x2 > pad.x2 and drop.y2 == pad.y1          # half off the pad, meeting it only along its edge
+    drop = _paths(pad, land, 850, inside=True)[0][0]
+    assert pad.x1 <= drop.x1 and drop.x2 <= pad.x2
+
+
+def test_aoi21_oai21_four_sites_every_input_on_the_gate_line(tmp_path):
+    """AOI21_1 / OAI21_1 in 4 sites (hd 4) with every pin landed; with exact landing costs each input lands
+    across the gate-contact line (the default cost, blind to li1 over the pad, sends A1 down into the n band)."""
+    for cell in ("AOI21_1", "OAI21_1"):
+        design = copy_design(tmp_path / cell, cell)
+        shutil.copy(ROOT / "design" / LIB / "AOI21_1.py", design / LIB) if cell == "OAI21_1" else None
+        res = sch2mag(LIB, cell, Options(design_dir=design, build_dir=tmp_path / cell / "b"))
+        rec = json.loads(res.record.read_text())
+        assert rec["unreachable_pins"] == [] and rec["box"][2] == 4 * 4600
+        for p in res.layout.port_shapes:
+            if p.name in ("A1", "A2", "B1"):
+                assert p.rect.y1 < 11900 < p.rect.y2, (cell, p.name, p.rect)

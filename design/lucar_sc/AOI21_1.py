@@ -1,54 +1,56 @@
-"""AOI21_1, Y = !((A1 & A2) | B1). B1's pair, a diffusion break, then A1 and A2 sharing column m/pm:
-n: VGND -B1- Y | Y -A1- m -A2- VGND (m bare), p: pm -B1- Y | VPWR -A1- pm -A2- VPWR.
-Y fills B1's drain column and joins A1's n drain across the break in li1 inside the n band; pm is the one net
-on met1, its trunk low in the p band under the VPWR ties. Gate contacts: B1 on its VGND/pm column, A1 and A2 on
-the outer rail columns, so each input's landing is a site clear of pm's mcon arrays; B1's lands one site in
-from the left edge, past the pm array on its column (the cell starts with that free site).
+"""AOI21_1, Y = !((A1 & A2) | B1), 4 sites. Columns c0..c3, gates B1, A1, A2 (one Euler path of both networks):
+n: VGND -B1- Y -A1- m -A2- VGND (m bare), p: Y -B1- pm -A1- VPWR -A2- pm.
+- pm: an li1 strip in the p band (c1-c3) crossing the VPWR column c2, whose contacts sit at the rail end and
+  whose tie lies along the rail beside it, as in XOR2_1.
+- Y (c0 p, c1 n): the one signal met1, a trunk at the p band's outer array height from c0 to c1 and a stub down
+  c1; no li1 crosses the gate-contact line, so the pads sit left (c0), on the gate (A1) and right (c3).
+- Landings: B1 at the first site centre, just under the line (c0's n contacts at the rail end make room) and
+  clear of c0's array above; A1 on its pad led right to the third site centre, clear of the c1 stub; A2 on its
+  pad at the fourth. The devices sit `shift` right of the edge margin so that A1's landing keeps li.3 from A2's
+  pad on c3; the cell stays 4 sites (hd a21oi_1: 4).
 OAI21_1 is the same plan with n and p exchanged (OAI21_1.py calls these functions)."""
-from lucar.row import band_track, diffusion_break, gate_line_li
+from lucar.row import band_track
 
 SIDE = {"n": -1, "p": +1}
 
 
-def beforePlace(layout):
-    layout.place_xspace = [diffusion_break(layout.tech), 0]
-
-
-def place(layout, bare: str):
-    """Pads (B1 and A1 left, A2 right), the bare series node's contacts off (its band: `bare`), one free site
-    on the left."""
-    for name, pad in (("XMA", "left"), ("XMB", "left"), ("XMC", "right")):
+def place(layout, s: str):
+    """`s`: the band ("n" / "p") of the parallel pair's common node strip and the output trunk."""
+    t, row = layout.tech, layout.tech.row
+    k_s, k_o = ("1", "2") if s == "n" else ("2", "1")
+    for name, pad in (("XMA", "left"), ("XMB", "gate"), ("XMC", "right")):
         for k in "12":
             layout.reshape(name + k, pad=pad)
-    k = "1" if bare == "n" else "2"
-    layout.reshape("XMB" + k, d="none")
-    layout.reshape("XMC" + k, s="none")
-    for g in layout.groups():
-        layout.move_group(g, layout.tech.row["site_width"], 0)
+    layout.reshape("XMA" + k_o, s="outer")      # B1's rail column in the o band: room for its landing
+    layout.reshape("XMB" + k_o, d="none")       # the series node is bare
+    layout.reshape("XMC" + k_o, s="none")
+    layout.reshape("XMB" + k_s, d="outer")      # the rail column c2 under the strip
+    layout.reshape("XMC" + k_s, s="outer", d="inner")  # c3 keeps its contacts at the strip, clear of c2's tie
+    layout.side_ties = {("XMB" + k_s, "D"): "right"}
+    layout.landings_exact_cost = True       # the landings nearest their pads, not the lowest ones
+    # A1's landing on the third site centre, li.3 from A2's pad li1 on c3 (licon.1/2 + li.5 round its contact)
+    P = layout.inst("XMA1").width
+    c3 = 5 * row["site_width"] // 2 + t.rule("ct.1") // 2 + t.rule("li.3") + t.rule("licon.1") // 2 + t.rule("li.5")
+    shift = c3 - 3 * P - row["edge_margin"]
+    for i in layout.instances:
+        i.x += shift
 
 
-def route(layout, out_band: str, out: str, inner: str):
-    """The output in li1 across the break in `out_band`; the inner node on met1 in the other band."""
-    t = layout.tech
-    other = "p" if out_band == "n" else "n"
-    layout.route(out, "locali", track=band_track(t, "locali", SIDE[out_band]))
-    layout.route(inner, "metal1", track=band_track(t, "metal1", SIDE[other]))
-
-
-def lead_b1(layout):
-    """B1's gate pad (centred on its first contact column) runs on along the gate line to the first site centre."""
+def route(layout, s: str, inner: str):
+    """The inner node in li1 along the s band; Y on met1 at the s band's outer array height (the router puts
+    column arrays at the outer end: met1.2 from the rail, see router._in_band)."""
     t, row = layout.tech, layout.tech.row
-    layout.add_shape(gate_line_li(t, "B1", row["site_width"] // 2 - t.rule("licon.1") // 2,
-                                  row["edge_margin"] + row["site_width"]))
+    c = t.cuts["viali"]
+    arr_half = (2 * c.size + c.space) // 2 + c.top_end
+    outer = row["rail_width"] // 2 + t.rule("met1.2") + arr_half
+    track = row["height"] - outer if s == "p" else outer
+    layout.route(inner, "locali", track=band_track(t, "locali", SIDE[s]))
+    layout.route("Y", "metal1", track=track, array="vertical")
 
 
 def afterPlace(layout):
-    place(layout, bare="n")
+    place(layout, s="p")
 
 
 def beforeRoute(layout):
-    route(layout, "n", "Y", "pm")
-
-
-def afterRoute(layout):
-    lead_b1(layout)
+    route(layout, "p", "pm")

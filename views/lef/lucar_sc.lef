@@ -5,7 +5,7 @@ MACRO AOI21_1
   CLASS CORE ;
   FOREIGN AOI21_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.760 BY 2.380 ;
+  SIZE 1.840 BY 2.380 ;
   SYMMETRY X Y ;
   SITE lucar_site ;
   PIN A1
@@ -14,7 +14,7 @@ MACRO AOI21_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.105 1.695 1.275 ;
+        RECT 1.065 1.105 1.235 1.275 ;
     END
   END A1
   PIN A2
@@ -23,7 +23,7 @@ MACRO AOI21_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 2.445 1.005 2.615 1.175 ;
+        RECT 1.525 1.105 1.695 1.275 ;
     END
   END A2
   PIN B1
@@ -32,16 +32,16 @@ MACRO AOI21_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.955 0.315 1.125 ;
+        RECT 0.145 1.055 0.315 1.225 ;
     END
   END B1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.449800 ;
+    ANTENNADIFFAREA 0.312300 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 0.355 1.235 0.525 ;
+        RECT 0.145 1.505 0.315 1.675 ;
     END
   END Y
   PIN VPWR
@@ -50,7 +50,7 @@ MACRO AOI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.210 2.760 2.550 ;
+        RECT 0.000 2.210 1.840 2.550 ;
     END
   END VPWR
   PIN VGND
@@ -59,7 +59,7 @@ MACRO AOI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.170 2.760 0.170 ;
+        RECT 0.000 -0.170 1.840 0.170 ;
     END
   END VGND
   PIN VPB
@@ -67,7 +67,7 @@ MACRO AOI21_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.300 2.950 2.570 ;
+        RECT -0.190 1.300 2.030 2.570 ;
     END
   END VPB
   PIN VNB
@@ -80,34 +80,30 @@ MACRO AOI21_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.635 1.480 0.805 2.160 ;
-        RECT 0.145 1.125 0.885 1.275 ;
-        RECT 0.315 1.105 0.885 1.125 ;
-        RECT 1.055 0.935 1.225 2.160 ;
-        RECT 1.575 1.490 1.745 2.285 ;
-        RECT 1.995 1.480 2.165 2.160 ;
-        RECT 2.415 1.490 2.585 2.285 ;
-        RECT 1.495 1.105 1.525 1.275 ;
-        RECT 1.695 1.105 1.825 1.275 ;
-        RECT 2.335 1.175 2.665 1.275 ;
-        RECT 2.335 1.105 2.445 1.175 ;
-        RECT 2.615 1.105 2.665 1.175 ;
-        RECT 0.635 0.095 0.805 0.805 ;
-        RECT 1.055 0.765 1.745 0.935 ;
-        RECT 1.055 0.525 1.225 0.765 ;
-        RECT 1.055 0.355 1.065 0.525 ;
-        RECT 1.575 0.475 1.745 0.765 ;
-        RECT 2.415 0.095 2.585 0.805 ;
+        RECT 0.225 1.675 0.395 2.160 ;
+        RECT 0.315 1.505 0.395 1.675 ;
+        RECT 0.225 1.480 0.395 1.505 ;
+        RECT 0.645 1.615 0.815 2.160 ;
+        RECT 1.065 2.115 1.595 2.285 ;
+        RECT 1.065 1.830 1.235 2.115 ;
+        RECT 1.485 1.615 1.655 1.820 ;
+        RECT 0.645 1.445 1.655 1.615 ;
+        RECT 0.145 1.225 0.475 1.275 ;
+        RECT 0.315 1.105 0.475 1.225 ;
+        RECT 0.775 1.105 1.065 1.275 ;
+        RECT 1.405 1.105 1.525 1.275 ;
+        RECT 1.695 1.105 1.735 1.275 ;
+        RECT 0.225 0.095 0.395 0.675 ;
+        RECT 0.645 0.370 0.815 0.900 ;
+        RECT 1.485 0.095 1.655 0.805 ;
       LAYER met1 ;
-        RECT 0.605 1.585 0.835 2.070 ;
-        RECT 1.515 1.725 1.805 2.210 ;
-        RECT 1.965 1.585 2.195 2.070 ;
-        RECT 2.355 1.725 2.645 2.210 ;
-        RECT 0.605 1.445 2.195 1.585 ;
-        RECT 0.605 1.420 0.835 1.445 ;
-        RECT 1.965 1.420 2.195 1.445 ;
-        RECT 0.575 0.170 0.865 0.655 ;
-        RECT 2.355 0.170 2.645 0.655 ;
+        RECT 1.005 2.085 1.655 2.210 ;
+        RECT 0.195 1.815 0.425 2.070 ;
+        RECT 0.195 1.675 0.845 1.815 ;
+        RECT 0.195 1.420 0.425 1.675 ;
+        RECT 0.165 0.170 0.455 0.655 ;
+        RECT 0.615 0.310 0.845 1.675 ;
+        RECT 1.425 0.170 1.715 0.655 ;
   END
 END AOI21_1
 MACRO BUF_2
@@ -941,43 +937,43 @@ MACRO OAI21_1
   CLASS CORE ;
   FOREIGN OAI21_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.760 BY 2.380 ;
+  SIZE 1.840 BY 2.380 ;
   SYMMETRY X Y ;
   SITE lucar_site ;
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.177000 ;
+    ANTENNAGATEAREA 0.192000 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 1.105 1.695 1.275 ;
+        RECT 1.065 1.105 1.235 1.275 ;
     END
   END A1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.177000 ;
+    ANTENNAGATEAREA 0.192000 ;
     PORT
       LAYER li1 ;
-        RECT 2.445 1.005 2.615 1.175 ;
+        RECT 1.525 1.105 1.695 1.275 ;
     END
   END A2
   PIN B1
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.177000 ;
+    ANTENNAGATEAREA 0.192000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 0.955 0.315 1.125 ;
+        RECT 0.145 1.155 0.315 1.325 ;
     END
   END B1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.470600 ;
+    ANTENNADIFFAREA 0.339100 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.105 1.235 1.275 ;
+        RECT 0.145 0.405 0.315 0.575 ;
     END
   END Y
   PIN VPWR
@@ -986,7 +982,7 @@ MACRO OAI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.210 2.760 2.550 ;
+        RECT 0.000 2.210 1.840 2.550 ;
     END
   END VPWR
   PIN VGND
@@ -995,7 +991,7 @@ MACRO OAI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.170 2.760 0.170 ;
+        RECT 0.000 -0.170 1.840 0.170 ;
     END
   END VGND
   PIN VPB
@@ -1003,7 +999,7 @@ MACRO OAI21_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.300 2.950 2.570 ;
+        RECT -0.190 1.300 2.030 2.570 ;
     END
   END VPB
   PIN VNB
@@ -1016,36 +1012,30 @@ MACRO OAI21_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.635 1.490 0.805 2.285 ;
-        RECT 1.055 1.615 1.225 2.160 ;
-        RECT 1.575 1.615 1.745 2.160 ;
-        RECT 1.055 1.445 1.745 1.615 ;
-        RECT 2.415 1.490 2.585 2.285 ;
-        RECT 1.055 1.275 1.225 1.445 ;
-        RECT 0.145 1.125 0.885 1.275 ;
-        RECT 0.315 1.105 0.885 1.125 ;
-        RECT 1.055 1.105 1.065 1.275 ;
-        RECT 1.495 1.105 1.525 1.275 ;
-        RECT 1.695 1.105 1.825 1.275 ;
-        RECT 2.335 1.175 2.665 1.275 ;
-        RECT 2.335 1.105 2.445 1.175 ;
-        RECT 2.615 1.105 2.665 1.175 ;
-        RECT 0.635 0.370 0.805 0.900 ;
-        RECT 1.055 0.720 1.235 1.105 ;
-        RECT 1.055 0.475 1.225 0.720 ;
-        RECT 1.575 0.095 1.745 0.805 ;
-        RECT 1.995 0.370 2.165 0.900 ;
-        RECT 2.415 0.095 2.585 0.805 ;
+        RECT 0.225 1.755 0.395 2.285 ;
+        RECT 0.645 1.480 0.815 2.160 ;
+        RECT 1.485 1.490 1.655 2.285 ;
+        RECT 0.315 1.155 0.475 1.275 ;
+        RECT 0.145 1.105 0.475 1.155 ;
+        RECT 0.775 1.105 1.065 1.275 ;
+        RECT 1.405 1.105 1.525 1.275 ;
+        RECT 1.695 1.105 1.735 1.275 ;
+        RECT 0.225 0.575 0.395 0.925 ;
+        RECT 0.315 0.405 0.395 0.575 ;
+        RECT 0.225 0.255 0.395 0.405 ;
+        RECT 0.645 0.765 1.655 0.935 ;
+        RECT 0.645 0.255 0.815 0.765 ;
+        RECT 1.485 0.605 1.655 0.765 ;
+        RECT 1.065 0.265 1.235 0.575 ;
+        RECT 1.065 0.095 1.595 0.265 ;
       LAYER met1 ;
-        RECT 0.575 1.725 0.865 2.210 ;
-        RECT 2.355 1.725 2.645 2.210 ;
-        RECT 0.605 0.935 0.835 0.960 ;
-        RECT 1.965 0.935 2.195 0.960 ;
-        RECT 0.605 0.795 2.195 0.935 ;
-        RECT 0.605 0.310 0.835 0.795 ;
-        RECT 1.515 0.170 1.805 0.655 ;
-        RECT 1.965 0.310 2.195 0.795 ;
-        RECT 2.355 0.170 2.645 0.655 ;
+        RECT 0.165 1.725 0.455 2.210 ;
+        RECT 0.195 0.705 0.425 0.960 ;
+        RECT 0.615 0.705 0.845 2.070 ;
+        RECT 1.425 1.725 1.715 2.210 ;
+        RECT 0.195 0.565 0.845 0.705 ;
+        RECT 0.195 0.310 0.425 0.565 ;
+        RECT 1.005 0.170 1.655 0.295 ;
   END
 END OAI21_1
 MACRO TAP

@@ -28,7 +28,7 @@ Kind: logic.
 
 | cell | sites | width (um) | height (um) | area (um2) |
 |---|---|---|---|---|
-| AOI21_1 | 6 | 2.76 | 2.38 | 6.5688 |
+| AOI21_1 | 4 | 1.84 | 2.38 | 4.3792 |
 | sky130_fd_sc_hd__a21oi_1 | 4 | 1.84 | 2.72 | 5.0048 |
 
 ## Layout
@@ -41,25 +41,25 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A1 -> Y negative_unate: delay, output rise (ps) | 257.8 | 170.8 | 369.4 | 265.6 |
-| A1 -> Y negative_unate: delay, output fall (ps) | 99.7 | 84.2 | 146.0 | 156.9 |
-| A1 -> Y negative_unate: transition, rise (ps) | 250.4 | 131.5 | 365.9 | 218.5 |
-| A1 -> Y negative_unate: transition, fall (ps) | 81.5 | 61.0 | 129.2 | 124.0 |
-| A2 -> Y negative_unate: delay, output rise (ps) | 285.7 | 188.5 | 410.3 | 290.0 |
-| A2 -> Y negative_unate: delay, output fall (ps) | 100.9 | 87.2 | 152.3 | 166.3 |
-| A2 -> Y negative_unate: transition, rise (ps) | 274.8 | 149.2 | 399.8 | 240.2 |
-| A2 -> Y negative_unate: transition, fall (ps) | 80.1 | 58.3 | 129.0 | 123.7 |
-| B1 -> Y negative_unate: delay, output rise (ps) | 259.3 | 161.5 | 371.4 | 246.7 |
-| B1 -> Y negative_unate: delay, output fall (ps) | 69.4 | 60.5 | 92.7 | 96.6 |
-| B1 -> Y negative_unate: transition, rise (ps) | 274.7 | 149.2 | 399.8 | 240.3 |
-| B1 -> Y negative_unate: transition, fall (ps) | 55.3 | 46.6 | 74.2 | 67.6 |
-| A1 -> Y: internal energy, rise (fJ) | 17.98 | 13.93 | 14.19 | 11.44 |
-| A1 -> Y: internal energy, fall (fJ) | -7.03 | -2.82 | -5.36 | -1.78 |
-| A2 -> Y: internal energy, rise (fJ) | 20.18 | 17.26 | 15.98 | 13.85 |
-| A2 -> Y: internal energy, fall (fJ) | -7.00 | -2.48 | -5.32 | -1.58 |
-| B1 -> Y: internal energy, rise (fJ) | 16.26 | 16.66 | 12.99 | 12.83 |
-| B1 -> Y: internal energy, fall (fJ) | -8.41 | -7.22 | -6.53 | -5.50 |
-| A1: input capacitance (fF) | 2.06 | 2.35 | 2.01 | 2.36 |
-| A2: input capacitance (fF) | 1.94 | 2.32 | 1.89 | 2.33 |
-| B1: input capacitance (fF) | 2.06 | 2.32 | 2.01 | 2.33 |
-| leakage, mean over input states (pW) | 7.4 | 1.7 | 11.5 | 2055.1 |
+| A1 -> Y negative_unate: delay, output rise (ps) | 253.4 | 170.8 | 362.7 | 265.6 |
+| A1 -> Y negative_unate: delay, output fall (ps) | 99.3 | 84.2 | 144.8 | 156.9 |
+| A1 -> Y negative_unate: transition, rise (ps) | 248.4 | 131.5 | 363.0 | 218.5 |
+| A1 -> Y negative_unate: transition, fall (ps) | 80.6 | 61.0 | 127.2 | 124.0 |
+| A2 -> Y negative_unate: delay, output rise (ps) | 293.0 | 188.5 | 417.3 | 290.0 |
+| A2 -> Y negative_unate: delay, output fall (ps) | 100.4 | 87.2 | 151.1 | 166.3 |
+| A2 -> Y negative_unate: transition, rise (ps) | 286.7 | 149.2 | 411.7 | 240.2 |
+| A2 -> Y negative_unate: transition, fall (ps) | 79.0 | 58.3 | 126.7 | 123.7 |
+| B1 -> Y negative_unate: delay, output rise (ps) | 270.7 | 161.5 | 384.1 | 246.7 |
+| B1 -> Y negative_unate: delay, output fall (ps) | 70.0 | 60.5 | 93.3 | 96.6 |
+| B1 -> Y negative_unate: transition, rise (ps) | 286.7 | 149.2 | 411.7 | 240.3 |
+| B1 -> Y negative_unate: transition, fall (ps) | 55.6 | 46.6 | 74.6 | 67.6 |
+| A1 -> Y: internal energy, rise (fJ) | 17.50 | 13.93 | 13.75 | 11.44 |
+| A1 -> Y: internal energy, fall (fJ) | -6.84 | -2.82 | -5.21 | -1.78 |
+| A2 -> Y: internal energy, rise (fJ) | 19.78 | 17.26 | 15.60 | 13.85 |
+| A2 -> Y: internal energy, fall (fJ) | -6.87 | -2.48 | -5.22 | -1.58 |
+| B1 -> Y: internal energy, rise (fJ) | 16.39 | 16.66 | 13.05 | 12.83 |
+| B1 -> Y: internal energy, fall (fJ) | -8.29 | -7.22 | -6.43 | -5.50 |
+| A1: input capacitance (fF) | 2.07 | 2.35 | 2.03 | 2.36 |
+| A2: input capacitance (fF) | 1.95 | 2.32 | 1.90 | 2.33 |
+| B1: input capacitance (fF) | 2.09 | 2.32 | 2.04 | 2.33 |
+| leakage, mean over input states (pW) | 7.4 | 1.7 | 10.6 | 2055.1 |

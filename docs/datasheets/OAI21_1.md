@@ -28,7 +28,7 @@ Kind: logic.
 
 | cell | sites | width (um) | height (um) | area (um2) |
 |---|---|---|---|---|
-| OAI21_1 | 6 | 2.76 | 2.38 | 6.5688 |
+| OAI21_1 | 4 | 1.84 | 2.38 | 4.3792 |
 | sky130_fd_sc_hd__o21ai_1 | 4 | 1.84 | 2.72 | 5.0048 |
 
 ## Layout
@@ -41,25 +41,25 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A1 -> Y negative_unate: delay, output rise (ps) | 273.9 | 173.5 | 394.1 | 273.0 |
-| A1 -> Y negative_unate: delay, output fall (ps) | 100.1 | 91.1 | 150.3 | 174.9 |
-| A1 -> Y negative_unate: transition, rise (ps) | 278.7 | 139.4 | 407.6 | 231.7 |
-| A1 -> Y negative_unate: transition, fall (ps) | 74.1 | 61.3 | 117.3 | 127.1 |
-| A2 -> Y negative_unate: delay, output rise (ps) | 286.3 | 160.7 | 414.0 | 250.5 |
-| A2 -> Y negative_unate: delay, output fall (ps) | 106.5 | 78.9 | 160.4 | 149.4 |
-| A2 -> Y negative_unate: transition, rise (ps) | 278.7 | 139.7 | 407.6 | 231.7 |
-| A2 -> Y negative_unate: transition, fall (ps) | 80.2 | 49.9 | 127.1 | 102.9 |
-| B1 -> Y negative_unate: delay, output rise (ps) | 139.0 | 113.1 | 184.7 | 169.7 |
-| B1 -> Y negative_unate: delay, output fall (ps) | 99.8 | 87.2 | 143.9 | 158.6 |
-| B1 -> Y negative_unate: transition, rise (ps) | 134.3 | 106.1 | 190.1 | 180.9 |
-| B1 -> Y negative_unate: transition, fall (ps) | 82.1 | 64.2 | 127.5 | 127.6 |
-| A1 -> Y: internal energy, rise (fJ) | 18.32 | 17.56 | 14.33 | 14.04 |
-| A1 -> Y: internal energy, fall (fJ) | -7.15 | -3.38 | -5.44 | -2.29 |
-| A2 -> Y: internal energy, rise (fJ) | 19.62 | 15.07 | 15.43 | 12.12 |
-| A2 -> Y: internal energy, fall (fJ) | -6.38 | -4.46 | -4.79 | -3.18 |
-| B1 -> Y: internal energy, rise (fJ) | 14.85 | 12.88 | 11.88 | 10.60 |
-| B1 -> Y: internal energy, fall (fJ) | -7.16 | -4.94 | -5.42 | -3.45 |
-| A1: input capacitance (fF) | 2.04 | 2.33 | 2.00 | 2.34 |
-| A2: input capacitance (fF) | 1.94 | 2.46 | 1.89 | 2.46 |
-| B1: input capacitance (fF) | 2.07 | 2.00 | 2.02 | 1.97 |
-| leakage, mean over input states (pW) | 7.7 | 1.0 | 11.5 | 2221.1 |
+| A1 -> Y negative_unate: delay, output rise (ps) | 280.2 | 173.5 | 404.2 | 273.0 |
+| A1 -> Y negative_unate: delay, output fall (ps) | 85.6 | 91.1 | 125.8 | 174.9 |
+| A1 -> Y negative_unate: transition, rise (ps) | 283.7 | 139.4 | 415.1 | 231.7 |
+| A1 -> Y negative_unate: transition, fall (ps) | 59.1 | 61.3 | 91.8 | 127.1 |
+| A2 -> Y negative_unate: delay, output rise (ps) | 293.5 | 160.7 | 425.6 | 250.5 |
+| A2 -> Y negative_unate: delay, output fall (ps) | 93.2 | 78.9 | 137.5 | 149.4 |
+| A2 -> Y negative_unate: transition, rise (ps) | 283.7 | 139.7 | 415.1 | 231.7 |
+| A2 -> Y negative_unate: transition, fall (ps) | 68.1 | 49.9 | 104.4 | 102.9 |
+| B1 -> Y negative_unate: delay, output rise (ps) | 145.7 | 113.1 | 193.4 | 169.7 |
+| B1 -> Y negative_unate: delay, output fall (ps) | 89.4 | 87.2 | 125.4 | 158.6 |
+| B1 -> Y negative_unate: transition, rise (ps) | 142.2 | 106.1 | 199.7 | 180.9 |
+| B1 -> Y negative_unate: transition, fall (ps) | 70.8 | 64.2 | 105.1 | 127.6 |
+| A1 -> Y: internal energy, rise (fJ) | 19.43 | 17.56 | 15.43 | 14.04 |
+| A1 -> Y: internal energy, fall (fJ) | -7.68 | -3.38 | -5.93 | -2.29 |
+| A2 -> Y: internal energy, rise (fJ) | 20.82 | 15.07 | 16.43 | 12.12 |
+| A2 -> Y: internal energy, fall (fJ) | -6.96 | -4.46 | -5.30 | -3.18 |
+| B1 -> Y: internal energy, rise (fJ) | 15.82 | 12.88 | 12.69 | 10.60 |
+| B1 -> Y: internal energy, fall (fJ) | -7.65 | -4.94 | -5.87 | -3.45 |
+| A1: input capacitance (fF) | 2.21 | 2.33 | 2.16 | 2.34 |
+| A2: input capacitance (fF) | 2.11 | 2.46 | 2.06 | 2.46 |
+| B1: input capacitance (fF) | 2.25 | 2.00 | 2.19 | 1.97 |
+| leakage, mean over input states (pW) | 7.7 | 1.0 | 10.5 | 2221.1 |
