@@ -59,15 +59,17 @@ def test_l_path_first_leg_inside_a_wide_pad():
     assert pad.x1 <= drop.x1 and drop.x2 <= pad.x2
 
 
-def test_aoi21_oai21_four_sites_every_input_on_the_gate_line(tmp_path):
-    """AOI21_1 / OAI21_1 in 4 sites (hd 4) with every pin landed; with exact landing costs each input lands
-    across the gate-contact line (the default cost, blind to li1 over the pad, sends A1 down into the n band)."""
+def test_aoi21_oai21_every_input_on_the_gate_line_no_signal_met1(tmp_path):
+    """AOI21_1 / OAI21_1 in 5 sites (hd 4) with every pin landed and no signal met1 (nothing for a router's
+    landing to clear but the rails and ties); with exact landing costs each input lands across the gate-contact
+    line (the default cost, blind to li1 over the pad, sends the inputs down the bands)."""
     for cell in ("AOI21_1", "OAI21_1"):
         design = copy_design(tmp_path / cell, cell)
         shutil.copy(ROOT / "design" / LIB / "AOI21_1.py", design / LIB) if cell == "OAI21_1" else None
         res = sch2mag(LIB, cell, Options(design_dir=design, build_dir=tmp_path / cell / "b"))
         rec = json.loads(res.record.read_text())
-        assert rec["unreachable_pins"] == [] and rec["box"][2] == 4 * 4600
+        assert rec["unreachable_pins"] == [] and rec["box"][2] == 5 * 4600
+        assert {s.net for s in res.layout.all_shapes() if s.layer == "metal1"} == {"VGND", "VPWR"}
         for p in res.layout.port_shapes:
             if p.name in ("A1", "A2", "B1"):
                 assert p.rect.y1 < 11900 < p.rect.y2, (cell, p.name, p.rect)
