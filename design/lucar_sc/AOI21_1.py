@@ -1,54 +1,52 @@
-"""AOI21_1, Y = !((A1 & A2) | B1). B1's pair, a diffusion break, then A1 and A2 sharing column m/pm:
-n: VGND -B1- Y | Y -A1- m -A2- VGND (m bare), p: pm -B1- Y | VPWR -A1- pm -A2- VPWR.
-Y fills B1's drain column and joins A1's n drain across the break in li1 inside the n band; pm is the one net
-on met1, its trunk low in the p band under the VPWR ties. Gate contacts: B1 on its VGND/pm column, A1 and A2 on
-the outer rail columns, so each input's landing is a site clear of pm's mcon arrays; B1's lands one site in
-from the left edge, past the pm array on its column (the cell starts with that free site).
+"""AOI21_1, Y = !((A1 & A2) | B1), 5 sites (hd a21oi_1: 4), no signal met1. Columns c0..c3, gates B1, A1, A2:
+n: Y -B1- VGND -A1- m -A2- Y (m bare), p: Y -B1- pm -A1- VPWR -A2- pm.
+- Y: c0 straight across the gate line, an li1 strip in the n band (c0-c3) across the VGND column c1.
+- pm: an li1 strip in the p band (c1-c3) across the VPWR column c2.
+  Each strip's rail column has its contacts at the rail end and its tie along the rail beside it, as in XOR2_1
+  (the nfets 0.65 wide so that this fits); c3's contacts in the strip's band sit at the strip, clear of that tie.
+- B1's pad moves one gate pitch left of c0, past Y's column, into the wider left margin (the fifth site).
+A 4-site form (Y on met1 from c0 to a stub down c1) gave every pin a landing, but OpenROAD left met1 spacing
+violations at Y's landing beside its stub and a rail tie; with no signal met1 every landing is open.
 OAI21_1 is the same plan with n and p exchanged (OAI21_1.py calls these functions)."""
-from lucar.row import band_track, diffusion_break, gate_line_li
+from lucar.row import band_track
 
 SIDE = {"n": -1, "p": +1}
+K = {"n": "1", "p": "2"}
 
 
-def beforePlace(layout):
-    layout.place_xspace = [diffusion_break(layout.tech), 0]
-
-
-def place(layout, bare: str):
-    """Pads (B1 and A1 left, A2 right), the bare series node's contacts off (its band: `bare`), one free site
-    on the left."""
-    for name, pad in (("XMA", "left"), ("XMB", "left"), ("XMC", "right")):
-        for k in "12":
-            layout.reshape(name + k, pad=pad)
-    k = "1" if bare == "n" else "2"
-    layout.reshape("XMB" + k, d="none")
-    layout.reshape("XMC" + k, s="none")
-    for g in layout.groups():
-        layout.move_group(g, layout.tech.row["site_width"], 0)
-
-
-def route(layout, out_band: str, out: str, inner: str):
-    """The output in li1 across the break in `out_band`; the inner node on met1 in the other band."""
-    t = layout.tech
-    other = "p" if out_band == "n" else "n"
-    layout.route(out, "locali", track=band_track(t, "locali", SIDE[out_band]))
-    layout.route(inner, "metal1", track=band_track(t, "metal1", SIDE[other]))
-
-
-def lead_b1(layout):
-    """B1's gate pad (centred on its first contact column) runs on along the gate line to the first site centre."""
+def place(layout, out: str):
+    """`out`: the band ("n" / "p") of the output strip; the parallel pair's node strip is in the other."""
     t, row = layout.tech, layout.tech.row
-    layout.add_shape(gate_line_li(t, "B1", row["site_width"] // 2 - t.rule("licon.1") // 2,
-                                  row["edge_margin"] + row["site_width"]))
+    ko, ki = K[out], K["p" if out == "n" else "n"]
+    P = layout.inst("XMA1").width       # one gate pitch
+    for name, pad, dx in (("XMA", "left", -P), ("XMB", "gate", 0), ("XMC", "right", 0)):
+        for k in "12":
+            layout.reshape(name + k, pad=pad, pad_dx=dx)
+    layout.reshape("XMA" + ko, d="outer")            # c1: rail column under the output strip
+    layout.reshape("XMB" + ko, s="outer", d="none")  # c2: the series node, bare
+    layout.reshape("XMC" + ko, s="none")
+    layout.reshape("XMB" + ki, d="outer")            # c2: rail column under the inner strip
+    layout.reshape("XMC" + ki, s="outer", d="inner")
+    layout.side_ties = {("XMA" + ko, "D"): "right", ("XMB" + ki, "D"): "right"}
+    layout.landings_exact_cost = True       # the landings nearest their pads, not the lowest ones
+    # B1's pad one pitch left of c0 keeps li.3 (half of it to the cell edge) with its li1 (licon.1/2 + li.5)
+    shift = P + t.rule("licon.1") // 2 + t.rule("li.5") + t.rule("li.3") // 2 - row["edge_margin"]
+    for i in layout.instances:
+        i.x += shift
+
+
+def route(layout, out: str, inner: str):
+    t, mid = layout.tech, layout.tech.row["implant_y"]
+    ko = K[out]
+    layout.route("Y", "locali", track=mid, terminals=[("XMA1", "S"), ("XMA2", "S")])
+    layout.route("Y", "locali", track=band_track(t, "locali", SIDE[out]),
+                 terminals=[("XMA" + ko, "S"), ("XMC" + ko, "D")])
+    layout.route(inner, "locali", track=band_track(t, "locali", -SIDE[out]))
 
 
 def afterPlace(layout):
-    place(layout, bare="n")
+    place(layout, out="n")
 
 
 def beforeRoute(layout):
-    route(layout, "n", "Y", "pm")
-
-
-def afterRoute(layout):
-    lead_b1(layout)
+    route(layout, "n", "pm")
