@@ -127,3 +127,13 @@ def test_performance_grid(tech):
     rep = check_connectivity(rects, tech)
     assert time.perf_counter() - t < 20
     assert rep.ok
+
+
+def test_met2_joins_met1_islands_through_via1_and_a_missing_via_opens(tech):
+    from lucar.route.router import cut_array
+    shapes = [Rect("metal1", 0, 0, 6400, 2600, "A"), Rect("metal1", 20000, 0, 26400, 2600, "A"),
+              Rect("metal2", 0, 0, 26400, 2600, "A")]
+    vias = [c for x in (3200, 23200) for c in cut_array(tech, "via1", x, 1300, False, "A")[0]]
+    assert check(tech, *shapes, *vias).ok
+    rep = check(tech, *shapes, *vias[:2])
+    assert [o.net for o in rep.opens] == ["A"] and len(rep.opens[0].islands) == 2

@@ -124,3 +124,19 @@ def test_route_in_parts_joins_only_the_terminals_asked(tmp_path):
         "def beforeRoute(layout):\n    layout.route('Y', 'locali', terminals=[('XM1', 'A')])\n")
     with pytest.raises(LucarError, match=r"XM1.A is not on this net"):
         sch2mag("T", "inv", Options(design_dir=tmp_path / "design", build_dir=tmp_path / "b2"))
+
+
+def test_metal2_trunk_joins_met1_landings_through_via1_pairs(tmp_path, tech):
+    d = tmp_path / "design" / "T"
+    d.mkdir(parents=True)
+    (d / "inv.sch").write_text((DESIGN / "T" / "inv.sch").read_text())
+    (d / "inv.py").write_text((DESIGN / "T" / "inv.py").read_text().replace(
+        "layout.route(\"Y\", \"metal1\")", "layout.route(\"Y\", \"metal2\", track=11900, via_y=8000)"))
+    res = sch2mag("T", "inv", Options(design_dir=tmp_path / "design", build_dir=tmp_path / "build",
+                                      check_connectivity=True))
+    route = res.layout.routes[0]
+    vias = [c for c in route.cuts if c.layer == "via1"]
+    assert len(vias) == 4 and {c.y1 for c in vias} == {8000 - 750}            # two 1x2 arrays at via_y
+    m2 = [r for r in route.rects if r.layer == "metal2"]
+    assert any(r.y1 <= 8000 and r.y2 >= 11900 and r.width == 1400 for r in m2)    # a stub to the trunk
+    assert "via1" in res.mag.read_text() and "metal2" in res.mag.read_text()

@@ -31,6 +31,7 @@ class RouteRequest:
     track: int | None = None     # y of a horizontal trunk; None lets the router choose
     array: str = "auto"          # cut arrays: "vertical" (2x1), "horizontal" (1x2) or "auto" (along each access)
     terminals: tuple = ()        # (instance, pin) pairs to join; empty = every terminal of the net
+    via_y: int | None = None     # metal2 only: height of the met1 landings and via1 arrays, if off the trunk
 
 
 class Layout:
@@ -127,9 +128,11 @@ class Layout:
 
     # ---- routing API for hooks
     def route(self, net: str, layer: str = "metal1", track: int | None = None, array: str = "auto",
-              terminals: list[tuple[str, str]] | None = None) -> None:
+              terminals: list[tuple[str, str]] | None = None, via_y: int | None = None) -> None:
         """Ask the router to join the terminals of `net` with one horizontal trunk on `layer`: all of them, or
-        the (instance, pin) pairs given, so that one net can be joined in parts on different layers."""
+        the (instance, pin) pairs given, so that one net can be joined in parts on different layers. On
+        `metal2` the trunk joins met1 landings (an mcon array on each access) through 1x2 via1 arrays, at the
+        trunk or, with `via_y`, at that height with short met2 stubs to the trunk."""
         for inst, pin in terminals or ():
             if self.inst(inst).nets.get(pin) != net:
                 raise PlacementError(f"cell {self.name}: net {net}: {inst}.{pin} is not on this net")
@@ -139,7 +142,9 @@ class Layout:
             raise PlacementError(f"cell {self.name}: route request for net {net!r}, which no instance uses")
         if layer not in self.tech.routing_layers:
             raise PlacementError(f"cell {self.name}: net {net}: {layer!r} is not a routing layer")
-        self.route_requests.append(RouteRequest(net, layer, track, array, tuple(terminals or ())))
+        if via_y is not None and layer != "metal2":
+            raise PlacementError(f"cell {self.name}: net {net}: via_y is for metal2 routes")
+        self.route_requests.append(RouteRequest(net, layer, track, array, tuple(terminals or ()), via_y))
 
     def add_shape(self, rect: Rect) -> None:
         """Raw geometry, for what no API expresses."""

@@ -3,7 +3,8 @@
 A request joins every terminal of a net with one horizontal trunk. On li1 each access shape is
 extended vertically to the trunk. On metal1 each access gets a 2x1 (vertical access) or 1x2
 (horizontal access) array of mcon cuts, on the access as near the trunk as it fits, with the
-enclosures of the rule table, and a met1 stub from its pad to the trunk.
+enclosures of the rule table, and a met1 stub from its pad to the trunk. On metal2 the met1 stubs end
+in 1x2 via1 arrays under a met2 trunk (see _metal2_trunk).
 """
 from __future__ import annotations
 
@@ -101,6 +102,9 @@ def _extend(a: Rect, y1: int, y2: int) -> Rect:
 def route_request(layout, req: RouteRequest) -> Route:
     tech = layout.tech
     track = req.track if req.track is not None else _choose_track(layout, req.net)
+    trunk = track
+    if req.layer == "metal2" and req.via_y is not None:
+        track = req.via_y       # the met1 landings and their via1 arrays sit here; met2 stubs reach the trunk
     access = _access_for(layout, req.net, req.terminals)
     route = Route(req.net)
     if len(access) < 2:
@@ -112,7 +116,7 @@ def route_request(layout, req: RouteRequest) -> Route:
             route.rects.append(_extend(a, y1, y2))
         route.rects.append(Rect("locali", min(a.x1 for a in access), y1, max(a.x2 for a in access), y2, req.net))
         return route
-    if req.layer != "metal1":
+    if req.layer not in ("metal1", "metal2"):
         raise RouteError(f"cell {layout.name}: net {req.net}: routing on {req.layer} is not supported yet")
     cut = tech.cut_between("locali", "metal1")
     pads = []
@@ -137,8 +141,33 @@ def route_request(layout, req: RouteRequest) -> Route:
         h = tech.rule("met1.1") // 2
         pads.append(_extend(top, track - h, track + h))
     route.rects.extend(pads)
+    if req.layer == "metal2":
+        _metal2_trunk(layout, req, route, [p.centre[0] for p in pads], track, trunk)
+        return route
     route.rects.append(Rect("metal1", min(p.x1 for p in pads), track - h, max(p.x2 for p in pads), track + h, req.net))
     return route
+
+
+def _metal2_trunk(layout, req: RouteRequest, route: Route, xs: list[int], via_y: int, trunk: int) -> None:
+    """A horizontal met2 trunk joining the met1 landings: on each landing a 1x2 via1 array (along the trunk) with
+    its met1 and met2 enclosures at via_y, a met2 stub down or up to the trunk where via_y is off it, and one
+    met2 rectangle from the first array to the last. The met2 becomes OBS in the LEF (lucar.views.lef), which a
+    block router avoids; pins stay on li1."""
+    tech = layout.tech
+    v = tech.cut_between("metal1", "metal2")
+    h = tech.rule("met2.1") // 2
+    tops = []
+    for x in xs:
+        cuts, bottom, top = cut_array(tech, v.name, _snap(x, tech.grid), via_y, False, req.net)
+        route.rects.append(bottom)
+        route.cuts.extend(cuts)
+        tops.append(top)
+        if via_y != trunk:
+            route.rects.append(Rect("metal2", top.centre[0] - h, min(via_y, trunk), top.centre[0] + h,
+                                    max(via_y, trunk), req.net))
+    route.rects.extend(tops)
+    route.rects.append(Rect("metal2", min(t.x1 for t in tops), trunk - h, max(t.x2 for t in tops), trunk + h,
+                            req.net))
 
 
 def default_route(layout) -> None:
