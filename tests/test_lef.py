@@ -184,3 +184,28 @@ def test_openroad_places_chain(tmp_path, tech):
     old.write_text(cells.read_text().replace("VERSION 5.7 ;\n", "VERSION 5.7 ;\n  NOWIREEXTENSIONATPIN ON ;\n", 1))
     rc, out = _openroad(tmp_path, [site, old])
     assert re.search(r"\[WARNING ODB", out)
+
+
+@needs_magic
+def test_in_cell_met2_is_written_as_met2_obs(tmp_path):
+    """A met2 trunk inside a cell (router metal2 option) must reach the LEF as OBS, or a block router would
+    route met2 through it."""
+    from lucar.flow import Options, sch2mag
+    from lucar.row import RowCell
+    from lucar.tech import load_tech
+    from lucar.geometry import Rect
+    design = ROOT / "tests" / "cases" / "design"
+    d = tmp_path / "design" / "T"
+    d.mkdir(parents=True)
+    (d / "inv.sch").write_text((design / "T" / "inv.sch").read_text())
+    (d / "inv.py").write_text((design / "T" / "inv.py").read_text().replace(
+        "layout.route(\"Y\", \"metal1\")", "layout.route(\"Y\", \"metal2\", track=11900, via_y=8000)"))
+    res = sch2mag("T", "inv", Options(design_dir=tmp_path / "design", build_dir=tmp_path / "build"))
+    trunk = [r for r in res.layout.routes[0].rects if r.layer == "metal2"]
+    m = L.parse_lef(L.magic_lef(res.mag, RowCell("inv"), load_tech()))["inv"]
+    obs = [r for r in m.obs if r.layer == "met2"]
+    # LEF coordinates start at the cell's lower-left corner, and Magic clips OBS to the cell box
+    x1, _, x2, _ = res.layout.cell_box()
+    trunk = [Rect(r.layer, max(r.x1, x1), r.y1, min(r.x2, x2), r.y2) for r in trunk if r.x2 > x1 and r.x1 < x2]
+    size = lambda rs: (max(r.x2 for r in rs) - min(r.x1 for r in rs), max(r.y2 for r in rs) - min(r.y1 for r in rs))
+    assert obs and size(obs) == size(trunk)
