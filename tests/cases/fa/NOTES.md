@@ -28,3 +28,36 @@ The n network has four odd nodes (VGND, the carry's shared node, COUT, SUM), so 
    FA_1 routable.
 
 What would: met2 inside the cell (vertical input straps), a taller row, or a topology with less input fan-out.
+
+## With met2 in the cell (second session, 2026-12-16)
+
+The router now has `layout.route(net, "metal2", track=y, via_y=...)` (lucar/route/router.py): an mcon array on
+each access, met1 to `via_y`, a 1x2 via1 array there, a short met2 stub to the trunk and a horizontal met2
+trunk; the connectivity check follows via1 (tests/test_connectivity.py) and Magic's `lef write -pinonly` writes
+the met2 as OBS (tests/test_lef.py). It does not make FA_1 routable in one row, for these measured reasons
+(numbers from tech/sky130A.toml, angstrom):
+
+1. The pad row cannot carry a via1 and keep both band tracks. Rail-tie met1 ends at 6550 (23800 - 6550 at the
+   top), so the band tracks are t1 = 7950..9350 and t3 = 14450..15850. Between them, after met1.2 on both
+   sides, 2300 is left: exactly an mcon's met1 on a gate pad (10750..13050), while a via1 needs 2600 of met1
+   (via.1a + 2 x via.4a). Every input pad that takes a via1 kills t1 or t3 over 0.64 um of x.
+2. met2 rows collide the same way. A 2x1 via1 on an in-band mcon array (the lowest the array may sit is a
+   centre of 6350, met1.2 from the rail) reaches met2 y = 9550; a pad-row via1 starts at 10600 at best, 0.105
+   from it (met2.2 = 0.14); the p band is the mirror. At any x only two of {n-band met2, pad-row met2, p-band
+   met2} fit, and vertical met2 stubs from the pad row cross every trunk between the row and their own.
+3. Demand at one x: A, B, CIN each have 3-4 gates spread over both stages (at most two share a VGND column as
+   a pair with one pad), so three input trunks span nearly the whole cell; nc2/pc2 (3 devices) and ns3/ps3 (4)
+   each need a jumper over a rail column in both bands; coutb and sumb need drains joined to their gates.
+
+What does help, measured on paper only (not drawn):
+- A "crossing break": a diffusion break of 0.68 um between contact centres holds an li1 strip across the
+  middle line (0.17 from both end columns), bridged in the bands to the end columns of its net. The gate pads
+  next to the break stay where they are (0.30 um clear), so COUT, SUM, coutb and sumb each cross without
+  giving up a pad position; a coutb strip can also join, in li1 on the middle line, the coutb-gated pads of the
+  last gate left of it and the first gate right of it (MS1 and MI1).
+- Same-net neighbouring gates merge their pads (li1 and poly fill between them), also across a break; pairs
+  around a shared VGND column (MC4+MS2 for A, MC5+MS3 for B) keep their pads 4 half-pitches from the next group.
+
+Ways out for the lead: a second, outer gate-contact line (see 3. above: needs narrower devices), one-cut rail
+ties (against the 1x2/2x1 rule), or FA_1 as two cells (MAJ3 with coutb out, and the sum stage) joined by the
+block router.
