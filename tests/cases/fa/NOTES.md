@@ -61,3 +61,10 @@ What does help, measured on paper only (not drawn):
 Ways out for the lead: a second, outer gate-contact line (see 3. above: needs narrower devices), one-cut rail
 ties (against the 1x2/2x1 rule), or FA_1 as two cells (MAJ3 with coutb out, and the sum stage) joined by the
 block router.
+
+A placement that gets closest (paper only): all input via1 arrays on one row at y = 0.925 um (met1 7950..10550,
+clear of the ties anywhere, and of another net's pad landing when the pads are >= 0.79 um apart), A's met2
+trunk below with stubs down, B's above with stubs up, CIN on met1 t3 from its landings. It fails on the jumpers:
+nc2/pc2 and ns3/ps3 must each cross a rail column on t1 and t3, and the two input gates between their columns
+(MC4/MC5, MS2/MS3) then may not take a via1 (t1) and must leave that span in li1 + poly along the middle line,
+each to a same-net neighbouring gate; for ns3 one side is always MS4 (CIN) or MS1 (coutb), so one of them is shut in.
