@@ -120,6 +120,9 @@ def add_ports(layout: Layout, frame_ports: dict) -> None:
         if not shapes:
             continue
         ports.append(Port(name, shapes[0].with_net(name), index, direction, POWER.get(name, "signal")))
+    for p in list(ports):     # further shapes of one port (a double-height cell's second VGND rail)
+        for r in layout.extra_port_shapes.get(p.name, ()):
+            ports.append(Port(p.name, r, p.index, p.direction, p.use))
     layout.port_shapes = ports
 
 

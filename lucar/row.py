@@ -23,6 +23,7 @@ class RowCell:
     function: dict[str, str] = field(default_factory=dict)
     hd: str = ""
     doc: str = ""
+    rows: int = 1          # 2: a double-height cell, its upper row mirrored about the shared VPWR rail
 
 
 def load_cells(path: Path) -> dict[str, RowCell]:
@@ -42,29 +43,44 @@ def load_cells(path: Path) -> dict[str, RowCell]:
                 raise LucarError(f"{f}: cell {name}: kind {kind!r} is not one of {KINDS}")
             if name in out:
                 raise LucarError(f"{f}: cell {name} is defined twice")
+            rows = d.get("rows", 1)
+            if rows not in (1, 2) or (rows == 2 and kind != "logic"):
+                raise LucarError(f"{f}: cell {name}: rows {rows!r}: a logic cell may have 1 or 2 rows")
             out[name] = RowCell(name, kind, d.get("sites"), dict(d.get("function", {})), d.get("hd", ""),
-                                d.get("doc", ""))
+                                d.get("doc", ""), rows)
     return dict(sorted(out.items()))
 
 
 def fit_to_row(layout, cell: RowCell) -> None:
     """After the default placement: n devices in the n band, p devices in the p band, x past the edge margin."""
     row = layout.tech.row
+    starts = layout.place_row_y
     for i in layout.instances:
         kind = i.view.params.get("kind")
         if kind is None:
             raise PlacementError(f"cell {layout.name}: instance {i.name} is not a primitive device; "
                                  "a row cell holds devices only")
+        k = sum(1 for y in starts[1:] if i.y >= y)      # the placement row the default placer put it in
+        if k >= cell.rows:
+            raise PlacementError(f"cell {layout.name}: instance {i.name} is in placement row {k}, "
+                                 f"the cell has {cell.rows} row(s)")
         i.y = 0 if kind == "n" else row["implant_y"]
+        if k == 1:      # mirrored about the shared VPWR rail
+            i.y, i.orient = 2 * row["height"] - i.y - i.height, "FS"
         i.x += row["edge_margin"]
     right = max((i.x + i.width for i in layout.instances), default=0) + row["edge_margin"]
     sites = cell.sites or max(1, -(-right // row["site_width"]))
     if sites * row["site_width"] < right:
         raise PlacementError(f"cell {layout.name}: devices need {right / 1e4:.3f} um, more than {sites} sites")
-    layout.box = (0, 0, sites * row["site_width"], row["height"])
+    layout.box = (0, 0, sites * row["site_width"], cell.rows * row["height"])
 
 
-def rail_tie(tech, x: int, net: str) -> list[Rect]:
+def mirror_y(rects: list[Rect], axis: int) -> list[Rect]:
+    """The rects mirrored about the horizontal line y = axis."""
+    return [Rect(r.layer, r.x1, 2 * axis - r.y2, r.x2, 2 * axis - r.y1, r.net) for r in rects]
+
+
+def rail_tie(tech, x: int, net: str, row_k: int = 0) -> list[Rect]:
     """li1 -> met1 on a rail-net column: a 2x1 mcon array just inside the cell, its met1 merging into the rail.
 
     The cuts keep half of ct.2 from the rail line, so the mirrored row's ties never come closer than ct.2,
@@ -81,7 +97,20 @@ def rail_tie(tech, x: int, net: str) -> list[Rect]:
     # rail gives the third); only met1.4 at the inner end, to keep the band's met1 as free as possible
     m1 = (Rect("metal1", x - half - c.top_end, 0, x + half + c.top_end, y2 + c.top_side, net) if net == "VGND" else
           Rect("metal1", x - half - c.top_end, y1 - c.top_side, x + half + c.top_end, h, net))
-    return [li, *cuts, m1]
+    shapes = [li, *cuts, m1]
+    return mirror_y(shapes, h) if row_k == 1 else shapes
+
+
+def rail_strap(tech, x: int, y1: int, y2: int, net: str) -> list[Rect]:
+    """A met2 strap centred on x from the rail line y1 to the rail line y2: a 1x2 via1 array (along x, which
+    the 0.34 um rail holds with via.4a above and below) on each rail, met2 enclosing both (met2.4/.5)."""
+    c = tech.cuts["via1"]
+    half, span = c.size // 2, 2 * c.size + c.space
+    xa = x - span // 2
+    cuts = [Rect("via1", xa + k * (c.size + c.space), y - half, xa + k * (c.size + c.space) + c.size, y + half, net)
+            for y in (y1, y2) for k in (0, 1)]
+    m2 = Rect("metal2", xa - c.top_end, y1 - half - c.top_side, xa + span + c.top_end, y2 + half + c.top_side, net)
+    return [*cuts, m2]
 
 
 def power_routes(layout) -> None:
@@ -92,7 +121,8 @@ def power_routes(layout) -> None:
         for inst, pin in layout.terminals(net):
             for a in inst.access(pin):
                 if a.layer == "locali" and pin in ("S", "D"):
-                    li, *cuts, m1 = rail_tie(layout.tech, a.centre[0], net)
+                    k = 1 if a.centre[1] > layout.tech.row["height"] else 0
+                    li, *cuts, m1 = rail_tie(layout.tech, a.centre[0], net, k)
                     route.rects += [Rect("locali", a.x1, min(a.y1, li.y1), a.x2, max(a.y2, li.y2), net), li, m1]
                     route.cuts += cuts
         if route.rects:
@@ -118,11 +148,21 @@ def paint_frame(layout, cell: RowCell) -> dict[str, Rect]:
     vgnd_m1 = Rect("metal1", 0, -rw, w, rw, "VGND")
     vpwr_m1 = Rect("metal1", 0, h - rw, w, h + rw, "VPWR")
     ov = row["nwell_overhang"]       # past the box so that pdiff near an edge keeps difftap.8 at a row end
-    nwell = Rect("nwell", -ov, row["nwell_y"], w + ov, h + ov, "VPWR" if cell.kind == "tap" else "VPB")
+    top = h + ov
+    if cell.rows == 2:        # box height 2H: the upper row's nwell is the mirror, one well across VPWR
+        h = row["height"]
+        top = 2 * h - row["nwell_y"]
+        vpwr_m1 = Rect("metal1", 0, h - rw, w, h + rw, "VPWR")
+    nwell = Rect("nwell", -ov, row["nwell_y"], w + ov, top, "VPWR" if cell.kind == "tap" else "VPB")
     site_c = row["site_width"] // 2
     half = tech.rule("licon.1") // 2
     pwell = Rect("pwell", site_c - half, -half, site_c + half, half, "VGND" if cell.kind == "tap" else "VNB")
     shapes = [nwell, pwell, vgnd_m1, vpwr_m1]
+    if cell.rows == 2:        # the upper VGND rail, a second shape of the VGND port, strapped to the lower
+        vgnd_top = Rect("metal1", 0, 2 * h - rw, w, 2 * h + rw, "VGND")
+        sx = layout.vgnd_strap_x if layout.vgnd_strap_x is not None else (w // 2) // (2 * site_c) * 2 * site_c + site_c
+        shapes += [vgnd_top, *rail_strap(tech, sx, 0, 2 * h, "VGND")]
+        layout.extra_port_shapes = {"VGND": [vgnd_top]}
     if cell.kind == "tap":
         _, th = row["tap_size"]
         lo = row["tap_y"]

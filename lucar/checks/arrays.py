@@ -38,20 +38,25 @@ class ArrayBuilder:
         sc = self.ly.layer(*gds_only(tech)["areaid_sc"])
         self.width = {n: c.bbox_per_layer(sc).width() for n, c in self.cells.items()}
         self.height = tech.row["height"] // 10
+        self.rows = {n: max(1, round(c.bbox_per_layer(sc).height() / self.height)) for n, c in self.cells.items()}
         self.top = self.ly.create_cell(top)
+
+    def place(self, k: int, x: int, s: Slot) -> int:
+        """Slot s with its lower row in row k (odd rows mirrored about x, so a two-row cell in an odd row
+        covers rows k-1 and k); returns its width."""
+        mirror = k % 2 != 0
+        w = self.width[s.cell]
+        y = (k + 1) * self.height if mirror else k * self.height
+        rot = {(False, False): kdb.Trans.R0, (False, True): kdb.Trans.M90,
+               (True, False): kdb.Trans.M0, (True, True): kdb.Trans.R180}[(mirror, s.flip)]
+        self.top.insert(kdb.CellInstArray(self.cells[s.cell].cell_index(), kdb.Trans(rot, x + w if s.flip else x, y)))
+        return w
 
     def row(self, k: int, slots: list[Slot]) -> None:
         """Row k (from y = 0 up; negative goes down); odd rows are mirrored about x so rails are shared."""
-        mirror = k % 2 != 0
-        y = (k + 1) * self.height if mirror else k * self.height
         x = 0
         for s in slots:
-            w = self.width[s.cell]
-            rot = {(False, False): kdb.Trans.R0, (False, True): kdb.Trans.M90,
-                   (True, False): kdb.Trans.M0, (True, True): kdb.Trans.R180}[(mirror, s.flip)]
-            self.top.insert(kdb.CellInstArray(self.cells[s.cell].cell_index(),
-                                              kdb.Trans(rot, x + w if s.flip else x, y)))
-            x += w
+            x += self.place(k, x, s)
 
     def write(self, out: Path) -> Path:
         _write_layout(self.ly, Path(out))
@@ -59,12 +64,21 @@ class ArrayBuilder:
 
 
 def taps_sandwich(cell: str, cell_gds: Path, tap: str, tap_gds: Path, out: Path, *, tech: Tech) -> str:
-    """<CELL>_taps: TAP | CELL | TAP, with mirrored copies above (sharing VPWR) and below (sharing VGND)."""
+    """<CELL>_taps: TAP | CELL | TAP, with mirrored copies above (sharing VPWR) and below (sharing VGND).
+    A two-row cell gets a TAP beside each of its rows, and copies above and below in both orientations."""
     top = f"{cell}_taps"
     b = ArrayBuilder({cell: cell_gds, tap: tap_gds}, tech=tech, top=top)
-    row = [Slot(tap), Slot(cell), Slot(tap)]
-    for k in (-1, 0, 1):
-        b.row(k, row)
+    if b.rows[cell] == 1:
+        row = [Slot(tap), Slot(cell), Slot(tap)]
+        for k in (-1, 0, 1):
+            b.row(k, row)
+    else:       # a two-row cell (R0 at rows 0-1), a TAP in every row; copies make every vertical abutment:
+        wt, wc = b.width[tap], b.width[cell]     # bottom on bottom (below), top on bottom, top on top (above)
+        for k in range(-2, 6):
+            b.place(k, 0, Slot(tap))
+            b.place(k, wt + wc, Slot(tap))
+        for k in (-1, 0, 2, 5):
+            b.place(k, wt, Slot(cell))
     b.write(out)
     return top
 

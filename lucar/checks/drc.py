@@ -181,7 +181,10 @@ def check_cell(cell: str, cell_gds: Path, tap: str, tap_gds: Path, out: Path, *,
 def check_array(lib: Library, *, tech: Tech) -> tuple[DrcResult, dict]:
     name = f"{lib.lib}_abut"
     gds = lib.out / f"{name}.gds"
-    info = abutment_array({c: lib.gds(c) for c in lib.cells()}, lib.tap(), gds, tech=tech, top=name)
+    rows = load_cells(lib.design / lib.lib / "cells.toml")
+    single = [c for c in lib.cells() if c not in rows or rows[c].rows == 1]     # two-row cells: tap sandwich only
+    info = abutment_array({c: lib.gds(c) for c in single}, lib.tap(), gds, tech=tech, top=name)
+    info["left_out"] = sorted(set(lib.cells()) - set(single))
     return check_gds(name, gds, name, lib.out / f"{name}.lyrdb"), info
 
 

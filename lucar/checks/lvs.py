@@ -140,7 +140,8 @@ def compare_ports(layout: PortNets, schematic_ports: list[str]) -> list[str]:
         errors.append(f"ports missing in layout: {' '.join(missing)}")
     if extra:
         errors.append(f"ports not in schematic: {' '.join(extra)}")
-    errors += [f"ports joined in layout: {' '.join(g)}" for g in layout.nets if len(g) > 1]
+    # one port labelled on several shapes (a two-row cell's VGND rails) is one port, not ports joined
+    errors += [f"ports joined in layout: {' '.join(sorted(set(g)))}" for g in layout.nets if len(set(g)) > 1]
     return errors
 
 

@@ -52,6 +52,9 @@ class Layout:
         self.place_xspace: list[int] = [0]
         self.place_yspace: int = 0
         self.place_groupbreak: list[int] = []
+        self.place_row_y: list[int] = [0]     # set by the default placer: where each placement row starts
+        self.extra_port_shapes: dict = {}     # port name -> further shapes of that port (labelled the same)
+        self.vgnd_strap_x: int | None = None  # double-height cells: x of the met2 strap joining the VGND rails
         self.noPowerRoute = False
         self.route_requests: list[RouteRequest] = []
         self.routes: list[Route] = []

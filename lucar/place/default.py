@@ -59,6 +59,7 @@ def default_place(layout) -> None:
     ngaps = max(len(groups) - 1, 0)
     x = y_row = 0
     row_right = row_top = 0
+    layout.place_row_y = [0]      # the y where each placement row starts (a double-height row cell reads it)
     for g, members in enumerate(groups):
         y = y_row
         for i in members:
@@ -70,6 +71,7 @@ def default_place(layout) -> None:
             break
         if g in breaks:
             x, y_row = 0, row_top + layout.place_yspace
+            layout.place_row_y.append(y_row)
             row_right = 0
         else:
             x = row_right + _xspace_for(layout.place_xspace, g, ngaps, layout.name)

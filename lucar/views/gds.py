@@ -78,7 +78,11 @@ def add_bands(raw: Path, out: Path, *, kind: str, box: tuple[int, int, int, int]
     bands = dict(tech.row["bands"][BAND_SET[kind]])
     if "npc" in bands and not has_poly_contacts(ly, cell, tech):
         del bands["npc"]
-    adds = {name: [kdb.Box(x1, b1 // NM_PER_A, x2, b2 // NM_PER_A) for b1, b2 in band_ranges(r)]
+    h = tech.row["height"]
+    rows = max(1, (box[3] - box[1]) // h)      # a double-height cell: the upper row's bands mirrored about VPWR
+    spans = lambda r: [(b1, b2) if k % 2 == 0 else (2 * h - b2, 2 * h - b1)
+                       for k in range(rows) for b1, b2 in band_ranges(r)]
+    adds = {name: [kdb.Box(x1, b1 // NM_PER_A, x2, b2 // NM_PER_A) for b1, b2 in spans(r)]
             for name, r in bands.items()}
     adds["areaid_sc"] = [kdb.Box(x1, y1, x2, y2)]
     for name, boxes in adds.items():

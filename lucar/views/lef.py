@@ -285,10 +285,11 @@ def lef_pins_cover_layout(lef: str | Path, mag: str | Path, tech: Tech | None = 
     return problems
 
 
-def row_problems(m: Macro, tech: Tech) -> list[str]:
-    """Size in whole sites of the row height; each signal pin reachable on an li1 track at a site centre."""
+def row_problems(m: Macro, tech: Tech, rows: int = 1) -> list[str]:
+    """Size in whole sites of the row height (times `rows`); each signal pin reachable on an li1 track at a
+    site centre."""
     row = tech.row
-    sw, h, half = row["site_width"], row["height"], tech.rule("li.1") // 2
+    sw, h, half = row["site_width"], rows * row["height"], tech.rule("li.1") // 2
     out = []
     if m.size[0] <= 0 or m.size[0] % sw or m.size[1] != h:
         out.append(f"{m.name}: SIZE {_um(m.size[0])} BY {_um(m.size[1])} is not whole sites x {_um(h)}")
@@ -331,7 +332,8 @@ def check_library(lib: str, build: Path, fresh: Path, committed: Path, tech: Tec
     com_path = committed / f"{lib}.lef"
     old_blocks = macro_blocks(com_path.read_text()) if com_path.exists() else {}
     ok_all = True
-    for cell in sorted(row_cells(lib)):
+    cells = row_cells(lib)
+    for cell in sorted(cells):
         problems = []
         if cell not in new:
             problems.append(f"{cell}: not in the regenerated LEF")
@@ -339,7 +341,7 @@ def check_library(lib: str, build: Path, fresh: Path, committed: Path, tech: Tec
             same = old_blocks.get(cell) == new_blocks[cell]
             if not same:
                 problems.append(f"{cell}: committed {com_path} differs from the regenerated MACRO")
-            problems += row_problems(new[cell], tech)
+            problems += row_problems(new[cell], tech, cells[cell].rows)
             problems += lef_pins_cover_layout(fresh / f"{lib}.lef", build / lib / f"{cell}.mag", tech, cell)
         ok = not problems
         ok_all &= ok

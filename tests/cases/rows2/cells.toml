@@ -1,0 +1,3 @@
+[INV2ROW]
+rows = 2
+function = { Y = "!A", Z = "!B" }

@@ -1,0 +1,98 @@
+"""Double-height row cells (`rows = 2` in the cell's .toml): the upper row mirrored about the shared VPWR rail,
+VGND rails at both edges joined by a met2 strap. tests/cases/rows2/INV2ROW: one inverter per row."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, ROOT, needs
+from lucar.errors import LucarError
+from lucar.flow import Options, spi2mag
+from lucar.row import load_cells
+
+CASE = CASES / "rows2"
+CELL = "INV2ROW"
+
+
+def build(tmp_path: Path, extra_hook: str = ""):
+    design = tmp_path / "design"
+    shutil.copytree(CASE, design / "rows2")
+    if extra_hook:
+        hook = design / "rows2" / f"{CELL}.py"
+        hook.write_text(hook.read_text() + extra_hook)
+    return spi2mag(design / "rows2" / f"{CELL}.spice", "rows2", CELL,
+                   Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    return build(tmp_path_factory.mktemp("rows2"))
+
+
+def test_upper_row_is_mirrored_about_vpwr(built, tech):
+    lay, h = built.layout, tech.row["height"]
+    assert lay.box == (0, 0, 3 * tech.row["site_width"], 2 * h)
+    pos = {i.name: (i.y, i.orient) for i in lay.instances}
+    assert pos["XMA1"] == (0, "N") and pos["XMA2"] == (tech.row["implant_y"], "N")
+    assert pos["XMB2"] == (h, "FS") and pos["XMB1"] == (2 * h - tech.row["implant_y"], "FS")
+    rails = sorted((r.y1 + r.y2) // 2 for r in lay.shapes if r.layer == "metal1" and r.x1 == 0 and r.x2 == lay.box[2])
+    assert rails == [0, h, 2 * h]
+    assert [p.name for p in lay.port_shapes].count("VGND") == 2
+    assert built.report.ok
+
+
+def test_vgnd_rails_without_the_strap_are_an_open(tmp_path):
+    cut = ("\n\ndef afterPaint(layout):\n"
+           "    layout.shapes[:] = [r for r in layout.shapes if r.layer not in ('metal2', 'via1')]\n")
+    with pytest.raises(LucarError, match="open: net VGND"):
+        build(tmp_path, cut)
+
+
+def test_rows_option_is_checked(tmp_path):
+    (tmp_path / "cells.toml").write_text('[X]\nrows = 3\n')
+    with pytest.raises(LucarError, match="rows 3"):
+        load_cells(tmp_path / "cells.toml")
+    (tmp_path / "cells.toml").write_text('[X]\nkind = "tap"\nrows = 2\n')
+    with pytest.raises(LucarError, match="rows 2"):
+        load_cells(tmp_path / "cells.toml")
+
+
+@needs["magic"]
+@needs["klayout"]
+def test_two_row_cell_between_taps_is_drc_clean(built, tmp_path, tech):
+    from lucar.checks.drc import check_cell
+    from lucar.views.gds import write_cell_gds
+    from lucar.checks.arrays import ArrayBuilder
+    tap_mag = ROOT / "build/lucar_sc/TAP.mag"
+    if not tap_mag.exists():
+        pytest.skip("build the library first (make cells)")
+    gds = write_cell_gds(built.mag, tmp_path / f"{CELL}.gds", kind="logic", tech=tech)
+    tap = write_cell_gds(tap_mag, tmp_path / "TAP.gds", kind="tap", tech=tech)
+    res = check_cell(CELL, gds, "TAP", tap, tmp_path, tech=tech)
+    assert res.magic.count == 0 and res.klayout.count == 0, res.line()
+    b = ArrayBuilder({CELL: gds}, tech=tech, top="t")
+    assert b.rows[CELL] == 2
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(res.gds)
+    top = ly.cell(res.top)
+    names = [ly.cell(i.cell_index).name for i in top.each_inst()]
+    assert names.count(CELL) == 4 and names.count("TAP") == 16      # a tap beside each of the 8 rows
+
+
+@needs["magic"]
+@needs["netgen"]
+def test_two_row_cell_lvs(built, tmp_path):
+    from lucar.checks.lvs import lvs
+    res = lvs(built.mag, CASE / f"{CELL}.spice", tmp_path, CELL)
+    assert res.ok, res.summary
+
+
+@needs["magic"]
+def test_two_row_lef_is_double_height(built, tech):
+    from lucar.views import lef as L
+    cell = load_cells(CASE / "cells.toml")[CELL]
+    m = L.parse_lef(L.magic_lef(built.mag, cell, tech))[CELL]
+    assert m.size == (3 * tech.row["site_width"], 2 * tech.row["height"])
+    assert L.row_problems(m, tech, rows=2) == []
+    assert any("whole sites" in p for p in L.row_problems(m, tech))
