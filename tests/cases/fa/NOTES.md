@@ -68,3 +68,32 @@ trunk below with stubs down, B's above with stubs up, CIN on met1 t3 from its la
 nc2/pc2 and ns3/ps3 must each cross a rail column on t1 and t3, and the two input gates between their columns
 (MC4/MC5, MS2/MS3) then may not take a via1 (t1) and must leave that span in li1 + poly along the middle line,
 each to a same-net neighbouring gate; for ns3 one side is always MS4 (CIN) or MS1 (coutb), so one of them is shut in.
+
+## Double height (third session, 2026-12-16)
+
+The core now has two-row cells (`rows = 2` in the cell's .toml; `lucar/row.py`): devices of the second
+placement row (after a group break) go into an upper row mirrored about the shared VPWR rail (orientation FS,
+n band at the top), VGND rails at y = 0 and 4.76 um joined by a met2 strap (1x2 via1 on each rail; without it
+the connectivity check reports the VGND open: Magic/netgen would match anyway, since Magic merges the two
+same-named labels), nwell one piece across VPWR, GDS bands mirrored, tap sandwich with a TAP beside each row,
+LEF SIZE w BY 4.76 (OpenROAD `read_lef` reads it). Test case: `tests/cases/rows2/INV2ROW` (tests/test_rows2.py).
+
+FA_1 is still not laid out. Measured with `rows2.py` (columns.py's pad model, rows of at most 9 sites: 8 gates
+in one run, 7 in two, 6 in three; break 0.55 um as in MUX2_1):
+
+1. The plan "carry stage + COUT inverter in one row, sum stage + SUM inverter in the other, one run each" has
+   no pad plan: `rows2.py 2` finds **0** splits of the adder into two runs that fit two 9-site rows. The sum
+   row alone (8 gates: A, B, CIN twice, coutb, sumb) has 17 middle-line positions and at most 6 pads of
+   different nets (3 half-pitches apart); no order of the 28-device network merges enough same-net pads.
+2. Three runs fit (`rows2.py 3`: 2664 splits), but the best gives li1 middle-line crossings to two output
+   nodes only (COUT and sumb), e.g. row 1 `coutb B x2 A coutb A x1 B VGND sumb SUM`, row 2
+   `x2 CIN VGND CIN x5 A x4 B sumb B x3 coutb VGND coutb COUT | x3 A sumb CIN x3`. coutb and SUM must then
+   join n and p on met1, and the split puts nodes of one net in both rows: in that split x2 (n and p),
+   coutb, sumb, A and B cross between the rows. The p bands meet at VPWR, so a p node (or a gate net through a
+   bare p column) can cross in li1 on a contact-column x with no VPWR tie in either row; n nodes and nets that
+   need both n bands cross on met2, each with a via1 landing (2600 A of met1, see the second session, 1.) in
+   both rows. Each row keeps the one-row met1 budget (t1, t3 and the pad row), so the six crossings plus each
+   row's own n-p joins (coutb, SUM), jumpers (x3) and input fan-out were not fitted in the time.
+3. What a next attempt needs, in order: a pad/row search that also scores inter-row nets (prefer splits
+   whose cross-row nets are p nodes or gate nets, which can use li1 across VPWR), then a met1/met2 track plan
+   per row as in the second session's closest plan. 10 sites (two breaks per row) would also be worth a search.
