@@ -96,3 +96,14 @@ def test_two_row_lef_is_double_height(built, tech):
     assert m.size == (3 * tech.row["site_width"], 2 * tech.row["height"])
     assert L.row_problems(m, tech, rows=2) == []
     assert any("whole sites" in p for p in L.row_problems(m, tech))
+
+
+@needs["magic"]
+@needs["ngspice"]
+def test_two_row_cell_simulates_at_tt_and_ss(built, tmp_path):
+    from lucar.checks import sim
+    from lucar.checks.pex import extract_rc
+    rc = extract_rc(built.mag, tmp_path / f"{CELL}_rc.spice", []).spice
+    spec = sim.cell_spec(CELL, rc, CASE / f"{CELL}.spice", CASE / "cells.toml")
+    res = sim.check_cell(spec, rc, tmp_path / "sim")
+    assert res.ok and [c.corner.name for c in res.corners] == ["tt", "ss"], [c.failures for c in res.corners]

@@ -3,7 +3,7 @@ every gate padded on its row's middle line) and put the runs into two rows of at
 A row of g gates in b+1 runs is 2 x 0.26 + 0.42 g + 0.55 b um (difftap.3 break as in MUX2_1), so a 9-site
 row (4.14 um) holds 8 gates in one run, 7 in two, 6 in three. Reports, per number of runs, how many splits fit
 and the one with the most li1 crossings of output nodes (COUT, SUM, coutb, sumb).
-Run: cd tests/cases/fa && python3 rows2.py [runs ...]  (LIMIT: trails per run and pad plans tried)"""
+Run: cd tests/cases/fa && python3 rows2.py [--sites N] [runs ...]  (LIMIT: trails per run and pad plans tried)"""
 import itertools
 import sys
 
@@ -49,7 +49,7 @@ def main(nruns: int) -> None:
                     got = set().union(*(crossings(s, p) for s, p in zip(seqs, plans)))
                     if best is None or len(got) > len(best[0]):
                         best = (got, seqs, plans, split)
-    print(f"{nruns} runs in two 9-site rows: {count} splits with a pad plan")
+    print(f"{nruns} runs in two {SITES}-site rows: {count} splits with a pad plan")
     if best:
         print(f"most output nodes with an li1 crossing: {sorted(best[0])}; rows {best[3]}")
         for s, p in zip(best[1], best[2]):
@@ -57,5 +57,8 @@ def main(nruns: int) -> None:
 
 
 if __name__ == "__main__":
-    for n in map(int, sys.argv[1:] or ["2", "3"]):
+    args = sys.argv[1:]
+    if args[:1] == ["--sites"]:
+        SITES, args = int(args[1]), args[2:]
+    for n in map(int, args or ["2", "3"]):
         main(n)
