@@ -94,6 +94,9 @@ An exception names the cell and the hook. The API:
   contacts shared by abutting devices, gate contacts on the middle line. A W below 0.42 um must be
   `special_nfet_01v8` in the schematic, which is what Magic extracts and what the models simulate.
 - Signal pins on li1; a pin's li1 is widened onto the nearest site centre (0.23 + 0.46k um) so a router lands on it.
+- Double-height cells: `rows = 2` in the cell's .toml puts the devices of the second placement row (after a
+  `--gbreak`) into an upper row mirrored about the shared VPWR rail (VGND rails at 0 and 4.76 um, joined by a
+  met2 strap; both labelled VGND). Their DRC sandwich has a TAP beside each row; the abutment array leaves them out.
 - Taps are a separate cell (TAP, 2 sites: the tap needs 0.12 um licon enclosure and 0.27 um to a neighbour's
   diffusion, which one 0.46 um site cannot give).
 

@@ -97,3 +97,8 @@ in one run, 7 in two, 6 in three; break 0.55 um as in MUX2_1):
 3. What a next attempt needs, in order: a pad/row search that also scores inter-row nets (prefer splits
    whose cross-row nets are p nodes or gate nets, which can use li1 across VPWR), then a met1/met2 track plan
    per row as in the second session's closest plan. 10 sites (two breaks per row) would also be worth a search.
+
+Also measured: `rows2.py 4` (four runs) did not finish in 15 minutes. Magic's `lef write -pinonly` keeps one
+label per port whole: a two-row cell's VGND PORT has the lower rail and the part of the upper rail outside the
+box (4.76..4.93 um), the inner half of the upper rail is written as OBS (met1, same net); OpenROAD reads the
+LEF (SIZE 1.38 BY 4.76 for the test cell).
