@@ -2,7 +2,8 @@
 every gate padded on its row's middle line) and put the runs into two rows of at most 9 sites each.
 A row of g gates in b+1 runs is 2 x 0.26 + 0.42 g + 0.55 b um (difftap.3 break as in MUX2_1), so a 9-site
 row (4.14 um) holds 8 gates in one run, 7 in two, 6 in three. Reports, per number of runs, how many splits fit
-and the one with the most li1 crossings of output nodes (COUT, SUM, coutb, sumb).
+and the one with the most li1 crossings of output nodes (COUT, SUM, coutb, sumb), then the fewest nets
+that must cross between the rows (diffusion nodes first: an n node needs met2 from n band to n band).
 Run: cd tests/cases/fa && python3 rows2.py [--sites N] [runs ...]  (LIMIT: trails per run and pad plans tried)"""
 import itertools
 import sys
@@ -29,6 +30,16 @@ def two_rows(sizes):
     return None
 
 
+def cross_row(seqs, split):
+    """Nets used in both rows: diffusion nodes (contact columns) and gate-only nets."""
+    rows = [[seqs[i] for i in part] for part in split]
+    nodes = [set().union(*(s[0::2] for s in r)) for r in rows]
+    gates = [set().union(*(s[1::2] for s in r)) for r in rows]
+    common_nodes = (nodes[0] & nodes[1]) - {"VGND"}
+    common_gates = ((gates[0] | nodes[0]) & (gates[1] | nodes[1])) - common_nodes - {"VGND"}
+    return common_nodes, common_gates
+
+
 def main(nruns: int) -> None:
     best, count = None, 0
     for edges in variants():
@@ -45,14 +56,19 @@ def main(nruns: int) -> None:
                 continue
             count += 1
             for seqs in itertools.product(*(found[p][:LIMIT] for p in (*parts, rest))):
+                across = cross_row(seqs, split)
                 for plans in itertools.product(*(pad_plans(s)[:LIMIT] for s in seqs)):
                     got = set().union(*(crossings(s, p) for s, p in zip(seqs, plans)))
-                    if best is None or len(got) > len(best[0]):
-                        best = (got, seqs, plans, split)
+                    score = (len(got), -len(across[0]), -len(across[1]))
+                    if best is None or score > best[0]:
+                        best = (score, got, seqs, plans, split, across)
     print(f"{nruns} runs in two {SITES}-site rows: {count} splits with a pad plan")
     if best:
-        print(f"most output nodes with an li1 crossing: {sorted(best[0])}; rows {best[3]}")
-        for s, p in zip(best[1], best[2]):
+        _, got, seqs, plans, split, across = best
+        print(f"most output nodes with an li1 crossing: {sorted(got)}; rows {split}")
+        print(f"    diffusion nodes in both rows (n and p each, met2 for n): {sorted(across[0])}; "
+              f"gate nets in both rows: {sorted(across[1])}")
+        for s, p in zip(seqs, plans):
             print("   ", " ".join(s), p)
 
 

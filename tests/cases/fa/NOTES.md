@@ -102,3 +102,8 @@ Also measured: `rows2.py 4` (four runs) did not finish in 15 minutes. Magic's `l
 label per port whole: a two-row cell's VGND PORT has the lower rail and the part of the upper rail outside the
 box (4.76..4.93 um), the inner half of the upper rail is written as OBS (met1, same net); OpenROAD reads the
 LEF (SIZE 1.38 BY 4.76 for the test cell).
+
+Inter-row count (`rows2.py 3`, scored by li1 crossings, then fewest cross-row nets): the best three-run split
+still shares the diffusion nodes sumb, x2 and x3 between the rows (each an n node, n band to n band on met2,
+and a p node) and all four gate nets A, B, CIN and coutb: ten cross-row connections through one shared VPWR
+rail, against the one-row met1 budget per row. This is the measured blocker for a 9-site double-height FA_1.
