@@ -123,6 +123,9 @@ def add_ports(layout: Layout, frame_ports: dict) -> None:
         if name in landings and layout.pin_met1:    # own met1 at the landing joins the pin (pins.own_met1_at)
             ports += [Port(name, r.with_net(name), index, direction, "signal")
                       for r in own_met1_at(layout, name, landings[name][0])]
+    for p in list(ports):     # further shapes of one port (a double-height cell's second VGND rail)
+        for r in layout.extra_port_shapes.get(p.name, ()):
+            ports.append(Port(p.name, r, p.index, p.direction, p.use))
     layout.port_shapes = ports
 
 

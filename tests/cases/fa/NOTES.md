@@ -1,0 +1,109 @@
+# FA_1: why it has no layout yet (measured 2026-12-16)
+
+Schematic: `FA_1.sch` (28 devices, 0.42/0.42 um; carry stage drives the named node `coutb`, the mirror sum stage
+`sumb`, output inverters SUM and COUT). `FA_1.toml` gives the function. Its netlist passes the tt/ss function
+check (`tests/test_fault_fa.py`), and cutting `coutb` from the sum stage fails it at both corners.
+
+Layout budget on the dense row: 14 gate columns x 0.42 + 2 x 0.26 edge = 6.40 um; one diffusion break
+(difftap.3: 0.52 um between contact centres) makes 6.92 um = 16 sites (hd fa_1: 16); two breaks 17 sites.
+The n network has four odd nodes (VGND, the carry's shared node, COUT, SUM), so one break is the minimum.
+
+1. One gate-contact line (today's primitives): `python3 columns.py 1` searches every n network of the mirror
+   adder (series orders, stage orientations) and every split into two diffusion runs: **0** give every gate a
+   pad (pads of different nets 0.63 um apart, contact-column pads only between same-net gates or at a run
+   end). With two breaks (17 sites) 8508 splits work, but at most COUT and SUM get an li1 crossing of the
+   middle line; `coutb` and `sumb` (n and p drains) must cross on met1.
+2. met1 capacity: VGND/VPWR ties reach 0.655 um into the cell on every rail column, so a met1 trunk across the
+   cell fits only at y 0.865 and 1.515 um, plus the gate-pad row at 1.19 um (1x2 mcon arrays). A, B, CIN
+   (3-4 pads each, spread over the whole run), `coutb` and `sumb` (vertical met1 crossings that cut both
+   tracks) and the twice-used internal nodes need more than that: not routable in li1 + met1 at 17 sites.
+3. A second, staggered gate-contact line: Magic's poly.2 is Euclidean (measured: two poly boxes 0.15 um
+   apart in x and y, 0.212 um diagonal, are clean; 0.15 x 0.12 um is flagged), so pads on adjacent gates need
+   0.48 um between line centres: n diffusion top to p diffusion bottom >= 0.19 + 0.085 + 0.48 + 0.085 +
+   0.235 = 1.075 um, leaving Wn + Wp <= 0.835 um (e.g. special_nfet 0.40 + pfet_hvt 0.42 with the low line at
+   0.91 um, the lowest where its met1 pad keeps met1.2 from the VGND tie met1). Pads then never clash, but
+   no contact column next to a padded gate can reach either line (li.3: a gate pad's li1 overlaps the
+   neighbouring contact columns in x), so only run ends or columns between same-net gates can leave their
+   band: `coutb`, `sumb` and the internal nodes still cannot be joined. The second line alone does not make
+   FA_1 routable.
+
+What would: met2 inside the cell (vertical input straps), a taller row, or a topology with less input fan-out.
+
+## With met2 in the cell (second session, 2026-12-16)
+
+The router now has `layout.route(net, "metal2", track=y, via_y=...)` (lucar/route/router.py): an mcon array on
+each access, met1 to `via_y`, a 1x2 via1 array there, a short met2 stub to the trunk and a horizontal met2
+trunk; the connectivity check follows via1 (tests/test_connectivity.py) and Magic's `lef write -pinonly` writes
+the met2 as OBS (tests/test_lef.py). It does not make FA_1 routable in one row, for these measured reasons
+(numbers from tech/sky130A.toml, angstrom):
+
+1. The pad row cannot carry a via1 and keep both band tracks. Rail-tie met1 ends at 6550 (23800 - 6550 at the
+   top), so the band tracks are t1 = 7950..9350 and t3 = 14450..15850. Between them, after met1.2 on both
+   sides, 2300 is left: exactly an mcon's met1 on a gate pad (10750..13050), while a via1 needs 2600 of met1
+   (via.1a + 2 x via.4a). Every input pad that takes a via1 kills t1 or t3 over 0.64 um of x.
+2. met2 rows collide the same way. A 2x1 via1 on an in-band mcon array (the lowest the array may sit is a
+   centre of 6350, met1.2 from the rail) reaches met2 y = 9550; a pad-row via1 starts at 10600 at best, 0.105
+   from it (met2.2 = 0.14); the p band is the mirror. At any x only two of {n-band met2, pad-row met2, p-band
+   met2} fit, and vertical met2 stubs from the pad row cross every trunk between the row and their own.
+3. Demand at one x: A, B, CIN each have 3-4 gates spread over both stages (at most two share a VGND column as
+   a pair with one pad), so three input trunks span nearly the whole cell; nc2/pc2 (3 devices) and ns3/ps3 (4)
+   each need a jumper over a rail column in both bands; coutb and sumb need drains joined to their gates.
+
+What does help, measured on paper only (not drawn):
+- A "crossing break": a diffusion break of 0.68 um between contact centres holds an li1 strip across the
+  middle line (0.17 from both end columns), bridged in the bands to the end columns of its net. The gate pads
+  next to the break stay where they are (0.30 um clear), so COUT, SUM, coutb and sumb each cross without
+  giving up a pad position; a coutb strip can also join, in li1 on the middle line, the coutb-gated pads of the
+  last gate left of it and the first gate right of it (MS1 and MI1).
+- Same-net neighbouring gates merge their pads (li1 and poly fill between them), also across a break; pairs
+  around a shared VGND column (MC4+MS2 for A, MC5+MS3 for B) keep their pads 4 half-pitches from the next group.
+
+Ways out for the lead: a second, outer gate-contact line (see 3. above: needs narrower devices), one-cut rail
+ties (against the 1x2/2x1 rule), or FA_1 as two cells (MAJ3 with coutb out, and the sum stage) joined by the
+block router.
+
+A placement that gets closest (paper only): all input via1 arrays on one row at y = 0.925 um (met1 7950..10550,
+clear of the ties anywhere, and of another net's pad landing when the pads are >= 0.79 um apart), A's met2
+trunk below with stubs down, B's above with stubs up, CIN on met1 t3 from its landings. It fails on the jumpers:
+nc2/pc2 and ns3/ps3 must each cross a rail column on t1 and t3, and the two input gates between their columns
+(MC4/MC5, MS2/MS3) then may not take a via1 (t1) and must leave that span in li1 + poly along the middle line,
+each to a same-net neighbouring gate; for ns3 one side is always MS4 (CIN) or MS1 (coutb), so one of them is shut in.
+
+## Double height (third session, 2026-12-16)
+
+The core now has two-row cells (`rows = 2` in the cell's .toml; `lucar/row.py`): devices of the second
+placement row (after a group break) go into an upper row mirrored about the shared VPWR rail (orientation FS,
+n band at the top), VGND rails at y = 0 and 4.76 um joined by a met2 strap (1x2 via1 on each rail; without it
+the connectivity check reports the VGND open: Magic/netgen would match anyway, since Magic merges the two
+same-named labels), nwell one piece across VPWR, GDS bands mirrored, tap sandwich with a TAP beside each row,
+LEF SIZE w BY 4.76 (OpenROAD `read_lef` reads it). Test case: `tests/cases/rows2/INV2ROW` (tests/test_rows2.py).
+
+FA_1 is still not laid out. Measured with `rows2.py` (columns.py's pad model, rows of at most 9 sites: 8 gates
+in one run, 7 in two, 6 in three; break 0.55 um as in MUX2_1):
+
+1. The plan "carry stage + COUT inverter in one row, sum stage + SUM inverter in the other, one run each" has
+   no pad plan: `rows2.py 2` finds **0** splits of the adder into two runs that fit two 9-site rows. The sum
+   row alone (8 gates: A, B, CIN twice, coutb, sumb) has 17 middle-line positions and at most 6 pads of
+   different nets (3 half-pitches apart); no order of the 28-device network merges enough same-net pads.
+2. Three runs fit (`rows2.py 3`: 2664 splits), but the best gives li1 middle-line crossings to two output
+   nodes only (COUT and sumb), e.g. row 1 `coutb B x2 A coutb A x1 B VGND sumb SUM`, row 2
+   `x2 CIN VGND CIN x5 A x4 B sumb B x3 coutb VGND coutb COUT | x3 A sumb CIN x3`. coutb and SUM must then
+   join n and p on met1, and the split puts nodes of one net in both rows: in that split x2 (n and p),
+   coutb, sumb, A and B cross between the rows. The p bands meet at VPWR, so a p node (or a gate net through a
+   bare p column) can cross in li1 on a contact-column x with no VPWR tie in either row; n nodes and nets that
+   need both n bands cross on met2, each with a via1 landing (2600 A of met1, see the second session, 1.) in
+   both rows. Each row keeps the one-row met1 budget (t1, t3 and the pad row), so the six crossings plus each
+   row's own n-p joins (coutb, SUM), jumpers (x3) and input fan-out were not fitted in the time.
+3. What a next attempt needs, in order: a pad/row search that also scores inter-row nets (prefer splits
+   whose cross-row nets are p nodes or gate nets, which can use li1 across VPWR), then a met1/met2 track plan
+   per row as in the second session's closest plan. 10 sites (two breaks per row) would also be worth a search.
+
+Also measured: `rows2.py 4` (four runs) did not finish in 15 minutes. Magic's `lef write -pinonly` keeps one
+label per port whole: a two-row cell's VGND PORT has the lower rail and the part of the upper rail outside the
+box (4.76..4.93 um), the inner half of the upper rail is written as OBS (met1, same net); OpenROAD reads the
+LEF (SIZE 1.38 BY 4.76 for the test cell).
+
+Inter-row count (`rows2.py 3`, scored by li1 crossings, then fewest cross-row nets): the best three-run split
+still shares the diffusion nodes sumb, x2 and x3 between the rows (each an n node, n band to n band on met2,
+and a p node) and all four gate nets A, B, CIN and coutb: ten cross-row connections through one shared VPWR
+rail, against the one-row met1 budget per row. This is the measured blocker for a 9-site double-height FA_1.
