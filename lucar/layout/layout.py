@@ -34,6 +34,7 @@ class RouteRequest:
     array: str = "auto"          # cut arrays: "vertical" (2x1), "horizontal" (1x2) or "auto" (along each access)
     terminals: tuple = ()        # (instance, pin) pairs to join; empty = every terminal of the net
     arrays: tuple = ()           # ((instance, pin), (orientation, dx)) pairs overriding `array` on metal1
+    via_y: int | None = None     # metal2 only: height of the met1 landings and via1 arrays, if off the trunk
 
 
 class Layout:
@@ -54,6 +55,9 @@ class Layout:
         self.place_xspace: list[int] = [0]
         self.place_yspace: int = 0
         self.place_groupbreak: list[int] = []
+        self.place_row_y: list[int] = [0]     # set by the default placer: where each placement row starts
+        self.extra_port_shapes: dict = {}     # port name -> further shapes of that port (labelled the same)
+        self.vgnd_strap_x: int | None = None  # double-height cells: x of the met2 strap joining the VGND rails
         self.noPowerRoute = False
         self.route_requests: list[RouteRequest] = []
         self.routes: list[Route] = []
@@ -135,13 +139,14 @@ class Layout:
     # ---- routing API for hooks
     def route(self, net: str, layer: str = "metal1", track: int | None = None, array: str = "auto",
               terminals: list[tuple[str, str]] | None = None,
-              arrays: dict[tuple[str, str], str | tuple[str, int]] | None = None) -> None:
+              arrays: dict[tuple[str, str], str | tuple[str, int]] | None = None, via_y: int | None = None) -> None:
         """Ask the router to join the terminals of `net` with one horizontal trunk on `layer`: all of them, or
         the (instance, pin) pairs given, so that one net can be joined in parts on different layers.
         On metal1, `arrays` gives some terminals a cut array other than `array`, as an orientation or as
         (orientation, dx): moved dx in x (a gate pad at the end of a run, with room on one side only).
         "slide" is a 2x1 array that moves along an access shorter than itself toward the trunk, as far as it
-        still covers the access."""
+        still covers the access. On `metal2` the trunk joins met1 landings (an mcon array on each access)
+        through 1x2 via1 arrays, at the trunk or, with `via_y`, at that height with short met2 stubs to it."""
         own = {t: (h, 0) if isinstance(h, str) else tuple(h) for t, h in (arrays or {}).items()}
         for inst, pin in [*(terminals or ()), *own]:
             if self.inst(inst).nets.get(pin) != net:
@@ -158,8 +163,10 @@ class Layout:
             raise PlacementError(f"cell {self.name}: route request for net {net!r}, which no instance uses")
         if layer not in self.tech.routing_layers:
             raise PlacementError(f"cell {self.name}: net {net}: {layer!r} is not a routing layer")
+        if via_y is not None and layer != "metal2":
+            raise PlacementError(f"cell {self.name}: net {net}: via_y is for metal2 routes")
         self.route_requests.append(RouteRequest(net, layer, track, array, tuple(terminals or ()),
-                                                tuple(own.items())))
+                                                tuple(own.items()), via_y))
 
     def add_shape(self, rect: Rect) -> None:
         """Raw geometry, for what no API expresses."""
