@@ -56,11 +56,22 @@ An exception names the cell and the hook. The API:
 - placement (afterPlace): `layout.groups()`, `layout.group(name)`, `layout.move_group(name, dx, dy)`,
   `layout.place_group(name, x, y)`, `layout.abut_right(name, of, space)`, `layout.abut_top(name, of, space)`,
   `layout.stack([instance names], x, y)`
-- routing (beforeRoute): `layout.route(net, layer, track=y)`: one horizontal trunk joining every terminal of
-  the net; on `locali` the access shapes are extended to it, on `metal1` each access gets a 2x1 or 1x2 mcon array.
+- reshaping a device (afterPlace): `layout.reshape(name, pad="left"|"right"|"gate", s=..., d="full"|"inner"|
+  "outer"|"none", pad_dx=A)`: gate contact side, contact placement per terminal, a gate contact moved A along the
+  middle line (poly joins it)
+- routing (beforeRoute): `layout.route(net, layer, track=y, terminals=[(inst, pin), ...], array=...,
+  arrays={(inst, pin): orientation or (orientation, dx)}, via_y=y)`: one horizontal trunk joining every terminal
+  of the net, or those given (a net may be joined in parts); on `locali` the access shapes are extended to it, on
+  `metal1` each access gets a 2x1 or 1x2 mcon array (`vertical`, `horizontal`, `auto`, or `slide`: a 2x1 array
+  moving along a short access toward the trunk), on `metal2` met1 landings join the trunk through 1x2 via1 arrays
+  (at `via_y` with met2 stubs). `layout.side_ties[(inst, pin)] = "left"|"right"` ties a rail-net column to its
+  rail by a 1x2 array lying along the rail beside it, which leaves an li1 track free above it.
 - raw geometry, only where no API fits: `layout.add_shape(Rect(layer, x1, y1, x2, y2, net))`
 - pins (beforePlace): `layout.pin_met1 = True` makes a signal's own met1 part of its pin when the landing meets
   it (closer than met1.2), so the LEF does not turn that met1 into an obstruction a router may not touch
+- pins (beforePlace): `layout.landings_clear_own_met1 = True` makes a landing keep met1.2 from the pin's own met1
+  too (the LEF writes that met1 as OBS); `layout.landings_exact_cost = True` costs a landing's li1 by its area
+  outside the pin and keeps its first leg on the pad (opt-in, as it moves every cell's landings)
 
 ## Layout of the tree (the flow, in order)
 
@@ -121,7 +132,10 @@ met1.2 from the cell's other met1 (and li.3 in li1); pins without one are record
 JSON record, "pin access" in `reports/cells.md`) and the block leaves such cells out. The block's netlist comes
 from the cell list and each cell's xschem pin directions (`lucar/block.py`), so a new cell joins it with no block
 edit: logic inputs are chained to earlier logic outputs or block inputs, tie outputs go to block outputs (a
-constant on a logic input would cut OpenSTA's paths). Every check has a test
+constant on a logic input would cut OpenSTA's paths). Placement keeps one free site to the right of every cell
+(`CELL_PAD_SITES`, platform/lucar_sc/config.tcl): with landings this close to the cell edges, two neighbours'
+vias one track apart left the detailed router with met1 spacing faults it could not clear. The block's area
+figures are therefore not the library's density; the macros are tiled by abutment. Every check has a test
 that damages a copy and shows the check fails on it (`tests/test_drc.py`, `test_lvs.py`, `test_sim.py`,
 `test_lef.py`, `test_fault_*.py`). `reports/cells.md` lists each cell's sites and area against the nearest
 sky130_fd_sc_hd cell.
