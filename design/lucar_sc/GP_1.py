@@ -46,8 +46,10 @@ def beforeRoute(layout):
     layout.route("PN", "locali", track=mid, terminals=[("XME1", "S"), ("XME2", "S")])
     layout.route("PN", "locali", track=layout.inst("XME2").access("S")[0].centre[1],
                  terminals=[("XMD2", "D"), ("XME2", "S")])
-    layout.route("GN", "metal1", track=mid, terminals=[("XMB1", "D"), ("XME1", "G", "horizontal", PULL)])
-    layout.route("m", "metal1", track=mid - m1_in, terminals=[("XMC1", "D"), ("XME1", "D", "horizontal", PULL)])
+    layout.route("GN", "metal1", track=mid, terminals=[("XMB1", "D"), ("XME1", "G")],
+                 arrays={("XME1", "G"): ("horizontal", PULL)})
+    layout.route("m", "metal1", track=mid - m1_in, terminals=[("XMC1", "D"), ("XME1", "D")],
+                 arrays={("XME1", "D"): ("horizontal", PULL)})
     _b_over_the_top(layout, mid, mid + m1_in)
 
 

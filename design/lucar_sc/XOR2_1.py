@@ -57,23 +57,31 @@ def form_place(layout, s, o):
         i.x += shift
 
 
-def form_route(layout, s, o, out, inner):
-    t, row = layout.tech, layout.tech.row
-    mid = row["implant_y"]
+def tracks(layout, s):
+    """(s strip, o strip, s met1 track, o met1 track): li1 strips along the bands' inner edges, met1 trunks just
+    inside the side ties' met1, for the form whose AOI/OAI series stack is in band `s`."""
+    t = layout.tech
+    mid = t.row["implant_y"]
     up = 1 if s == "2" else -1          # direction from the middle line into the s band
     li_off = t.rule("licon.1") // 2 + t.rule("li.3") + t.rule("li.1") // 2   # li1 strip li.3 off the gate line
     c = t.cuts["viali"]
     tie_end = c.space // 2 + c.size + c.top_side        # side tie met1 from the rail line (every tie is a side tie)
     m1_off = mid - tie_end - t.rule("met1.2") - t.rule("met1.1") // 2        # met1 track met1.2 past it
-    s_strip, o_strip = mid + up * li_off, mid - up * li_off
+    return mid + up * li_off, mid - up * li_off, mid + up * m1_off, mid - up * m1_off
+
+
+def form_route(layout, s, o, out, inner, b_dx=0):
+    """b_dx moves B's array on the NOR pad left (negative), for a cell whose right edge is closer to c6."""
+    mid = layout.tech.row["implant_y"]
+    s_strip, o_strip, s_m1, o_m1 = tracks(layout, s)
     layout.route(out, "locali", track=mid, terminals=[("XMA1", "S"), ("XMA2", "S")])
     layout.route(out, "locali", track=s_strip, terminals=[("XMA" + s, "S"), ("XMC" + s, "D")])
     layout.route("pm", "locali", track=o_strip, terminals=[("XMA" + o, "D"), ("XMC" + o, "D")])
     layout.route(inner, "locali", track=mid, terminals=[("XMD1", "S"), ("XMD2", "S")])
     layout.route(inner, "locali", track=s_strip, terminals=[("XMD" + s, "S"), ("XME" + s, "D")])
-    layout.route(inner, "metal1", track=mid + up * m1_off, array="vertical",
+    layout.route(inner, "metal1", track=s_m1, array="vertical",
                  terminals=[("XMA1", "G"), ("XMD" + s, "S")])
     # B's array on the NOR pad slides into the o band, li.3 clear of c6's contact and of the strip under it,
     # so B lands past it at the cell's right end, met1.2 clear of all the cell's met1
-    layout.route("B", "metal1", track=mid - up * m1_off, array="vertical", terminals=[("XMB1", "G"), ("XME1", "G")],
-                 arrays={("XMB1", "G"): "horizontal", ("XME1", "G"): "slide"})
+    layout.route("B", "metal1", track=o_m1, array="vertical", terminals=[("XMB1", "G"), ("XME1", "G")],
+                 arrays={("XMB1", "G"): "horizontal", ("XME1", "G"): ("slide", b_dx)})
