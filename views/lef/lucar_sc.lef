@@ -626,6 +626,148 @@ MACRO GRANT_1
         RECT 2.815 0.170 3.105 0.655 ;
   END
 END GRANT_1
+MACRO HA_1
+  CLASS CORE ;
+  FOREIGN HA_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.600 BY 2.380 ;
+  SYMMETRY X Y ;
+  SITE lucar_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.384000 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.905 1.105 3.075 1.275 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.384000 ;
+    PORT
+      LAYER li1 ;
+        RECT 4.285 1.455 4.455 1.625 ;
+    END
+  END B
+  PIN SUM
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.192000 ;
+    ANTENNADIFFAREA 0.501800 ;
+    PORT
+      LAYER li1 ;
+        RECT 2.905 0.755 3.075 0.925 ;
+    END
+  END SUM
+  PIN COUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.339300 ;
+    PORT
+      LAYER li1 ;
+        RECT 0.605 0.505 0.775 0.675 ;
+    END
+  END COUT
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.210 4.600 2.550 ;
+    END
+  END VPWR
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.170 4.600 0.170 ;
+    END
+  END VGND
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 4.790 2.570 ;
+    END
+  END VPB
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.145 -0.085 0.315 0.085 ;
+    END
+  END VNB
+  OBS
+      LAYER li1 ;
+        RECT 0.175 2.115 0.705 2.285 ;
+        RECT 0.175 1.830 0.345 2.115 ;
+        RECT 1.015 1.945 1.185 2.160 ;
+        RECT 0.595 1.775 1.185 1.945 ;
+        RECT 0.175 1.275 0.345 1.455 ;
+        RECT 0.095 1.105 0.425 1.275 ;
+        RECT 0.175 0.925 0.345 1.105 ;
+        RECT 0.595 0.675 0.765 1.775 ;
+        RECT 1.115 1.275 1.285 1.455 ;
+        RECT 1.035 1.105 1.365 1.275 ;
+        RECT 1.115 0.925 1.285 1.105 ;
+        RECT 1.535 0.935 1.705 2.160 ;
+        RECT 2.375 2.115 2.905 2.285 ;
+        RECT 2.375 1.830 2.545 2.115 ;
+        RECT 1.955 1.615 2.125 1.820 ;
+        RECT 2.795 1.615 2.965 1.820 ;
+        RECT 1.955 1.445 2.965 1.615 ;
+        RECT 1.985 1.105 2.515 1.275 ;
+        RECT 2.715 1.105 2.905 1.275 ;
+        RECT 3.315 0.935 3.485 2.160 ;
+        RECT 3.795 2.115 4.325 2.285 ;
+        RECT 4.155 1.830 4.325 2.115 ;
+        RECT 3.915 1.625 4.085 1.635 ;
+        RECT 3.915 1.455 4.285 1.625 ;
+        RECT 3.915 1.275 4.085 1.455 ;
+        RECT 3.865 1.105 4.195 1.275 ;
+        RECT 1.535 0.925 2.965 0.935 ;
+        RECT 1.535 0.765 2.905 0.925 ;
+        RECT 0.175 0.265 0.345 0.575 ;
+        RECT 0.595 0.505 0.605 0.675 ;
+        RECT 1.015 0.265 1.185 0.575 ;
+        RECT 0.175 0.095 1.185 0.265 ;
+        RECT 1.535 0.255 1.705 0.765 ;
+        RECT 2.795 0.755 2.905 0.765 ;
+        RECT 3.315 0.765 4.325 0.935 ;
+        RECT 1.955 0.265 2.125 0.575 ;
+        RECT 1.955 0.095 2.485 0.265 ;
+        RECT 2.795 0.255 2.965 0.755 ;
+        RECT 3.315 0.255 3.485 0.765 ;
+        RECT 4.155 0.605 4.325 0.765 ;
+        RECT 3.735 0.265 3.905 0.575 ;
+        RECT 3.735 0.095 4.265 0.265 ;
+      LAYER met1 ;
+        RECT 0.115 2.085 0.765 2.210 ;
+        RECT 2.315 2.085 2.965 2.210 ;
+        RECT 3.735 2.085 4.385 2.210 ;
+        RECT 1.505 1.945 1.735 2.070 ;
+        RECT 0.145 1.805 1.735 1.945 ;
+        RECT 0.145 0.865 0.375 1.805 ;
+        RECT 1.085 0.575 1.315 1.515 ;
+        RECT 1.505 1.420 1.735 1.805 ;
+        RECT 1.925 1.805 4.115 1.945 ;
+        RECT 1.925 1.075 2.575 1.805 ;
+        RECT 3.885 1.045 4.115 1.805 ;
+        RECT 3.285 0.575 3.515 0.960 ;
+        RECT 1.085 0.435 3.515 0.575 ;
+        RECT 3.285 0.310 3.515 0.435 ;
+        RECT 0.115 0.170 1.245 0.295 ;
+        RECT 1.895 0.170 2.545 0.295 ;
+        RECT 3.675 0.170 4.325 0.295 ;
+  END
+END HA_1
 MACRO INV_1
   CLASS CORE ;
   FOREIGN INV_1 ;

@@ -155,6 +155,35 @@ endmodule
 `endcelldefine
 
 `celldefine
+module HA_1 (COUT, SUM, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign COUT = A & B;
+    assign SUM = A ^ B;
+    specify
+        (A +=> COUT) = (0.3576, 0.4730);
+        (B +=> COUT) = (0.3606, 0.4918);
+        if (((B == 1'b0))) (A +=> SUM) = (0.3559, 0.2874);
+        if (((B == 1'b1))) (A -=> SUM) = (0.3572, 0.1053);
+        if (((A == 1'b0))) (B +=> SUM) = (0.3549, 0.3036);
+        if (((A == 1'b1))) (B -=> SUM) = (0.3769, 0.1081);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module INV_1 (Y, A
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
