@@ -1,6 +1,6 @@
 """HA_1: the XOR2_1 form with a NOR2 (COUT = NOR(SUM, nor)) before it, across a diffusion break.
-Its nor gate contact is the form's nor pad, and B's array on the form's NOR pad moves left (B_DX) so that B
-keeps a landing at the cell's last site centre; without the move B has none."""
+Its nor gate contact is the form's nor pad. Its pins land under their own met1 (pin_met1): kept clear of it,
+as in XOR2_1, B has no landing and SUM's sits in A's site column, where a block router cannot use both."""
 import pytest
 
 from conftest import needs
@@ -24,6 +24,8 @@ def test_nor2_gate_contact_is_the_form_nor_pad_and_every_pin_lands(tmp_path):
 
 
 @needs["xschem"]
-def test_without_moving_b_array_b_has_no_landing(tmp_path):
-    res = _build(tmp_path, lambda s: s.replace("B_DX = -300", "B_DX = 0"))
+def test_landings_clear_of_own_met1_leave_b_none_and_sum_under_a(tmp_path):
+    res = _build(tmp_path, lambda s: s.replace("landings_clear_own_met1 = False", "landings_clear_own_met1 = True"))
     assert res.layout.unreachable_pins == ["B"]
+    x = {p.name: p.rect.centre[0] for p in res.layout.port_shapes if p.rect.layer == "locali"}
+    assert x["SUM"] == x["A"]

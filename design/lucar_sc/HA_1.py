@@ -10,16 +10,15 @@ p: VPWR -SUM- pq -nor- COUT   | XOR2_1's p row      (pq bare)
   takes further right), down an upright array on the pad; e0's rail contacts sit at the rail ends, clear of
   the array's li1, with their ties along the rails toward e1.
 - COUT: li1 from e1's n drain up the bare e1 p column (li.3 between the two gate pads on the middle line),
-  along a strip li.3 below the VPWR tie to e2's p drain."""
+  along a strip li.3 below the VPWR tie to e2's p drain.
+- Pins land under their own met1, which joins the pin (pin_met1): SUM on its array's li1 at e0, B on its flat
+  array at c1."""
 import importlib.util
 from pathlib import Path
 
 _spec = importlib.util.spec_from_file_location("lucar_xor2_form", Path(__file__).with_name("XOR2_1.py"))
 _form = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(_form)
-
-B_DX = -300     # B's array on the NOR pad: the last site centre is 0.03 um closer to c6 than in XOR2_1, and
-                # B's landing there keeps met1.2 from the array's met1 only if the array moves left by as much
 
 
 def beforePlace(layout):
@@ -40,12 +39,16 @@ def afterPlace(layout):
     layout.reshape("XLA2", d="none")
     layout.reshape("XLB1", s="inner")
     layout.reshape("XLB2", s="none")
+    # pins land under their own met1, which joins the pin: clear of it, SUM's only landing is in c3's column
+    # under A's (a router cannot use both at once) and B's is at the last site centre, 0.03 um too near its array
+    layout.landings_clear_own_met1 = False
+    layout.pin_met1 = True
     layout.side_ties.update({("XLA1", "S"): "right", ("XLA2", "S"): "right", ("XLB1", "D"): "left"})
 
 
 def beforeRoute(layout):
     t = layout.tech
-    _form.form_route(layout, "1", "2", "SUM", "nor", b_dx=B_DX)
+    _form.form_route(layout, "1", "2", "SUM", "nor")
     _, _, _, o_m1 = _form.tracks(layout, "1")
     c = t.cuts["viali"]
     # COUT strip li.3 below the side VPWR tie's li1 (a row of cuts ending half of ct.2 from the rail line)

@@ -70,8 +70,7 @@ def tracks(layout, s):
     return mid + up * li_off, mid - up * li_off, mid + up * m1_off, mid - up * m1_off
 
 
-def form_route(layout, s, o, out, inner, b_dx=0):
-    """b_dx moves B's array on the NOR pad left (negative), for a cell whose right edge is closer to c6."""
+def form_route(layout, s, o, out, inner):
     mid = layout.tech.row["implant_y"]
     s_strip, o_strip, s_m1, o_m1 = tracks(layout, s)
     layout.route(out, "locali", track=mid, terminals=[("XMA1", "S"), ("XMA2", "S")])
@@ -84,4 +83,4 @@ def form_route(layout, s, o, out, inner, b_dx=0):
     # B's array on the NOR pad slides into the o band, li.3 clear of c6's contact and of the strip under it,
     # so B lands past it at the cell's right end, met1.2 clear of all the cell's met1
     layout.route("B", "metal1", track=o_m1, array="vertical", terminals=[("XMB1", "G"), ("XME1", "G")],
-                 arrays={("XMB1", "G"): "horizontal", ("XME1", "G"): ("slide", b_dx)})
+                 arrays={("XMB1", "G"): "horizontal", ("XME1", "G"): "slide"})

@@ -648,7 +648,15 @@ MACRO HA_1
     ANTENNAGATEAREA 0.384000 ;
     PORT
       LAYER li1 ;
-        RECT 4.285 1.455 4.455 1.625 ;
+        RECT 1.985 1.105 2.155 1.275 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 1.925 1.075 2.575 1.945 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 3.915 1.045 4.145 1.945 ;
     END
   END B
   PIN SUM
@@ -658,7 +666,15 @@ MACRO HA_1
     ANTENNADIFFAREA 0.501800 ;
     PORT
       LAYER li1 ;
-        RECT 2.905 0.755 3.075 0.925 ;
+        RECT 0.145 0.955 0.315 1.125 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.145 0.865 0.375 1.945 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 1.505 1.420 1.735 2.070 ;
     END
   END SUM
   PIN COUT
@@ -711,8 +727,11 @@ MACRO HA_1
         RECT 1.015 1.945 1.185 2.160 ;
         RECT 0.595 1.775 1.185 1.945 ;
         RECT 0.175 1.275 0.345 1.455 ;
-        RECT 0.095 1.105 0.425 1.275 ;
-        RECT 0.175 0.925 0.345 1.105 ;
+        RECT 0.095 1.125 0.425 1.275 ;
+        RECT 0.095 1.105 0.145 1.125 ;
+        RECT 0.315 1.105 0.425 1.125 ;
+        RECT 0.315 0.955 0.345 1.105 ;
+        RECT 0.175 0.925 0.345 0.955 ;
         RECT 0.595 0.675 0.765 1.775 ;
         RECT 1.115 1.275 1.285 1.455 ;
         RECT 1.035 1.105 1.365 1.275 ;
@@ -723,27 +742,23 @@ MACRO HA_1
         RECT 1.955 1.615 2.125 1.820 ;
         RECT 2.795 1.615 2.965 1.820 ;
         RECT 1.955 1.445 2.965 1.615 ;
-        RECT 1.985 1.105 2.515 1.275 ;
+        RECT 2.155 1.105 2.515 1.275 ;
         RECT 2.715 1.105 2.905 1.275 ;
         RECT 3.315 0.935 3.485 2.160 ;
         RECT 3.795 2.115 4.325 2.285 ;
         RECT 4.155 1.830 4.325 2.115 ;
-        RECT 3.915 1.625 4.085 1.635 ;
-        RECT 3.915 1.455 4.285 1.625 ;
-        RECT 3.915 1.275 4.085 1.455 ;
+        RECT 3.945 1.275 4.115 1.635 ;
         RECT 3.865 1.105 4.195 1.275 ;
-        RECT 1.535 0.925 2.965 0.935 ;
-        RECT 1.535 0.765 2.905 0.925 ;
+        RECT 1.535 0.765 2.965 0.935 ;
         RECT 0.175 0.265 0.345 0.575 ;
         RECT 0.595 0.505 0.605 0.675 ;
         RECT 1.015 0.265 1.185 0.575 ;
         RECT 0.175 0.095 1.185 0.265 ;
         RECT 1.535 0.255 1.705 0.765 ;
-        RECT 2.795 0.755 2.905 0.765 ;
-        RECT 3.315 0.765 4.325 0.935 ;
         RECT 1.955 0.265 2.125 0.575 ;
         RECT 1.955 0.095 2.485 0.265 ;
-        RECT 2.795 0.255 2.965 0.755 ;
+        RECT 2.795 0.255 2.965 0.765 ;
+        RECT 3.315 0.765 4.325 0.935 ;
         RECT 3.315 0.255 3.485 0.765 ;
         RECT 4.155 0.605 4.325 0.765 ;
         RECT 3.735 0.265 3.905 0.575 ;
@@ -752,14 +767,9 @@ MACRO HA_1
         RECT 0.115 2.085 0.765 2.210 ;
         RECT 2.315 2.085 2.965 2.210 ;
         RECT 3.735 2.085 4.385 2.210 ;
-        RECT 1.505 1.945 1.735 2.070 ;
-        RECT 0.145 1.805 1.735 1.945 ;
-        RECT 0.145 0.865 0.375 1.805 ;
+        RECT 0.375 1.805 1.505 1.945 ;
+        RECT 2.575 1.805 3.915 1.945 ;
         RECT 1.085 0.575 1.315 1.515 ;
-        RECT 1.505 1.420 1.735 1.805 ;
-        RECT 1.925 1.805 4.115 1.945 ;
-        RECT 1.925 1.075 2.575 1.805 ;
-        RECT 3.885 1.045 4.115 1.805 ;
         RECT 3.285 0.575 3.515 0.960 ;
         RECT 1.085 0.435 3.515 0.575 ;
         RECT 3.285 0.310 3.515 0.435 ;

@@ -45,38 +45,38 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> COUT positive_unate: delay, output rise (ps) | 357.6 | 166.4 | 542.5 | 303.8 |
-| A -> COUT positive_unate: delay, output fall (ps) | 473.0 | 226.2 | 721.6 | 436.5 |
-| A -> COUT positive_unate: transition, rise (ps) | 246.7 | 68.5 | 360.6 | 114.2 |
-| A -> COUT positive_unate: transition, fall (ps) | 101.9 | 53.1 | 148.3 | 102.8 |
-| B -> COUT positive_unate: delay, output rise (ps) | 360.6 | 164.9 | 551.3 | 294.4 |
-| B -> COUT positive_unate: delay, output fall (ps) | 491.8 | 209.5 | 756.1 | 406.7 |
-| B -> COUT positive_unate: transition, rise (ps) | 246.7 | 68.5 | 360.6 | 114.1 |
-| B -> COUT positive_unate: transition, fall (ps) | 101.4 | 50.8 | 147.3 | 100.4 |
-| A -> SUM positive_unate: delay, output rise (ps) | 355.9 | 153.1 | 525.1 | 276.9 |
-| A -> SUM positive_unate: delay, output fall (ps) | 287.4 | 320.7 | 431.5 | 675.0 |
-| A -> SUM positive_unate: transition, rise (ps) | 393.6 | 60.0 | 572.7 | 101.5 |
-| A -> SUM positive_unate: transition, fall (ps) | 88.3 | 63.9 | 129.8 | 128.9 |
-| A -> SUM negative_unate: delay, output rise (ps) | 357.2 | 308.9 | 512.8 | 589.7 |
-| A -> SUM negative_unate: delay, output fall (ps) | 105.3 | 247.0 | 153.1 | 516.7 |
-| A -> SUM negative_unate: transition, rise (ps) | 407.1 | 59.9 | 582.8 | 102.0 |
-| A -> SUM negative_unate: transition, fall (ps) | 90.4 | 43.9 | 142.0 | 87.9 |
-| B -> SUM positive_unate: delay, output rise (ps) | 354.9 | 142.2 | 514.7 | 258.3 |
-| B -> SUM positive_unate: delay, output fall (ps) | 303.6 | 302.1 | 458.4 | 638.4 |
-| B -> SUM positive_unate: transition, rise (ps) | 389.6 | 58.6 | 558.3 | 99.1 |
-| B -> SUM positive_unate: transition, fall (ps) | 88.1 | 64.2 | 129.4 | 129.5 |
-| B -> SUM negative_unate: delay, output rise (ps) | 376.9 | 304.7 | 548.2 | 582.8 |
-| B -> SUM negative_unate: delay, output fall (ps) | 108.1 | 245.1 | 161.9 | 506.8 |
-| B -> SUM negative_unate: transition, rise (ps) | 410.7 | 61.1 | 596.4 | 104.2 |
-| B -> SUM negative_unate: transition, fall (ps) | 89.4 | 43.7 | 142.3 | 88.1 |
+| A -> COUT positive_unate: delay, output rise (ps) | 357.7 | 166.4 | 542.4 | 303.8 |
+| A -> COUT positive_unate: delay, output fall (ps) | 472.2 | 226.2 | 720.1 | 436.5 |
+| A -> COUT positive_unate: transition, rise (ps) | 246.8 | 68.5 | 360.7 | 114.2 |
+| A -> COUT positive_unate: transition, fall (ps) | 101.7 | 53.1 | 148.0 | 102.8 |
+| B -> COUT positive_unate: delay, output rise (ps) | 360.6 | 164.9 | 551.2 | 294.4 |
+| B -> COUT positive_unate: delay, output fall (ps) | 491.4 | 209.5 | 755.2 | 406.7 |
+| B -> COUT positive_unate: transition, rise (ps) | 246.8 | 68.5 | 360.7 | 114.1 |
+| B -> COUT positive_unate: transition, fall (ps) | 101.1 | 50.8 | 147.0 | 100.4 |
+| A -> SUM positive_unate: delay, output rise (ps) | 354.9 | 153.1 | 524.0 | 276.9 |
+| A -> SUM positive_unate: delay, output fall (ps) | 287.0 | 320.7 | 430.8 | 675.0 |
+| A -> SUM positive_unate: transition, rise (ps) | 392.2 | 60.0 | 570.9 | 101.5 |
+| A -> SUM positive_unate: transition, fall (ps) | 88.0 | 63.9 | 129.5 | 128.9 |
+| A -> SUM negative_unate: delay, output rise (ps) | 355.5 | 308.9 | 510.5 | 589.7 |
+| A -> SUM negative_unate: delay, output fall (ps) | 105.5 | 247.0 | 153.1 | 516.7 |
+| A -> SUM negative_unate: transition, rise (ps) | 405.6 | 59.9 | 580.8 | 102.0 |
+| A -> SUM negative_unate: transition, fall (ps) | 90.7 | 43.9 | 142.2 | 87.9 |
+| B -> SUM positive_unate: delay, output rise (ps) | 353.5 | 142.2 | 513.0 | 258.3 |
+| B -> SUM positive_unate: delay, output fall (ps) | 303.0 | 302.1 | 457.6 | 638.4 |
+| B -> SUM positive_unate: transition, rise (ps) | 388.0 | 58.6 | 556.4 | 99.1 |
+| B -> SUM positive_unate: transition, fall (ps) | 87.9 | 64.2 | 129.1 | 129.5 |
+| B -> SUM negative_unate: delay, output rise (ps) | 375.5 | 304.7 | 546.5 | 582.8 |
+| B -> SUM negative_unate: delay, output fall (ps) | 108.2 | 245.1 | 161.9 | 506.8 |
+| B -> SUM negative_unate: transition, rise (ps) | 409.3 | 61.1 | 594.5 | 104.2 |
+| B -> SUM negative_unate: transition, fall (ps) | 89.8 | 43.7 | 142.4 | 88.1 |
 | A -> COUT: internal energy, rise (fJ) | 4.74 | 3.54 | 3.96 | 0.93 |
-| A -> COUT: internal energy, fall (fJ) | 10.67 | 11.05 | 8.79 | 8.52 |
-| B -> COUT: internal energy, rise (fJ) | 3.71 | 3.73 | 3.17 | 1.02 |
-| B -> COUT: internal energy, fall (fJ) | 13.18 | 10.90 | 10.75 | 8.42 |
-| A -> SUM: internal energy, rise (fJ) | 22.28 | 6.98 | 18.16 | 3.00 |
-| A -> SUM: internal energy, fall (fJ) | 10.38 | 7.01 | 8.26 | 6.15 |
-| B -> SUM: internal energy, rise (fJ) | 22.62 | 6.90 | 18.36 | 2.93 |
-| B -> SUM: internal energy, fall (fJ) | 10.96 | 7.19 | 8.69 | 6.25 |
-| A: input capacitance (fF) | 3.64 | 3.03 | 3.57 | 2.90 |
-| B: input capacitance (fF) | 5.12 | 2.84 | 5.03 | 2.74 |
-| leakage, mean over input states (pW) | 22.7 | 7.8 | 35.5 | 9258.8 |
+| A -> COUT: internal energy, fall (fJ) | 10.62 | 11.05 | 8.74 | 8.52 |
+| B -> COUT: internal energy, rise (fJ) | 3.73 | 3.73 | 3.19 | 1.02 |
+| B -> COUT: internal energy, fall (fJ) | 13.11 | 10.90 | 10.69 | 8.42 |
+| A -> SUM: internal energy, rise (fJ) | 22.25 | 6.98 | 18.12 | 3.00 |
+| A -> SUM: internal energy, fall (fJ) | 10.36 | 7.01 | 8.25 | 6.15 |
+| B -> SUM: internal energy, rise (fJ) | 22.58 | 6.90 | 18.31 | 2.93 |
+| B -> SUM: internal energy, fall (fJ) | 10.93 | 7.19 | 8.67 | 6.25 |
+| A: input capacitance (fF) | 3.63 | 3.03 | 3.55 | 2.90 |
+| B: input capacitance (fF) | 5.08 | 2.84 | 4.98 | 2.74 |
+| leakage, mean over input states (pW) | 22.6 | 7.8 | 35.5 | 9258.8 |
