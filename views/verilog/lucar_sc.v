@@ -155,6 +155,35 @@ endmodule
 `endcelldefine
 
 `celldefine
+module HA_1 (COUT, SUM, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign COUT = A & B;
+    assign SUM = A ^ B;
+    specify
+        (A +=> COUT) = (0.3577, 0.4722);
+        (B +=> COUT) = (0.3606, 0.4914);
+        if (((B == 1'b0))) (A +=> SUM) = (0.3549, 0.2870);
+        if (((B == 1'b1))) (A -=> SUM) = (0.3555, 0.1055);
+        if (((A == 1'b0))) (B +=> SUM) = (0.3535, 0.3030);
+        if (((A == 1'b1))) (B -=> SUM) = (0.3755, 0.1082);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module INV_1 (Y, A
 `ifdef USE_POWER_PINS
     , VPWR, VGND, VPB, VNB
