@@ -25,6 +25,14 @@ def load_hooks(path: Path | None, cell: str) -> ModuleType | None:
     return module
 
 
+def sibling(here: str, cell: str) -> ModuleType:
+    """Another cell's physical-intent file beside `here`, for cells that share a plan (XNOR2_1 uses XOR2_1's)."""
+    module = load_hooks(Path(here).with_name(f"{cell}.py"), cell)
+    if module is None:
+        raise HookError(Path(here).stem, "import", FileNotFoundError(f"no {cell}.py beside {here}"))
+    return module
+
+
 def run_hook(module: ModuleType | None, name: str, layout) -> None:
     layout.trace.append(name)
     fn = getattr(module, name, None) if module else None

@@ -128,3 +128,12 @@ def test_hook_error_names_cell_and_hook(tmp_path):
     with pytest.raises(HookError, match="cell groups: hook beforeRoute failed.*nosuch"):
         place(tmp_path, "groups", hooks=hooks)
     assert not (tmp_path / "build" / "T" / "groups.mag").exists()
+
+
+def test_sibling_loads_another_cells_hooks_and_names_a_missing_one(tmp_path):
+    from lucar.hooks import sibling
+    (tmp_path / "A_1.py").write_text("def beforePlace(layout):\n    layout.place_yspace = 7\n")
+    (tmp_path / "B_1.py").write_text("")
+    assert sibling(str(tmp_path / "B_1.py"), "A_1").beforePlace is not None
+    with pytest.raises(HookError, match="B_1.*no C_1.py"):
+        sibling(str(tmp_path / "B_1.py"), "C_1")

@@ -13,12 +13,10 @@ p: VPWR -SUM- pq -nor- COUT   | XOR2_1's p row      (pq bare)
   along a strip li.3 below the VPWR tie to e2's p drain.
 - Pins land under their own met1, which joins the pin (pin_met1): SUM on its array's li1 at e0, B on its flat
   array at c1."""
-import importlib.util
-from pathlib import Path
 
-_spec = importlib.util.spec_from_file_location("lucar_xor2_form", Path(__file__).with_name("XOR2_1.py"))
-_form = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(_form)
+from lucar.hooks import sibling
+
+_form = sibling(__file__, "XOR2_1")
 
 
 def beforePlace(layout):

@@ -2,12 +2,10 @@
 n: Y -B1- nm -A1- VGND -A2- nm, p: Y -B1- VPWR -A1- pm -A2- Y (pm bare).
 Y crosses the gate line on c0 and runs in li1 along the p band across the VPWR column c1; nm runs along the
 n band across the VGND column c2 (the nfets 0.65 wide so that c2's contacts at the rail end keep li.3 from it)."""
-import importlib.util
-from pathlib import Path
 
-_spec = importlib.util.spec_from_file_location("lucar_cell_AOI21_1_plan", Path(__file__).with_name("AOI21_1.py"))
-_plan = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(_plan)
+from lucar.hooks import sibling
+
+_plan = sibling(__file__, "AOI21_1")
 
 
 def afterPlace(layout):

@@ -2,12 +2,10 @@
 The XOR2_1 form with the bands exchanged (see XOR2_1.py):
 n: Y -nand- pm -B- VGND -A- pm | nand -A- nn -B- VGND     (nn bare)
 p: Y -nand- VPWR -B- m -A- Y | nand -A- VPWR -B- nand     (m bare)"""
-import importlib.util
-from pathlib import Path
 
-_spec = importlib.util.spec_from_file_location("lucar_xor2_form", Path(__file__).with_name("XOR2_1.py"))
-_form = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(_form)
+from lucar.hooks import sibling
+
+_form = sibling(__file__, "XOR2_1")
 
 
 def beforePlace(layout):
