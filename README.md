@@ -67,6 +67,8 @@ An exception names the cell and the hook. The API:
   (at `via_y` with met2 stubs). `layout.side_ties[(inst, pin)] = "left"|"right"` ties a rail-net column to its
   rail by a 1x2 array lying along the rail beside it, which leaves an li1 track free above it.
 - raw geometry, only where no API fits: `layout.add_shape(Rect(layer, x1, y1, x2, y2, net))`
+- shared plans: `from lucar.hooks import sibling; plan = sibling(__file__, "XOR2_1")` loads another cell's
+  hooks file beside this one (XNOR2_1 and HA_1 use XOR2_1's, OAI21_1 AOI21_1's, BUF_4 BUF_2's)
 - pins (beforePlace): `layout.pin_met1 = True` makes a signal's own met1 part of its pin when the landing meets
   it (closer than met1.2), so the LEF does not turn that met1 into an obstruction a router may not touch
 - pins (beforePlace): `layout.landings_clear_own_met1 = True` makes a landing keep met1.2 from the pin's own met1
