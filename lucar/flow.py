@@ -8,7 +8,6 @@ from pathlib import Path
 from .checks.connectivity import ConnectivityReport, check_connectivity
 from .errors import LucarError, PlacementError
 from .hooks import load_hooks, run_hook
-from .geometry import Rect
 from .layout import Instance, Layout, Port
 from .netlist.spice import read_spice
 from .place.default import default_place, group_of

@@ -157,7 +157,7 @@ def place_landings(layout, nets: list[str]) -> dict[str, tuple[Rect, list[Rect]]
 def nearest_track(layout, net: str) -> tuple[Rect, list[Rect]]:
     """Fallback for a pin without a reachable landing: its li1 widened onto the nearest site centre, so the
     LEF pin is still on a track; the cell is then recorded as having an unreachable pin."""
-    tech, p, half = layout.tech, layout.tech.row["site_width"], layout.tech.rule("ct.1") // 2
+    p, half = layout.tech.row["site_width"], layout.tech.rule("ct.1") // 2
     own = [s for s in layout.all_shapes() if s.net == net and s.layer == "locali"]
     r = min(own, key=lambda s: abs((s.centre[0] // p) * p + p // 2 - s.centre[0]))
     xc = (r.centre[0] // p) * p + p // 2

@@ -1,7 +1,6 @@
 """HA_1: the XOR2_1 form with a NOR2 (COUT = NOR(SUM, nor)) before it, across a diffusion break.
 Its nor gate contact is the form's nor pad. Its pins land under their own met1 (pin_met1): kept clear of it,
 as in XOR2_1, B has no landing and SUM's sits in A's site column, where a block router cannot use both."""
-import pytest
 
 from conftest import needs
 from test_cell_xor2 import LIB, copy_design

@@ -10,7 +10,7 @@ import sys
 from pathlib import Path
 
 from ..row import load_cells
-from ..writers.atomic import write_atomic
+from ..writers.check_record import check_record, write_check
 from .bench import ROOT
 from .corners import COMMITTED, CORNERS
 from .libread import cell_text
@@ -61,8 +61,7 @@ def run(lib: str, build: Path, fresh: Path, committed: dict[str, Path]) -> bool:
         ok = all(v in ("same", "ok") for v in res.values())
         ok_all &= ok
         summary = " ".join(f"{k}={v.split(' ')[0]}" for k, v in res.items())
-        write_atomic(build / lib / "views" / f"{cell}.json", json.dumps(
-            {"cell": cell, "check": "views", "ok": ok, "summary": summary, "details": res}, indent=1) + "\n")
+        write_check(build / lib / "views" / f"{cell}.json", check_record(cell, "views", ok, summary, res))
         print(f"VIEWS {cell} {summary} {'ok' if ok else 'FAIL'}")
     for problem in whole_files(lib, fresh, committed):
         print(f"VIEWS {problem}")

@@ -11,7 +11,6 @@ side states of that sense, as the tables hold). Record: build/<LIB>/resim/<CELL>
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import re
 import subprocess
@@ -23,7 +22,7 @@ from pathlib import Path
 from ..checks.pex import read_subckt
 from ..checks.kit import model_lib, write_spiceinit
 from ..checks.sim import evaluate
-from ..writers.atomic import write_atomic
+from ..writers.check_record import check_record, write_check
 from . import libread
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -162,12 +161,12 @@ def record(cell: str, lib_files: list[Path], results: list[Result | None]) -> di
         parts.append(f"{r.corner} {r.case.pin}->{r.case.output} worst {100 * worst:.1f} %"
                      + ("" if r.ok else f" FAIL {r.problem}"))
     summary = "; ".join(parts) or "no timing arcs"
-    return {"cell": cell, "check": "resim", "ok": ok, "summary": summary,
-            "details": {"tolerance": TOL, "libs": [str(p) for p in lib_files], "corners": [
-                None if r is None else {"corner": r.corner, "output": r.case.output, "pin": r.case.pin,
-                                        "sense": r.case.sense, "slew_ns": r.case.slew, "load_pf": r.case.load,
-                                        "states": r.case.states, "table": r.case.table, "resim": r.values,
-                                        "relative_error": r.errors, "problem": r.problem} for r in results]}}
+    corners = [None if r is None else {"corner": r.corner, "output": r.case.output, "pin": r.case.pin,
+                                       "sense": r.case.sense, "slew_ns": r.case.slew, "load_pf": r.case.load,
+                                       "states": r.case.states, "table": r.case.table, "resim": r.values,
+                                       "relative_error": r.errors, "problem": r.problem} for r in results]
+    return check_record(cell, "resim", ok, summary,
+                        {"tolerance": TOL, "libs": [str(p) for p in lib_files], "corners": corners})
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -181,7 +180,7 @@ def main(argv: list[str] | None = None) -> int:
     files = a.liberty or sorted((ROOT / "views" / "lib").glob(f"{a.lib}__*.lib"))
     results = [check(f, a.lib, a.cell, a.build) for f in files]
     rec = record(a.cell, files, results)
-    write_atomic(a.build / a.lib / "resim" / f"{a.cell}.json", json.dumps(rec, indent=1) + "\n")
+    write_check(a.build / a.lib / "resim" / f"{a.cell}.json", rec)
     print(f"RESIM {a.cell} {rec['summary']} {'ok' if rec['ok'] else 'FAIL'}")
     return 0 if rec["ok"] else 1
 

@@ -6,7 +6,6 @@ A cell is checked inside its tap sandwich (<CELL>_taps), so the rules that need 
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import re
 import subprocess
@@ -22,7 +21,7 @@ from pathlib import Path
 from ..row import load_cells
 from ..tech import Tech, load_tech
 from ..views.gds import run_magic
-from ..writers.atomic import write_atomic
+from ..writers.check_record import check_record, write_check
 from .arrays import abutment_array, taps_sandwich
 
 KLAYOUT_DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
@@ -135,9 +134,9 @@ class DrcResult:
         return s + (" (" + "; ".join(bad) + ")" if bad else "")
 
     def record(self, extra: dict | None = None) -> dict:
-        return {"cell": self.cell, "check": "drc", "ok": self.ok, "summary": self.line(),
-                "details": {"top": self.top, "gds": self.gds, "magic": asdict(self.magic),
-                            "klayout": asdict(self.klayout), **(extra or {})}}
+        return check_record(self.cell, "drc", self.ok, self.line(),
+                            {"top": self.top, "gds": self.gds, "magic": asdict(self.magic),
+                             "klayout": asdict(self.klayout), **(extra or {})})
 
 
 def check_gds(cell: str, gds: Path, top: str, report: Path) -> DrcResult:
@@ -206,7 +205,7 @@ def main(argv: list[str] | None = None) -> int:
         tap = lib.tap()
         res, extra = check_cell(a.cell, lib.gds(a.cell), tap, lib.gds(tap), lib.out, tech=tech), {}
     extra["seconds"] = round(time.monotonic() - t0, 2)
-    write_atomic(lib.out / f"{res.cell}.json", json.dumps(res.record(extra), indent=1) + "\n")
+    write_check(lib.out / f"{res.cell}.json", res.record(extra))
     print(res.line())
     return 0 if res.ok else 1
 

@@ -9,7 +9,6 @@ For a cell without devices on both sides that port comparison is the whole check
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import re
 import shutil
@@ -20,7 +19,7 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..writers.atomic import write_atomic
+from ..writers.check_record import check_record, write_check
 from .kit import pdk_root
 
 MATCH = "Circuits match uniquely."
@@ -57,7 +56,7 @@ class LvsResult:
     details: dict = field(default_factory=dict)
 
     def record(self) -> dict:
-        return {"cell": self.cell, "check": "lvs", "ok": self.ok, "summary": self.summary, "details": self.details}
+        return check_record(self.cell, "lvs", self.ok, self.summary, self.details)
 
 
 def extract(mag: Path, workdir: Path) -> Extraction:
@@ -207,7 +206,7 @@ def check_cell(lib: str, cell: str, build: Path = Path("build")) -> LvsResult:
     base = build / lib
     outdir = base / "lvs"
     result = lvs(base / f"{cell}.mag", base / "netlist" / f"{cell}.spice", outdir, cell)
-    write_atomic(outdir / f"{cell}.json", json.dumps(result.record(), indent=1) + "\n")
+    write_check(outdir / f"{cell}.json", result.record())
     return result
 
 

@@ -7,7 +7,6 @@ All intermediate files (.ext, .res.ext, .sim, .nodes) go to a scratch folder und
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import shutil
 import subprocess
@@ -17,7 +16,7 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..writers.atomic import write_atomic
+from ..writers.check_record import check_record, write_check
 from .kit import pdk_root
 
 
@@ -36,9 +35,9 @@ class Pex:
     def record(self) -> dict:
         summary = (f"ports {' '.join(self.ports)}" if self.ok else
                    f"ports {' '.join(self.ports)} != schematic {' '.join(self.expected)}")
-        return {"cell": self.cell, "check": "pex", "ok": self.ok, "summary": summary,
-                "details": {"spice": str(self.spice), "ports": self.ports, "expected": self.expected,
-                            "seconds": round(self.seconds, 2)}}
+        return check_record(self.cell, "pex", self.ok, summary,
+                            {"spice": str(self.spice), "ports": self.ports, "expected": self.expected,
+                             "seconds": round(self.seconds, 2)})
 
 
 def script(mag: Path, out: Path, work: Path) -> str:
@@ -117,13 +116,12 @@ def main(argv: list[str] | None = None) -> int:
     try:
         pex = extract_rc(root / f"{a.cell}.mag", root / "pex" / f"{a.cell}_rc.spice", expected)
     except RuntimeError as e:
-        write_atomic(root / "pex" / f"{a.cell}.json", json.dumps(
-            {"cell": a.cell, "check": "pex", "ok": False, "summary": str(e).splitlines()[0],
-             "details": {"log": str(e)}}, indent=1) + "\n")
+        write_check(root / "pex" / f"{a.cell}.json",
+                    check_record(a.cell, "pex", False, str(e).splitlines()[0], {"log": str(e)}))
         print(f"PEX {a.cell} FAIL {e}")
         return 1
     rec = pex.record()
-    write_atomic(root / "pex" / f"{a.cell}.json", json.dumps(rec, indent=1) + "\n")
+    write_check(root / "pex" / f"{a.cell}.json", rec)
     print(f"PEX {a.cell} {rec['summary']} {pex.seconds:.1f}s {'ok' if pex.ok else 'FAIL'}")
     if not pex.ok:  # no netlist whose ports disagree with the schematic's is left for make to build on
         pex.spice.unlink(missing_ok=True)

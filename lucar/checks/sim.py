@@ -21,7 +21,6 @@ cell's xschem netlist (build/<LIB>/netlist/<CELL>.spice).
 from __future__ import annotations
 
 import argparse
-import json
 import re
 import subprocess
 import sys
@@ -31,6 +30,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..writers.atomic import write_atomic
+from ..writers.check_record import check_record, write_check
 from ..row import load_cells
 from .kit import model_lib, write_spiceinit
 from .pex import read_subckt
@@ -355,10 +355,10 @@ def check_cell(spec: CellSpec, rc_spice: Path, rundir: Path, corners=CORNERS) ->
     first = next((f"{r.corner.name}: {r.failures[0]}" for r in results if r.failures), "")
     summary = (f"{spec.kind} " + " ".join(f"{r.corner.name}={'ok' if r.ok else 'FAIL'}" for r in results)
                + (f"; {first}" if first else ""))
-    record = {"cell": spec.cell, "check": "sim", "ok": ok, "summary": summary,
-              "details": {"kind": spec.kind, "inputs": spec.inputs, "outputs": spec.outputs,
-                          "function": spec.function, "netlist": str(rc_spice),
-                          "corners": {r.corner.name: r.details(p) for r, p in done}}}
+    record = check_record(spec.cell, "sim", ok, summary,
+                          {"kind": spec.kind, "inputs": spec.inputs, "outputs": spec.outputs,
+                           "function": spec.function, "netlist": str(rc_spice),
+                           "corners": {r.corner.name: r.details(p) for r, p in done}})
     return SimResult(spec.cell, ok, results, record)
 
 
@@ -373,7 +373,7 @@ def main(argv: list[str] | None = None) -> int:
     rc_spice = root / "pex" / f"{a.cell}_rc.spice"
     spec = cell_spec(a.cell, rc_spice, root / "netlist" / f"{a.cell}.spice", Path(a.design) / a.lib / "cells.toml")
     res = check_cell(spec, rc_spice, root / "sim" / a.cell)
-    write_atomic(root / "sim" / f"{a.cell}.json", json.dumps(res.record, indent=1) + "\n")
+    write_check(root / "sim" / f"{a.cell}.json", res.record)
     for r in res.corners:
         why = f" {r.failures[0]}" + (f" (+{len(r.failures) - 1} more)" if len(r.failures) > 1 else "") \
             if r.failures else ""

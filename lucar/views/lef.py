@@ -6,7 +6,6 @@ them (no dates or paths), and checks the result against the .mag it came from.
 from __future__ import annotations
 
 import argparse
-import json
 import os
 import re
 import subprocess
@@ -20,6 +19,7 @@ from ..geometry import Rect
 from ..row import RowCell, load_cells
 from ..tech import Tech, load_tech
 from ..writers.atomic import write_atomic
+from ..writers.check_record import check_record, write_check
 
 ROOT = Path(__file__).resolve().parents[2]
 UM = 10000                       # angstrom per um
@@ -348,9 +348,8 @@ def check_library(lib: str, build: Path, fresh: Path, committed: Path, tech: Tec
         m = new.get(cell)
         sites = m.size[0] // tech.row["site_width"] if m else 0
         summary = f"sites={sites} pins={len(m.pins) if m else 0} " + ("ok" if ok else problems[0])
-        write_atomic(build / lib / "lef" / f"{cell}.json", json.dumps(
-            {"cell": cell, "check": "lef", "ok": ok, "summary": summary,
-             "details": {"problems": problems, "class": m.cls if m else "", "sites": sites}}, indent=1) + "\n")
+        write_check(build / lib / "lef" / f"{cell}.json", check_record(
+            cell, "lef", ok, summary, {"problems": problems, "class": m.cls if m else "", "sites": sites}))
         print(f"LEF {cell} {summary}")
     for name in (f"{lib}.lef", f"{lib}_site.lef"):
         a, b = committed / name, fresh / name
