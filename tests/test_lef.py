@@ -1,4 +1,5 @@
 """LEF views: regenerated equals committed, row fit, pins on layout, OpenROAD reads and places them."""
+import json
 import os
 import re
 import shutil
@@ -61,8 +62,16 @@ def test_committed_equals_regenerated(fresh, tech):
     assert L.macro_blocks(again)[cell] == _block(fresh, cell)
 
 
-PIN_MET1 = {("MAJ3I_1", "B"),     # B lands under its own met1 trunk (design/lucar_sc/MAJ3I_1.py)
-            ("HA_1", "B"), ("HA_1", "SUM")}     # each lands under its own met1 (design/lucar_sc/HA_1.py)
+def _pin_layers(cell: str) -> dict[str, set[str]]:
+    """Each signal pin's layers in the cell's placement record (build/<lib>/<cell>.json), in LEF names: the
+    landing's li1, plus met1 where the cell's hooks set pin_met1 and the landing meets the net's trunk."""
+    ports = json.loads((BUILD / LIB / f"{cell}.json").read_text())["ports"]
+    lef_name = {"locali": "li1", "metal1": "met1"}
+    out: dict[str, set[str]] = {}
+    for p in ports:
+        if p["use"] == "signal":
+            out.setdefault(p["name"], set()).add(lef_name[p["rect"][0]])
+    return out
 
 
 @needs_magic
@@ -80,10 +89,11 @@ def test_every_cell_and_class(fresh):
         if c.kind != "tap":
             assert {r.layer for r in m.pins["VPB"].rects} == {"nwell"}
             assert {r.layer for r in m.pins["VNB"].rects} == {"pwell"}
+        layers = _pin_layers(name)
         for p in m.pins.values():
-            if p.use == "SIGNAL":   # li1, and met1 only where a cell's hooks set pin_met1 and the landing meets it
-                want = {"li1", "met1"} if (name, p.name) in PIN_MET1 else {"li1"}
-                assert {r.layer for r in p.rects} == want, (name, p.name)
+            if p.use == "SIGNAL":   # the LEF pin is the recorded port: li1, met1 only where pin_met1 joined it
+                assert {r.layer for r in p.rects} == layers[p.name], (name, p.name)
+                assert "li1" in layers[p.name], (name, p.name)
     kinds = {c.kind: L.lef_class(c) for c in cells.values()}
     assert kinds.get("tap") == "CORE WELLTAP" and kinds.get("fill") == "CORE SPACER"
     assert {L.lef_class(c) for c in cells.values() if c.kind == "tie"} <= {"CORE TIEHIGH", "CORE TIELOW"}
