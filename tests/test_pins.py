@@ -59,17 +59,22 @@ def test_l_path_first_leg_inside_a_wide_pad():
     assert pad.x1 <= drop.x1 and drop.x2 <= pad.x2
 
 
-def test_aoi21_oai21_every_input_on_the_gate_line_no_signal_met1(tmp_path):
-    """AOI21_1 / OAI21_1 in 5 sites (hd 4) with every pin landed and no signal met1 (nothing for a router's
-    landing to clear but the rails and ties); with exact landing costs each input lands across the gate-contact
-    line (the default cost, blind to li1 over the pad, sends the inputs down the bands)."""
+def test_aoi21_oai21_four_sites_every_input_on_the_gate_line_y_met1_in_pin(tmp_path):
+    """AOI21_1 / OAI21_1 in 4 sites (hd 4) with every pin landed; with exact landing costs each input lands
+    across the gate-contact line. Y, the one signal met1, lands under it and that met1 is part of pin Y
+    (pin_met1), so the LEF gives a block router no Y obstruction beside Y's landing."""
     for cell in ("AOI21_1", "OAI21_1"):
         design = copy_design(tmp_path / cell, cell)
         shutil.copy(ROOT / "design" / LIB / "AOI21_1.py", design / LIB) if cell == "OAI21_1" else None
         res = sch2mag(LIB, cell, Options(design_dir=design, build_dir=tmp_path / cell / "b"))
         rec = json.loads(res.record.read_text())
-        assert rec["unreachable_pins"] == [] and rec["box"][2] == 5 * 4600
-        assert {s.net for s in res.layout.all_shapes() if s.layer == "metal1"} == {"VGND", "VPWR"}
+        assert rec["unreachable_pins"] == [] and rec["box"][2] == 4 * 4600
+        m1 = {s.net for s in res.layout.all_shapes() if s.layer == "metal1"}
+        assert m1 == {"VGND", "VPWR", "Y"}
+        y_pin_m1 = [p.rect for p in res.layout.port_shapes if p.name == "Y" and p.rect.layer == "metal1"]
+        y_m1 = [s for s in res.layout.all_shapes() if s.layer == "metal1" and s.net == "Y"]
+        assert y_pin_m1 and all(any(r.x1 <= s.x1 and s.x2 <= r.x2 and r.y1 <= s.y1 and s.y2 <= r.y2
+                                    for r in y_pin_m1) for s in y_m1), cell
         for p in res.layout.port_shapes:
             if p.name in ("A1", "A2", "B1"):
                 assert p.rect.y1 < 11900 < p.rect.y2, (cell, p.name, p.rect)

@@ -12,9 +12,9 @@ C {devices/iopin.sym} -100 -220 0 0 {name=p_VPWR lab=VPWR}
 C {devices/iopin.sym} -100 -200 0 0 {name=p_VGND lab=VGND}
 C {devices/iopin.sym} -100 -180 0 0 {name=p_VPB lab=VPB}
 C {devices/iopin.sym} -100 -160 0 0 {name=p_VNB lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MA1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l_MA1_S sig_type=std_logic lab=Y}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l_MA1_D sig_type=std_logic lab=VGND}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MA1 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l_MA1_S sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l_MA1_D sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} -20 100 0 1 {name=l_MA1_G sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l_MA1_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=MA2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
@@ -22,8 +22,8 @@ C {devices/lab_pin.sym} 20 -130 0 0 {name=l_MA2_S sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 20 -70 0 0 {name=l_MA2_D sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MA2_G sig_type=std_logic lab=B1}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l_MA2_B sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MB1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 130 0 0 {name=l_MB1_S sig_type=std_logic lab=VGND}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MB1 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l_MB1_S sig_type=std_logic lab=Y}
 C {devices/lab_pin.sym} 320 70 0 0 {name=l_MB1_D sig_type=std_logic lab=m}
 C {devices/lab_pin.sym} 280 100 0 1 {name=l_MB1_G sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 320 100 0 0 {name=l_MB1_B sig_type=std_logic lab=VNB}
@@ -32,9 +32,9 @@ C {devices/lab_pin.sym} 320 -130 0 0 {name=l_MB2_S sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 320 -70 0 0 {name=l_MB2_D sig_type=std_logic lab=VPWR}
 C {devices/lab_pin.sym} 280 -100 0 1 {name=l_MB2_G sig_type=std_logic lab=A1}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l_MB2_B sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MC1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MC1 L=0.15 W=0.55 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l_MC1_S sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 620 70 0 0 {name=l_MC1_D sig_type=std_logic lab=Y}
+C {devices/lab_pin.sym} 620 70 0 0 {name=l_MC1_D sig_type=std_logic lab=VGND}
 C {devices/lab_pin.sym} 580 100 0 1 {name=l_MC1_G sig_type=std_logic lab=A2}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l_MC1_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -100 0 0 {name=MC2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}

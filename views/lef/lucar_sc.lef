@@ -5,13 +5,13 @@ MACRO AOI21_1
   CLASS CORE ;
   FOREIGN AOI21_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 2.380 ;
+  SIZE 1.840 BY 2.380 ;
   SYMMETRY X Y ;
   SITE lucar_site ;
   PIN A1
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192000 ;
+    ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
         RECT 1.065 1.105 1.235 1.275 ;
@@ -20,28 +20,36 @@ MACRO AOI21_1
   PIN A2
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192000 ;
+    ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.105 2.155 1.275 ;
+        RECT 1.525 1.105 1.695 1.275 ;
     END
   END A2
   PIN B1
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 0.192000 ;
+    ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.105 0.315 1.275 ;
+        RECT 0.145 1.055 0.315 1.225 ;
     END
   END B1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.501800 ;
+    ANTENNADIFFAREA 0.312300 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.755 0.775 0.925 ;
+        RECT 0.145 1.505 0.315 1.675 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.615 0.310 0.845 1.815 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.195 1.420 0.425 2.070 ;
     END
   END Y
   PIN VPWR
@@ -50,7 +58,7 @@ MACRO AOI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.210 2.300 2.550 ;
+        RECT 0.000 2.210 1.840 2.550 ;
     END
   END VPWR
   PIN VGND
@@ -59,7 +67,7 @@ MACRO AOI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.170 2.300 0.170 ;
+        RECT 0.000 -0.170 1.840 0.170 ;
     END
   END VGND
   PIN VPB
@@ -67,7 +75,7 @@ MACRO AOI21_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.300 2.490 2.570 ;
+        RECT -0.190 1.300 2.030 2.570 ;
     END
   END VPB
   PIN VNB
@@ -80,26 +88,27 @@ MACRO AOI21_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.085 1.105 0.145 1.275 ;
-        RECT 0.315 1.105 0.415 1.275 ;
-        RECT 0.585 0.935 0.755 2.160 ;
-        RECT 1.005 1.615 1.175 2.160 ;
-        RECT 1.425 2.115 1.955 2.285 ;
-        RECT 1.425 1.830 1.595 2.115 ;
-        RECT 1.845 1.615 2.015 1.820 ;
-        RECT 1.005 1.445 2.015 1.615 ;
-        RECT 1.235 1.105 1.465 1.275 ;
-        RECT 1.765 1.105 1.985 1.275 ;
-        RECT 0.585 0.925 2.015 0.935 ;
-        RECT 0.585 0.755 0.605 0.925 ;
-        RECT 0.775 0.765 2.015 0.925 ;
-        RECT 0.585 0.255 0.755 0.755 ;
-        RECT 1.005 0.265 1.175 0.575 ;
-        RECT 1.005 0.095 1.535 0.265 ;
-        RECT 1.845 0.255 2.015 0.765 ;
+        RECT 0.225 1.675 0.395 2.160 ;
+        RECT 0.315 1.505 0.395 1.675 ;
+        RECT 0.225 1.480 0.395 1.505 ;
+        RECT 0.645 1.615 0.815 2.160 ;
+        RECT 1.065 2.115 1.595 2.285 ;
+        RECT 1.065 1.830 1.235 2.115 ;
+        RECT 1.485 1.615 1.655 1.820 ;
+        RECT 0.645 1.445 1.655 1.615 ;
+        RECT 0.145 1.225 0.475 1.275 ;
+        RECT 0.315 1.105 0.475 1.225 ;
+        RECT 0.775 1.105 1.065 1.275 ;
+        RECT 1.405 1.105 1.525 1.275 ;
+        RECT 1.695 1.105 1.735 1.275 ;
+        RECT 0.225 0.095 0.395 0.675 ;
+        RECT 0.645 0.370 0.815 0.900 ;
+        RECT 1.485 0.095 1.655 0.805 ;
       LAYER met1 ;
-        RECT 1.365 2.085 2.015 2.210 ;
-        RECT 0.945 0.170 1.595 0.295 ;
+        RECT 1.005 2.085 1.655 2.210 ;
+        RECT 0.425 1.675 0.615 1.815 ;
+        RECT 0.165 0.170 0.455 0.655 ;
+        RECT 1.425 0.170 1.715 0.655 ;
   END
 END AOI21_1
 MACRO BUF_2
@@ -1363,7 +1372,7 @@ MACRO OAI21_1
   CLASS CORE ;
   FOREIGN OAI21_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 2.380 ;
+  SIZE 1.840 BY 2.380 ;
   SYMMETRY X Y ;
   SITE lucar_site ;
   PIN A1
@@ -1381,7 +1390,7 @@ MACRO OAI21_1
     ANTENNAGATEAREA 0.192000 ;
     PORT
       LAYER li1 ;
-        RECT 1.985 1.105 2.155 1.275 ;
+        RECT 1.525 1.105 1.695 1.275 ;
     END
   END A2
   PIN B1
@@ -1390,16 +1399,24 @@ MACRO OAI21_1
     ANTENNAGATEAREA 0.192000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.105 0.315 1.275 ;
+        RECT 0.145 1.155 0.315 1.325 ;
     END
   END B1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.496600 ;
+    ANTENNADIFFAREA 0.339100 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 1.455 0.775 1.625 ;
+        RECT 0.145 0.405 0.315 0.575 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.195 0.310 0.425 0.960 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.615 0.565 0.845 2.070 ;
     END
   END Y
   PIN VPWR
@@ -1408,7 +1425,7 @@ MACRO OAI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.210 2.300 2.550 ;
+        RECT 0.000 2.210 1.840 2.550 ;
     END
   END VPWR
   PIN VGND
@@ -1417,7 +1434,7 @@ MACRO OAI21_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.170 2.300 0.170 ;
+        RECT 0.000 -0.170 1.840 0.170 ;
     END
   END VGND
   PIN VPB
@@ -1425,7 +1442,7 @@ MACRO OAI21_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.300 2.490 2.570 ;
+        RECT -0.190 1.300 2.030 2.570 ;
     END
   END VPB
   PIN VNB
@@ -1438,26 +1455,27 @@ MACRO OAI21_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.585 1.625 0.755 2.160 ;
-        RECT 1.005 2.115 1.535 2.285 ;
-        RECT 1.005 1.830 1.175 2.115 ;
-        RECT 0.585 1.455 0.605 1.625 ;
-        RECT 1.845 1.615 2.015 2.160 ;
-        RECT 0.775 1.455 2.015 1.615 ;
-        RECT 0.585 1.445 2.015 1.455 ;
-        RECT 0.085 1.105 0.145 1.275 ;
-        RECT 0.315 1.105 0.415 1.275 ;
-        RECT 0.585 0.255 0.755 1.445 ;
-        RECT 1.235 1.105 1.465 1.275 ;
-        RECT 1.765 1.105 1.985 1.275 ;
-        RECT 1.005 0.765 2.015 0.935 ;
-        RECT 1.005 0.255 1.175 0.765 ;
-        RECT 1.845 0.605 2.015 0.765 ;
-        RECT 1.425 0.265 1.595 0.575 ;
-        RECT 1.425 0.095 1.955 0.265 ;
+        RECT 0.225 1.755 0.395 2.285 ;
+        RECT 0.645 1.480 0.815 2.160 ;
+        RECT 1.485 1.490 1.655 2.285 ;
+        RECT 0.315 1.155 0.475 1.275 ;
+        RECT 0.145 1.105 0.475 1.155 ;
+        RECT 0.775 1.105 1.065 1.275 ;
+        RECT 1.405 1.105 1.525 1.275 ;
+        RECT 1.695 1.105 1.735 1.275 ;
+        RECT 0.225 0.575 0.395 0.925 ;
+        RECT 0.315 0.405 0.395 0.575 ;
+        RECT 0.225 0.255 0.395 0.405 ;
+        RECT 0.645 0.765 1.655 0.935 ;
+        RECT 0.645 0.255 0.815 0.765 ;
+        RECT 1.485 0.605 1.655 0.765 ;
+        RECT 1.065 0.265 1.235 0.575 ;
+        RECT 1.065 0.095 1.595 0.265 ;
       LAYER met1 ;
-        RECT 0.945 2.085 1.595 2.210 ;
-        RECT 1.365 0.170 2.015 0.295 ;
+        RECT 0.165 1.725 0.455 2.210 ;
+        RECT 1.425 1.725 1.715 2.210 ;
+        RECT 0.425 0.565 0.615 0.705 ;
+        RECT 1.005 0.170 1.655 0.295 ;
   END
 END OAI21_1
 MACRO TAP

@@ -28,7 +28,7 @@ Kind: logic.
 
 | cell | sites | width (um) | height (um) | area (um2) |
 |---|---|---|---|---|
-| AOI21_1 | 5 | 2.30 | 2.38 | 5.4740 |
+| AOI21_1 | 4 | 1.84 | 2.38 | 4.3792 |
 | sky130_fd_sc_hd__a21oi_1 | 4 | 1.84 | 2.72 | 5.0048 |
 
 ## Layout
@@ -41,25 +41,25 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A1 -> Y negative_unate: delay, output rise (ps) | 297.4 | 170.8 | 430.8 | 265.6 |
-| A1 -> Y negative_unate: delay, output fall (ps) | 90.2 | 84.2 | 133.2 | 156.9 |
-| A1 -> Y negative_unate: transition, rise (ps) | 286.3 | 131.5 | 419.1 | 218.5 |
-| A1 -> Y negative_unate: transition, fall (ps) | 68.1 | 61.0 | 106.5 | 124.0 |
-| A2 -> Y negative_unate: delay, output rise (ps) | 272.1 | 188.5 | 390.6 | 290.0 |
-| A2 -> Y negative_unate: delay, output fall (ps) | 88.4 | 87.2 | 126.3 | 166.3 |
-| A2 -> Y negative_unate: transition, rise (ps) | 271.2 | 149.2 | 393.6 | 240.2 |
-| A2 -> Y negative_unate: transition, fall (ps) | 70.3 | 58.3 | 107.0 | 123.7 |
-| B1 -> Y negative_unate: delay, output rise (ps) | 273.5 | 161.5 | 395.1 | 246.7 |
-| B1 -> Y negative_unate: delay, output fall (ps) | 64.0 | 60.5 | 85.3 | 96.6 |
-| B1 -> Y negative_unate: transition, rise (ps) | 286.3 | 149.2 | 419.1 | 240.3 |
-| B1 -> Y negative_unate: transition, fall (ps) | 51.2 | 46.6 | 65.8 | 67.6 |
-| A1 -> Y: internal energy, rise (fJ) | 21.32 | 13.93 | 16.92 | 11.44 |
-| A1 -> Y: internal energy, fall (fJ) | -6.97 | -2.82 | -5.30 | -1.78 |
-| A2 -> Y: internal energy, rise (fJ) | 18.61 | 17.26 | 14.87 | 13.85 |
-| A2 -> Y: internal energy, fall (fJ) | -7.08 | -2.48 | -5.37 | -1.58 |
-| B1 -> Y: internal energy, rise (fJ) | 17.72 | 16.66 | 14.25 | 12.83 |
-| B1 -> Y: internal energy, fall (fJ) | -8.56 | -7.22 | -6.65 | -5.50 |
-| A1: input capacitance (fF) | 2.23 | 2.35 | 2.18 | 2.36 |
-| A2: input capacitance (fF) | 2.19 | 2.32 | 2.14 | 2.33 |
-| B1: input capacitance (fF) | 2.32 | 2.32 | 2.27 | 2.33 |
-| leakage, mean over input states (pW) | 7.4 | 1.7 | 11.7 | 2055.1 |
+| A1 -> Y negative_unate: delay, output rise (ps) | 253.4 | 170.8 | 362.7 | 265.6 |
+| A1 -> Y negative_unate: delay, output fall (ps) | 99.2 | 84.2 | 144.8 | 156.9 |
+| A1 -> Y negative_unate: transition, rise (ps) | 248.4 | 131.5 | 363.0 | 218.5 |
+| A1 -> Y negative_unate: transition, fall (ps) | 80.6 | 61.0 | 127.2 | 124.0 |
+| A2 -> Y negative_unate: delay, output rise (ps) | 293.0 | 188.5 | 417.3 | 290.0 |
+| A2 -> Y negative_unate: delay, output fall (ps) | 100.4 | 87.2 | 151.0 | 166.3 |
+| A2 -> Y negative_unate: transition, rise (ps) | 286.7 | 149.2 | 411.7 | 240.2 |
+| A2 -> Y negative_unate: transition, fall (ps) | 79.0 | 58.3 | 126.7 | 123.7 |
+| B1 -> Y negative_unate: delay, output rise (ps) | 270.7 | 161.5 | 384.1 | 246.7 |
+| B1 -> Y negative_unate: delay, output fall (ps) | 70.0 | 60.5 | 93.2 | 96.6 |
+| B1 -> Y negative_unate: transition, rise (ps) | 286.7 | 149.2 | 411.7 | 240.3 |
+| B1 -> Y negative_unate: transition, fall (ps) | 55.5 | 46.6 | 74.6 | 67.6 |
+| A1 -> Y: internal energy, rise (fJ) | 17.50 | 13.93 | 13.75 | 11.44 |
+| A1 -> Y: internal energy, fall (fJ) | -6.84 | -2.82 | -5.21 | -1.78 |
+| A2 -> Y: internal energy, rise (fJ) | 19.78 | 17.26 | 15.60 | 13.85 |
+| A2 -> Y: internal energy, fall (fJ) | -6.87 | -2.48 | -5.22 | -1.58 |
+| B1 -> Y: internal energy, rise (fJ) | 16.39 | 16.66 | 13.05 | 12.83 |
+| B1 -> Y: internal energy, fall (fJ) | -8.29 | -7.22 | -6.43 | -5.50 |
+| A1: input capacitance (fF) | 2.07 | 2.35 | 2.03 | 2.36 |
+| A2: input capacitance (fF) | 1.95 | 2.32 | 1.90 | 2.33 |
+| B1: input capacitance (fF) | 2.09 | 2.32 | 2.04 | 2.33 |
+| leakage, mean over input states (pW) | 7.4 | 1.7 | 10.6 | 2055.1 |

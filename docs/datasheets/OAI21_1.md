@@ -28,7 +28,7 @@ Kind: logic.
 
 | cell | sites | width (um) | height (um) | area (um2) |
 |---|---|---|---|---|
-| OAI21_1 | 5 | 2.30 | 2.38 | 5.4740 |
+| OAI21_1 | 4 | 1.84 | 2.38 | 4.3792 |
 | sky130_fd_sc_hd__o21ai_1 | 4 | 1.84 | 2.72 | 5.0048 |
 
 ## Layout
@@ -41,25 +41,25 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A1 -> Y negative_unate: delay, output rise (ps) | 303.0 | 173.5 | 439.3 | 273.0 |
-| A1 -> Y negative_unate: delay, output fall (ps) | 92.2 | 91.1 | 136.3 | 174.9 |
-| A1 -> Y negative_unate: transition, rise (ps) | 294.6 | 139.4 | 430.0 | 231.7 |
-| A1 -> Y negative_unate: transition, fall (ps) | 64.9 | 61.3 | 101.5 | 127.1 |
-| A2 -> Y negative_unate: delay, output rise (ps) | 287.6 | 160.7 | 414.9 | 250.5 |
-| A2 -> Y negative_unate: delay, output fall (ps) | 89.1 | 78.9 | 131.3 | 149.4 |
-| A2 -> Y negative_unate: transition, rise (ps) | 294.6 | 139.7 | 430.0 | 231.7 |
-| A2 -> Y negative_unate: transition, fall (ps) | 64.7 | 49.9 | 99.1 | 102.9 |
-| B1 -> Y negative_unate: delay, output rise (ps) | 146.3 | 113.1 | 194.8 | 169.7 |
-| B1 -> Y negative_unate: delay, output fall (ps) | 86.4 | 87.2 | 122.8 | 158.6 |
-| B1 -> Y negative_unate: transition, rise (ps) | 143.5 | 106.1 | 202.4 | 180.9 |
-| B1 -> Y negative_unate: transition, fall (ps) | 68.5 | 64.2 | 102.3 | 127.6 |
-| A1 -> Y: internal energy, rise (fJ) | 20.64 | 17.56 | 16.30 | 14.04 |
-| A1 -> Y: internal energy, fall (fJ) | -6.27 | -3.38 | -4.69 | -2.29 |
-| A2 -> Y: internal energy, rise (fJ) | 19.30 | 15.07 | 15.30 | 12.12 |
-| A2 -> Y: internal energy, fall (fJ) | -7.12 | -4.46 | -5.42 | -3.18 |
-| B1 -> Y: internal energy, rise (fJ) | 15.75 | 12.88 | 12.63 | 10.60 |
-| B1 -> Y: internal energy, fall (fJ) | -7.10 | -4.94 | -5.38 | -3.45 |
-| A1: input capacitance (fF) | 2.23 | 2.33 | 2.18 | 2.34 |
-| A2: input capacitance (fF) | 2.16 | 2.46 | 2.11 | 2.46 |
-| B1: input capacitance (fF) | 2.32 | 2.00 | 2.27 | 1.97 |
-| leakage, mean over input states (pW) | 7.7 | 1.0 | 11.7 | 2221.1 |
+| A1 -> Y negative_unate: delay, output rise (ps) | 280.2 | 173.5 | 404.2 | 273.0 |
+| A1 -> Y negative_unate: delay, output fall (ps) | 85.6 | 91.1 | 125.8 | 174.9 |
+| A1 -> Y negative_unate: transition, rise (ps) | 283.7 | 139.4 | 415.0 | 231.7 |
+| A1 -> Y negative_unate: transition, fall (ps) | 59.1 | 61.3 | 91.8 | 127.1 |
+| A2 -> Y negative_unate: delay, output rise (ps) | 293.5 | 160.7 | 425.6 | 250.5 |
+| A2 -> Y negative_unate: delay, output fall (ps) | 93.2 | 78.9 | 137.5 | 149.4 |
+| A2 -> Y negative_unate: transition, rise (ps) | 283.7 | 139.7 | 415.0 | 231.7 |
+| A2 -> Y negative_unate: transition, fall (ps) | 68.1 | 49.9 | 104.4 | 102.9 |
+| B1 -> Y negative_unate: delay, output rise (ps) | 145.7 | 113.1 | 193.3 | 169.7 |
+| B1 -> Y negative_unate: delay, output fall (ps) | 89.4 | 87.2 | 125.4 | 158.6 |
+| B1 -> Y negative_unate: transition, rise (ps) | 142.2 | 106.1 | 199.6 | 180.9 |
+| B1 -> Y negative_unate: transition, fall (ps) | 70.8 | 64.2 | 105.1 | 127.6 |
+| A1 -> Y: internal energy, rise (fJ) | 19.43 | 17.56 | 15.43 | 14.04 |
+| A1 -> Y: internal energy, fall (fJ) | -7.68 | -3.38 | -5.93 | -2.29 |
+| A2 -> Y: internal energy, rise (fJ) | 20.82 | 15.07 | 16.43 | 12.12 |
+| A2 -> Y: internal energy, fall (fJ) | -6.96 | -4.46 | -5.30 | -3.18 |
+| B1 -> Y: internal energy, rise (fJ) | 15.82 | 12.88 | 12.69 | 10.60 |
+| B1 -> Y: internal energy, fall (fJ) | -7.65 | -4.94 | -5.87 | -3.45 |
+| A1: input capacitance (fF) | 2.21 | 2.33 | 2.16 | 2.34 |
+| A2: input capacitance (fF) | 2.11 | 2.46 | 2.06 | 2.46 |
+| B1: input capacitance (fF) | 2.25 | 2.00 | 2.19 | 1.97 |
+| leakage, mean over input states (pW) | 7.7 | 1.0 | 10.5 | 2221.1 |
