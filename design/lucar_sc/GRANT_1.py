@@ -6,7 +6,22 @@ between the two NORs, where the n side only has VGND. The nk pads meet on the sh
 face each other across the break (li1 on the middle line). A NOR output sits one column apart in n and p:
 its n drain climbs over the bare series node into the p band and runs across to the p drain. nk reaches
 its gate pad on met1 along the inner edge of the n band, above the rail ties; the mcon array on that pad stands
-upright (the KILL and GNT li1 columns are one pitch away), over rail contacts kept at the rail end."""
+upright (the KILL and GNT li1 columns are one pitch away), over rail contacts kept at the rail end.
+
+Why 7 sites, not hd's 6 (numbers from tech/sky130A.toml): 6 sites leave 2.76 - 2 x 0.26 (edge_margin) = 2.24 um
+for contact columns. Five gates on the 0.42 pitch take 2.10 um in one strip, 2.62 um with a diffusion break
+(2 x (licon.1/2 + licon.5a) + difftap.3 = 0.52), so 6 sites need a single strip in each band. These 10
+devices cannot do that (four odd p nodes, above). A 9-device form can: KILL's pfet feeds GNT's HG pfet
+(KILL = GNT whenever HG = 0), n: KILL -nk- VGND -HG- GNT -nk- VGND -HG- nk -REQ- VGND,
+p: GNT -HG- KILL -nk- VPWR -HG- y -REQ- nk over the last four columns. But every gate contact is pinned on the
+middle line (licon.14 above the n diffusion and licon.9 below the p diffusion leave it one height, y = 1.19 um),
+and in that form no two neighbouring gates share a net: flat li1 pads (0.33 wide) on the 0.42 pitch are 0.09
+apart (li.3 0.17); upright pads (0.17 wide, li.5 on the ends) fit, but then any li1 column crossing the middle
+line on a contact column is 0.04 um from a pad, so KILL, GNT and nk (n drain to p drain in different columns)
+need met1 with 0.53 um two-cut mcon arrays (li1 can cross only 0.13 um outside an end contact column). The
+layouts tried by hand (not drawn) for its four column orders each came 0.02-0.10 um short of li.3
+between those arrays, the pads and the pins' landings. So 6 sites stay open, not disproved; two pad rows
+(nfet and pfet at most about 0.48 wide, diffusions moved to the rails) would give the room."""
 
 BREAK = 6000    # difftap.3 between the two p strips needs 5200; the seventh site leaves 6000
 
