@@ -107,3 +107,37 @@ Inter-row count (`rows2.py 3`, scored by li1 crossings, then fewest cross-row ne
 still shares the diffusion nodes sumb, x2 and x3 between the rows (each an n node, n band to n band on met2,
 and a p node) and all four gate nets A, B, CIN and coutb: ten cross-row connections through one shared VPWR
 rail, against the one-row met1 budget per row. This is the measured blocker for a 9-site double-height FA_1.
+
+## Plan A: the MAJ3I_1 carry stage reused, up to 24 sites (fourth session, 2026-12-16)
+
+Not laid out; nothing enters design/. Measured from `build/lucar_sc/MAJ3I_1.json` and tech/sky130A.toml:
+
+1. MAJ3I_1's plan cannot hand its inputs to a sum stage. Its npar/ppar trunks lie on met1 t1/t3 from x 0.145 to
+   3.025 um (2x1 arrays 0.31..0.96 and 1.42..2.07 um at each end) and B's met1 on the pad row from 1.325 to
+   3.975 um. C (CIN) has its pad at 0.68 um: the cell edge to its left, B's met1 to its right, and a via1 on the
+   pad needs 0.26 um of met1 (via.1a + 2 x via.4a) where t1 and t3 leave 0.51 - 2 x met1.2 = 0.23 um. A has its
+   pad on the shared rail column under B's met1; its li1 tail reaches the n band between Y's column li1 and the
+   VGND column, an li1 window of 0.33 um (a 1x2 mcon array needs 0.53) under 0.345 um of met1 room between the
+   rail and t1 (a 2x1 array needs 0.65). Rerouting npar/ppar frees them only with another placement: the trunks
+   must cross Y's climb, which is why MAJ3I_1 puts them on met1. So MAJ3I_1.py stays as it is.
+2. What binds in one 2.38 um row (numbers from the rule table): a 1x2 mcon array is 0.53 x 0.17 of li1 and
+   0.65 x 0.23 of met1. Two pads of different nets that both take arrays need 0.79 um between centres (a
+   diffusion break gives 0.52); an array next to a crossing column must sit 0.52 um from it (a pad 0.42).
+   A 2x1 array on a contact column needs 0.65 um of met1, and the n band holds 0.625 um between rail +
+   met1.2 and met1.2 below a pad-row array (p band the same): no band access within 0.58 um in x of a pad with
+   an array, and where it fits it takes both band tracks.
+3. `plans.py` models this: gates of one net that follow each other share a poly line on the middle line (one
+   pad), split inputs get met2 trunks (two at most: one above, one below the pad row) and arrays, output nodes
+   cross the middle line in li1, and other same-net contact columns need a band route (li1 along the band's inner
+   edge where no crossing lies between, or met1; one of each per band over any x). Annealing over the 48 series
+   orders of the mirror adder (`python3 plans.py`, 3 min): the best plans are 21.8 to 23 sites and each leaves
+   three internal-node band routes (x2, x3, x4 of columns.py) with no room. With a second met1 track per band
+   (`--m1 2`) the band routes fit and the pad arrays clash; with one mcon per access (`--single`, against the
+   1x2/2x1 rule) plans of 20.7 sites have no fault. In this model the 1x2/2x1 access in a 2.38 um row is what
+   keeps FA_1 out at 24 sites; the search is a heuristic, not a proof.
+4. Not tried in layout: a gate pad whose 2x1 mcon array (and via1) goes straight into one band on the gate's
+   own x. By the rules it needs both neighbouring columns' li1 li.3 away (n: li1 top at 0.575 um, W >= 0.65 with
+   contacts at the rail end; p the mirror), side ties on rail neighbours (the array's met1 comes down to 0.685),
+   and it closes that band to other routes at that x; pads could then sit on every gate, 0.42 apart.
+
+The LVS half of the planted fault (tests/test_fault_fa.py) waits for a layout.
