@@ -135,9 +135,15 @@ Not laid out; nothing enters design/. Measured from `build/lucar_sc/MAJ3I_1.json
    (`--m1 2`) the band routes fit and the pad arrays clash; with one mcon per access (`--single`, against the
    1x2/2x1 rule) plans of 20.7 sites have no fault. In this model the 1x2/2x1 access in a 2.38 um row is what
    keeps FA_1 out at 24 sites; the search is a heuristic, not a proof.
-4. Not tried in layout: a gate pad whose 2x1 mcon array (and via1) goes straight into one band on the gate's
-   own x. By the rules it needs both neighbouring columns' li1 li.3 away (n: li1 top at 0.575 um, W >= 0.65 with
-   contacts at the rail end; p the mirror), side ties on rail neighbours (the array's met1 comes down to 0.685),
-   and it closes that band to other routes at that x; pads could then sit on every gate, 0.42 apart.
+4. Gate pads with their 2x1 mcon array and via1 going straight into one band on the gate's own x (no 1x2 array on
+   the pad row), tried in `stk4/` (NAND4-like run, W 0.65/0.63, bare inner columns, contacts at the rail ends,
+   side ties): on adjacent gates it fails Magic poly.2 x36 and li.3 x18, KLayout poly.2 x3 and li.3 x3. The pad
+   poly (licon.1 + 2 x licon.8 = 0.27 um) leaves 0.15 um to the next gate's pad (poly.2 0.21), whatever the
+   li1; so such pads sit at most every other gate (0.84 um), as on one gate-contact line today. Run:
+   `cd tests/cases/fa/stk4 && mkdir -p d/lucar_sc && cp STK4.py STK4.toml ../../../../design/lucar_sc/TAP.sch
+   ../../../../design/lucar_sc/cells.toml d/lucar_sc/` then, with PYTHONPATH at the checkout, `python3 -m
+   lucar.cli sch2mag lucar_sc TAP --design d --build b`, `python3 -m lucar.cli spi2mag STK4.spice lucar_sc STK4
+   --design d --build b`, `python3 -m lucar.views.gds lucar_sc {TAP,STK4} --design d --build b` and `python3 -m
+   lucar.checks.drc lucar_sc STK4 --design d --build b`.
 
 The LVS half of the planted fault (tests/test_fault_fa.py) waits for a layout.
