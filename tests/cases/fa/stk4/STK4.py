@@ -8,9 +8,6 @@ DIRS = {"XMA": -1, "XMB": -1, "XMC": 1, "XMD": 1}    # -1 into the n band, +1 in
 
 
 def afterPlace(layout):
-    for g in "ABC":
-        for k in "12":
-            layout.reshape(f"XM{g}{k}", s="none" if g != "A" else "outer")
     for g in "BC":
         for k in "12":
             layout.reshape(f"XM{g}{k}", s="none", d="none")
