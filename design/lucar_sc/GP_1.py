@@ -11,7 +11,9 @@ drain, PN down its own column and across the second break to the OAI's p drain, 
  - B from its NAND pad (upright array, that column's rail contacts at the rail ends) along the inner edge of
    the p band to the bare q column, down which li1 reaches its OAI pad over the gate.
 GN's met1 on the middle line covers A's li1 there, so the first break is one site wider than difftap.3 needs:
-A's pin lands on li1 dropped into the n band in the middle of the break."""
+A's pin lands on li1 dropped into the n band in the middle of the break. B and GN land under their own met1,
+which joins the pin (pin_met1): B on its NAND pad's column, GN on its n drain below the array, which opens
+onto the first break (widened so that no landing is left on GN's left column, walled in on met1)."""
 from lucar.geometry import Rect
 from lucar.route.router import cut_array
 
@@ -22,7 +24,7 @@ PULL = 2000     # flat arrays on the last column: li.3 from PN's column, met1.2 
 
 def beforePlace(layout):
     layout.place_xspace = [0, BREAK_A, 0, BREAK_B]
-    layout.landings_clear_own_met1 = True   # B's met1 is OBS in the LEF: its landing must clear it
+    layout.pin_met1 = True      # B and GN land under their own met1, which joins the pin (no OBS on it)
 
 
 def afterPlace(layout):
@@ -52,6 +54,24 @@ def beforeRoute(layout):
     layout.route("m", "metal1", track=mid - m1_in, terminals=[("XMC1", "D"), ("XME1", "D")],
                  arrays={("XME1", "D"): ("horizontal", PULL)})
     _b_over_the_top(layout, mid, mid + m1_in)
+
+
+def afterRoute(layout):
+    _gn_column_shut(layout)
+
+
+def _gn_column_shut(layout):
+    """GN's n-drain array widened left to within met1.2 of a router's pad, either way round, on the site centre
+    of GN's left column. A landing there is walled in on met1 (VGND tie, B's array and trunk, GN's own met1; the
+    block router left GN shorted to B and VGND), so GN lands under the array instead: the array joins the pin
+    (pin_met1) and opens onto the first break."""
+    t, p = layout.tech, layout.tech.row["site_width"]
+    col = layout.inst("XMA2").access("D")[0].centre[0]          # GN's p drain: its li1 runs down this column
+    pad = col // p * p + p // 2 + t.rule("ct.1") // 2 + t.rule("met1.4")    # the narrower pad's right edge
+    x = layout.inst("XMB1").access("D")[0].centre[0]
+    m1 = max((s for s in layout.all_shapes() if s.net == "GN" and s.layer == "metal1" and s.x1 < x < s.x2),
+             key=lambda s: s.height)                            # the upright array on the n drain
+    layout.add_shape(Rect("metal1", pad + t.rule("met1.2") - t.grid, m1.y1, m1.x2, m1.y2, "GN"))
 
 
 def _b_over_the_top(layout, mid, track):
