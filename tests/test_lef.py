@@ -62,7 +62,8 @@ def test_committed_equals_regenerated(fresh, tech):
 
 
 PIN_MET1 = {("MAJ3I_1", "B"),     # B lands under its own met1 trunk (design/lucar_sc/MAJ3I_1.py)
-            ("HA_1", "B"), ("HA_1", "SUM")}     # each lands under its own met1 (design/lucar_sc/HA_1.py)
+            ("HA_1", "B"), ("HA_1", "SUM"),     # each lands under its own met1 (design/lucar_sc/HA_1.py)
+            ("GP_1", "B"), ("GP_1", "GN")}      # each lands under its own met1 (design/lucar_sc/GP_1.py)
 
 
 @needs_magic

@@ -69,9 +69,11 @@ def _gn_column_shut(layout):
     col = layout.inst("XMA2").access("D")[0].centre[0]          # GN's p drain: its li1 runs down this column
     pad = col // p * p + p // 2 + t.rule("ct.1") // 2 + t.rule("met1.4")    # the narrower pad's right edge
     x = layout.inst("XMB1").access("D")[0].centre[0]
-    m1 = max((s for s in layout.all_shapes() if s.net == "GN" and s.layer == "metal1" and s.x1 < x < s.x2),
-             key=lambda s: s.height)                            # the upright array on the n drain
-    layout.add_shape(Rect("metal1", pad + t.rule("met1.2") - t.grid, m1.y1, m1.x2, m1.y2, "GN"))
+    route = next(r for r in layout.routes if r.net == "GN" and any(s.layer == "metal1" for s in r.rects))
+    k, m1 = max(((k, s) for k, s in enumerate(route.rects) if s.layer == "metal1" and s.x1 < x < s.x2),
+                key=lambda ks: ks[1].height)                    # the upright array on the n drain
+    # widened in place: one met1 rect, so the LEF pin (the geometry under its label) holds all of it
+    route.rects[k] = Rect("metal1", pad + t.rule("met1.2") - t.grid, m1.y1, m1.x2, m1.y2, "GN")
 
 
 def _b_over_the_top(layout, mid, track):

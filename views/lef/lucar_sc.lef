@@ -384,7 +384,15 @@ MACRO GP_1
     ANTENNAGATEAREA 0.384000 ;
     PORT
       LAYER li1 ;
-        RECT 2.425 1.480 2.615 2.010 ;
+        RECT 0.145 0.955 0.315 1.125 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.145 0.865 0.375 1.515 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 2.395 1.420 2.625 2.070 ;
     END
   END B
   PIN GN
@@ -394,7 +402,15 @@ MACRO GP_1
     ANTENNADIFFAREA 0.339100 ;
     PORT
       LAYER li1 ;
-        RECT 0.605 0.355 0.775 0.525 ;
+        RECT 1.065 0.355 1.235 0.525 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 0.940 0.310 1.215 1.260 ;
+    END
+    PORT
+      LAYER met1 ;
+        RECT 3.745 1.075 4.395 1.305 ;
     END
   END GN
   PIN PN
@@ -444,27 +460,30 @@ MACRO GP_1
       LAYER li1 ;
         RECT 0.175 1.755 0.345 2.285 ;
         RECT 0.175 1.275 0.345 1.455 ;
-        RECT 0.095 1.105 0.425 1.275 ;
-        RECT 0.175 0.925 0.345 1.105 ;
+        RECT 0.095 1.125 0.425 1.275 ;
+        RECT 0.095 1.105 0.145 1.125 ;
+        RECT 0.315 1.105 0.425 1.125 ;
+        RECT 0.315 0.955 0.345 1.105 ;
+        RECT 0.175 0.925 0.345 0.955 ;
         RECT 0.595 0.675 0.765 2.160 ;
         RECT 1.015 1.490 1.185 2.285 ;
         RECT 2.005 1.490 2.175 2.285 ;
+        RECT 2.425 1.275 2.595 2.010 ;
         RECT 2.845 1.910 3.015 2.160 ;
         RECT 3.365 1.910 3.535 2.160 ;
         RECT 2.845 1.775 3.535 1.910 ;
         RECT 2.845 1.605 2.905 1.775 ;
         RECT 3.075 1.740 3.535 1.775 ;
         RECT 2.845 1.490 3.015 1.605 ;
-        RECT 2.425 1.275 2.595 1.480 ;
         RECT 0.935 1.105 2.255 1.275 ;
         RECT 2.425 1.105 2.885 1.275 ;
         RECT 1.525 0.925 1.695 1.105 ;
         RECT 1.015 0.675 1.185 0.925 ;
         RECT 0.175 0.095 0.345 0.625 ;
         RECT 0.595 0.525 1.185 0.675 ;
-        RECT 0.595 0.355 0.605 0.525 ;
-        RECT 0.775 0.505 1.185 0.525 ;
-        RECT 1.015 0.255 1.185 0.505 ;
+        RECT 0.595 0.505 1.065 0.525 ;
+        RECT 1.015 0.355 1.065 0.505 ;
+        RECT 1.015 0.255 1.185 0.355 ;
         RECT 2.005 0.095 2.175 0.925 ;
         RECT 2.425 0.255 2.595 0.925 ;
         RECT 2.845 0.095 3.015 0.925 ;
@@ -478,19 +497,13 @@ MACRO GP_1
         RECT 0.115 1.725 0.405 2.210 ;
         RECT 0.955 1.725 1.245 2.210 ;
         RECT 1.945 1.725 2.235 2.210 ;
-        RECT 2.395 1.585 2.625 2.070 ;
         RECT 3.725 1.725 4.015 2.210 ;
-        RECT 0.175 1.515 2.625 1.585 ;
-        RECT 0.145 1.445 2.625 1.515 ;
-        RECT 0.145 0.865 0.375 1.445 ;
-        RECT 2.395 1.420 2.625 1.445 ;
-        RECT 3.745 1.260 4.395 1.305 ;
-        RECT 0.985 1.120 4.395 1.260 ;
-        RECT 0.115 0.170 0.405 0.655 ;
-        RECT 0.985 0.310 1.215 1.120 ;
-        RECT 3.745 1.075 4.395 1.120 ;
+        RECT 0.175 1.515 2.395 1.585 ;
+        RECT 0.375 1.445 2.395 1.515 ;
+        RECT 1.215 1.120 3.745 1.260 ;
         RECT 2.395 0.935 2.625 0.960 ;
         RECT 2.395 0.795 4.395 0.935 ;
+        RECT 0.115 0.170 0.405 0.655 ;
         RECT 1.945 0.170 2.235 0.655 ;
         RECT 2.395 0.310 2.625 0.795 ;
         RECT 2.785 0.170 3.075 0.655 ;

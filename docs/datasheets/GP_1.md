@@ -45,38 +45,38 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> GN negative_unate: delay, output rise (ps) | 180.2 | - | 243.6 | - |
+| A -> GN negative_unate: delay, output rise (ps) | 180.4 | - | 243.9 | - |
 | A -> GN negative_unate: delay, output fall (ps) | 99.1 | - | 142.4 | - |
-| A -> GN negative_unate: transition, rise (ps) | 178.4 | - | 251.0 | - |
-| A -> GN negative_unate: transition, fall (ps) | 84.5 | - | 129.9 | - |
-| B -> GN negative_unate: delay, output rise (ps) | 206.8 | - | 280.3 | - |
+| A -> GN negative_unate: transition, rise (ps) | 178.8 | - | 251.4 | - |
+| A -> GN negative_unate: transition, fall (ps) | 84.4 | - | 130.0 | - |
+| B -> GN negative_unate: delay, output rise (ps) | 207.0 | - | 280.7 | - |
 | B -> GN negative_unate: delay, output fall (ps) | 102.4 | - | 151.7 | - |
-| B -> GN negative_unate: transition, rise (ps) | 200.1 | - | 278.4 | - |
+| B -> GN negative_unate: transition, rise (ps) | 200.4 | - | 278.8 | - |
 | B -> GN negative_unate: transition, fall (ps) | 82.4 | - | 129.3 | - |
-| A -> PN positive_unate: delay, output rise (ps) | 244.5 | - | 367.8 | - |
-| A -> PN positive_unate: delay, output fall (ps) | 285.2 | - | 419.5 | - |
-| A -> PN positive_unate: transition, rise (ps) | 130.7 | - | 189.9 | - |
-| A -> PN positive_unate: transition, fall (ps) | 87.2 | - | 133.1 | - |
+| A -> PN positive_unate: delay, output rise (ps) | 244.6 | - | 368.0 | - |
+| A -> PN positive_unate: delay, output fall (ps) | 285.5 | - | 419.9 | - |
+| A -> PN positive_unate: transition, rise (ps) | 130.6 | - | 189.9 | - |
+| A -> PN positive_unate: transition, fall (ps) | 87.3 | - | 133.1 | - |
 | A -> PN negative_unate: delay, output rise (ps) | 303.4 | - | 442.1 | - |
 | A -> PN negative_unate: delay, output fall (ps) | 95.2 | - | 142.3 | - |
-| A -> PN negative_unate: transition, rise (ps) | 296.8 | - | 433.9 | - |
+| A -> PN negative_unate: transition, rise (ps) | 296.7 | - | 433.8 | - |
 | A -> PN negative_unate: transition, fall (ps) | 67.5 | - | 106.0 | - |
-| B -> PN positive_unate: delay, output rise (ps) | 247.7 | - | 377.0 | - |
-| B -> PN positive_unate: delay, output fall (ps) | 321.0 | - | 469.6 | - |
-| B -> PN positive_unate: transition, rise (ps) | 130.7 | - | 190.0 | - |
-| B -> PN positive_unate: transition, fall (ps) | 95.3 | - | 144.1 | - |
-| B -> PN negative_unate: delay, output rise (ps) | 291.8 | - | 422.7 | - |
-| B -> PN negative_unate: delay, output fall (ps) | 89.9 | - | 133.4 | - |
-| B -> PN negative_unate: transition, rise (ps) | 296.7 | - | 433.8 | - |
-| B -> PN negative_unate: transition, fall (ps) | 62.0 | - | 96.6 | - |
-| A -> GN: internal energy, rise (fJ) | 10.51 | - | 8.42 | - |
+| B -> PN positive_unate: delay, output rise (ps) | 247.8 | - | 377.2 | - |
+| B -> PN positive_unate: delay, output fall (ps) | 321.3 | - | 470.1 | - |
+| B -> PN positive_unate: transition, rise (ps) | 130.6 | - | 189.9 | - |
+| B -> PN positive_unate: transition, fall (ps) | 95.4 | - | 144.2 | - |
+| B -> PN negative_unate: delay, output rise (ps) | 291.7 | - | 422.6 | - |
+| B -> PN negative_unate: delay, output fall (ps) | 89.9 | - | 133.3 | - |
+| B -> PN negative_unate: transition, rise (ps) | 296.6 | - | 433.7 | - |
+| B -> PN negative_unate: transition, fall (ps) | 62.0 | - | 96.5 | - |
+| A -> GN: internal energy, rise (fJ) | 10.53 | - | 8.43 | - |
 | A -> GN: internal energy, fall (fJ) | 2.41 | - | 2.08 | - |
-| B -> GN: internal energy, rise (fJ) | 13.00 | - | 10.36 | - |
-| B -> GN: internal energy, fall (fJ) | 2.56 | - | 2.18 | - |
-| A -> PN: internal energy, rise (fJ) | 12.47 | - | 10.08 | - |
-| A -> PN: internal energy, fall (fJ) | 1.99 | - | 1.81 | - |
+| B -> GN: internal energy, rise (fJ) | 13.02 | - | 10.38 | - |
+| B -> GN: internal energy, fall (fJ) | 2.55 | - | 2.17 | - |
+| A -> PN: internal energy, rise (fJ) | 12.46 | - | 10.07 | - |
+| A -> PN: internal energy, fall (fJ) | 2.00 | - | 1.82 | - |
 | B -> PN: internal energy, rise (fJ) | 12.45 | - | 9.90 | - |
 | B -> PN: internal energy, fall (fJ) | 1.83 | - | 1.59 | - |
-| A: input capacitance (fF) | 4.24 | 3.03 | 4.16 | 2.90 |
-| B: input capacitance (fF) | 5.51 | 2.84 | 5.43 | 2.74 |
+| A: input capacitance (fF) | 4.25 | 3.03 | 4.16 | 2.90 |
+| B: input capacitance (fF) | 5.52 | 2.84 | 5.43 | 2.74 |
 | leakage, mean over input states (pW) | 16.7 | 7.8 | 23.5 | 9258.8 |
