@@ -150,8 +150,8 @@ def test_block_routes_and_passes_drc_and_lvs(block):
         assert (out / f).exists()
 
 
-@pytest.mark.xfail(strict=True, reason="MUX2_1 (A0, A1, S) and GP_1 (B): inputs without a met1 landing clear of the "
-                                       "cell's own signal met1, recorded by lucar's pin access")
+@pytest.mark.xfail(strict=True, reason="GP_1 (B): an input without a met1 landing clear of the cell's own signal "
+                                       "met1, recorded by lucar's pin access")
 def test_block_uses_every_row_cell(block):
     rec, _ = block
     assert rec["details"]["excluded"] == {}

@@ -9,6 +9,12 @@ def test_vertical_2x1_mcon_array_with_table_enclosures(tech):
     assert (m1.x1, m1.y1, m1.x2, m1.y2) == (-1150, -3250, 1150, 3250)         # met1.4 0.03 sides, met1.5 0.06 ends
 
 
+def test_short_2x1_mcon_array_takes_met1_5_on_its_sides(tech):
+    cuts, li, m1 = cut_array(tech, "viali", 0, 0, True, "Y", short=True)
+    assert [(c.x1, c.y1, c.x2, c.y2) for c in cuts] == [(-850, -2650, 850, -950), (-850, 950, 850, 2650)]
+    assert (m1.x1, m1.y1, m1.x2, m1.y2) == (-1450, -2950, 1450, 2950)         # met1.5 0.06 sides, met1.4 0.03 ends
+
+
 def test_horizontal_1x2_array(tech):
     cuts, _, m1 = cut_array(tech, "via1", 0, 0, False, "Y")
     assert [(c.x1, c.x2) for c in cuts] == [(-2350, -850), (850, 2350)]         # 0.15 cuts, 0.17 apart

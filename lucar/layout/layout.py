@@ -7,7 +7,7 @@ from ..errors import PlacementError
 from ..geometry import Rect, bbox
 from .instance import Instance
 
-ARRAYS = ("auto", "vertical", "horizontal", "slide")
+ARRAYS = ("auto", "vertical", "horizontal", "slide", "short")
 
 
 @dataclass
@@ -145,8 +145,11 @@ class Layout:
         On metal1, `arrays` gives some terminals a cut array other than `array`, as an orientation or as
         (orientation, dx): moved dx in x (a gate pad at the end of a run, with room on one side only).
         "slide" is a 2x1 array that moves along an access shorter than itself toward the trunk, as far as it
-        still covers the access. On `metal2` the trunk joins met1 landings (an mcon array on each access)
-        through 1x2 via1 arrays, at the trunk or, with `via_y`, at that height with short met2 stubs to it."""
+        still covers the access. "short" is a 2x1 array whose met1 takes met1.5 on its sides and met1.4 on its
+        ends: 0.06 um shorter, and as near the rail as that allows, so that on a diffusion column it keeps its
+        met1 clear of a block router's via pads on a landing on the middle line.
+        On `metal2` the trunk joins met1 landings (an mcon array on each access) through 1x2 via1 arrays, at the
+        trunk or, with `via_y`, at that height with short met2 stubs to it."""
         own = {t: (h, 0) if isinstance(h, str) else tuple(h) for t, h in (arrays or {}).items()}
         for inst, pin in [*(terminals or ()), *own]:
             if self.inst(inst).nets.get(pin) != net:

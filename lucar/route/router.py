@@ -18,8 +18,11 @@ def _snap(v: int, grid: int) -> int:
     return (v // grid) * grid
 
 
-def cut_array(tech, cut_name: str, cx: int, cy: int, vertical: bool, net: str) -> tuple[list[Rect], Rect, Rect]:
-    """Two cuts centred on (cx, cy) and the bottom/top enclosure rectangles around them."""
+def cut_array(tech, cut_name: str, cx: int, cy: int, vertical: bool, net: str,
+              short: bool = False) -> tuple[list[Rect], Rect, Rect]:
+    """Two cuts centred on (cx, cy) and the bottom/top enclosure rectangles around them. `short`: the top
+    layer takes its larger enclosure on the array's sides and the smaller on its ends (both edge pairs of each
+    cut still hold one of them, and no two adjacent edges both have the smaller one)."""
     c = tech.cuts[cut_name]
     half, step = c.size // 2, c.size + c.space
     long_half = (2 * c.size + c.space) // 2
@@ -27,7 +30,7 @@ def cut_array(tech, cut_name: str, cx: int, cy: int, vertical: bool, net: str) -
         cuts = [Rect(cut_name, cx - half, cy - long_half + k * step, cx + half, cy - long_half + k * step + c.size, net)
                 for k in range(2)]
         box = (cx - half, cy - long_half, cx + half, cy + long_half)
-        sx, sy = (c.bottom_side, c.bottom_end), (c.top_side, c.top_end)
+        sx, sy = (c.bottom_side, c.bottom_end), (c.top_end, c.top_side) if short else (c.top_side, c.top_end)
     else:
         cuts = [Rect(cut_name, cx - long_half + k * step, cy - half, cx - long_half + k * step + c.size, cy + half, net)
                 for k in range(2)]
@@ -123,7 +126,7 @@ def route_request(layout, req: RouteRequest) -> Route:
     orient = {a: how for (i, p), how in req.arrays for a in layout.inst(i).access(p)}
     for a in access:
         mode, dx = orient.get(a, (req.array, 0))
-        vertical = a.height >= a.width if mode == "auto" else mode in ("vertical", "slide")
+        vertical = a.height >= a.width if mode == "auto" else mode in ("vertical", "slide", "short")
         need = cut.size + 2 * cut.bottom_side
         if (a.width if vertical else a.height) < need:
             raise RouteError(f"cell {layout.name}: net {req.net}: access shape at "
@@ -135,10 +138,11 @@ def route_request(layout, req: RouteRequest) -> Route:
             if mode == "slide" and lo > hi:     # a short access: the array slides toward the trunk, still over it
                 lo, hi = _snap(a.y2 - long_half, tech.grid), _snap(a.y1 + long_half, tech.grid)
             cy = min(max(track, lo), hi) if lo <= hi else _snap(a.centre[1], tech.grid)
-            cy = _in_band(layout, a, cy, long_half, long_half + cut.top_end)
+            end = cut.top_side if mode == "short" else cut.top_end      # the met1 past the array's ends
+            cy = _in_band(layout, a, cy, long_half, long_half + end)
         else:
             cy = _snap(a.centre[1], tech.grid)
-        cuts, bottom, top = cut_array(tech, cut.name, cx, cy, vertical, req.net)
+        cuts, bottom, top = cut_array(tech, cut.name, cx, cy, vertical, req.net, short=mode == "short")
         # a column access is lengthened; a wider access (a gate pad) gets just the array's own li1
         route.rects.append(_extend(a, bottom.y1, bottom.y2) if vertical and a.width <= bottom.width else bottom)
         route.cuts.extend(cuts)
