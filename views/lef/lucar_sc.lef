@@ -1073,7 +1073,7 @@ MACRO MUX2_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 2.745 1.105 3.075 1.275 ;
+        RECT 2.905 1.005 3.075 1.175 ;
     END
   END A0
   PIN A1
@@ -1082,7 +1082,7 @@ MACRO MUX2_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.095 1.105 0.425 1.275 ;
+        RECT 0.145 1.105 0.315 1.275 ;
     END
   END A1
   PIN S
@@ -1091,7 +1091,7 @@ MACRO MUX2_1
     ANTENNAGATEAREA 0.354000 ;
     PORT
       LAYER li1 ;
-        RECT 0.935 1.105 1.265 1.275 ;
+        RECT 1.065 1.005 1.235 1.175 ;
     END
   END S
   PIN X
@@ -1100,7 +1100,7 @@ MACRO MUX2_1
     ANTENNADIFFAREA 0.306800 ;
     PORT
       LAYER li1 ;
-        RECT 3.825 0.355 3.995 0.525 ;
+        RECT 3.825 0.505 3.995 0.675 ;
     END
   END X
   PIN VPWR
@@ -1141,41 +1141,57 @@ MACRO MUX2_1
       LAYER li1 ;
         RECT 0.175 1.490 0.345 2.285 ;
         RECT 0.595 1.480 0.765 2.160 ;
-        RECT 1.015 1.490 1.185 2.285 ;
-        RECT 1.435 1.275 1.605 2.160 ;
-        RECT 1.985 1.480 2.155 2.160 ;
+        RECT 1.015 2.115 1.545 2.285 ;
+        RECT 1.015 1.490 1.185 2.115 ;
+        RECT 1.435 1.275 1.605 1.820 ;
+        RECT 1.985 1.490 2.155 2.160 ;
+        RECT 0.095 1.105 0.145 1.275 ;
+        RECT 0.315 1.105 0.425 1.275 ;
+        RECT 0.935 1.175 1.265 1.275 ;
+        RECT 0.935 1.105 1.065 1.175 ;
+        RECT 1.235 1.105 1.265 1.175 ;
         RECT 1.435 1.105 2.235 1.275 ;
-        RECT 0.175 0.370 0.345 0.900 ;
-        RECT 1.015 0.095 1.185 0.805 ;
+        RECT 0.175 0.340 0.345 0.870 ;
+        RECT 1.015 0.265 1.185 0.805 ;
         RECT 1.435 0.475 1.605 1.105 ;
-        RECT 1.985 0.095 2.155 0.805 ;
+        RECT 1.985 0.265 2.155 0.805 ;
         RECT 2.405 0.685 2.575 2.160 ;
-        RECT 2.825 1.480 2.995 2.160 ;
-        RECT 3.375 1.755 3.545 2.285 ;
+        RECT 2.825 1.490 2.995 2.160 ;
+        RECT 3.375 2.115 3.905 2.285 ;
+        RECT 3.375 1.830 3.545 2.115 ;
         RECT 3.375 1.275 3.545 1.455 ;
+        RECT 2.745 1.175 3.075 1.275 ;
+        RECT 2.745 1.105 2.905 1.175 ;
         RECT 3.295 1.105 3.625 1.275 ;
         RECT 3.375 0.925 3.545 1.105 ;
-        RECT 2.825 0.685 2.995 0.900 ;
+        RECT 2.825 0.685 2.995 0.805 ;
         RECT 2.405 0.515 2.995 0.685 ;
-        RECT 2.825 0.370 2.995 0.515 ;
-        RECT 3.375 0.095 3.545 0.675 ;
-        RECT 3.795 0.525 3.965 2.160 ;
-        RECT 3.795 0.355 3.825 0.525 ;
+        RECT 3.795 0.675 3.965 1.820 ;
+        RECT 2.825 0.475 2.995 0.515 ;
+        RECT 3.375 0.265 3.545 0.675 ;
+        RECT 3.795 0.505 3.825 0.675 ;
+        RECT 1.015 0.095 1.545 0.265 ;
+        RECT 1.985 0.095 2.515 0.265 ;
+        RECT 3.375 0.095 3.905 0.265 ;
       LAYER met1 ;
         RECT 0.115 1.725 0.405 2.210 ;
-        RECT 0.565 1.400 0.795 2.070 ;
-        RECT 0.955 1.725 1.245 2.210 ;
-        RECT 1.955 1.400 2.185 2.070 ;
-        RECT 2.795 1.400 3.025 2.070 ;
-        RECT 3.315 1.725 3.605 2.210 ;
-        RECT 0.565 1.260 3.025 1.400 ;
-        RECT 3.345 1.000 3.575 1.515 ;
-        RECT 0.145 0.860 3.575 1.000 ;
-        RECT 0.145 0.310 0.375 0.860 ;
-        RECT 0.955 0.170 1.245 0.655 ;
-        RECT 1.925 0.170 2.215 0.655 ;
-        RECT 2.795 0.310 3.025 0.860 ;
-        RECT 3.315 0.170 3.605 0.655 ;
+        RECT 0.955 2.085 1.605 2.210 ;
+        RECT 3.315 2.085 3.965 2.210 ;
+        RECT 0.565 1.945 0.795 2.070 ;
+        RECT 1.925 1.945 2.215 2.070 ;
+        RECT 2.765 1.945 3.055 2.070 ;
+        RECT 0.565 1.805 3.055 1.945 ;
+        RECT 0.565 1.420 0.795 1.805 ;
+        RECT 1.925 1.480 2.215 1.805 ;
+        RECT 2.765 1.480 3.055 1.805 ;
+        RECT 0.115 0.575 0.405 0.900 ;
+        RECT 2.375 0.575 3.025 0.715 ;
+        RECT 3.315 0.575 3.605 1.485 ;
+        RECT 0.115 0.435 3.605 0.575 ;
+        RECT 0.115 0.310 0.405 0.435 ;
+        RECT 0.955 0.170 1.605 0.295 ;
+        RECT 1.925 0.170 2.575 0.295 ;
+        RECT 3.315 0.170 3.965 0.295 ;
   END
 END MUX2_1
 MACRO NAND2_1

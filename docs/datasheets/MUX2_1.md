@@ -43,29 +43,29 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A0 -> X positive_unate: delay, output rise (ps) | 191.8 | 148.9 | 285.6 | 264.7 |
-| A0 -> X positive_unate: delay, output fall (ps) | 263.5 | 313.0 | 394.7 | 674.3 |
-| A0 -> X positive_unate: transition, rise (ps) | 119.0 | 62.4 | 170.8 | 107.4 |
-| A0 -> X positive_unate: transition, fall (ps) | 67.3 | 67.5 | 100.2 | 137.7 |
-| A1 -> X positive_unate: delay, output rise (ps) | 208.9 | 151.4 | 313.6 | 270.7 |
-| A1 -> X positive_unate: delay, output fall (ps) | 304.2 | 323.1 | 453.8 | 696.5 |
-| A1 -> X positive_unate: transition, rise (ps) | 121.1 | 62.9 | 174.6 | 108.3 |
-| A1 -> X positive_unate: transition, fall (ps) | 67.7 | 68.3 | 100.6 | 137.2 |
-| S -> X positive_unate: delay, output rise (ps) | 201.7 | 154.1 | 303.5 | 280.6 |
-| S -> X positive_unate: delay, output fall (ps) | 301.9 | 340.0 | 448.2 | 733.5 |
-| S -> X positive_unate: transition, rise (ps) | 119.1 | 60.6 | 170.6 | 102.6 |
-| S -> X positive_unate: transition, fall (ps) | 67.3 | 67.7 | 100.3 | 136.9 |
-| S -> X negative_unate: delay, output rise (ps) | 256.3 | 229.5 | 372.6 | 417.3 |
-| S -> X negative_unate: delay, output fall (ps) | 274.5 | 340.5 | 423.4 | 739.8 |
-| S -> X negative_unate: transition, rise (ps) | 117.2 | 60.4 | 167.2 | 102.5 |
-| S -> X negative_unate: transition, fall (ps) | 67.6 | 68.2 | 100.6 | 136.9 |
-| A0 -> X: internal energy, rise (fJ) | 12.94 | 16.65 | 10.51 | 13.77 |
-| A0 -> X: internal energy, fall (fJ) | 7.42 | 2.91 | 6.12 | 2.87 |
-| A1 -> X: internal energy, rise (fJ) | 14.93 | 17.41 | 12.15 | 14.42 |
-| A1 -> X: internal energy, fall (fJ) | 11.42 | 2.33 | 9.09 | 2.43 |
-| S -> X: internal energy, rise (fJ) | 20.17 | 17.36 | 16.29 | 14.26 |
-| S -> X: internal energy, fall (fJ) | 12.56 | 4.53 | 10.15 | 3.93 |
-| A0: input capacitance (fF) | 1.92 | 1.56 | 1.88 | 1.51 |
-| A1: input capacitance (fF) | 1.94 | 1.88 | 1.90 | 1.83 |
-| S: input capacitance (fF) | 3.54 | 3.40 | 3.45 | 3.27 |
+| A0 -> X positive_unate: delay, output rise (ps) | 190.3 | 148.9 | 283.0 | 264.7 |
+| A0 -> X positive_unate: delay, output fall (ps) | 261.0 | 313.0 | 390.6 | 674.3 |
+| A0 -> X positive_unate: transition, rise (ps) | 118.6 | 62.4 | 169.6 | 107.4 |
+| A0 -> X positive_unate: transition, fall (ps) | 66.3 | 67.5 | 98.8 | 137.7 |
+| A1 -> X positive_unate: delay, output rise (ps) | 206.7 | 151.4 | 309.7 | 270.7 |
+| A1 -> X positive_unate: delay, output fall (ps) | 299.4 | 323.1 | 446.7 | 696.5 |
+| A1 -> X positive_unate: transition, rise (ps) | 120.6 | 62.9 | 173.1 | 108.3 |
+| A1 -> X positive_unate: transition, fall (ps) | 66.7 | 68.3 | 99.2 | 137.2 |
+| S -> X positive_unate: delay, output rise (ps) | 199.6 | 154.1 | 299.7 | 280.6 |
+| S -> X positive_unate: delay, output fall (ps) | 297.2 | 340.0 | 441.3 | 733.5 |
+| S -> X positive_unate: transition, rise (ps) | 118.5 | 60.6 | 169.2 | 102.6 |
+| S -> X positive_unate: transition, fall (ps) | 66.4 | 67.7 | 98.9 | 136.9 |
+| S -> X negative_unate: delay, output rise (ps) | 254.1 | 229.5 | 368.7 | 417.3 |
+| S -> X negative_unate: delay, output fall (ps) | 271.5 | 340.5 | 418.6 | 739.8 |
+| S -> X negative_unate: transition, rise (ps) | 116.8 | 60.4 | 166.0 | 102.5 |
+| S -> X negative_unate: transition, fall (ps) | 66.7 | 68.2 | 99.1 | 136.9 |
+| A0 -> X: internal energy, rise (fJ) | 12.74 | 16.65 | 10.36 | 13.77 |
+| A0 -> X: internal energy, fall (fJ) | 7.06 | 2.91 | 5.84 | 2.87 |
+| A1 -> X: internal energy, rise (fJ) | 14.73 | 17.41 | 11.99 | 14.42 |
+| A1 -> X: internal energy, fall (fJ) | 10.80 | 2.33 | 8.63 | 2.43 |
+| S -> X: internal energy, rise (fJ) | 19.86 | 17.36 | 16.04 | 14.26 |
+| S -> X: internal energy, fall (fJ) | 11.96 | 4.53 | 9.69 | 3.93 |
+| A0: input capacitance (fF) | 1.92 | 1.56 | 1.87 | 1.51 |
+| A1: input capacitance (fF) | 1.93 | 1.88 | 1.89 | 1.83 |
+| S: input capacitance (fF) | 3.55 | 3.40 | 3.45 | 3.27 |
 | leakage, mean over input states (pW) | 21.1 | 4.0 | 31.1 | 6127.8 |
