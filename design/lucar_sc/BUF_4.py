@@ -2,4 +2,4 @@
 from lucar.hooks import sibling
 
 _plan = sibling(__file__, "BUF_2")
-beforePlace, afterPlace, beforeRoute = _plan.beforePlace, _plan.afterPlace, _plan.beforeRoute
+afterPlace, beforeRoute = _plan.afterPlace, _plan.beforeRoute

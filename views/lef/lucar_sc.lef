@@ -106,7 +106,7 @@ MACRO BUF_2
   CLASS CORE ;
   FOREIGN BUF_2 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 2.300 BY 2.380 ;
+  SIZE 1.840 BY 2.380 ;
   SYMMETRY X Y ;
   SITE lucar_site ;
   PIN A
@@ -115,7 +115,7 @@ MACRO BUF_2
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.005 0.315 1.175 ;
+        RECT 0.605 1.105 0.775 1.275 ;
     END
   END A
   PIN X
@@ -124,7 +124,7 @@ MACRO BUF_2
     ANTENNADIFFAREA 0.318600 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.405 1.695 0.575 ;
+        RECT 1.065 1.105 1.235 1.275 ;
     END
   END X
   PIN VPWR
@@ -133,7 +133,7 @@ MACRO BUF_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.210 2.300 2.550 ;
+        RECT 0.000 2.210 1.840 2.550 ;
     END
   END VPWR
   PIN VGND
@@ -142,7 +142,7 @@ MACRO BUF_2
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.170 2.300 0.170 ;
+        RECT 0.000 -0.170 1.840 0.170 ;
     END
   END VGND
   PIN VPB
@@ -150,7 +150,7 @@ MACRO BUF_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.300 2.490 2.570 ;
+        RECT -0.190 1.300 2.030 2.570 ;
     END
   END VPB
   PIN VNB
@@ -163,34 +163,36 @@ MACRO BUF_2
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 1.490 0.345 2.285 ;
-        RECT 0.595 1.275 0.765 2.160 ;
-        RECT 1.115 1.490 1.285 2.285 ;
-        RECT 0.095 1.175 0.425 1.275 ;
-        RECT 0.095 1.105 0.145 1.175 ;
-        RECT 0.315 1.105 0.425 1.175 ;
-        RECT 0.595 1.105 1.365 1.275 ;
-        RECT 0.175 0.095 0.345 0.805 ;
-        RECT 0.595 0.475 0.765 1.105 ;
-        RECT 1.115 0.095 1.285 0.805 ;
-        RECT 1.535 0.575 1.705 2.160 ;
-        RECT 1.955 1.490 2.125 2.285 ;
-        RECT 1.695 0.405 1.705 0.575 ;
-        RECT 1.955 0.095 2.125 0.805 ;
+        RECT 0.175 1.480 0.345 2.160 ;
+        RECT 0.595 1.490 0.765 2.285 ;
+        RECT 1.015 1.275 1.185 2.160 ;
+        RECT 1.435 1.755 1.605 2.285 ;
+        RECT 1.505 1.275 1.675 1.455 ;
+        RECT 0.095 1.105 0.605 1.275 ;
+        RECT 1.015 1.105 1.065 1.275 ;
+        RECT 1.425 1.105 1.755 1.275 ;
+        RECT 0.175 0.370 0.345 0.900 ;
+        RECT 0.595 0.095 0.765 0.805 ;
+        RECT 1.015 0.720 1.235 1.105 ;
+        RECT 1.505 0.925 1.675 1.105 ;
+        RECT 1.015 0.475 1.185 0.720 ;
+        RECT 1.435 0.095 1.605 0.675 ;
       LAYER met1 ;
-        RECT 0.115 1.725 0.405 2.210 ;
-        RECT 1.055 1.725 1.345 2.210 ;
-        RECT 1.895 1.725 2.185 2.210 ;
-        RECT 0.115 0.170 0.405 0.655 ;
-        RECT 1.055 0.170 1.345 0.655 ;
-        RECT 1.895 0.170 2.185 0.655 ;
+        RECT 0.145 0.935 0.375 2.070 ;
+        RECT 0.535 1.725 0.825 2.210 ;
+        RECT 1.375 1.725 1.665 2.210 ;
+        RECT 1.475 0.935 1.705 1.515 ;
+        RECT 0.145 0.795 1.705 0.935 ;
+        RECT 0.145 0.310 0.375 0.795 ;
+        RECT 0.535 0.170 0.825 0.655 ;
+        RECT 1.375 0.170 1.665 0.655 ;
   END
 END BUF_2
 MACRO BUF_4
   CLASS CORE ;
   FOREIGN BUF_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.220 BY 2.380 ;
+  SIZE 2.760 BY 2.380 ;
   SYMMETRY X Y ;
   SITE lucar_site ;
   PIN A
@@ -199,7 +201,7 @@ MACRO BUF_4
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.005 0.315 1.175 ;
+        RECT 0.605 1.105 0.775 1.275 ;
     END
   END A
   PIN X
@@ -208,7 +210,7 @@ MACRO BUF_4
     ANTENNADIFFAREA 0.637200 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.405 1.695 0.575 ;
+        RECT 1.065 1.105 1.235 1.275 ;
     END
   END X
   PIN VPWR
@@ -217,7 +219,7 @@ MACRO BUF_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.210 3.220 2.550 ;
+        RECT 0.000 2.210 2.760 2.550 ;
     END
   END VPWR
   PIN VGND
@@ -226,7 +228,7 @@ MACRO BUF_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.170 3.220 0.170 ;
+        RECT 0.000 -0.170 2.760 0.170 ;
     END
   END VGND
   PIN VPB
@@ -234,7 +236,7 @@ MACRO BUF_4
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.300 3.410 2.570 ;
+        RECT -0.190 1.300 2.950 2.570 ;
     END
   END VPB
   PIN VNB
@@ -247,35 +249,36 @@ MACRO BUF_4
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 1.490 0.345 2.285 ;
-        RECT 0.595 1.275 0.765 2.160 ;
-        RECT 1.115 1.490 1.285 2.285 ;
-        RECT 1.535 1.275 1.705 2.160 ;
-        RECT 1.955 1.490 2.125 2.285 ;
-        RECT 2.375 1.275 2.545 2.160 ;
-        RECT 2.795 1.490 2.965 2.285 ;
-        RECT 0.095 1.175 0.425 1.275 ;
-        RECT 0.095 1.105 0.145 1.175 ;
-        RECT 0.315 1.105 0.425 1.175 ;
-        RECT 0.595 1.105 1.365 1.275 ;
-        RECT 1.535 1.105 2.545 1.275 ;
-        RECT 0.175 0.095 0.345 0.805 ;
-        RECT 0.595 0.475 0.765 1.105 ;
-        RECT 1.115 0.095 1.285 0.805 ;
-        RECT 1.535 0.575 1.705 1.105 ;
-        RECT 1.695 0.405 1.705 0.575 ;
-        RECT 1.955 0.095 2.125 0.805 ;
-        RECT 2.375 0.475 2.545 1.105 ;
-        RECT 2.795 0.095 2.965 0.805 ;
+        RECT 0.175 1.480 0.345 2.160 ;
+        RECT 0.595 1.490 0.765 2.285 ;
+        RECT 1.015 1.275 1.185 2.160 ;
+        RECT 1.435 1.755 1.605 2.285 ;
+        RECT 1.855 1.275 2.025 2.160 ;
+        RECT 2.275 1.755 2.445 2.285 ;
+        RECT 2.425 1.275 2.595 1.455 ;
+        RECT 0.095 1.105 0.605 1.275 ;
+        RECT 1.015 1.105 1.065 1.275 ;
+        RECT 1.235 1.105 2.025 1.275 ;
+        RECT 2.345 1.105 2.675 1.275 ;
+        RECT 0.175 0.370 0.345 0.900 ;
+        RECT 0.595 0.095 0.765 0.805 ;
+        RECT 1.015 0.720 1.235 1.105 ;
+        RECT 1.015 0.475 1.185 0.720 ;
+        RECT 1.435 0.095 1.605 0.675 ;
+        RECT 1.855 0.475 2.025 1.105 ;
+        RECT 2.425 0.925 2.595 1.105 ;
+        RECT 2.275 0.095 2.445 0.675 ;
       LAYER met1 ;
-        RECT 0.115 1.725 0.405 2.210 ;
-        RECT 1.055 1.725 1.345 2.210 ;
-        RECT 1.895 1.725 2.185 2.210 ;
-        RECT 2.735 1.725 3.025 2.210 ;
-        RECT 0.115 0.170 0.405 0.655 ;
-        RECT 1.055 0.170 1.345 0.655 ;
-        RECT 1.895 0.170 2.185 0.655 ;
-        RECT 2.735 0.170 3.025 0.655 ;
+        RECT 0.145 0.935 0.375 2.070 ;
+        RECT 0.535 1.725 0.825 2.210 ;
+        RECT 1.375 1.725 1.665 2.210 ;
+        RECT 2.215 1.725 2.505 2.210 ;
+        RECT 2.395 0.935 2.625 1.515 ;
+        RECT 0.145 0.795 2.625 0.935 ;
+        RECT 0.145 0.310 0.375 0.795 ;
+        RECT 0.535 0.170 0.825 0.655 ;
+        RECT 1.375 0.170 1.665 0.655 ;
+        RECT 2.215 0.170 2.505 0.655 ;
   END
 END BUF_4
 MACRO FILL_1
