@@ -42,7 +42,7 @@ module BUF_2 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1184, 0.1465);
+        (A +=> X) = (0.1216, 0.1513);
     endspecify
 endmodule
 `endcelldefine
@@ -63,7 +63,7 @@ module BUF_4 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1268, 0.1845);
+        (A +=> X) = (0.1305, 0.1898);
     endspecify
 endmodule
 `endcelldefine
