@@ -135,7 +135,8 @@ def power_routes(layout) -> None:
     """Every source contact column on VGND / VPWR is tied to its met1 rail (see rail_tie), or beside it where
     a hook asked for it (`layout.side_ties`: (instance, pin) -> "left" / "right", see side_tie)."""
     from .layout.layout import Route
-    sides = {a.centre[0]: side for (i, p), side in layout.side_ties.items()
+    # by column and net: a side tie asked for an n column leaves the p column above it alone
+    sides = {(a.centre[0], a.net): side for (i, p), side in layout.side_ties.items()
              for a in layout.inst(i).access(p)}
     for net in ("VGND", "VPWR"):
         route = Route(net)
@@ -143,7 +144,7 @@ def power_routes(layout) -> None:
             for a in inst.access(pin):
                 if a.layer == "locali" and pin in ("S", "D"):
                     k = 1 if a.centre[1] > layout.tech.row["height"] else 0
-                    side = sides.get(a.centre[0])
+                    side = sides.get((a.centre[0], net))
                     if side:
                         tie = side_tie(layout.tech, a, net, side)
                         tie = mirror_y(tie, layout.tech.row["height"]) if k else tie

@@ -107,3 +107,20 @@ def test_two_row_cell_simulates_at_tt_and_ss(built, tmp_path):
     spec = sim.cell_spec(CELL, rc, CASE / f"{CELL}.spice", CASE / "cells.toml")
     res = sim.check_cell(spec, rc, tmp_path / "sim")
     assert res.ok and [c.corner.name for c in res.corners] == ["tt", "ss"], [c.failures for c in res.corners]
+
+
+def test_side_tie_applies_to_its_own_net_only(tmp_path, tech):
+    """A side tie asked for an n column leaves the p column above it (same x, other rail) on its rail tie."""
+    hook = ("\n\n_route = beforeRoute\n\ndef beforeRoute(layout):\n    _route(layout)\n"
+            "    layout.side_ties[('XMA1', 'S')] = 'right'\n")
+    lay = build(tmp_path, hook).layout
+    x = lay.inst("XMA1").access("S")[0].centre[0]
+    assert x == lay.inst("XMA2").access("S")[0].centre[0]
+
+    def cuts(net):
+        return sorted((c.x1, c.y1) for r in lay.routes if r.net == net for c in r.cuts
+                      if c.y2 < tech.row["height"] and c.x1 <= x + tech.rule("ct.1") + tech.rule("ct.2") and c.x2 >= x)
+    (xa, ya), (xb, yb) = cuts("VGND")
+    assert ya == yb and xa != xb       # beside the column, along the rail
+    (xa, ya), (xb, yb) = cuts("VPWR")
+    assert xa == xb and ya != yb       # on the column

@@ -2,4 +2,4 @@
 from lucar.hooks import sibling
 
 _plan = sibling(__file__, "BUF_2")
-afterPlace, beforeRoute = _plan.afterPlace, _plan.beforeRoute
+beforePlace, afterPlace, beforeRoute = _plan.beforePlace, _plan.afterPlace, _plan.beforeRoute

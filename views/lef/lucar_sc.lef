@@ -172,20 +172,19 @@ MACRO BUF_2
         RECT 1.015 1.105 1.065 1.275 ;
         RECT 1.425 1.105 1.755 1.275 ;
         RECT 0.175 0.370 0.345 0.900 ;
-        RECT 0.595 0.095 0.765 0.805 ;
-        RECT 1.015 0.720 1.235 1.105 ;
+        RECT 0.595 0.265 0.765 0.805 ;
+        RECT 1.015 0.605 1.185 1.105 ;
         RECT 1.505 0.925 1.675 1.105 ;
-        RECT 1.015 0.475 1.185 0.720 ;
-        RECT 1.435 0.095 1.605 0.675 ;
+        RECT 1.435 0.265 1.605 0.675 ;
+        RECT 0.595 0.095 1.605 0.265 ;
       LAYER met1 ;
-        RECT 0.145 0.935 0.375 2.070 ;
+        RECT 0.145 0.575 0.375 2.070 ;
         RECT 0.535 1.725 0.825 2.210 ;
         RECT 1.375 1.725 1.665 2.210 ;
-        RECT 1.475 0.935 1.705 1.515 ;
-        RECT 0.145 0.795 1.705 0.935 ;
-        RECT 0.145 0.310 0.375 0.795 ;
-        RECT 0.535 0.170 0.825 0.655 ;
-        RECT 1.375 0.170 1.665 0.655 ;
+        RECT 1.475 0.575 1.705 1.515 ;
+        RECT 0.145 0.435 1.705 0.575 ;
+        RECT 0.145 0.310 0.375 0.435 ;
+        RECT 0.535 0.170 1.665 0.295 ;
   END
 END BUF_2
 MACRO BUF_4
@@ -261,24 +260,24 @@ MACRO BUF_4
         RECT 1.235 1.105 2.025 1.275 ;
         RECT 2.345 1.105 2.675 1.275 ;
         RECT 0.175 0.370 0.345 0.900 ;
-        RECT 0.595 0.095 0.765 0.805 ;
-        RECT 1.015 0.720 1.235 1.105 ;
-        RECT 1.015 0.475 1.185 0.720 ;
-        RECT 1.435 0.095 1.605 0.675 ;
-        RECT 1.855 0.475 2.025 1.105 ;
+        RECT 0.595 0.265 0.765 0.805 ;
+        RECT 1.015 0.605 1.185 1.105 ;
+        RECT 1.435 0.265 1.605 0.675 ;
+        RECT 1.855 0.605 2.025 1.105 ;
         RECT 2.425 0.925 2.595 1.105 ;
-        RECT 2.275 0.095 2.445 0.675 ;
+        RECT 2.275 0.265 2.445 0.675 ;
+        RECT 0.595 0.095 1.605 0.265 ;
+        RECT 1.915 0.095 2.445 0.265 ;
       LAYER met1 ;
-        RECT 0.145 0.935 0.375 2.070 ;
+        RECT 0.145 0.575 0.375 2.070 ;
         RECT 0.535 1.725 0.825 2.210 ;
         RECT 1.375 1.725 1.665 2.210 ;
         RECT 2.215 1.725 2.505 2.210 ;
-        RECT 2.395 0.935 2.625 1.515 ;
-        RECT 0.145 0.795 2.625 0.935 ;
-        RECT 0.145 0.310 0.375 0.795 ;
-        RECT 0.535 0.170 0.825 0.655 ;
-        RECT 1.375 0.170 1.665 0.655 ;
-        RECT 2.215 0.170 2.505 0.655 ;
+        RECT 2.395 0.575 2.625 1.515 ;
+        RECT 0.145 0.435 2.625 0.575 ;
+        RECT 0.145 0.310 0.375 0.435 ;
+        RECT 0.535 0.170 1.665 0.295 ;
+        RECT 1.855 0.170 2.505 0.295 ;
   END
 END BUF_4
 MACRO FILL_1

@@ -42,7 +42,7 @@ module BUF_2 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1216, 0.1513);
+        (A +=> X) = (0.1216, 0.1515);
     endspecify
 endmodule
 `endcelldefine
@@ -63,7 +63,7 @@ module BUF_4 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1305, 0.1898);
+        (A +=> X) = (0.1307, 0.1902);
     endspecify
 endmodule
 `endcelldefine

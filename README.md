@@ -65,7 +65,8 @@ An exception names the cell and the hook. The API:
   `metal1` each access gets a 2x1 or 1x2 mcon array (`vertical`, `horizontal`, `auto`, or `slide`: a 2x1 array
   moving along a short access toward the trunk), on `metal2` met1 landings join the trunk through 1x2 via1 arrays
   (at `via_y` with met2 stubs). `layout.side_ties[(inst, pin)] = "left"|"right"` ties a rail-net column to its
-  rail by a 1x2 array lying along the rail beside it, which leaves an li1 track free above it.
+  rail by a 1x2 array lying along the rail beside it, which leaves an li1 track free above it (that terminal's
+  rail only: the other rail's column at the same x keeps its own tie).
 - raw geometry, only where no API fits: `layout.add_shape(Rect(layer, x1, y1, x2, y2, net))`
 - shared plans: `from lucar.hooks import sibling; plan = sibling(__file__, "XOR2_1")` loads another cell's
   hooks file beside this one (XNOR2_1 and HA_1 use XOR2_1's, OAI21_1 AOI21_1's, BUF_4 BUF_2's)

@@ -38,10 +38,10 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
 | A -> X positive_unate: delay, output rise (ps) | 121.6 | 119.9 | 171.0 | 197.4 |
-| A -> X positive_unate: delay, output fall (ps) | 151.3 | 145.5 | 209.0 | 251.4 |
-| A -> X positive_unate: transition, rise (ps) | 63.4 | 37.7 | 90.1 | 63.0 |
+| A -> X positive_unate: delay, output fall (ps) | 151.5 | 145.5 | 209.4 | 251.4 |
+| A -> X positive_unate: transition, rise (ps) | 63.1 | 37.7 | 89.6 | 63.0 |
 | A -> X positive_unate: transition, fall (ps) | 34.7 | 29.4 | 50.5 | 54.7 |
-| A -> X: internal energy, rise (fJ) | 15.85 | 18.85 | 12.88 | 15.79 |
-| A -> X: internal energy, fall (fJ) | 6.98 | 7.20 | 5.62 | 6.28 |
-| A: input capacitance (fF) | 1.98 | 1.73 | 1.93 | 1.69 |
+| A -> X: internal energy, rise (fJ) | 15.69 | 18.85 | 12.76 | 15.79 |
+| A -> X: internal energy, fall (fJ) | 7.04 | 7.20 | 5.67 | 6.28 |
+| A: input capacitance (fF) | 1.97 | 1.73 | 1.92 | 1.69 |
 | leakage, mean over input states (pW) | 13.8 | 3.9 | 19.4 | 5622.1 |

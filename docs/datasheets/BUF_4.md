@@ -37,11 +37,11 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> X positive_unate: delay, output rise (ps) | 130.5 | 117.4 | 182.2 | 196.5 |
-| A -> X positive_unate: delay, output fall (ps) | 189.8 | 154.1 | 266.4 | 250.8 |
-| A -> X positive_unate: transition, rise (ps) | 46.2 | 30.2 | 66.3 | 51.7 |
+| A -> X positive_unate: delay, output rise (ps) | 130.7 | 117.4 | 182.5 | 196.5 |
+| A -> X positive_unate: delay, output fall (ps) | 190.2 | 154.1 | 267.1 | 250.8 |
+| A -> X positive_unate: transition, rise (ps) | 45.9 | 30.2 | 65.8 | 51.7 |
 | A -> X positive_unate: transition, fall (ps) | 38.8 | 27.3 | 55.0 | 46.0 |
-| A -> X: internal energy, rise (fJ) | 24.04 | 29.45 | 19.45 | 24.56 |
-| A -> X: internal energy, fall (fJ) | 15.91 | 17.76 | 12.47 | 15.20 |
-| A: input capacitance (fF) | 1.98 | 2.40 | 1.93 | 2.41 |
+| A -> X: internal energy, rise (fJ) | 23.71 | 29.45 | 19.19 | 24.56 |
+| A -> X: internal energy, fall (fJ) | 16.04 | 17.76 | 12.57 | 15.20 |
+| A: input capacitance (fF) | 1.97 | 2.40 | 1.92 | 2.41 |
 | leakage, mean over input states (pW) | 23.0 | 4.8 | 31.4 | 6940.5 |
