@@ -42,7 +42,7 @@ module BUF_2 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1184, 0.1465);
+        (A +=> X) = (0.1216, 0.1515);
     endspecify
 endmodule
 `endcelldefine
@@ -63,7 +63,7 @@ module BUF_4 (X, A
 `endif
     assign X = A;
     specify
-        (A +=> X) = (0.1268, 0.1845);
+        (A +=> X) = (0.1307, 0.1902);
     endspecify
 endmodule
 `endcelldefine
