@@ -38,9 +38,10 @@ def afterPlace(layout):
     layout.reshape("XMB1", s="none", pad="right")
     layout.reshape("XMD1", d="none", pad="left")
     layout.reshape("XME1", s="none", pad="right")
-    # rail-net columns tied beside the column (one side for both bands), so the met1 trunks pass over their
+    # rail-net columns tied beside the column (each band asks for its own), so the met1 trunks pass over their
     # ties; the drains they reach toward keep their contacts at the inner end, li.3 clear of the ties
-    layout.side_ties = {("XMB1", "D"): "right", ("XMD1", "S"): "right", ("XMF1", "S"): "right"}
+    layout.side_ties = {("XMB1", "D"): "right", ("XMD1", "S"): "right", ("XMF1", "S"): "right",
+                        ("XMB2", "D"): "right", ("XMF2", "S"): "right"}
     layout.reshape("XMC2", d="inner")
     for k in "12":
         layout.reshape("XMF" + k, s="outer", d="inner", pad="left")
