@@ -99,3 +99,31 @@ def test_a_tie_on_the_column_breaks_li3(tmp_path, tech, cell, net):
     bad = check_cell(cell, gds, tap, lib.gds(tap), tmp_path, tech=tech)
     magic_li3 = sum(n for m, n in bad.magic.rules.items() if m.endswith("(li.3)"))
     assert bad.klayout.rules.get("li.3", 0) > 0 and magic_li3 > 0, bad.line()
+
+
+@needs["xschem"]
+def test_seven_sites_are_out_of_reach_of_the_form(tmp_path, tech):
+    """Why XOR2_1 is 8 sites (hd 7), measured on the primitive and the built cell. Every gate contact sits on the
+    middle line, in li1 as wide as licon.1 + 2 li.5. The AOI21's nor gate neighbours the output column c0 in
+    both bands (its Euler paths are X-nor-VGND-B-m-A-X / X-nor-pm-B-VPWR-A-pm, or their mirror), so c0 crosses
+    the middle line; the nor contact cannot sit on its own gate (c0's li1 is nearer than li.3) nor on c1
+    (its poly reaches within poly.2 of B's gate), so it lies past c0, li.3 from c0's li1 and li.3/2 from
+    the cell edge. Should the primitive's contact shrink, this fails and a 7-site form may be possible."""
+    r, row = tech.rule, tech.row
+    v = make_mosfet(MosSpec("n", 6500, 1500, 1, "left"), tech)
+    P, pad = v.width, v.access["G"][0]
+    poly = [s for s in v.shapes if s.layer == "poly" and s.height < 5000][0]
+    # a contact centred on a column between two gates of other nets: its poly comes within poly.2 of theirs
+    assert P // 2 - r("poly.1a") // 2 - (pad.centre[0] - poly.x1) < r("poly.2")
+    # a contact on a gate: the neighbouring column's li1 (licon.1 wide) comes within li.3 of it
+    assert P // 2 - r("licon.1") // 2 - pad.width // 2 < r("li.3")
+    c0_min = r("li.3") // 2 + pad.width + r("li.3") + r("licon.1") // 2
+    res = sch2mag(LIB, "XOR2_1", Options(design_dir=copy_design(tmp_path, "XOR2_1"), build_dir=tmp_path / "b",
+                                         check_connectivity=True))
+    lay = res.layout
+    c0 = lay.inst("XMA1").x
+    assert c0 == c0_min                                         # the form sits at the bound
+    right = lay.inst("XME1").x + P                              # the last contact column
+    need = right + row["edge_margin"]
+    sites = -(-need // row["site_width"])
+    assert sites == 8 and need - c0 + row["edge_margin"] <= 7 * row["site_width"]    # the nor contact costs the site
