@@ -74,6 +74,22 @@ def main():
             if (kind == "n" and y2 + r("li.3") <= strip[0]) or (kind == "p" and y1 - r("li.3") >= strip[1]):
                 print(f"{kind} strip {strip[0]}..{strip[1]} crosses a rail column (side tie) from W = {w}")
                 break
+    # a 2x1 mcon on a gate pad whose li1 leaves the middle line upward (downward): the neighbouring contact
+    # columns of that band must keep li.3 from it, i.e. have their contacts at the rail end on wide devices
+    _, li, met = cut_array(t, "viali", 0, MID - r("licon.1") // 2 + r("ct.1") + r("ct.2") // 2, True, "g")
+    print(f"2x1 mcon on a pad, li1 {li.y1}..{li.y2} up: met1 {met.width} wide ({met.width + GAP1} between pads), "
+          f"y {met.y1}..{met.y2}")
+    for kind in ("p", "n"):
+        edge = li.y2 + r("li.3") if kind == "p" else 2 * MID - li.y2 - r("li.3")
+        for w in range(r("difftap.2sc"), 10000, t.grid):
+            try:
+                a = make_mosfet(MosSpec(kind, w, 1500, s="outer"), t).access["S"][0]
+            except Exception:
+                print(f"  {kind} neighbours: no width fits")
+                break
+            if (kind == "p" and a.y1 + MID >= edge) or (kind == "n" and a.y2 <= edge):
+                print(f"  {kind} neighbours with contacts at the rail end clear it from W = {w}")
+                break
     brk, P = diffusion_break(t), 4200
     base = 14 * P + 2 * row["edge_margin"]
     print(f"14 gate columns: {base}; a break adds {brk}; 24 sites ({24 * row['site_width']}) hold "

@@ -111,40 +111,43 @@ rail, against the one-row met1 budget per row. This is the measured blocker for 
 ## Plan B, one row up to 24 sites (fourth session, 2026-12-16): track plan, not drawn
 
 Numbers from `python3 tests/cases/fa/tracks.py` (tech/sky130A.toml and the geometry Lucar draws: rail_tie,
-side_tie, cut_array, the primitives). No layout was drawn: the plan below was not fitted in the session.
+side_tie, cut_array, the primitives). No layout was drawn.
 
 Measured:
-- A gate pad with metal (1x2 mcon) has met1 10750..13050 and 0.65 um wide: two such pads need 0.79 um between
-  centres. A via stack on it (1x2 via1) kills both t1 and t3 over x +-0.465 um when centred; shifted 150 A up it
-  kills only t3, shifted down only t1. Above and below that via row, met2 has room for 3 horizontal trunks each
-  (outermost 700..2100 and 21700..23100), but a stub to a far trunk crosses the nearer ones.
+- A gate pad with metal (1x2 mcon, as the router puts on a pad) has met1 10750..13050, 0.65 um wide: two such
+  pads need 0.79 um between centres. A via stack on it (1x2 via1) kills t1 and t3 over x +-0.465 um when
+  centred; shifted 150 A down it kills only t1 (up: only t3). Shifting every A and B stack down leaves t3 free
+  along the whole cell. Above and below the via row met2 has room for 3 trunks each (outermost 700..2100 and
+  21700..23100), but a stub to a far trunk crosses the nearer ones.
 - With side ties (met1 only up to 2950 from the rail, as XOR2_1 uses) instead of rail ties, each band has a
-  second met1 track: t0 = 4350..5750 below t1 (and t4 mirrored above t3). With rail ties there is only t1/t3.
+  second met1 track: t0 = 4350..5750 below t1 (and t4 mirrored above t3). With rail ties only t1/t3.
 - An li1 strip at the inner edge of a band crosses a rail column (contacts at the rail end, side tie) for
-  nfet W >= 0.63 um and pfet W >= 0.585 um (XOR2_1's 0.65). That makes the nc2/pc2 jumper (the carry's odd
-  node, MC3/MC4/MC5) pure li1 in both bands over `nc2 -A- VGND -B- nc2`, with no met1.
+  nfet W >= 0.63 um and pfet W >= 0.585 um (XOR2_1's 0.65).
+- A 2x1 mcon fits on a gate pad whose li1 leaves the middle line upward (li1 11050..16350, met1 2300 wide,
+  10450..16950: 0.37 um between such pads instead of 0.79) when both neighbouring p contact columns have their
+  contacts at the rail end on pfets of W >= 0.605 um (downward: nfets W >= 0.65 um).
 - 14 gate columns take 64000; each break 5200; 24 sites hold at most 8 breaks (9 runs).
-- The sum stage needs no jumper: ns3 chains by facing end columns across breaks,
-  `.. -MS1- ns3 | ns3 -MS2(A)- VGND -MS3(B)- ns3 | ns3 -MS4(CIN)- VGND` (same in p).
 
-Found on paper (why earlier plans failed, and what gets round each part):
-1. coutb and sumb need no metal to their own inverter. A 1-gate run `nc1 -MC1(A)- coutb` (A pad on the nc1 end
-   column, 4200 from coutb) lets coutb climb; li1 along the middle line then runs over `VGND -MI1- COUT` (MI1's
-   coutb pad on it) to MC3's coutb column `coutb -MC3(CIN)- nc2` (CIN pad on the nc2 end). COUT is joined
-   n to p by a met1 strap at its column. The same form serves sumb and MI2 between MS5 and MS1.
-2. The carry sandwiches MC3 (the carry's only CIN gate and a coutb drain) between A/B gates on both sides
-   (B A | CIN | A B, whatever the series order), so CIN and coutb must leave the carry past A and B pads.
-   With A on a top met2 trunk (vias shifted up, killing t3) and B on a bottom one (killing t1), CIN cannot use
-   t1 and coutb cannot use t3 across the carry; a third or fourth met2 trunk is crossed by A's or B's stubs,
-   since A and B have pads across the whole cell.
-3. What does fit on paper: side ties on every rail column near an input pad, so that t0 and t4 exist: CIN on t0
-   (drops from its pads through t1's height), coutb (carry to MS1) on t4, A and B on met2 trunks as above, local
-   nets (sumb, COUT/SUM straps) on t1/t3 where no via kills them. Cost: every pad with metal needs 0.79 um of
-   middle line (13 of them: A 4, B 4, CIN 3, coutb 2, unless pads merge across a break), and with runs
-   `VGND -MC2- nc1 | nc1 -MC1- coutb | VGND -MI1- COUT | coutb -MC3- nc2 | nc2 -MC4- VGND -MC5- nc2` and
-   `VGND -MS7- ns5 -MS6- ns4 | ns4 -MS5- sumb | VGND -MI2- SUM | sumb -MS1- ns3 | ns3 -MS3- VGND -MS2- ns3 -MS4- VGND`
-   it needs 9 breaks: 110800, one hair over 24 sites (110400). One more merged run is still to be found.
+Found on paper:
+1. Facing end columns joined across a break connect exactly two terminals, so every node with three or more
+   device terminals needs a jumper: nc2 (MC3, MC4, MC5) and ns3 (MS1..MS4), and pc2/ps3 in the p band over the
+   same columns. A run `nc2 -A- VGND -B- nc2` (resp. `ns3 -A- VGND -B- ns3`) with wide devices and side ties
+   carries both jumpers as band strips in li1, with the third (and fourth) terminal facing its end columns:
+   `coutb -MC3- nc2 | nc2 -MC4- VGND -MC5- nc2` and `.. -MS1- ns3 | ns3 -MS2- VGND -MS3- ns3 | ns3 -MS4- VGND`.
+2. coutb (or sumb) reaches its own inverter without metal if the inverter sits between the two drain columns:
+   `nc1 -MC1(A)- coutb | COUT -MI1- VGND | coutb -MC3(CIN)- nc2` (A pad on the nc1 end, CIN on the nc2 end, coutb
+   in li1 along the middle line from one drain column to the other over MI1's gate). COUT then needs a met1
+   strap n to p, which crosses every met1 track at its column: any track user must not pass it.
+3. The carry sandwiches MC3 (its only CIN gate and a coutb drain) between A/B gates on both sides, so CIN and
+   coutb leave the carry past A and B pads. With A and B on met2 trunks (stacks shifted down), CIN fits on t3
+   and coutb/sumb on t0 (side ties under their spans; a crossing's 2x1 mcon low on the crossing li1 reaches t0
+   without touching t3), t4 is spare.
+4. What breaks the plan is the middle line: 13-14 pads need metal (A 4, B 4, CIN 3, the coutb and sumb pads of
+   MI1, MS1, MI2, less merges across breaks) at 0.79 um each with horizontal arrays, about 11 um against 11.04 um
+   for 24 sites, before the crossings, the COUT/SUM columns and the breaks' own pad rules. The ways out are
+   vertical 2x1 arrays on pads next to wide outer-contact devices (0.37 um each), or merging same-net pads across
+   breaks (MC4+MS2 on a shared VGND column for A, MC5+MS3 for B), both untried.
 
-Left for a next attempt: find the ninth-break saving (or accept 25 sites), then draw in this order: runs and
-pads, li1 regions (coutb, sumb), strips (nc2/pc2, wide MC4/MC5), side ties, met2 A/B, t0 CIN, t4 coutb,
-checking DRC after each step; the router's metal2 request (via_y) already draws the A/B stubs.
+Left for a next attempt: a run plan that gives at most 9 runs and about 10 pads with metal, half of them
+vertical, then drawing it in this order: runs and pads, li1 (strips, facing joins, crossings), side ties, met2
+A/B (the router's metal2 request with via_y draws the stubs), t3 CIN, t0 coutb/sumb, checking DRC after each.
