@@ -151,3 +151,17 @@ Found on paper:
 Left for a next attempt: a run plan that gives at most 9 runs and about 10 pads with metal, half of them
 vertical, then drawing it in this order: runs and pads, li1 (strips, facing joins, crossings), side ties, met2
 A/B (the router's metal2 request with via_y draws the stubs), t3 CIN, t0 coutb/sumb, checking DRC after each.
+
+Best run order found (9 runs, 8 breaks: 105600, 23 sites before any break is widened for metal; n nodes, p the
+mirror; pads in brackets):
+`COUT -MI1- VGND [coutb]` | `VGND -MC2(B)- nc1 -MC1(A)- coutb [B left, A gate]` | `coutb -MC3(CIN)- nc2 [CIN right;
+coutb climbs at its left column]` | `nc2 -MC5(B)- VGND -MC4(A)- nc2 [B gate, A right; nc2/pc2 strips]` |
+`VGND -MS7(A)- ns5 -MS6(B)- ns4 [A left, merged with MC4's across the break; B right]` | `ns4 -MS5(CIN)- sumb
+[CIN left; sumb climbs at its right column]` | `sumb -MS1(coutb)- ns3 [coutb right]` |
+`ns3 -MS2(A)- VGND -MS3(B)- ns3 -MS4(CIN)- VGND [A left, B gate, CIN right; ns3/ps3 strips]` | `VGND -MI2- SUM`.
+Every facing pair, strip and climb in it checks on paper. What is not solved, with A/B on met2 (3 + 4 stacks
+shifted down), CIN on t3 (MC3 to MS4) and coutb on t0 (MI1 to MS1): sumb must get from its climb to MI2 across
+MS1 and the last run, where t0 (coutb), t1 (killed by the A/B stacks) and t3 (CIN) are all taken, and the
+breaks holding two pads with metal (CIN/B after MS6, coutb/A after MS1, B/CIN after MC2) need 0.79 um instead of
+0.52 um, which costs the last site. Putting MI2 between MS5 and MS1 (sumb in li1 along the middle line) instead
+needs a met1 strap for SUM, which crosses t0 and t3 there.
