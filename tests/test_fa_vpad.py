@@ -1,0 +1,52 @@
+"""FA_1 plan B premise (tests/cases/fa/NOTES.md): a gate pad can carry a 2x1 mcon whose li1 runs up into the p
+band when the neighbouring p contact columns have their contacts at the rail end on wide pfets; with
+full-length contact columns beside it the same array breaks li.3."""
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, ROOT, needs
+from lucar.flow import Options, spi2mag
+
+CASE = CASES / "fa" / "vpad"
+CELL = "VPAD"
+
+
+def build(tmp_path: Path, extra_hook: str = ""):
+    design = tmp_path / "design"
+    shutil.copytree(CASE, design / "vpad")
+    if extra_hook:
+        hook = design / "vpad" / f"{CELL}.py"
+        hook.write_text(hook.read_text() + extra_hook)
+    return spi2mag(design / "vpad" / f"{CELL}.spice", "vpad", CELL,
+                   Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
+
+
+def drc(built, tmp_path, tech):
+    from lucar.checks.drc import check_cell
+    from lucar.views.gds import write_cell_gds
+    tap_mag = ROOT / "build/lucar_sc/TAP.mag"
+    if not tap_mag.exists():
+        pytest.skip("build the library first (make cells)")
+    gds = write_cell_gds(built.mag, tmp_path / f"{CELL}.gds", kind="logic", tech=tech)
+    tap = write_cell_gds(tap_mag, tmp_path / "TAP.gds", kind="tap", tech=tech)
+    return check_cell(CELL, gds, "TAP", tap, tmp_path, tech=tech)
+
+
+@needs["magic"]
+@needs["klayout"]
+def test_vertical_pad_array_is_drc_clean(tmp_path, tech):
+    res = drc(build(tmp_path / "ok"), tmp_path / "ok", tech)
+    assert res.magic.count == 0 and res.klayout.count == 0, res.line()
+
+
+@needs["magic"]
+@needs["klayout"]
+def test_vertical_pad_array_beside_full_contact_columns_fails(tmp_path, tech):
+    full = ("\n\ndef afterPlace(layout):\n"
+            "    for name, pad in (('XMA', 'left'), ('XMB', 'gate'), ('XMC', 'right')):\n"
+            "        for k in '12':\n"
+            "            layout.reshape(name + k, pad=pad)\n")
+    res = drc(build(tmp_path / "bad", full), tmp_path / "bad", tech)
+    assert res.magic.count > 0 and res.klayout.count > 0, res.line()

@@ -126,6 +126,8 @@ Measured:
 - A 2x1 mcon fits on a gate pad whose li1 leaves the middle line upward (li1 11050..16350, met1 2300 wide,
   10450..16950: 0.37 um between such pads instead of 0.79) when both neighbouring p contact columns have their
   contacts at the rail end on pfets of W >= 0.605 um (downward: nfets W >= 0.65 um).
+  Drawn and checked: tests/cases/fa/vpad (tests/test_fa_vpad.py) is clean in both decks with 0.61 um pfets,
+  and breaks li.3 in both when the neighbouring columns keep full-length contacts.
 - 14 gate columns take 64000; each break 5200; 24 sites hold at most 8 breaks (9 runs).
 
 Found on paper:
