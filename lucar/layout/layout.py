@@ -142,8 +142,9 @@ class Layout:
               arrays: dict[tuple[str, str], str | tuple[str, int]] | None = None, via_y: int | None = None) -> None:
         """Ask the router to join the terminals of `net` with one horizontal trunk on `layer`: all of them, or
         the (instance, pin) pairs given, so that one net can be joined in parts on different layers.
-        On metal1, `arrays` gives some terminals a cut array other than `array`, as an orientation or as
-        (orientation, dx): moved dx in x (a gate pad at the end of a run, with room on one side only).
+        On metal1 and metal2, `arrays` gives some terminals a cut array other than `array`, as an orientation or
+        as (orientation, dx): moved dx in x (a gate pad at the end of a run, with room on one side only; on metal2
+        the via1 array and its stub move with it).
         "slide" is a 2x1 array that moves along an access shorter than itself toward the trunk, as far as it
         still covers the access. On `metal2` the trunk joins met1 landings (an mcon array on each access)
         through 1x2 via1 arrays, at the trunk or, with `via_y`, at that height with short met2 stubs to it."""
@@ -151,8 +152,9 @@ class Layout:
         for inst, pin in [*(terminals or ()), *own]:
             if self.inst(inst).nets.get(pin) != net:
                 raise PlacementError(f"cell {self.name}: net {net}: {inst}.{pin} is not on this net")
-        if own and layer != "metal1":
-            raise PlacementError(f"cell {self.name}: net {net}: a terminal's own cut array is for metal1 routes")
+        if own and layer not in ("metal1", "metal2"):
+            raise PlacementError(f"cell {self.name}: net {net}: a terminal's own cut array is for metal1 and "
+                                 "metal2 routes")
         for a, dx in ((array, 0), *own.values()):
             if a not in ARRAYS:
                 raise PlacementError(f"cell {self.name}: net {net}: cut array {a!r} is not one of {ARRAYS}")

@@ -1,0 +1,155 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -300 -300 0 0 {name=p_A lab=A}
+C {devices/ipin.sym} -300 -280 0 0 {name=p_B lab=B}
+C {devices/ipin.sym} -300 -260 0 0 {name=p_CIN lab=CIN}
+C {devices/opin.sym} -300 -240 0 0 {name=p_SUM lab=SUM}
+C {devices/opin.sym} -300 -220 0 0 {name=p_COUT lab=COUT}
+C {devices/iopin.sym} -300 -200 0 0 {name=p_VPWR lab=VPWR}
+C {devices/iopin.sym} -300 -180 0 0 {name=p_VGND lab=VGND}
+C {devices/iopin.sym} -300 -160 0 0 {name=p_VPB lab=VPB}
+C {devices/iopin.sym} -300 -140 0 0 {name=p_VNB lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MA1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l_MA1_D sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l_MA1_S sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} -20 100 0 1 {name=l_MA1_G sig_type=std_logic lab=sumb}
+C {devices/lab_pin.sym} 20 100 0 0 {name=l_MA1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=MA2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l_MA2_D sig_type=std_logic lab=SUM}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l_MA2_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MA2_G sig_type=std_logic lab=sumb}
+C {devices/lab_pin.sym} 20 -100 0 0 {name=l_MA2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MB1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 0 {name=l_MB1_D sig_type=std_logic lab=ns5}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l_MB1_S sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 280 100 0 1 {name=l_MB1_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 320 100 0 0 {name=l_MB1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -100 0 0 {name=MB2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 -130 0 0 {name=l_MB2_D sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 320 -70 0 0 {name=l_MB2_S sig_type=std_logic lab=ps5}
+C {devices/lab_pin.sym} 280 -100 0 1 {name=l_MB2_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 320 -100 0 0 {name=l_MB2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MC1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 620 70 0 0 {name=l_MC1_D sig_type=std_logic lab=ns4}
+C {devices/lab_pin.sym} 620 130 0 0 {name=l_MC1_S sig_type=std_logic lab=ns5}
+C {devices/lab_pin.sym} 580 100 0 1 {name=l_MC1_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 620 100 0 0 {name=l_MC1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -100 0 0 {name=MC2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l_MC2_D sig_type=std_logic lab=ps5}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l_MC2_S sig_type=std_logic lab=ps4}
+C {devices/lab_pin.sym} 580 -100 0 1 {name=l_MC2_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 620 -100 0 0 {name=l_MC2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MD1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 920 70 0 0 {name=l_MD1_D sig_type=std_logic lab=sumb}
+C {devices/lab_pin.sym} 920 130 0 0 {name=l_MD1_S sig_type=std_logic lab=ns4}
+C {devices/lab_pin.sym} 880 100 0 1 {name=l_MD1_G sig_type=std_logic lab=CIN}
+C {devices/lab_pin.sym} 920 100 0 0 {name=l_MD1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -100 0 0 {name=MD2 L=0.15 W=0.61 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 -130 0 0 {name=l_MD2_D sig_type=std_logic lab=ps4}
+C {devices/lab_pin.sym} 920 -70 0 0 {name=l_MD2_S sig_type=std_logic lab=sumb}
+C {devices/lab_pin.sym} 880 -100 0 1 {name=l_MD2_G sig_type=std_logic lab=CIN}
+C {devices/lab_pin.sym} 920 -100 0 0 {name=l_MD2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=ME1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 70 0 0 {name=l_ME1_D sig_type=std_logic lab=ns3}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=l_ME1_S sig_type=std_logic lab=sumb}
+C {devices/lab_pin.sym} 1180 100 0 1 {name=l_ME1_G sig_type=std_logic lab=coutb}
+C {devices/lab_pin.sym} 1220 100 0 0 {name=l_ME1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -100 0 0 {name=ME2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l_ME2_D sig_type=std_logic lab=sumb}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=l_ME2_S sig_type=std_logic lab=ps3}
+C {devices/lab_pin.sym} 1180 -100 0 1 {name=l_ME2_G sig_type=std_logic lab=coutb}
+C {devices/lab_pin.sym} 1220 -100 0 0 {name=l_ME2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MF1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 70 0 0 {name=l_MF1_D sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1520 130 0 0 {name=l_MF1_S sig_type=std_logic lab=ns3}
+C {devices/lab_pin.sym} 1480 100 0 1 {name=l_MF1_G sig_type=std_logic lab=CIN}
+C {devices/lab_pin.sym} 1520 100 0 0 {name=l_MF1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 -100 0 0 {name=MF2 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -130 0 0 {name=l_MF2_D sig_type=std_logic lab=ps3}
+C {devices/lab_pin.sym} 1520 -70 0 0 {name=l_MF2_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1480 -100 0 1 {name=l_MF2_G sig_type=std_logic lab=CIN}
+C {devices/lab_pin.sym} 1520 -100 0 0 {name=l_MF2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=MG1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 70 0 0 {name=l_MG1_D sig_type=std_logic lab=ns3}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l_MG1_S sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1780 100 0 1 {name=l_MG1_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1820 100 0 0 {name=l_MG1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 -100 0 0 {name=MG2 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -130 0 0 {name=l_MG2_D sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1820 -70 0 0 {name=l_MG2_S sig_type=std_logic lab=ps3}
+C {devices/lab_pin.sym} 1780 -100 0 1 {name=l_MG2_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1820 -100 0 0 {name=l_MG2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=MH1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2120 70 0 0 {name=l_MH1_D sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 2120 130 0 0 {name=l_MH1_S sig_type=std_logic lab=ns3}
+C {devices/lab_pin.sym} 2080 100 0 1 {name=l_MH1_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 2120 100 0 0 {name=l_MH1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2100 -100 0 0 {name=MH2 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2120 -130 0 0 {name=l_MH2_D sig_type=std_logic lab=ps3}
+C {devices/lab_pin.sym} 2120 -70 0 0 {name=l_MH2_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 2080 -100 0 1 {name=l_MH2_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 2120 -100 0 0 {name=l_MH2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 100 0 0 {name=MI1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2420 70 0 0 {name=l_MI1_D sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 2420 130 0 0 {name=l_MI1_S sig_type=std_logic lab=nc2}
+C {devices/lab_pin.sym} 2380 100 0 1 {name=l_MI1_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 2420 100 0 0 {name=l_MI1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2400 -100 0 0 {name=MI2 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2420 -130 0 0 {name=l_MI2_D sig_type=std_logic lab=pc2}
+C {devices/lab_pin.sym} 2420 -70 0 0 {name=l_MI2_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 2380 -100 0 1 {name=l_MI2_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 2420 -100 0 0 {name=l_MI2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 100 0 0 {name=MJ1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2720 70 0 0 {name=l_MJ1_D sig_type=std_logic lab=nc2}
+C {devices/lab_pin.sym} 2720 130 0 0 {name=l_MJ1_S sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 2680 100 0 1 {name=l_MJ1_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 2720 100 0 0 {name=l_MJ1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2700 -100 0 0 {name=MJ2 L=0.15 W=0.6 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 2720 -130 0 0 {name=l_MJ2_D sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 2720 -70 0 0 {name=l_MJ2_S sig_type=std_logic lab=pc2}
+C {devices/lab_pin.sym} 2680 -100 0 1 {name=l_MJ2_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 2720 -100 0 0 {name=l_MJ2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 100 0 0 {name=MK1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3020 70 0 0 {name=l_MK1_D sig_type=std_logic lab=coutb}
+C {devices/lab_pin.sym} 3020 130 0 0 {name=l_MK1_S sig_type=std_logic lab=nc2}
+C {devices/lab_pin.sym} 2980 100 0 1 {name=l_MK1_G sig_type=std_logic lab=CIN}
+C {devices/lab_pin.sym} 3020 100 0 0 {name=l_MK1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3000 -100 0 0 {name=MK2 L=0.15 W=0.61 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3020 -130 0 0 {name=l_MK2_D sig_type=std_logic lab=pc2}
+C {devices/lab_pin.sym} 3020 -70 0 0 {name=l_MK2_S sig_type=std_logic lab=coutb}
+C {devices/lab_pin.sym} 2980 -100 0 1 {name=l_MK2_G sig_type=std_logic lab=CIN}
+C {devices/lab_pin.sym} 3020 -100 0 0 {name=l_MK2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 100 0 0 {name=ML1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3320 70 0 0 {name=l_ML1_D sig_type=std_logic lab=nc1}
+C {devices/lab_pin.sym} 3320 130 0 0 {name=l_ML1_S sig_type=std_logic lab=coutb}
+C {devices/lab_pin.sym} 3280 100 0 1 {name=l_ML1_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 3320 100 0 0 {name=l_ML1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3300 -100 0 0 {name=ML2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3320 -130 0 0 {name=l_ML2_D sig_type=std_logic lab=coutb}
+C {devices/lab_pin.sym} 3320 -70 0 0 {name=l_ML2_S sig_type=std_logic lab=pc1}
+C {devices/lab_pin.sym} 3280 -100 0 1 {name=l_ML2_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 3320 -100 0 0 {name=l_ML2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 3600 100 0 0 {name=MM1 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3620 70 0 0 {name=l_MM1_D sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 3620 130 0 0 {name=l_MM1_S sig_type=std_logic lab=nc1}
+C {devices/lab_pin.sym} 3580 100 0 1 {name=l_MM1_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 3620 100 0 0 {name=l_MM1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3600 -100 0 0 {name=MM2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3620 -130 0 0 {name=l_MM2_D sig_type=std_logic lab=pc1}
+C {devices/lab_pin.sym} 3620 -70 0 0 {name=l_MM2_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 3580 -100 0 1 {name=l_MM2_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 3620 -100 0 0 {name=l_MM2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 3900 100 0 0 {name=MN1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 3920 70 0 0 {name=l_MN1_D sig_type=std_logic lab=COUT}
+C {devices/lab_pin.sym} 3920 130 0 0 {name=l_MN1_S sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 3880 100 0 1 {name=l_MN1_G sig_type=std_logic lab=coutb}
+C {devices/lab_pin.sym} 3920 100 0 0 {name=l_MN1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 3900 -100 0 0 {name=MN2 L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 3920 -130 0 0 {name=l_MN2_D sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 3920 -70 0 0 {name=l_MN2_S sig_type=std_logic lab=COUT}
+C {devices/lab_pin.sym} 3880 -100 0 1 {name=l_MN2_G sig_type=std_logic lab=coutb}
+C {devices/lab_pin.sym} 3920 -100 0 0 {name=l_MN2_B sig_type=std_logic lab=VPB}
