@@ -10,7 +10,7 @@ import klayout.db as kdb
 import pytest
 
 from conftest import ROOT, needs
-from lucar.checks.arrays import TAP_PITCH_NM, Slot, abutment_sequence, split_rows, taps_sandwich
+from lucar.checks.arrays import PAIR_PITCH_NM, TAP_PITCH_NM, Slot, abutment_sequence, split_rows, taps_sandwich
 from lucar.checks.drc import Library, _rule_of, check_array, check_cell
 from lucar.views.gds import BAND_SET, add_bands, band_ranges, fixed_bbox, gds_only, magic_gds, write_cell_gds
 
@@ -210,6 +210,21 @@ def test_rows_keep_taps_close_and_every_pair():
         taps = [x[i] for i, s in enumerate(r) if s.cell == "T"]
         assert max(b - a for a, b in itertools.pairwise(taps)) <= TAP_PITCH_NM
         assert x[-1] <= 30000
+
+
+def test_rows_put_a_pair_wider_than_the_tap_pitch_alone_between_taps():
+    widths = {"T": 920, "A": 4140, "W": 11040}         # W: FA_1, wider than a tap pitch with any neighbour
+    walk = abutment_sequence(["A", "W"])
+    rows = split_rows(walk, widths=widths, tap="T", row_nm=60000)
+    assert set(itertools.pairwise(walk)) <= {p for r in rows for p in itertools.pairwise(r)}
+    for r in rows:
+        x = list(itertools.accumulate([0] + [widths[s.cell] for s in r]))
+        taps = [i for i, s in enumerate(r) if s.cell == "T"]
+        for a, b in itertools.pairwise(taps):
+            gap = x[b] - x[a]
+            assert gap <= TAP_PITCH_NM or (b - a == 3 and gap <= PAIR_PITCH_NM), (r, gap)
+    with pytest.raises(ValueError, match="tap every 28.0 um"):
+        split_rows(abutment_sequence(["W", "X"]), widths={"T": 920, "W": 11040, "X": 16000}, tap="T", row_nm=60000)
 
 
 @needs["magic"]

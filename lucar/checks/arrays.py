@@ -14,6 +14,9 @@ from ..views.gds import _write_layout, gds_only
 from ..tech import Tech
 
 TAP_PITCH_NM = 14000     # latch-up: a tap at least every 14 um (diff to tap < 15 um, LU.2 / LU.3)
+# a pair of cells wider than that pitch (a wide cell beside its neighbour) sits alone between two taps up to twice
+# the pitch apart: a diffusion midway is then still 14 um from a tap; Magic's drc(full) checks LU.2 / LU.3 itself
+PAIR_PITCH_NM = 2 * TAP_PITCH_NM
 
 
 @dataclass(frozen=True)
@@ -100,13 +103,14 @@ def abutment_sequence(cells: list[str]) -> list[Slot]:
 
 def split_rows(walk: list[Slot], *, widths: dict[str, int], tap: str, row_nm: int) -> list[list[Slot]]:
     """Rows of at most row_nm, each starting and ending with a tap, taps at most TAP_PITCH_NM apart
-    (left edge to left edge). Where a tap or a row break cuts the walk, the cell before the cut is
+    (left edge to left edge), or PAIR_PITCH_NM round a pair that alone is wider than that. Where a tap or a row break cuts the walk, the cell before the cut is
     repeated after it, so no abutment of the walk is lost."""
     wt = widths[tap]
     rows: list[list[Slot]] = []
     cur, x, since = [Slot(tap)], wt, 0     # since: width placed after the last tap
     for i, s in enumerate(walk):
         w = widths[s.cell]
+        pitch = TAP_PITCH_NM
         if s.cell != tap and since + w > TAP_PITCH_NM - wt:        # a tap first, then the previous cell again
             prev = walk[i - 1] if i else None
             wp = widths[prev.cell] if prev else 0
@@ -115,14 +119,16 @@ def split_rows(walk: list[Slot], *, widths: dict[str, int], tap: str, row_nm: in
                 cur, x = [], 0
             cur += [Slot(tap)] + ([prev] if prev else [])
             x, since = x + wt + wp, 0 if prev is None or prev.cell == tap else wp
+            pitch = PAIR_PITCH_NM       # the pair alone after the tap
         elif x + w + wt > row_nm:                                   # a new row, starting with the previous cell
             rows.append(cur + [Slot(tap)])
             prev = walk[i - 1]
             cur, x = [Slot(tap), prev], wt + widths[prev.cell]
             since = 0 if prev.cell == tap else widths[prev.cell]
-        if since + w > TAP_PITCH_NM - wt and s.cell != tap or x + w + wt > row_nm:
+            pitch = PAIR_PITCH_NM
+        if since + w > pitch - wt and s.cell != tap or x + w + wt > row_nm:
             raise ValueError(f"cells {walk[i - 1].cell}, {s.cell} do not fit a row of {row_nm / 1000} um "
-                             f"with a tap every {TAP_PITCH_NM / 1000} um")
+                             f"with a tap every {pitch / 1000} um")
         cur.append(s)
         x, since = x + w, 0 if s.cell == tap else since + w
     rows.append(cur + [Slot(tap)])
