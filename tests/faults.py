@@ -1,4 +1,5 @@
-"""Damaged copies of a built cell for the planted-fault tests: port labels moved, schematic nets exchanged."""
+"""Damaged copies of a built cell for the planted-fault tests: port labels moved, schematic nets exchanged,
+cuts removed."""
 import re
 import subprocess
 
@@ -33,6 +34,21 @@ def swap_label_places(mag_text: str, a: str, b: str) -> str:
         f[3:7] = r
         lines[i] = " ".join(f)
     return "\n".join(lines) + "\n"
+
+
+def remove_rects(mag_text: str, layer: str, rects: list[tuple[int, int, int, int]], unit: int) -> str:
+    """Delete the given rects (angstrom; `unit` angstrom per Magic unit) from the layer's section of a .mag."""
+    want = {" ".join(str(v // unit) for v in r) for r in rects}
+    out, section, hits = [], None, 0
+    for line in mag_text.splitlines():
+        if line.startswith("<< "):
+            section = line[3:-3].strip()
+        elif section == layer and line.startswith("rect ") and line[5:] in want:
+            hits += 1
+            continue
+        out.append(line)
+    assert hits == len(want), f"{hits} of {len(want)} {layer} rects found"
+    return "\n".join(out) + "\n"
 
 
 def swap_nets_in_devices(spice_text: str, a: str, b: str) -> str:

@@ -1,12 +1,19 @@
-"""Planted fault in the 28-transistor mirror full adder (tests/cases/fa/FA_1.sch, not yet in the library: its
-layout is unfinished): the inner carry node coutb cut from the sum stage must fail simulation, and the good
-netlist must pass in the same run. The layout half (LVS of a damaged .mag) joins when FA_1 has a layout."""
+"""Planted fault in the 28-transistor mirror full adder: the inner carry node coutb cut from the sum stage must
+fail, and the good copy must pass in the same run. Schematic half: tests/cases/fa/FA_1.sch with the sum stage's
+coutb gate renamed, in simulation. Layout half: the library's FA_1 (design/lucar_sc) with the mcon array removed
+from MS1's coutb pad (the only way coutb reaches the sum stage), in LVS and extracted simulation."""
+import json
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES, needs
-from lucar.checks import sim
+from faults import BUILD, build_cells, remove_rects
+from faults import netlist as library_netlist
+from faults import run_sim as run_layout_sim
+from lucar.checks import lvs, sim
+from lucar.primitives.mosfet import gate_pitch
+from lucar.tech import load_tech
 from lucar.schematic.xschem import netlist_schematic
 
 pytestmark = [needs["xschem"], needs["ngspice"]]
@@ -56,4 +63,41 @@ def test_carry_cut_fails_simulation_good_passes(netlist, tmp_path):
     assert all(not c.ok for c in bad.corners), "the cut must show at both corners"
     # the sum loses its carry term; COUT, driven before the cut, is untouched
     labels = {f.split(":")[0] for c in bad.corners for f in c.failures if f.startswith(("SUM@", "COUT@"))}
+    assert labels and all(label.startswith("SUM@") for label in labels), labels
+
+
+@pytest.fixture(scope="module")
+def built():
+    build_cells()
+    return BUILD / f"{CELL}.mag"
+
+
+def sum_stage_coutb_cuts(record: dict, tech) -> list[tuple[int, int, int, int]]:
+    """The mcon cuts of the coutb route on the pad of MS1 (group ME, the sum stage's coutb gate): within a gate
+    pitch of its one-gate device, as the pad's array sits off the gate."""
+    inst = next(i for i in record["instances"] if i["name"] == "XME1")
+    p = gate_pitch(tech, 1500)                        # the devices' L of 0.15 um
+    x1, x2 = inst["x"] - p, inst["x"] + 2 * p
+    cuts = [tuple(c[1:5]) for r in record["routes"] if r["net"] == "coutb" for c in r["cuts"]
+            if c[0] == "viali" and x1 <= c[1] and c[3] <= x2]
+    assert len(cuts) == 2, cuts
+    return cuts
+
+
+@needs["magic"]
+@needs["netgen"]
+def test_layout_coutb_cut_from_sum_stage_fails_lvs_and_simulation(built, tmp_path):
+    record, tech = json.loads(built.with_suffix(".json").read_text()), load_tech()
+    bad_dir, good_dir = tmp_path / "bad", tmp_path / "good"
+    bad_dir.mkdir()
+    good_dir.mkdir()
+    bad = bad_dir / f"{CELL}.mag"
+    bad.write_text(remove_rects(built.read_text(), "viali", sum_stage_coutb_cuts(record, tech), tech.magic_unit))
+    net = library_netlist(CELL)
+    assert lvs.lvs(built, net, good_dir / "lvs", CELL).ok
+    assert not lvs.lvs(bad, net, bad_dir / "lvs", CELL).ok
+    assert run_layout_sim(CELL, built, good_dir).ok
+    res = run_layout_sim(CELL, bad, bad_dir)
+    assert not res.ok and all(not c.ok for c in res.corners), "the cut must show at both corners"
+    labels = {f.split(":")[0] for c in res.corners for f in c.failures if f.startswith(("SUM@", "COUT@"))}
     assert labels and all(label.startswith("SUM@") for label in labels), labels
