@@ -1,4 +1,4 @@
-# FA_1: why it has no layout yet (measured 2026-12-16)
+# FA_1: how its one-row layout came about (measured 2026-12-16)
 
 Schematic: `FA_1.sch` (28 devices, 0.42/0.42 um; carry stage drives the named node `coutb`, the mirror sum stage
 `sumb`, output inverters SUM and COUT). `FA_1.toml` gives the function. Its netlist passes the tt/ss function
@@ -108,10 +108,18 @@ still shares the diffusion nodes sumb, x2 and x3 between the rows (each an n nod
 and a p node) and all four gate nets A, B, CIN and coutb: ten cross-row connections through one shared VPWR
 rail, against the one-row met1 budget per row. This is the measured blocker for a 9-site double-height FA_1.
 
-## Plan B, one row up to 24 sites (fourth session, 2026-12-16): track plan, not drawn
+## Plan B, one row, 24 sites (fourth session, 2026-12-16): drawn, design/lucar_sc/FA_1.py
+
+Result: FA_1 in one row of 24 sites (hd fa_1: 16): DRC Magic 0 / KLayout 0 in the tap sandwich and in the
+abutment array, LVS 28/28 match, extracted simulation at tt and ss pass, every signal pin has a landing; the
+planted fault (coutb cut from the sum stage in the layout) fails LVS and simulation (tests/test_fault_fa.py).
+The schematic is written by `tests/cases/fa/fa1_sch.py` (the devices of FA_1.sch in layout order, with the widths
+below). Order and break widths came from a beam search over pad positions and array offsets against the
+middle-line rules (li.3, poly.2, met1.2 with Euclidean corners), then two DRC fixes: devices sharing a column need
+equal widths (poly.4 at the wider diffusion's end), and side ties facing each other across a break clash (ct.2).
 
 Numbers from `python3 tests/cases/fa/tracks.py` (tech/sky130A.toml and the geometry Lucar draws: rail_tie,
-side_tie, cut_array, the primitives). No layout was drawn.
+side_tie, cut_array, the primitives).
 
 Measured:
 - A gate pad with metal (1x2 mcon, as the router puts on a pad) has met1 10750..13050, 0.65 um wide: two such
@@ -130,32 +138,21 @@ Measured:
   and breaks li.3 in both when the neighbouring columns keep full-length contacts.
 - 14 gate columns take 64000; each break 5200; 24 sites hold at most 8 breaks (9 runs).
 
-Found on paper:
-1. Facing end columns joined across a break connect exactly two terminals, so every node with three or more
-   device terminals needs a jumper: nc2 (MC3, MC4, MC5) and ns3 (MS1..MS4), and pc2/ps3 in the p band over the
-   same columns. A run `nc2 -A- VGND -B- nc2` (resp. `ns3 -A- VGND -B- ns3`) with wide devices and side ties
-   carries both jumpers as band strips in li1, with the third (and fourth) terminal facing its end columns:
-   `coutb -MC3- nc2 | nc2 -MC4- VGND -MC5- nc2` and `.. -MS1- ns3 | ns3 -MS2- VGND -MS3- ns3 | ns3 -MS4- VGND`.
-2. coutb (or sumb) reaches its own inverter without metal if the inverter sits between the two drain columns:
-   `nc1 -MC1(A)- coutb | COUT -MI1- VGND | coutb -MC3(CIN)- nc2` (A pad on the nc1 end, CIN on the nc2 end, coutb
-   in li1 along the middle line from one drain column to the other over MI1's gate). COUT then needs a met1
-   strap n to p, which crosses every met1 track at its column: any track user must not pass it.
-3. The carry sandwiches MC3 (its only CIN gate and a coutb drain) between A/B gates on both sides, so CIN and
-   coutb leave the carry past A and B pads. With A and B on met2 trunks (stacks shifted down), CIN fits on t3
-   and coutb/sumb on t0 (side ties under their spans; a crossing's 2x1 mcon low on the crossing li1 reaches t0
-   without touching t3), t4 is spare.
-4. What breaks the plan is the middle line: 13-14 pads need metal (A 4, B 4, CIN 3, the coutb and sumb pads of
-   MI1, MS1, MI2, less merges across breaks) at 0.79 um each with horizontal arrays, about 11 um against 11.04 um
-   for 24 sites, before the crossings, the COUT/SUM columns and the breaks' own pad rules. The ways out are
-   vertical 2x1 arrays on pads next to wide outer-contact devices (0.37 um each), or merging same-net pads across
-   breaks (MC4+MS2 on a shared VGND column for A, MC5+MS3 for B), both untried.
+What made it fit (drawn in design/lucar_sc/FA_1.py):
+1. Facing end columns joined across a break connect exactly two terminals, so nc2 (MC3..MC5) and ns3 (MS1..MS4)
+   each need a jumper: li1 strips at the inner edge of both bands over the rail column of `nc2 -MC5- VGND -MC4-
+   nc2` and `ns3 -MS4- VGND -MS2- ns3`, with 0.65/0.60 um devices (MS3 too: it shares a column with MS2).
+2. All A and B via stacks sit 150 A below the middle line (they kill only t1), so t3 carries CIN end to end; side
+   ties open t0 for coutb (MS1's pad to MI1) and sumb (MS5's climb to MI2) as two segments that do not overlap.
+3. The CIN pads of MS5 and MC3 and the inverters' pads carry 2x1 arrays whose li1 leaves the middle line (up to
+   t3, down to t0), 0.23 um wide instead of 0.65, beside contacts at the rail end.
+4. Pads with 1x2 arrays shift their array up to 0.16 um off the pad (route arrays=(..., dx), which the metal2
+   route now accepts too) so that they keep 0.79 um from each other at a 0.63 um pad pitch.
+5. COUT's column sits on a site centre (last break 0.77 um) and MS4's CIN pad moves 0.16 um into its break
+   (pad_dx), so that both pins get a landing.
 
-Left for a next attempt: a run plan that gives at most 9 runs and about 10 pads with metal, half of them
-vertical, then drawing it in this order: runs and pads, li1 (strips, facing joins, crossings), side ties, met2
-A/B (the router's metal2 request with via_y draws the stubs), t3 CIN, t0 coutb/sumb, checking DRC after each.
-
-Best run order found (9 runs, 8 breaks: 105600, 23 sites before any break is widened for metal; n nodes, p the
-mirror; pads in brackets):
+An earlier order, before the track plan above (9 runs; n nodes, p the mirror; pads in brackets), kept here for
+its conflicts:
 `COUT -MI1- VGND [coutb]` | `VGND -MC2(B)- nc1 -MC1(A)- coutb [B left, A gate]` | `coutb -MC3(CIN)- nc2 [CIN right;
 coutb climbs at its left column]` | `nc2 -MC5(B)- VGND -MC4(A)- nc2 [B gate, A right; nc2/pc2 strips]` |
 `VGND -MS7(A)- ns5 -MS6(B)- ns4 [A left, merged with MC4's across the break; B right]` | `ns4 -MS5(CIN)- sumb
