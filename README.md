@@ -64,7 +64,7 @@ An exception names the cell and the hook. The API:
   of the net, or those given (a net may be joined in parts); on `locali` the access shapes are extended to it, on
   `metal1` each access gets a 2x1 or 1x2 mcon array (`vertical`, `horizontal`, `auto`, or `slide`: a 2x1 array
   moving along a short access toward the trunk), on `metal2` met1 landings join the trunk through 1x2 via1 arrays
-  (at `via_y` with met2 stubs). `layout.side_ties[(inst, pin)] = "left"|"right"` ties a rail-net column to its
+  (at `via_y` with met2 stubs; `arrays` offsets move a landing and its stub). `layout.side_ties[(inst, pin)] = "left"|"right"` ties a rail-net column to its
   rail by a 1x2 array lying along the rail beside it, which leaves an li1 track free above it.
 - raw geometry, only where no API fits: `layout.add_shape(Rect(layer, x1, y1, x2, y2, net))`
 - shared plans: `from lucar.hooks import sibling; plan = sibling(__file__, "XOR2_1")` loads another cell's
@@ -120,7 +120,7 @@ An exception names the cell and the hook. The API:
 
 | target | what | pass |
 |---|---|---|
-| `make drc` | each cell between two TAPs (rows mirrored about both rails) and an abutment array of every cell next to every other, both orders and flips: Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) | 0 from both, nothing filtered |
+| `make drc` | each cell between two TAPs (rows mirrored about both rails) and an abutment array of every cell next to every other, both orders and flips (a tap every 14 um, or 28 um round a pair wider than that): Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) | 0 from both, nothing filtered |
 | `make lvs` | Magic extraction against the xschem LVS netlist of the cell's own schematic, netgen with the kit setup | "Circuits match uniquely." with no property errors; cells without devices: port nets |
 | `make sim` | Magic R+C extraction, ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), every input combination | outputs within 10% of the rail after settling; ties: level under 10 uA; tap/fill: < 1 nA between rails |
 | `make lef-check` | LEF regenerated equals `views/lef/`, pins cover their layout, sizes are whole sites | equal |
