@@ -62,7 +62,8 @@ def test_committed_equals_regenerated(fresh, tech):
 
 
 PIN_MET1 = {("MAJ3I_1", "B"),     # B lands under its own met1 trunk (design/lucar_sc/MAJ3I_1.py)
-            ("HA_1", "B"), ("HA_1", "SUM")}     # each lands under its own met1 (design/lucar_sc/HA_1.py)
+            ("HA_1", "B"), ("HA_1", "SUM"),     # each lands under its own met1 (design/lucar_sc/HA_1.py)
+            ("FA_1", "A"), ("FA_1", "B"), ("FA_1", "CIN")}     # at their pads' own met1 (design/lucar_sc/FA_1.py)
 
 
 @needs_magic

@@ -69,6 +69,39 @@ endmodule
 `endcelldefine
 
 `celldefine
+module FA_1 (COUT, SUM, A, B, CIN
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output COUT;
+    output SUM;
+    input A;
+    input B;
+    input CIN;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign COUT = (A & B) | (CIN & (A | B));
+    assign SUM = A ^ B ^ CIN;
+    specify
+        (A +=> COUT) = (0.2864, 0.4592);
+        (B +=> COUT) = (0.2840, 0.4577);
+        (CIN +=> COUT) = (0.2640, 0.3221);
+        if (((B == 1'b0) && (CIN == 1'b0)) || ((B == 1'b1) && (CIN == 1'b1))) (A +=> SUM) = (0.2985, 0.5169);
+        if (((B == 1'b0) && (CIN == 1'b1)) || ((B == 1'b1) && (CIN == 1'b0))) (A -=> SUM) = (0.6768, 0.3888);
+        if (((A == 1'b0) && (CIN == 1'b0)) || ((A == 1'b1) && (CIN == 1'b1))) (B +=> SUM) = (0.2972, 0.5062);
+        if (((A == 1'b0) && (CIN == 1'b1)) || ((A == 1'b1) && (CIN == 1'b0))) (B -=> SUM) = (0.6742, 0.4124);
+        if (((A == 1'b0) && (B == 1'b0)) || ((A == 1'b1) && (B == 1'b1))) (CIN +=> SUM) = (0.2941, 0.4714);
+        if (((A == 1'b0) && (B == 1'b1)) || ((A == 1'b1) && (B == 1'b0))) (CIN -=> SUM) = (0.5228, 0.4136);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
 module FILL_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB
