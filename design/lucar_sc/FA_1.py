@@ -68,8 +68,14 @@ def tracks(t):
     v = t.cuts["via1"]
     via_y = pad_top - v.size // 2 - v.bottom_side                        # via1 met1 ends with the mcon met1 on top
     m2 = r("met2.2") // 2 + r("met2.1") // 2
+    # facing joins at 0.705 um, inside every facing column's li1 (inner contacts on 0.65 um devices start at
+    # 0.605 um, full ones on 0.42 um devices end at 0.87 um); the p ones mirrored, except beside an upward pad:
+    # there above its li1 (to 1.635 um) by li.3 and half an li.1, rounded up to 1.9 um, inside the outer contacts
+    n_join = mid // 2 + 1100
+    up_li = mid - r("licon.1") // 2 + 2 * r("ct.1") + r("ct.2")
+    p_high = -(-(up_li + r("li.3") + r("li.1") // 2) // 1000) * 1000
     return dict(mid=mid, t0=t0, t3=t3, via_y=via_y, a=h - m2, b=m2,
-                n_join=mid // 2 + 1100, p_join=h - mid // 2 - 1100, p_high=h - 4800,
+                n_join=n_join, p_join=h - n_join, p_high=p_high,
                 n_strip=mid - (r("licon.1") // 2 + r("li.3") + r("li.1") // 2),
                 p_strip=mid + (r("licon.1") // 2 + r("li.3") + r("li.1") // 2))
 
