@@ -1,4 +1,4 @@
-# FA_1: why it has no layout yet (measured 2026-12-16)
+# FA_1: how its one-row layout came about (measured 2026-12-16)
 
 Schematic: `FA_1.sch` (28 devices, 0.42/0.42 um; carry stage drives the named node `coutb`, the mirror sum stage
 `sumb`, output inverters SUM and COUT). `FA_1.toml` gives the function. Its netlist passes the tt/ss function
@@ -147,3 +147,59 @@ Not laid out; nothing enters design/. Measured from `build/lucar_sc/MAJ3I_1.json
    lucar.checks.drc lucar_sc STK4 --design d --build b`.
 
 The LVS half of the planted fault (tests/test_fault_fa.py) waits for a layout.
+## Plan B, one row, 24 sites (fourth session, 2026-12-16): drawn, design/lucar_sc/FA_1.py
+
+Result: FA_1 in one row of 24 sites (hd fa_1: 16): DRC Magic 0 / KLayout 0 in the tap sandwich and in the
+abutment array, LVS 28/28 match, extracted simulation at tt and ss pass, every signal pin has a landing; the
+planted fault (coutb cut from the sum stage in the layout) fails LVS and simulation (tests/test_fault_fa.py).
+The schematic is written by `tests/cases/fa/fa1_sch.py` (the devices of FA_1.sch in layout order, with the widths
+below). Order and break widths came from a beam search over pad positions and array offsets against the
+middle-line rules (li.3, poly.2, met1.2 with Euclidean corners), then two DRC fixes: devices sharing a column need
+equal widths (poly.4 at the wider diffusion's end), and side ties facing each other across a break clash (ct.2).
+
+Numbers from `python3 tests/cases/fa/tracks.py` (tech/sky130A.toml and the geometry Lucar draws: rail_tie,
+side_tie, cut_array, the primitives).
+
+Measured:
+- A gate pad with metal (1x2 mcon, as the router puts on a pad) has met1 10750..13050, 0.65 um wide: two such
+  pads need 0.79 um between centres. A via stack on it (1x2 via1) kills t1 and t3 over x +-0.465 um when
+  centred; shifted 150 A down it kills only t1 (up: only t3). Shifting every A and B stack down leaves t3 free
+  along the whole cell. Above and below the via row met2 has room for 3 trunks each (outermost 700..2100 and
+  21700..23100), but a stub to a far trunk crosses the nearer ones.
+- With side ties (met1 only up to 2950 from the rail, as XOR2_1 uses) instead of rail ties, each band has a
+  second met1 track: t0 = 4350..5750 below t1 (and t4 mirrored above t3). With rail ties only t1/t3.
+- An li1 strip at the inner edge of a band crosses a rail column (contacts at the rail end, side tie) for
+  nfet W >= 0.63 um and pfet W >= 0.585 um (XOR2_1's 0.65).
+- A 2x1 mcon fits on a gate pad whose li1 leaves the middle line upward (li1 11050..16350, met1 2300 wide,
+  10450..16950: 0.37 um between such pads instead of 0.79) when both neighbouring p contact columns have their
+  contacts at the rail end on pfets of W >= 0.605 um (downward: nfets W >= 0.65 um).
+  Drawn and checked: tests/cases/fa/vpad (tests/test_fa_vpad.py) is clean in both decks with 0.61 um pfets,
+  and breaks li.3 in both when the neighbouring columns keep full-length contacts.
+- 14 gate columns take 64000; each break 5200; 24 sites hold at most 8 breaks (9 runs).
+
+What made it fit (drawn in design/lucar_sc/FA_1.py):
+1. Facing end columns joined across a break connect exactly two terminals, so nc2 (MC3..MC5) and ns3 (MS1..MS4)
+   each need a jumper: li1 strips at the inner edge of both bands over the rail column of `nc2 -MC5- VGND -MC4-
+   nc2` and `ns3 -MS4- VGND -MS2- ns3`, with 0.65/0.60 um devices (MS3 too: it shares a column with MS2).
+2. All A and B via stacks sit 150 A below the middle line (they kill only t1), so t3 carries CIN end to end; side
+   ties open t0 for coutb (MS1's pad to MI1) and sumb (MS5's climb to MI2) as two segments that do not overlap.
+3. The CIN pads of MS5 and MC3 and the inverters' pads carry 2x1 arrays whose li1 leaves the middle line (up to
+   t3, down to t0), 0.23 um wide instead of 0.65, beside contacts at the rail end.
+4. Pads with 1x2 arrays shift their array up to 0.16 um off the pad (route arrays=(..., dx), which the metal2
+   route now accepts too) so that they keep 0.79 um from each other at a 0.63 um pad pitch.
+5. COUT's column sits on a site centre (last break 0.77 um) and MS4's CIN pad moves 0.16 um into its break
+   (pad_dx), so that both pins get a landing.
+
+An earlier order, before the track plan above (9 runs; n nodes, p the mirror; pads in brackets), kept here for
+its conflicts:
+`COUT -MI1- VGND [coutb]` | `VGND -MC2(B)- nc1 -MC1(A)- coutb [B left, A gate]` | `coutb -MC3(CIN)- nc2 [CIN right;
+coutb climbs at its left column]` | `nc2 -MC5(B)- VGND -MC4(A)- nc2 [B gate, A right; nc2/pc2 strips]` |
+`VGND -MS7(A)- ns5 -MS6(B)- ns4 [A left, merged with MC4's across the break; B right]` | `ns4 -MS5(CIN)- sumb
+[CIN left; sumb climbs at its right column]` | `sumb -MS1(coutb)- ns3 [coutb right]` |
+`ns3 -MS2(A)- VGND -MS3(B)- ns3 -MS4(CIN)- VGND [A left, B gate, CIN right; ns3/ps3 strips]` | `VGND -MI2- SUM`.
+Every facing pair, strip and climb in it checks on paper. What is not solved, with A/B on met2 (3 + 4 stacks
+shifted down), CIN on t3 (MC3 to MS4) and coutb on t0 (MI1 to MS1): sumb must get from its climb to MI2 across
+MS1 and the last run, where t0 (coutb), t1 (killed by the A/B stacks) and t3 (CIN) are all taken, and the
+breaks holding two pads with metal (CIN/B after MS6, coutb/A after MS1, B/CIN after MC2) need 0.79 um instead of
+0.52 um, which costs the last site. Putting MI2 between MS5 and MS1 (sumb in li1 along the middle line) instead
+needs a met1 strap for SUM, which crosses t0 and t3 there.
