@@ -40,7 +40,10 @@ PAD_DX = {"MF": -1600}
 # rail columns tied beside the column: under met1 t0, or crossed by a strip, or under a pad running down
 SIDE_TIES = {("XMA1", "D"): "left", ("XMB1", "S"): "right", ("XMF1", "D"): "left", ("XMF2", "D"): "left",
              ("XMH1", "D"): "left", ("XMI1", "D"): "left", ("XMI2", "D"): "left", ("XMM1", "D"): "left",
-             ("XMN1", "S"): "right"}
+             ("XMN1", "S"): "right",
+             # the VPWR columns above the side-tied VGND ones keep clear of the same strips
+             ("XMA2", "D"): "left", ("XMB2", "S"): "right", ("XMH2", "D"): "left", ("XMM2", "D"): "left",
+             ("XMN2", "S"): "right"}
 
 
 def beforePlace(layout):
