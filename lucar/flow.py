@@ -14,7 +14,7 @@ from .place.default import default_place, group_of
 from .primitives.library import CellLibrary
 from .route.router import default_route
 from .pins import find_landing, nearest_track, own_met1_at, place_landings
-from .row import fit_to_row, load_cells, paint_frame, power_routes
+from .row import fit_to_row, load_cells, paint_frame, power_routes, rail_via_clashes
 from .schematic.xschem import netlist_schematic
 from .tech import load_tech
 from .writers.atomic import write_atomic
@@ -148,6 +148,10 @@ def run_flow(layout: Layout, hooks_file: Path | None, opts: Options) -> Result:
     run_hook(hooks, "afterPaint", layout)
     add_ports(layout, frame_ports)
     layout.trace.append("ports")
+    if layout.row_cell is not None and layout.row_cell.rows == 1:
+        for r in rail_via_clashes(layout):
+            raise LucarError(f"cell {layout.name}: met2 of net {r.net} at ({r.x1 / 1e4:.3f}, {r.y1 / 1e4:.3f}) to "
+                             f"({r.x2 / 1e4:.3f}, {r.y2 / 1e4:.3f}) um lies where the power grid's rail vias land")
     report = check_connectivity(layout.all_shapes(), layout.tech, cell=layout.name)
     if report.shorts or (opts.check_connectivity and not report.ok):
         raise LucarError(report.format(layout.name))

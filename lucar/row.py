@@ -203,6 +203,17 @@ def paint_frame(layout, cell: RowCell) -> dict[str, Rect]:
     return ports
 
 
+def rail_via_clashes(layout) -> list[Rect]:
+    """Signal met2 too near a rail line: the block's power grid drops a via stack on every rail where a strap
+    crosses it (`rail_via_met2` tall), anywhere along the row, so in-cell met2 keeps met2.2 from that pad.
+    Double-height cells are not checked here: their VGND strap crosses the shared VPWR rail by design."""
+    t = layout.tech
+    half = t.row["rail_via_met2"] // 2 + t.rule("met2.2")
+    rails = [k * t.row["height"] for k in range(layout.row_cell.rows + 1)]
+    return [r for r in layout.all_shapes() if r.layer == "metal2" and r.net not in ("VGND", "VPWR")
+            and any(r.y1 < y + half and r.y2 > y - half for y in rails)]
+
+
 def site_centre_in(rect: Rect, tech) -> int | None:
     """The first site-centre x along which an li1 landing of licon width fits inside rect."""
     p, half = tech.row["site_width"], tech.rule("li.1") // 2

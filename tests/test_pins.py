@@ -3,8 +3,11 @@ or the cell is recorded with the pins that have none."""
 import json
 import shutil
 
+import pytest
+
 from conftest import ROOT, needs
 from lucar.flow import Options, sch2mag
+from lucar.errors import LucarError
 from lucar.pins import landing_met1
 
 pytestmark = needs["xschem"]
@@ -78,3 +81,27 @@ def test_aoi21_oai21_four_sites_every_input_on_the_gate_line_y_met1_in_pin(tmp_p
         for p in res.layout.port_shapes:
             if p.name in ("A1", "A2", "B1"):
                 assert p.rect.y1 < 11900 < p.rect.y2, (cell, p.name, p.rect)
+
+
+_MET2 = '''
+
+def afterRoute(layout):
+    from lucar.geometry import Rect
+    layout.add_shape(Rect("metal2", 2000, {y1}, 11000, {y2}, "A"))
+'''
+
+
+def test_signal_met2_keeps_clear_of_the_rail_vias(tmp_path, tech):
+    """The power grid puts a via stack on the rails wherever a strap crosses the row, so a cell's signal met2
+    keeps met2.2 from its met2 (FA_1's A/B trunks first sat 0.07 um from the rails and met the grid in a block).
+    A trunk just outside that band builds; one 5 nm inside it is refused, naming the cell and net."""
+    half = tech.row["rail_via_met2"] // 2 + tech.rule("met2.2")
+    w = tech.rule("met2.1")
+    ok = _MET2.format(y1=half, y2=half + w)
+    sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path / "ok", "INV_1", ok), build_dir=tmp_path / "b1"))
+    for y1 in (half - 50, tech.row["height"] - half - w + 50):
+        bad = _MET2.format(y1=y1, y2=y1 + w)
+        d = copy_design(tmp_path / f"bad{y1}", "INV_1", bad)
+        with pytest.raises(LucarError, match=r"INV_1: met2 of net A .* rail vias"):
+            sch2mag(LIB, "INV_1", Options(design_dir=d, build_dir=tmp_path / f"b{y1}"))
+        assert not (tmp_path / f"b{y1}" / LIB / "INV_1.mag").exists()

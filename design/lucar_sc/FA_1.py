@@ -60,7 +60,7 @@ def afterPlace(layout):
 
 def tracks(t):
     """y of the met1 tracks t0 (n band, above the side ties) and t3 (p band, above the pad row), the middle line,
-    the via row of the A/B stacks and the met2 trunks (half met2.2 inside the box)."""
+    the via row of the A/B stacks and the met2 trunks (met2.2 clear of the PDN's via stacks on the rails)."""
     r, row = t.rule, t.row
     mid, h = row["implant_y"], row["height"]
     c = t.cuts["viali"]
@@ -70,7 +70,7 @@ def tracks(t):
     t3 = pad_top + r("met1.2") + r("met1.1") // 2
     v = t.cuts["via1"]
     via_y = pad_top - v.size // 2 - v.bottom_side                        # via1 met1 ends with the mcon met1 on top
-    m2 = r("met2.2") // 2 + r("met2.1") // 2
+    m2 = row["rail_via_met2"] // 2 + r("met2.2") + r("met2.1") // 2
     # facing joins at 0.705 um, inside every facing column's li1 (inner contacts on 0.65 um devices start at
     # 0.605 um, full ones on 0.42 um devices end at 0.87 um); the p ones mirrored, except beside an upward pad:
     # there above its li1 (to 1.635 um) by li.3 and half an li.1, rounded up to 1.9 um, inside the outer contacts
