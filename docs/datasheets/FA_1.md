@@ -48,55 +48,55 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> COUT positive_unate: delay, output rise (ps) | 286.4 | 190.9 | 473.9 | 349.3 |
-| A -> COUT positive_unate: delay, output fall (ps) | 459.2 | 443.2 | 774.5 | 965.4 |
-| A -> COUT positive_unate: transition, rise (ps) | 170.6 | 69.0 | 268.2 | 115.6 |
-| A -> COUT positive_unate: transition, fall (ps) | 97.1 | 83.1 | 148.9 | 164.0 |
-| B -> COUT positive_unate: delay, output rise (ps) | 284.0 | 189.3 | 476.8 | 340.7 |
-| B -> COUT positive_unate: delay, output fall (ps) | 457.7 | 416.2 | 772.0 | 901.2 |
-| B -> COUT positive_unate: transition, rise (ps) | 170.7 | 72.6 | 268.4 | 122.4 |
-| B -> COUT positive_unate: transition, fall (ps) | 97.0 | 83.1 | 148.9 | 163.6 |
-| CIN -> COUT positive_unate: delay, output rise (ps) | 264.0 | 186.1 | 422.7 | 330.5 |
-| CIN -> COUT positive_unate: delay, output fall (ps) | 322.1 | 391.2 | 481.9 | 845.1 |
-| CIN -> COUT positive_unate: transition, rise (ps) | 169.4 | 73.0 | 265.3 | 123.8 |
-| CIN -> COUT positive_unate: transition, fall (ps) | 79.2 | 81.2 | 116.7 | 163.9 |
-| A -> SUM positive_unate: delay, output rise (ps) | 298.5 | 185.3 | 511.3 | 358.5 |
-| A -> SUM positive_unate: delay, output fall (ps) | 516.9 | 500.0 | 845.4 | 1108.2 |
-| A -> SUM positive_unate: transition, rise (ps) | 172.6 | 71.4 | 271.1 | 121.2 |
-| A -> SUM positive_unate: transition, fall (ps) | 94.4 | 88.6 | 142.8 | 175.5 |
-| A -> SUM negative_unate: delay, output rise (ps) | 676.8 | 560.6 | 1154.8 | 1165.7 |
-| A -> SUM negative_unate: delay, output fall (ps) | 388.8 | 408.5 | 642.5 | 872.3 |
-| A -> SUM negative_unate: transition, rise (ps) | 170.1 | 74.1 | 265.4 | 126.0 |
-| A -> SUM negative_unate: transition, fall (ps) | 76.3 | 67.7 | 120.0 | 134.0 |
-| B -> SUM positive_unate: delay, output rise (ps) | 297.2 | 181.8 | 504.0 | 344.4 |
-| B -> SUM positive_unate: delay, output fall (ps) | 506.2 | 481.1 | 827.4 | 1054.6 |
-| B -> SUM positive_unate: transition, rise (ps) | 172.6 | 71.6 | 271.1 | 121.4 |
-| B -> SUM positive_unate: transition, fall (ps) | 94.3 | 89.4 | 142.8 | 176.1 |
-| B -> SUM negative_unate: delay, output rise (ps) | 674.2 | 531.1 | 1149.8 | 1096.0 |
-| B -> SUM negative_unate: delay, output fall (ps) | 412.4 | 435.4 | 678.6 | 934.4 |
-| B -> SUM negative_unate: transition, rise (ps) | 170.1 | 74.0 | 265.4 | 125.4 |
-| B -> SUM negative_unate: transition, fall (ps) | 75.7 | 70.0 | 119.2 | 136.8 |
-| CIN -> SUM positive_unate: delay, output rise (ps) | 294.1 | 181.3 | 491.3 | 340.0 |
-| CIN -> SUM positive_unate: delay, output fall (ps) | 471.4 | 457.5 | 773.4 | 1026.9 |
-| CIN -> SUM positive_unate: transition, rise (ps) | 172.5 | 71.4 | 271.1 | 121.1 |
-| CIN -> SUM positive_unate: transition, fall (ps) | 94.4 | 88.9 | 142.8 | 176.6 |
-| CIN -> SUM negative_unate: delay, output rise (ps) | 522.8 | 509.2 | 818.3 | 1050.5 |
-| CIN -> SUM negative_unate: delay, output fall (ps) | 413.6 | 430.8 | 670.6 | 921.1 |
-| CIN -> SUM negative_unate: transition, rise (ps) | 168.2 | 71.0 | 262.2 | 118.1 |
-| CIN -> SUM negative_unate: transition, fall (ps) | 70.8 | 69.3 | 105.2 | 137.6 |
-| A -> COUT: internal energy, rise (fJ) | 6.63 | 3.44 | 5.54 | 0.89 |
-| A -> COUT: internal energy, fall (fJ) | 18.30 | 14.17 | 14.65 | 10.42 |
-| B -> COUT: internal energy, rise (fJ) | 7.79 | 3.48 | 6.47 | 0.89 |
-| B -> COUT: internal energy, fall (fJ) | 18.18 | 13.85 | 14.49 | 10.18 |
-| CIN -> COUT: internal energy, rise (fJ) | 8.17 | 4.45 | 6.70 | 1.45 |
-| CIN -> COUT: internal energy, fall (fJ) | 16.81 | 13.03 | 13.33 | 9.66 |
-| A -> SUM: internal energy, rise (fJ) | 13.36 | 10.55 | 10.81 | 5.12 |
-| A -> SUM: internal energy, fall (fJ) | 12.14 | 6.71 | 9.21 | 5.92 |
-| B -> SUM: internal energy, rise (fJ) | 13.71 | 10.24 | 11.06 | 4.86 |
-| B -> SUM: internal energy, fall (fJ) | 11.41 | 6.76 | 8.72 | 5.91 |
-| CIN -> SUM: internal energy, rise (fJ) | 13.94 | 9.43 | 11.16 | 4.38 |
-| CIN -> SUM: internal energy, fall (fJ) | 10.57 | 7.72 | 8.16 | 6.48 |
-| A: input capacitance (fF) | 10.51 | 6.73 | 10.33 | 6.50 |
-| B: input capacitance (fF) | 9.81 | 6.03 | 9.64 | 5.85 |
-| CIN: input capacitance (fF) | 7.06 | 4.52 | 6.96 | 4.40 |
+| A -> COUT positive_unate: delay, output rise (ps) | 288.2 | 190.9 | 477.1 | 349.3 |
+| A -> COUT positive_unate: delay, output fall (ps) | 463.9 | 443.2 | 782.9 | 965.4 |
+| A -> COUT positive_unate: transition, rise (ps) | 170.7 | 69.0 | 268.5 | 115.6 |
+| A -> COUT positive_unate: transition, fall (ps) | 97.9 | 83.1 | 150.3 | 164.0 |
+| B -> COUT positive_unate: delay, output rise (ps) | 285.8 | 189.3 | 480.1 | 340.7 |
+| B -> COUT positive_unate: delay, output fall (ps) | 462.3 | 416.2 | 780.2 | 901.2 |
+| B -> COUT positive_unate: transition, rise (ps) | 170.8 | 72.6 | 268.7 | 122.4 |
+| B -> COUT positive_unate: transition, fall (ps) | 97.9 | 83.1 | 150.3 | 163.6 |
+| CIN -> COUT positive_unate: delay, output rise (ps) | 265.6 | 186.1 | 425.4 | 330.5 |
+| CIN -> COUT positive_unate: delay, output fall (ps) | 325.7 | 391.2 | 487.5 | 845.1 |
+| CIN -> COUT positive_unate: transition, rise (ps) | 169.6 | 73.0 | 265.5 | 123.8 |
+| CIN -> COUT positive_unate: transition, fall (ps) | 79.8 | 81.2 | 117.6 | 163.9 |
+| A -> SUM positive_unate: delay, output rise (ps) | 299.3 | 185.3 | 512.7 | 358.5 |
+| A -> SUM positive_unate: delay, output fall (ps) | 518.8 | 500.0 | 848.6 | 1108.2 |
+| A -> SUM positive_unate: transition, rise (ps) | 172.6 | 71.4 | 271.3 | 121.2 |
+| A -> SUM positive_unate: transition, fall (ps) | 94.7 | 88.6 | 143.3 | 175.5 |
+| A -> SUM negative_unate: delay, output rise (ps) | 682.9 | 560.6 | 1165.7 | 1165.7 |
+| A -> SUM negative_unate: delay, output fall (ps) | 391.6 | 408.5 | 647.3 | 872.3 |
+| A -> SUM negative_unate: transition, rise (ps) | 170.2 | 74.1 | 265.5 | 126.0 |
+| A -> SUM negative_unate: transition, fall (ps) | 76.4 | 67.7 | 120.3 | 134.0 |
+| B -> SUM positive_unate: delay, output rise (ps) | 297.9 | 181.8 | 505.3 | 344.4 |
+| B -> SUM positive_unate: delay, output fall (ps) | 508.0 | 481.1 | 830.6 | 1054.6 |
+| B -> SUM positive_unate: transition, rise (ps) | 172.6 | 71.6 | 271.2 | 121.4 |
+| B -> SUM positive_unate: transition, fall (ps) | 94.7 | 89.4 | 143.3 | 176.1 |
+| B -> SUM negative_unate: delay, output rise (ps) | 680.1 | 531.1 | 1160.5 | 1096.0 |
+| B -> SUM negative_unate: delay, output fall (ps) | 415.3 | 435.4 | 683.6 | 934.4 |
+| B -> SUM negative_unate: transition, rise (ps) | 170.2 | 74.0 | 265.5 | 125.4 |
+| B -> SUM negative_unate: transition, fall (ps) | 75.9 | 70.0 | 119.5 | 136.8 |
+| CIN -> SUM positive_unate: delay, output rise (ps) | 294.9 | 181.3 | 492.7 | 340.0 |
+| CIN -> SUM positive_unate: delay, output fall (ps) | 473.3 | 457.5 | 776.7 | 1026.9 |
+| CIN -> SUM positive_unate: transition, rise (ps) | 172.6 | 71.4 | 271.2 | 121.1 |
+| CIN -> SUM positive_unate: transition, fall (ps) | 94.7 | 88.9 | 143.3 | 176.6 |
+| CIN -> SUM negative_unate: delay, output rise (ps) | 527.7 | 509.2 | 826.2 | 1050.5 |
+| CIN -> SUM negative_unate: delay, output fall (ps) | 416.6 | 430.8 | 675.6 | 921.1 |
+| CIN -> SUM negative_unate: transition, rise (ps) | 168.3 | 71.0 | 262.2 | 118.1 |
+| CIN -> SUM negative_unate: transition, fall (ps) | 71.0 | 69.3 | 105.6 | 137.6 |
+| A -> COUT: internal energy, rise (fJ) | 6.91 | 3.44 | 5.76 | 0.89 |
+| A -> COUT: internal energy, fall (fJ) | 18.23 | 14.17 | 14.60 | 10.42 |
+| B -> COUT: internal energy, rise (fJ) | 7.85 | 3.48 | 6.52 | 0.89 |
+| B -> COUT: internal energy, fall (fJ) | 18.33 | 13.85 | 14.62 | 10.18 |
+| CIN -> COUT: internal energy, rise (fJ) | 8.22 | 4.45 | 6.74 | 1.45 |
+| CIN -> COUT: internal energy, fall (fJ) | 16.99 | 13.03 | 13.48 | 9.66 |
+| A -> SUM: internal energy, rise (fJ) | 13.56 | 10.55 | 10.97 | 5.12 |
+| A -> SUM: internal energy, fall (fJ) | 12.09 | 6.71 | 9.16 | 5.92 |
+| B -> SUM: internal energy, rise (fJ) | 13.80 | 10.24 | 11.13 | 4.86 |
+| B -> SUM: internal energy, fall (fJ) | 11.48 | 6.76 | 8.77 | 5.91 |
+| CIN -> SUM: internal energy, rise (fJ) | 14.04 | 9.43 | 11.23 | 4.38 |
+| CIN -> SUM: internal energy, fall (fJ) | 10.64 | 7.72 | 8.21 | 6.48 |
+| A: input capacitance (fF) | 10.42 | 6.73 | 10.25 | 6.50 |
+| B: input capacitance (fF) | 9.77 | 6.03 | 9.60 | 5.85 |
+| CIN: input capacitance (fF) | 7.17 | 4.52 | 7.07 | 4.40 |
 | leakage, mean over input states (pW) | 37.5 | 7.3 | 47.1 | 9699.2 |
