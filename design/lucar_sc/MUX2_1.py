@@ -40,7 +40,9 @@ def afterPlace(layout):
     layout.reshape("XME1", s="none", pad="right")
     # rail-net columns tied beside the column (one side for both bands), so the met1 trunks pass over their
     # ties; the drains they reach toward keep their contacts at the inner end, li.3 clear of the ties
-    layout.side_ties = {("XMB1", "D"): "right", ("XMD1", "S"): "right", ("XMF1", "S"): "right"}
+    # (side ties apply to the named terminal's rail only, so each band's rail terminal is named)
+    layout.side_ties = {("XMB1", "D"): "right", ("XMD1", "S"): "right", ("XMF1", "S"): "right",
+                        ("XMB2", "D"): "right", ("XMC2", "S"): "right", ("XMF2", "S"): "right"}
     layout.reshape("XMC2", d="inner")
     for k in "12":
         layout.reshape("XMF" + k, s="outer", d="inner", pad="left")
