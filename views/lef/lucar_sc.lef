@@ -945,7 +945,7 @@ MACRO MAJ3I_1
   CLASS CORE ;
   FOREIGN MAJ3I_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 3.680 BY 2.380 ;
+  SIZE 4.140 BY 2.380 ;
   SYMMETRY X Y ;
   SITE lucar_site ;
   PIN A
@@ -954,7 +954,7 @@ MACRO MAJ3I_1
     ANTENNAGATEAREA 0.354000 ;
     PORT
       LAYER li1 ;
-        RECT 1.525 0.355 1.695 0.525 ;
+        RECT 1.985 0.405 2.155 0.575 ;
     END
   END A
   PIN B
@@ -963,15 +963,15 @@ MACRO MAJ3I_1
     ANTENNAGATEAREA 0.354000 ;
     PORT
       LAYER li1 ;
-        RECT 1.065 1.105 1.235 1.275 ;
+        RECT 1.525 1.105 1.695 1.275 ;
     END
     PORT
       LAYER met1 ;
-        RECT 0.915 1.075 1.565 1.305 ;
+        RECT 1.325 1.075 1.975 1.305 ;
     END
     PORT
       LAYER met1 ;
-        RECT 2.885 1.075 3.535 1.305 ;
+        RECT 3.325 1.075 3.975 1.305 ;
     END
   END B
   PIN C
@@ -980,7 +980,7 @@ MACRO MAJ3I_1
     ANTENNAGATEAREA 0.177000 ;
     PORT
       LAYER li1 ;
-        RECT 0.145 1.105 0.315 1.275 ;
+        RECT 0.605 1.105 0.775 1.275 ;
     END
   END C
   PIN Y
@@ -998,7 +998,7 @@ MACRO MAJ3I_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 2.210 3.680 2.550 ;
+        RECT 0.000 2.210 4.140 2.550 ;
     END
   END VPWR
   PIN VGND
@@ -1007,7 +1007,7 @@ MACRO MAJ3I_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.170 3.680 0.170 ;
+        RECT 0.000 -0.170 4.140 0.170 ;
     END
   END VGND
   PIN VPB
@@ -1015,7 +1015,7 @@ MACRO MAJ3I_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT -0.190 1.300 3.870 2.570 ;
+        RECT -0.190 1.300 4.330 2.570 ;
     END
   END VPB
   PIN VNB
@@ -1028,56 +1028,60 @@ MACRO MAJ3I_1
   END VNB
   OBS
       LAYER li1 ;
-        RECT 0.175 1.490 0.345 2.160 ;
+        RECT 0.175 1.480 0.345 2.160 ;
         RECT 0.595 1.870 0.765 2.160 ;
-        RECT 1.125 1.870 1.295 2.160 ;
-        RECT 0.595 1.700 1.295 1.870 ;
-        RECT 0.095 1.105 0.145 1.275 ;
-        RECT 0.315 1.105 0.425 1.275 ;
-        RECT 0.175 0.340 0.345 0.870 ;
-        RECT 0.595 0.680 0.765 1.700 ;
-        RECT 1.125 1.490 1.295 1.700 ;
-        RECT 1.965 1.490 2.135 2.285 ;
-        RECT 2.385 1.870 2.555 2.160 ;
-        RECT 2.915 1.870 3.085 2.160 ;
-        RECT 2.385 1.700 3.085 1.870 ;
-        RECT 2.385 1.480 2.555 1.700 ;
-        RECT 2.915 1.490 3.085 1.700 ;
-        RECT 3.335 1.490 3.505 2.285 ;
-        RECT 0.975 1.105 1.065 1.275 ;
-        RECT 1.235 1.105 1.505 1.275 ;
-        RECT 1.675 1.105 2.215 1.275 ;
-        RECT 2.945 1.105 3.475 1.275 ;
-        RECT 1.675 0.935 1.845 1.105 ;
-        RECT 1.525 0.845 1.845 0.935 ;
-        RECT 1.125 0.680 1.295 0.805 ;
-        RECT 0.595 0.525 1.295 0.680 ;
-        RECT 1.525 0.765 1.820 0.845 ;
-        RECT 1.525 0.525 1.695 0.765 ;
-        RECT 2.385 0.680 2.555 0.900 ;
-        RECT 2.915 0.680 3.085 0.805 ;
+        RECT 1.565 1.870 1.735 2.160 ;
+        RECT 0.595 1.700 1.735 1.870 ;
+        RECT 0.595 1.490 0.765 1.700 ;
+        RECT 0.515 1.105 0.605 1.275 ;
+        RECT 0.775 1.105 0.845 1.275 ;
+        RECT 0.175 0.370 0.345 0.900 ;
+        RECT 0.595 0.680 0.765 0.805 ;
+        RECT 1.030 0.680 1.200 1.700 ;
+        RECT 1.565 1.490 1.735 1.700 ;
+        RECT 2.405 1.490 2.575 2.285 ;
+        RECT 2.825 1.870 2.995 2.160 ;
+        RECT 3.355 1.870 3.525 2.160 ;
+        RECT 2.825 1.700 3.525 1.870 ;
+        RECT 2.825 1.480 2.995 1.700 ;
+        RECT 3.355 1.490 3.525 1.700 ;
+        RECT 3.775 1.490 3.945 2.285 ;
+        RECT 1.385 1.105 1.525 1.275 ;
+        RECT 1.695 1.105 1.915 1.275 ;
+        RECT 2.085 1.105 2.655 1.275 ;
+        RECT 3.385 1.105 3.915 1.275 ;
+        RECT 2.085 0.935 2.255 1.105 ;
+        RECT 1.985 0.845 2.255 0.935 ;
+        RECT 1.565 0.680 1.735 0.805 ;
+        RECT 0.595 0.525 1.735 0.680 ;
+        RECT 1.985 0.765 2.235 0.845 ;
+        RECT 1.985 0.575 2.155 0.765 ;
+        RECT 2.825 0.680 2.995 0.900 ;
+        RECT 3.355 0.680 3.525 0.805 ;
         RECT 0.595 0.355 0.605 0.525 ;
-        RECT 0.775 0.510 1.295 0.525 ;
-        RECT 1.125 0.475 1.295 0.510 ;
-        RECT 1.965 0.095 2.135 0.675 ;
-        RECT 2.385 0.510 3.085 0.680 ;
-        RECT 2.385 0.370 2.555 0.510 ;
-        RECT 2.915 0.475 3.085 0.510 ;
-        RECT 3.335 0.095 3.505 0.805 ;
+        RECT 0.775 0.510 1.735 0.525 ;
+        RECT 1.565 0.475 1.735 0.510 ;
+        RECT 2.405 0.095 2.575 0.675 ;
+        RECT 2.825 0.510 3.525 0.680 ;
+        RECT 2.825 0.370 2.995 0.510 ;
+        RECT 3.355 0.475 3.525 0.510 ;
+        RECT 3.775 0.095 3.945 0.805 ;
       LAYER met1 ;
-        RECT 0.115 1.585 0.405 2.070 ;
-        RECT 1.905 1.725 2.195 2.210 ;
-        RECT 2.355 1.585 2.585 2.070 ;
-        RECT 3.275 1.725 3.565 2.210 ;
-        RECT 0.115 1.445 2.585 1.585 ;
-        RECT 2.355 1.420 2.585 1.445 ;
-        RECT 1.565 1.120 2.885 1.260 ;
-        RECT 2.355 0.935 2.585 0.960 ;
-        RECT 0.115 0.795 2.585 0.935 ;
-        RECT 0.115 0.310 0.405 0.795 ;
-        RECT 1.905 0.170 2.195 0.655 ;
-        RECT 2.355 0.310 2.585 0.795 ;
-        RECT 3.275 0.170 3.565 0.655 ;
+        RECT 0.145 1.585 0.375 2.070 ;
+        RECT 2.345 1.725 2.635 2.210 ;
+        RECT 2.795 1.585 3.025 2.070 ;
+        RECT 3.715 1.725 4.005 2.210 ;
+        RECT 0.145 1.445 3.025 1.585 ;
+        RECT 0.145 1.420 0.375 1.445 ;
+        RECT 2.795 1.420 3.025 1.445 ;
+        RECT 1.975 1.120 3.325 1.260 ;
+        RECT 0.145 0.935 0.375 0.960 ;
+        RECT 2.795 0.935 3.025 0.960 ;
+        RECT 0.145 0.795 3.025 0.935 ;
+        RECT 0.145 0.310 0.375 0.795 ;
+        RECT 2.345 0.170 2.635 0.655 ;
+        RECT 2.795 0.310 3.025 0.795 ;
+        RECT 3.715 0.170 4.005 0.655 ;
   END
 END MAJ3I_1
 MACRO MUX2_1

@@ -243,9 +243,9 @@ module MAJ3I_1 (Y, A, B, C
 `endif
     assign Y = !((A & B) | (A & C) | (B & C));
     specify
-        (A -=> Y) = (0.3124, 0.1145);
-        (B -=> Y) = (0.3142, 0.1103);
-        (C -=> Y) = (0.2721, 0.1041);
+        (A -=> Y) = (0.3183, 0.1163);
+        (B -=> Y) = (0.3205, 0.1119);
+        (C -=> Y) = (0.2784, 0.1060);
     endspecify
 endmodule
 `endcelldefine

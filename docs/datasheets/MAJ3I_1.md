@@ -30,7 +30,7 @@ Kind: logic.
 
 | cell | sites | width (um) | height (um) | area (um2) |
 |---|---|---|---|---|
-| MAJ3I_1 | 8 | 3.68 | 2.38 | 8.7584 |
+| MAJ3I_1 | 9 | 4.14 | 2.38 | 9.8532 |
 | sky130_fd_sc_hd__maj3_1 | 8 | 3.68 | 2.72 | 10.0096 |
 
 ## Layout
@@ -43,25 +43,25 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> Y negative_unate: delay, output rise (ps) | 312.4 | - | 456.1 | - |
-| A -> Y negative_unate: delay, output fall (ps) | 114.5 | - | 173.4 | - |
-| A -> Y negative_unate: transition, rise (ps) | 304.5 | - | 447.4 | - |
-| A -> Y negative_unate: transition, fall (ps) | 86.8 | - | 140.3 | - |
-| B -> Y negative_unate: delay, output rise (ps) | 314.2 | - | 459.0 | - |
-| B -> Y negative_unate: delay, output fall (ps) | 110.3 | - | 163.8 | - |
-| B -> Y negative_unate: transition, rise (ps) | 304.5 | - | 447.4 | - |
-| B -> Y negative_unate: transition, fall (ps) | 87.6 | - | 140.6 | - |
-| C -> Y negative_unate: delay, output rise (ps) | 272.1 | - | 391.6 | - |
-| C -> Y negative_unate: delay, output fall (ps) | 104.1 | - | 150.8 | - |
-| C -> Y negative_unate: transition, rise (ps) | 298.4 | - | 437.1 | - |
-| C -> Y negative_unate: transition, fall (ps) | 92.5 | - | 145.4 | - |
-| A -> Y: internal energy, rise (fJ) | 24.01 | - | 19.26 | - |
-| A -> Y: internal energy, fall (fJ) | -8.22 | - | -6.12 | - |
-| B -> Y: internal energy, rise (fJ) | 22.97 | - | 18.55 | - |
-| B -> Y: internal energy, fall (fJ) | -8.28 | - | -6.20 | - |
-| C -> Y: internal energy, rise (fJ) | 18.00 | - | 14.36 | - |
-| C -> Y: internal energy, fall (fJ) | -6.78 | - | -5.12 | - |
-| A: input capacitance (fF) | 3.72 | 2.75 | 3.64 | 2.63 |
-| B: input capacitance (fF) | 4.56 | 2.54 | 4.48 | 2.45 |
-| C: input capacitance (fF) | 1.96 | 3.05 | 1.92 | 2.96 |
+| A -> Y negative_unate: delay, output rise (ps) | 318.3 | - | 464.9 | - |
+| A -> Y negative_unate: delay, output fall (ps) | 116.3 | - | 176.2 | - |
+| A -> Y negative_unate: transition, rise (ps) | 312.4 | - | 458.8 | - |
+| A -> Y negative_unate: transition, fall (ps) | 88.9 | - | 144.0 | - |
+| B -> Y negative_unate: delay, output rise (ps) | 320.5 | - | 468.3 | - |
+| B -> Y negative_unate: delay, output fall (ps) | 111.9 | - | 166.6 | - |
+| B -> Y negative_unate: transition, rise (ps) | 312.4 | - | 458.8 | - |
+| B -> Y negative_unate: transition, fall (ps) | 89.6 | - | 144.2 | - |
+| C -> Y negative_unate: delay, output rise (ps) | 278.4 | - | 401.1 | - |
+| C -> Y negative_unate: delay, output fall (ps) | 106.0 | - | 153.8 | - |
+| C -> Y negative_unate: transition, rise (ps) | 306.1 | - | 448.3 | - |
+| C -> Y negative_unate: transition, fall (ps) | 94.2 | - | 148.5 | - |
+| A -> Y: internal energy, rise (fJ) | 24.64 | - | 19.83 | - |
+| A -> Y: internal energy, fall (fJ) | -8.13 | - | -6.04 | - |
+| B -> Y: internal energy, rise (fJ) | 23.63 | - | 19.12 | - |
+| B -> Y: internal energy, fall (fJ) | -8.20 | - | -6.14 | - |
+| C -> Y: internal energy, rise (fJ) | 18.63 | - | 15.08 | - |
+| C -> Y: internal energy, fall (fJ) | -6.71 | - | -5.06 | - |
+| A: input capacitance (fF) | 3.70 | 2.75 | 3.61 | 2.63 |
+| B: input capacitance (fF) | 4.58 | 2.54 | 4.49 | 2.45 |
+| C: input capacitance (fF) | 2.02 | 3.05 | 1.97 | 2.96 |
 | leakage, mean over input states (pW) | 11.6 | 2.1 | 17.8 | 3674.0 |
