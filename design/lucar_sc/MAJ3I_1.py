@@ -1,25 +1,26 @@
-"""MAJ3I_1, Y = !maj(A, B, C), the mirror carry stage, 8 sites. Columns: C | B A A | B (two diffusion breaks).
+"""MAJ3I_1, Y = !maj(A, B, C), the mirror carry stage. Columns: C | B A A | B (two diffusion breaks).
 n: npar -C- Y | Y -B- nser -A- VGND -A- npar | npar -B- VGND (nser bare); p the mirror (VPWR, pser, ppar).
 npar / ppar join the first and the shared A/B column on met1 at the inner edge of their band, above the
 rail ties; B joins its two pads on met1 along the middle line. Every input also needs a met1 landing on a
 site centre, so no pad sits on a column with an mcon array or under another net's met1 trunk:
-- Both breaks are difftap.3 wide. Y climbs between the bands on its first drain column, li.3 clear of C's pad
-  (left, over the npar column) and of B's first pad (beside its gate).
-- C lands on its pad at the first site centre: the npar / ppar arrays on that column are short (met1.4 at
-  their ends), which keeps met1.2 between them and the landing's met1.
-- A's pad, shared on the rail column, reaches along the middle line and down, beside the n rail column
-  (contact at the rail end), to a foot under B's first array that ends over the bare nser column's site
-  centre; A lands below it in the n band.
-- B's landing is on its first pad, under its own met1, so the trunk is part of pin B (pin_met1) for a block
-  router."""
+- Y climbs between the bands in the middle of the first break, which leaves Y's drain column free for C's
+  pad; C lands there, between the npar and ppar trunks, on the second site centre.
+- The first break is wide enough for the climb to keep li.3 from the pads on both sides of it, and puts the
+  bare nser column on a site centre: A's pad, shared on the rail column, reaches along the middle line and
+  down over that column to a landing in the n band, under the npar trunk and clear of the rail ties (the
+  n rail column has its contact at the rail end for that).
+- B's first pad is on the first Y column of the middle strip; its met1 array stays clear of C's landing. B's
+  landing is on that pad, under its own met1, so the trunk is part of pin B (pin_met1) for a block router."""
 from lucar.geometry import Rect
 
-BREAK = 5300        # difftap.3 between strips needs 5200 (diffusion_break); 5300 fills the 8 sites
-# A's tail drops from its pad at li.3 right of B's first array li1 onto a foot under that array; the step
-# between them overlaps 0.145 um across and 0.09 um down (li.1 across its corners: 0.1707), and the foot's
-# lower right corner keeps li.3 from the n rail column's li1 diagonally (0.145 across, 0.09 down: 0.1707).
-# B's first pad moves B_DX left off its gate for that: its array li1 then ends li.3 + 0.145 + 0.145 left of
-# the rail column's li1.
+BREAK = 5300        # difftap.3 between strips needs 5200
+# column to column across the first break: the climb keeps li.3 from the C and B pads either side
+# (2 x (licon.1/2 + li.5 + li.3 + li.1/2) = 6700), and 0.97 um puts the nser column two columns on,
+# at 2.07 um, on a site centre (C's column is at 0.68 um)
+# A's tail drops from its pad at li.3 right of B's first array li1 onto a foot under that array; the step between
+# them overlaps 0.145 um across and 0.09 um down (li.1 across its corners: 0.1707), and the foot's lower right corner keeps
+# li.3 from the n rail column's li1 diagonally (0.145 across, 0.09 down: 0.1707). B's pad moves left off its gate for that:
+# its array li1 then ends li.3 + 0.145 + 0.145 left of the rail column's li1.
 STEP_X = 1450
 B_DX = 1800
 
@@ -30,7 +31,7 @@ def beforePlace(layout):
 
 
 def afterPlace(layout):
-    for name, pad in (("XMA", "left"), ("XMC", "right"), ("XMD", "left"), ("XME", "gate")):
+    for name, pad in (("XMA", "left"), ("XMB", "gate"), ("XMC", "right"), ("XMD", "left"), ("XME", "gate")):
         for k in "12":
             layout.reshape(name + k, pad=pad)
     for k in "12":
@@ -47,7 +48,7 @@ def beforeRoute(layout):
     for k, y, net in (("1", mid // 2, "npar"), ("2", (mid + h) // 2, "ppar")):
         layout.route("Y", "locali", track=y, terminals=[("XMA" + k, "D"), ("XMB" + k, "S")])
         layout.route(net, "locali", track=y, terminals=[("XMD" + k, "D"), ("XME" + k, "S")])
-        # the first column's array is short (met1.4 at its ends): met1.2 from C's landing on the middle line
+        # the shared npar/ppar column's array is short (met1.4 at its ends): met1.2 from B's second pad's array
         layout.route(net, "metal1", track=mid - edge if k == "1" else mid + edge, array="vertical",
                      terminals=[("XMA" + k, "S"), ("XMD" + k, "D")], arrays={("XMA" + k, "S"): "short"})
     layout.route("B", "metal1", track=mid, terminals=[("XMB1", "G"), ("XME1", "G")])
@@ -65,12 +66,13 @@ def afterRoute(layout):
     x = layout.inst("XMA1").x + layout.inst("XMA1").width     # Y climbs on its drain column
     layout.add_shape(Rect("locali", x - w // 2, mid // 2 - w // 2, x + w // 2, (mid + h) // 2 + w // 2, "Y"))
     # A's tail hangs from its pad li.3 clear of B's array li1 and ends li.3 above the n rail column's li1; a
-    # foot li.3 below B's array reaches from the tail (STEP_X) over to the site centre on the bare nser column,
-    # from which the pin finder drops straight to A's landing
+    # foot li.3 below B's array and li.3 left of the rail column reaches over to the site centre on the bare
+    # nser column, from which the pin finder drops straight to A's landing (the step between tail and foot
+    # keeps li.1 across its corners: 0.15 um across, 0.09 um down)
     rail = layout.inst("XMD1").x
     rail_li = [r for rt in layout.routes if rt.net == "VGND" for r in rt.rects
                if r.layer == "locali" and r.x1 <= rail <= r.x2]
-    rail_top = max(r.y2 for r in rail_li)
+    rail_top, rail_left = max(r.y2 for r in rail_li), min(r.x1 for r in rail_li)
     site = row["site_width"]
     centre = layout.inst("XMC1").x // site * site + site // 2
     foot_top = mid - half - gap
