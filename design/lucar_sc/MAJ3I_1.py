@@ -17,25 +17,20 @@ BREAK = 5300        # difftap.3 between strips needs 5200
 # column to column across the first break: the climb keeps li.3 from the C and B pads either side
 # (2 x (licon.1/2 + li.5 + li.3 + li.1/2) = 6700), and 0.97 um puts the nser column two columns on,
 # at 2.07 um, on a site centre (C's column is at 0.68 um)
-# A's tail drops from its pad at li.3 right of B's first array li1 onto a foot under that array; the step between
-# them overlaps 0.145 um across and 0.09 um down (li.1 across its corners: 0.1707), and the foot's lower right corner keeps
-# li.3 from the n rail column's li1 diagonally (0.145 across, 0.09 down: 0.1707). B's pad moves left off its gate for that:
-# its array li1 then ends li.3 + 0.145 + 0.145 left of the rail column's li1.
-STEP_X = 1450
-B_DX = 1800
+Y_BREAK = 9700
 
 
 def beforePlace(layout):
-    layout.place_xspace = [BREAK, 0, 0, BREAK]
+    layout.place_xspace = [Y_BREAK, 0, 0, BREAK]
     layout.pin_met1 = True      # B lands under its own trunk: the trunk is part of pin B, not an obstruction
 
 
 def afterPlace(layout):
-    for name, pad in (("XMA", "left"), ("XMB", "gate"), ("XMC", "right"), ("XMD", "left"), ("XME", "gate")):
+    for name, pad in (("XMA", "right"), ("XMB", "left"), ("XMC", "right"), ("XMD", "left"), ("XME", "gate")):
         for k in "12":
             layout.reshape(name + k, pad=pad)
     for k in "12":
-        layout.reshape("XMB" + k, d="none", pad="gate", pad_dx=-B_DX)
+        layout.reshape("XMB" + k, d="none")
         layout.reshape("XMC" + k, s="none")
     layout.reshape("XMC1", d="outer")   # the shared n rail column: contact at the rail end, A's tail passes above
     layout.reshape("XMD1", s="outer")
@@ -48,9 +43,8 @@ def beforeRoute(layout):
     for k, y, net in (("1", mid // 2, "npar"), ("2", (mid + h) // 2, "ppar")):
         layout.route("Y", "locali", track=y, terminals=[("XMA" + k, "D"), ("XMB" + k, "S")])
         layout.route(net, "locali", track=y, terminals=[("XMD" + k, "D"), ("XME" + k, "S")])
-        # the shared npar/ppar column's array is short (met1.4 at its ends): met1.2 from B's second pad's array
         layout.route(net, "metal1", track=mid - edge if k == "1" else mid + edge, array="vertical",
-                     terminals=[("XMA" + k, "S"), ("XMD" + k, "D")], arrays={("XMA" + k, "S"): "short"})
+                     terminals=[("XMA" + k, "S"), ("XMD" + k, "D")])
     layout.route("B", "metal1", track=mid, terminals=[("XMB1", "G"), ("XME1", "G")])
 
 
@@ -61,9 +55,9 @@ def afterRoute(layout):
     mid, h = row["implant_y"], row["height"]
     c = t.cuts["viali"]
     b = layout.inst("XMB1")
-    bx = b.x + b.width // 2 - B_DX      # B's first pad
-    b_right = bx + (2 * c.size + c.space) // 2      # B's array li1
-    x = layout.inst("XMA1").x + layout.inst("XMA1").width     # Y climbs on its drain column
+    b_left, b_right = b.x - (2 * c.size + c.space) // 2, b.x + (2 * c.size + c.space) // 2   # B's array li1
+    c_right = layout.inst("XMA1").x + layout.inst("XMA1").width + half + t.rule("li.5")          # C's pad li1
+    x = (c_right + b_left) // 2 // t.grid * t.grid      # Y climbs between the bands, midway between the two
     layout.add_shape(Rect("locali", x - w // 2, mid // 2 - w // 2, x + w // 2, (mid + h) // 2 + w // 2, "Y"))
     # A's tail hangs from its pad li.3 clear of B's array li1 and ends li.3 above the n rail column's li1; a
     # foot li.3 below B's array and li.3 left of the rail column reaches over to the site centre on the bare
@@ -78,8 +72,7 @@ def afterRoute(layout):
     foot_top = mid - half - gap
     layout.add_shape(Rect("locali", b_right + gap, rail_top + gap, b_right + gap + w, mid + half, "A"))
     layout.add_shape(Rect("locali", b_right + gap, mid - half, rail, mid + half, "A"))    # to the A pad
-    foot_right = b_right + gap + STEP_X
-    layout.add_shape(Rect("locali", centre - w // 2, foot_top - w, foot_right, foot_top, "A"))
+    layout.add_shape(Rect("locali", centre - w // 2, foot_top - w, rail_left - gap, foot_top, "A"))
 
 
 def _inner_edge(layout):
