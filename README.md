@@ -111,6 +111,9 @@ An exception names the cell and the hook. The API:
   contacts shared by abutting devices, gate contacts on the middle line. A W below 0.42 um must be
   `special_nfet_01v8` in the schematic, which is what Magic extracts and what the models simulate.
 - Signal pins on li1; a pin's li1 is widened onto the nearest site centre (0.23 + 0.46k um) so a router lands on it.
+- In-cell met2 (FA_1's A and B trunks) keeps met2.2 from the 0.37 um met2 pad of the power grid's via stack on each
+  rail (`rail_via_met2`), which the grid drops wherever a met4 strap crosses the row; `lucar sch2mag` refuses a
+  cell whose signal met2 enters that band, naming the net and place.
 - Double-height cells: `rows = 2` in the cell's .toml puts the devices of the second placement row (after a
   `--gbreak`) into an upper row mirrored about the shared VPWR rail (VGND rails at 0 and 4.76 um, joined by a
   met2 strap; both labelled VGND). Their DRC sandwich has a TAP beside each row; the abutment array leaves them out.
