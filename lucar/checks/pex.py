@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import platform
 import shutil
 import subprocess
 import sys
@@ -82,6 +83,12 @@ def read_subckt(path: Path, cell: str) -> tuple[list[str], list[str]]:
     raise ValueError(f"{path}: no subckt {cell}")
 
 
+# Magic orders the coupling capacitors it writes (and sums some of them) by pointer hash, so with address-space
+# randomisation each run writes a different netlist and the Liberty built on it moves in its sixth digit (FA_1,
+# measured: four runs, four netlists). Without randomisation the netlist is the same on every run.
+FIXED_ADDRESSES = ["setarch", platform.machine(), "-R"] if shutil.which("setarch") else []
+
+
 def extract_rc(mag: Path, out: Path, expected: list[str]) -> Pex:
     """R+C extraction of `mag` into `out` (written whole or not at all)."""
     cell = mag.stem
@@ -92,7 +99,7 @@ def extract_rc(mag: Path, out: Path, expected: list[str]) -> Pex:
         (work / "pex.tcl").write_text(script(mag, tmp, work))
         rc = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
         t0 = time.monotonic()
-        run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), "pex.tcl"],
+        run = subprocess.run([*FIXED_ADDRESSES, "magic", "-dnull", "-noconsole", "-rcfile", str(rc), "pex.tcl"],
                              cwd=work, capture_output=True, text=True, timeout=300)
         seconds = time.monotonic() - t0
         if not tmp.exists():
