@@ -1,26 +1,18 @@
 """FA_1 plan B premise (tests/cases/fa/NOTES.md): a gate pad can carry a 2x1 mcon whose li1 runs up into the p
 band when the neighbouring p contact columns have their contacts at the rail end on wide pfets; with
 full-length contact columns beside it the same array breaks li.3."""
-import shutil
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT, needs
-from lucar.flow import Options, spi2mag
+from conftest import CASES, ROOT, build_case, needs
 
 CASE = CASES / "fa" / "vpad"
 CELL = "VPAD"
 
 
 def build(tmp_path: Path, extra_hook: str = ""):
-    design = tmp_path / "design"
-    shutil.copytree(CASE, design / "vpad")
-    if extra_hook:
-        hook = design / "vpad" / f"{CELL}.py"
-        hook.write_text(hook.read_text() + extra_hook)
-    return spi2mag(design / "vpad" / f"{CELL}.spice", "vpad", CELL,
-                   Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
+    return build_case(CASE, "vpad", CELL, tmp_path, extra_hook)
 
 
 def drc(built, tmp_path, tech):

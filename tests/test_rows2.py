@@ -1,13 +1,11 @@
 """Double-height row cells (`rows = 2` in the cell's .toml): the upper row mirrored about the shared VPWR rail,
 VGND rails at both edges joined by a met2 strap. tests/cases/rows2/INV2ROW: one inverter per row."""
-import shutil
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT, needs
+from conftest import CASES, ROOT, build_case, needs
 from lucar.errors import LucarError
-from lucar.flow import Options, spi2mag
 from lucar.row import load_cells
 
 CASE = CASES / "rows2"
@@ -15,13 +13,7 @@ CELL = "INV2ROW"
 
 
 def build(tmp_path: Path, extra_hook: str = ""):
-    design = tmp_path / "design"
-    shutil.copytree(CASE, design / "rows2")
-    if extra_hook:
-        hook = design / "rows2" / f"{CELL}.py"
-        hook.write_text(hook.read_text() + extra_hook)
-    return spi2mag(design / "rows2" / f"{CELL}.spice", "rows2", CELL,
-                   Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
+    return build_case(CASE, "rows2", CELL, tmp_path, extra_hook)
 
 
 @pytest.fixture(scope="module")
