@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import json
+import os
 import re
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
@@ -216,3 +217,30 @@ def test_pex_port_order_checked(good, tmp_path):
     (tmp_path / "INV_1.mag").write_text(swapped)
     p = pex.extract_rc(tmp_path / "INV_1.mag", tmp_path / "INV_1_rc.spice", expected_ports("INV_1"))
     assert not p.ok and p.ports[:2] == expected_ports("INV_1")[:2][::-1]
+
+
+def _extract_with_padded_environment(mag: Path, out: Path, pads: list[int]) -> set[str]:
+    netlists = set()
+    for n in pads:
+        os.environ["LUCAR_PAD"] = "x" * n
+        try:
+            p = pex.extract_rc(mag, out / f"pad{n}" / f"{mag.stem}_rc.spice", expected_ports(mag.stem))
+        finally:
+            del os.environ["LUCAR_PAD"]
+        netlists.add(p.spice.read_text())
+    return netlists
+
+
+PADS = [0, 37, 74, 500, 4096]
+
+
+@needs["magic"]
+@pytest.mark.tools
+def test_extraction_does_not_follow_the_environment(built, tmp_path, monkeypatch):
+    """Magic writes coupling capacitors in pointer-hash order, so its netlist follows the process's addresses, which
+    move with the environment's size; the Liberty built on it then moved in its sixth digit on a clean clone.
+    The fixed environment gives one netlist; passing the caller's environment through (the damage) gives several."""
+    mag = BUILD / "FA_1.mag"
+    assert len(_extract_with_padded_environment(mag, tmp_path / "fixed", PADS)) == 1
+    monkeypatch.setattr(pex, "fixed_environment", lambda home: dict(os.environ))
+    assert len(_extract_with_padded_environment(mag, tmp_path / "passed", PADS)) > 1

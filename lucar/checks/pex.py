@@ -2,7 +2,7 @@
 
 The extracted subckt must have the same ports, in the same order, as the cell's xschem LVS netlist
 (build/<LIB>/netlist/<CELL>.spice), so that an instance line written from either one connects the same nets.
-All intermediate files (.ext, .res.ext, .sim, .nodes) go to a scratch folder under build/<LIB>/pex/.
+All intermediate files (.ext, .res.ext, .sim, .nodes) go to a scratch folder under /tmp, removed afterwards.
 """
 from __future__ import annotations
 
@@ -41,12 +41,11 @@ class Pex:
                              "seconds": round(self.seconds, 2)})
 
 
-def script(mag: Path, out: Path, work: Path) -> str:
-    # ext2sim and extresist write into the current folder, so magic runs with cwd = work
+def script(cell: str, out: str) -> str:
+    # ext2sim and extresist write into the current folder, so magic runs with cwd = the scratch folder
     return "\n".join([
-        f"load {{{mag.resolve().with_suffix('')}}}",
+        f"load {{{cell}}}",
         "select top cell",
-        f"extract path {{{work}}}",
         "extract do resistance",
         "extract all",
         "ext2sim labels on",
@@ -56,7 +55,7 @@ def script(mag: Path, out: Path, work: Path) -> str:
         "ext2spice lvs",
         "ext2spice cthresh 0",
         "ext2spice extresist on",
-        f"ext2spice -p {{{work}}} -o {{{out}}}",
+        f"ext2spice -o {{{out}}}",
         "quit -noprompt", ""])
 
 
@@ -83,30 +82,41 @@ def read_subckt(path: Path, cell: str) -> tuple[list[str], list[str]]:
     raise ValueError(f"{path}: no subckt {cell}")
 
 
-# Magic orders the coupling capacitors it writes (and sums some of them) by pointer hash, so with address-space
-# randomisation each run writes a different netlist and the Liberty built on it moves in its sixth digit (FA_1,
-# measured: four runs, four netlists). Without randomisation the netlist is the same on every run.
+# Magic orders the coupling capacitors it writes (and sums some of them) by pointer hash, so the netlist follows
+# the process's addresses: with address-space randomisation every run differs, and without it the addresses still
+# move with the size of the environment and of the paths Magic is given (FA_1, measured: a 37-byte variable more
+# gave another netlist, and a clean clone's Liberty moved in its sixth digit). So Magic runs without randomisation,
+# with a fixed environment, in a scratch folder of fixed length, on a copy of the cell named by relative path.
 FIXED_ADDRESSES = ["setarch", platform.machine(), "-R"] if shutil.which("setarch") else []
+SCRATCH = Path("/tmp")
+
+
+def fixed_environment(home: Path) -> dict[str, str]:
+    keep = {k: os.environ[k] for k in ("PDK_ROOT", "PDK") if k in os.environ}
+    return {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(home), "LANG": "C", "LC_ALL": "C", **keep}
 
 
 def extract_rc(mag: Path, out: Path, expected: list[str]) -> Pex:
     """R+C extraction of `mag` into `out` (written whole or not at all)."""
     cell = mag.stem
     out.parent.mkdir(parents=True, exist_ok=True)
-    work = Path(tempfile.mkdtemp(prefix=f".{cell}.", dir=out.parent)).resolve()
+    work = Path(tempfile.mkdtemp(prefix=f"lucar-pex.{cell}.", dir=SCRATCH))
     try:
         tmp = work / f"{cell}_rc.spice"
-        (work / "pex.tcl").write_text(script(mag, tmp, work))
+        shutil.copyfile(mag, work / mag.name)
+        (work / "pex.tcl").write_text(script(cell, tmp.name))
         rc = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
         t0 = time.monotonic()
         run = subprocess.run([*FIXED_ADDRESSES, "magic", "-dnull", "-noconsole", "-rcfile", str(rc), "pex.tcl"],
-                             cwd=work, capture_output=True, text=True, timeout=300)
+                             cwd=work, env=fixed_environment(work), capture_output=True, text=True, timeout=300)
         seconds = time.monotonic() - t0
         if not tmp.exists():
             tail = "\n".join((run.stdout + run.stderr).splitlines()[-8:])
             raise RuntimeError(f"magic R+C extraction of {cell} wrote no netlist (rc={run.returncode}):\n{tail}")
         ports, _ = read_subckt(tmp, cell)
-        os.replace(tmp, out)
+        tmp_out = out.with_name(f".{out.name}.tmp")
+        shutil.copyfile(tmp, tmp_out)   # scratch may be another file system: copy beside, then rename
+        os.replace(tmp_out, out)
     finally:
         shutil.rmtree(work, ignore_errors=True)
     return Pex(cell=cell, spice=out, ports=ports, expected=expected, seconds=seconds)
