@@ -31,7 +31,7 @@ CHECKS :=
 check: $(CHECKS)
 
 # the committed views, regenerated from this checkout's cells
-views: lef liberty verilog datasheets
+views: symbols lef liberty verilog datasheets
 
 test: setup
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q

@@ -62,7 +62,8 @@ def _run(cmd: list[str], sch: Path) -> str:
         raise SchematicError(f"{sch}: xschem timed out after {TIMEOUT} s\n{_tail(out)}") from None
     log = proc.stdout + "\n" + proc.stderr
     if proc.returncode != 0:
-        raise SchematicError(f"{sch}: xschem exited with {proc.returncode}\n{_tail(log)}")
+        faults = "".join(f"; {f}" for f in _faults(log))   # e.g. the missing symbol that made it fail
+        raise SchematicError(f"{sch}: xschem exited with {proc.returncode}{faults}\n{_tail(log)}")
     return log
 
 

@@ -2,7 +2,7 @@
 
 ```
 make          # set-up and build: installs Lucar from pyproject.toml (pip), builds every cell of design/lucar_sc
-              # and regenerates its views (LEF, Liberty at tt and ss, Verilog, datasheets)
+              # and regenerates its views (xschem symbols, LEF, Liberty at tt and ss, Verilog, datasheets)
 make test     # runs the tests (pytest): core rules, and every cell through DRC, LVS and extracted simulation
 ```
 
@@ -82,7 +82,7 @@ An exception names the cell and the hook. The API:
 |---|---|
 | `design/<LIB>/` | xschem schematics and physical-intent files: the sources |
 | `tech/sky130A.toml` | the rule table: layers (Magic names, GDS numbers), rules by kit rule name, cut stacks, planes, row |
-| `lucar/schematic/` | xschem batch netlisting |
+| `lucar/schematic/` | xschem batch netlisting; the cells' xschem symbols (`design/<LIB>/<CELL>.sym`) |
 | `lucar/netlist/` | SPICE reader |
 | `lucar/primitives/` | Lucar's own nfet / pfet_hvt device cells, generated from the rule table |
 | `lucar/place/` | default placement |
@@ -153,7 +153,13 @@ make liberty      # characterize every cell at tt and ss with ngspice on its R+C
 make liberty-ff   # the ff corner (1.95 V, -40 C), into build/ only
 make verilog      # views/verilog/lucar_sc.v: behaviour and specify blocks
 make datasheets   # docs/datasheets/<CELL>.md with a KLayout picture of the cell
+make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of each schematic
 ```
+
+- Symbols sit beside their schematics, as xschem keeps them, so a macro schematic in `design/<MACRO_LIB>/` places a
+  leaf as `lucar_sc/<CELL>.sym` and xschem writes its instance line in the leaf's `.subckt` port order
+  (`tests/test_symbols.py`: committed equal regenerated, pin order per cell, a two-FA_1 case macro in
+  `tests/cases/macro/`, a pin swap and a missing symbol caught). `make symbols-check` is part of `make check`.
 
 - Liberty `views/lib/lucar_sc__tt_025C_1v80.lib` and `lucar_sc__ss_100C_1v60.lib`: NLDM tables (cell_rise/fall,
   rise/fall_transition) on a 7x7 grid of input slew and output load covering hd's own range, internal power,
@@ -162,6 +168,11 @@ make datasheets   # docs/datasheets/<CELL>.md with a KLayout picture of the cell
   `JOBS=2` on this machine.
 - The committed views are checked byte for byte against regenerated ones (`tests/test_liberty.py`); OpenSTA, Yosys,
   Icarus and OpenROAD read them in tests.
+- That needs a repeatable R+C netlist. Magic writes (and sums) coupling capacitors in pointer-hash order, so its
+  netlist follows the process's addresses, which move with address-space randomisation and with the size of the
+  environment. `lucar/checks/pex.py` runs Magic under `setarch -R`, with a fixed environment, on a copy of the cell
+  in a fixed-length `/tmp` folder; `test_extraction_does_not_follow_the_environment` shows one netlist over five
+  environment sizes, and several when the caller's environment is passed through.
 
 ## Packages
 
