@@ -20,6 +20,9 @@ def _common(p: argparse.ArgumentParser) -> None:
     p.add_argument("--check-connectivity", action="store_true", help="fail on opens as well as shorts")
     p.add_argument("--design", type=Path, default=Path("design"), help="design folder (default: design)")
     p.add_argument("--build", type=Path, default=Path("build"), help="output folder (default: build)")
+    p.add_argument("--leaf-lib", action="append", default=[], metavar="LIB",
+                   help="a library whose built cells (build/LIB/<CELL>.json) the cell instantiates; sch2mag also "
+                        "finds them from the schematic's symbols")
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -31,7 +34,7 @@ def main(argv: list[str] | None = None) -> int:
     _common(sp)
     a = ap.parse_args(argv)
     opts = Options(gbreak=a.gbreak, xspace=a.xspace, yspace=a.yspace, check_connectivity=a.check_connectivity,
-                   design_dir=a.design, build_dir=a.build)
+                   design_dir=a.design, build_dir=a.build, leaf_libs=a.leaf_lib)
     try:
         if a.command == "sch2mag":
             res = sch2mag(a.lib, a.cell, opts)

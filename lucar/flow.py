@@ -1,8 +1,9 @@
 """sch2mag / spi2mag: schematic -> netlist -> place -> route -> paint -> checks -> files."""
 from __future__ import annotations
 
+import re
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .checks.connectivity import ConnectivityReport, check_connectivity
@@ -34,6 +35,7 @@ class Options:
     design_dir: Path = Path("design")
     build_dir: Path = Path("build")
     tech: str = "sky130A"
+    leaf_libs: list[str] = field(default_factory=list)   # libraries whose built cells a macro instantiates
 
 
 @dataclass
@@ -61,7 +63,8 @@ def _pininfo(spice: Path, cell: str) -> dict[str, str]:
 def build_layout(spice: Path, lib: str, cell: str, opts: Options) -> Layout:
     tech = load_tech(opts.tech)
     sub = read_spice(spice).get(cell)
-    library = CellLibrary(tech, [opts.build_dir / lib])
+    library = CellLibrary(tech, [opts.build_dir / lib] + [opts.build_dir / leaf for leaf in opts.leaf_libs],
+                          row_height=tech.row["height"])
     insts = []
     for si in sub.instances:
         view = library.view(cell, si.cell, si.params, si.name)
@@ -152,7 +155,9 @@ def run_flow(layout: Layout, hooks_file: Path | None, opts: Options) -> Result:
         for r in rail_via_clashes(layout):
             raise LucarError(f"cell {layout.name}: met2 of net {r.net} at ({r.x1 / 1e4:.3f}, {r.y1 / 1e4:.3f}) to "
                              f"({r.x2 / 1e4:.3f}, {r.y2 / 1e4:.3f}) um lies where the power grid's rail vias land")
-    report = check_connectivity(layout.all_shapes(), layout.tech, cell=layout.name)
+    # a leaf cell's pin is one node whatever its shapes: they join inside the leaf
+    leaf_pins = [i.access(p) for i in layout.instances if not i.view.flatten for p in i.view.access]
+    report = check_connectivity(layout.all_shapes(), layout.tech, cell=layout.name, joined=leaf_pins)
     if report.shorts or (opts.check_connectivity and not report.ok):
         raise LucarError(report.format(layout.name))
     out = opts.build_dir / layout.lib
@@ -166,9 +171,20 @@ def spi2mag(spice: Path, lib: str, cell: str, opts: Options) -> Result:
     return run_flow(layout, opts.design_dir / lib / f"{cell}.py", opts)
 
 
+def leaf_libraries(sch: Path, design_dir: Path, lib: str) -> list[str]:
+    """The Lucar libraries whose cells the schematic places through their symbols (`C {<leaf lib>/<CELL>.sym}` with
+    a schematic at design/<leaf lib>/<CELL>.sch): a macro finds their built records in build/<leaf lib>."""
+    found = []
+    for leaf, cell in re.findall(r"^C \{([^/{}\s]+)/([^/{}\s]+)\.sym\}", sch.read_text(), re.M):
+        if leaf != lib and leaf not in found and (design_dir / leaf / f"{cell}.sch").is_file():
+            found.append(leaf)
+    return found
+
+
 def sch2mag(lib: str, cell: str, opts: Options) -> Result:
     sch = opts.design_dir / lib / f"{cell}.sch"
     if not sch.exists():
         raise LucarError(f"cell {cell}: schematic {sch} not found")
     spice = netlist_schematic(sch, opts.build_dir / lib / "netlist", lvs=True)
-    return spi2mag(spice, lib, cell, opts)
+    leaves = [leaf for leaf in leaf_libraries(sch, opts.design_dir, lib) if leaf not in opts.leaf_libs]
+    return spi2mag(spice, lib, cell, replace(opts, leaf_libs=[*opts.leaf_libs, *leaves]))

@@ -137,3 +137,14 @@ def test_met2_joins_met1_islands_through_via1_and_a_missing_via_opens(tech):
     assert check(tech, *shapes, *vias).ok
     rep = check(tech, *shapes, *vias[:2])
     assert [o.net for o in rep.opens] == ["A"] and len(rep.opens[0].islands) == 2
+
+
+def test_joined_groups_are_one_node_and_still_short(tech):
+    """A subcell's pin shapes join inside it: passed as one group they are one node, not an open; a shape of
+    another net touching one of them is still a short."""
+    pin = [Rect("locali", 0, 0, 1700, 1700, "A"), Rect("metal1", 5000, 0, 7000, 2300, "A")]
+    assert [o.net for o in check_connectivity(pin, tech).opens] == ["A"]
+    assert check_connectivity([], tech, joined=[pin]).ok
+    touching = [Rect("metal1", 7000, 0, 9000, 2300, "B")]
+    rep = check_connectivity(touching, tech, joined=[pin])
+    assert [(s.net_a, s.net_b) for s in rep.shorts] == [("A", "B")]

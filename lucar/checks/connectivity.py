@@ -147,16 +147,25 @@ def _sample(r: Rect) -> tuple[str, int, int]:
     return (r.layer, *r.centre)
 
 
-def check_connectivity(shapes: Iterable[Rect], tech, *, cell: str = "") -> ConnectivityReport:
-    """Find shorts (one component, several nets) and opens (one net, several components)."""
+def check_connectivity(shapes: Iterable[Rect], tech, *, cell: str = "",
+                       joined: Iterable[Iterable[Rect]] = ()) -> ConnectivityReport:
+    """Find shorts (one component, several nets) and opens (one net, several components).
+
+    `joined`: groups of shapes connected where this check cannot see, e.g. the pin shapes of one pin of a
+    subcell, joined inside it."""
     conductors = set(tech.routing_layers) | set(tech.contacts) | DEVICE_LAYERS
-    rects = sorted((r for r in shapes if r.layer in conductors), key=_order)
+    groups = [[r for r in g if r.layer in conductors] for g in joined]
+    rects = sorted([r for r in shapes if r.layer in conductors] + [r for g in groups for r in g], key=_order)
     if not rects:
         return ConnectivityReport(cell=cell)
     edges = _edges(rects, tech)
     dsu = _DSU(len(rects))
     for i, j in edges:
         dsu.union(i, j)
+    where = {r: i for i, r in enumerate(rects)}    # equal shapes join anyway, so any one index serves
+    for g in groups:
+        for a, b in zip(g, g[1:]):
+            dsu.union(where[a], where[b])
 
     comps: dict[int, list[int]] = defaultdict(list)
     for i in range(len(rects)):

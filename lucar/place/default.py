@@ -2,7 +2,9 @@
 
 The group of an instance is the non-numeric prefix of its name after the SPICE element letter
 ("XMA10" -> "MA", "xa3" -> "a", "x7" -> ""). Instances are ordered by group, then by name in
-natural order. Same-group instances stack upward with no gap. A new group starts right of the
+natural order. Same-group instances stack upward with no gap; a row cell (a built leaf cell a whole number of
+rows high) that lands on an odd number of row cells of its stack is mirrored about x (Magic's FS), so that VPWR
+meets VPWR and VGND meets VGND. A new group starts right of the
 rightmost edge placed so far in the row, plus the x spacing of that gap. After the groups named
 by the group breaks (0-based group indices), a new row starts at x = 0, above the top of
 everything placed so far plus the y spacing.
@@ -62,8 +64,11 @@ def default_place(layout) -> None:
     layout.place_row_y = [0]      # the y where each placement row starts (a double-height row cell reads it)
     for g, members in enumerate(groups):
         y = y_row
+        rows = 0
         for i in members:
-            i.x, i.y, i.orient = x, y, "N"
+            # a row cell stacked on an odd number of rows is mirrored about x, so that rails of one kind meet
+            i.x, i.y, i.orient = x, y, "FS" if rows % 2 else "N"
+            rows += int(i.view.params.get("rows", 0))
             y += i.height
             row_right = max(row_right, i.x + i.width)
             row_top = max(row_top, y)

@@ -37,9 +37,10 @@ def um_to_angstrom(text: str, grid: int, what: str) -> int:
 class CellLibrary:
     """Primitive generators plus the records of cells already built (for macros)."""
 
-    def __init__(self, tech, record_dirs: list[Path] = ()):
+    def __init__(self, tech, record_dirs: list[Path] = (), row_height: int | None = None):
         self.tech = tech
         self.record_dirs = [Path(d) for d in record_dirs]
+        self.row_height = row_height
         self._cache: dict[MosSpec, CellView] = {}
 
     def mosfet(self, spec: MosSpec) -> CellView:
@@ -86,6 +87,9 @@ class CellLibrary:
         for p in rec["ports"]:
             layer, a, b, c, d, _ = p["rect"]
             access.setdefault(p["name"], []).append(Rect(layer, a - x1, b - y1, c - x1, d - y1, p["name"]))
-        return CellView(name=rec["cell"], width=x2 - x1, height=y2 - y1, pins=pins,
+        h = y2 - y1
+        rows = h // self.row_height if self.row_height and h % self.row_height == 0 else 0
+        return CellView(name=rec["cell"], width=x2 - x1, height=h, pins=pins,
                         shapes=tuple(s for a in access.values() for s in a),
-                        access={k: tuple(v) for k, v in access.items()}, flatten=False)
+                        access={k: tuple(v) for k, v in access.items()}, flatten=False,
+                        params={"rows": str(rows)} if rows else {})

@@ -25,6 +25,11 @@ lucar spi2mag <SPICE> <LIB> <CELL> [same options]
 - schematic `design/<LIB>/<CELL>.sch`, optional physical intent `design/<LIB>/<CELL>.py`
 - outputs `build/<LIB>/<CELL>.mag` and `build/<LIB>/<CELL>.json` (`build/` is not in git); the xschem LVS
   netlist goes to `build/<LIB>/netlist/<CELL>.spice`
+- a macro is a schematic in its own library (`design/<MACRO_LIB>/`) that places leaf cells through their symbols
+  (`lucar_sc/FA_1.sym`); sch2mag finds the leaf libraries from those symbols (spi2mag: `--leaf-lib LIB`) and reads
+  each leaf's built record from `build/<LIB>/<CELL>.json`. The leaves are placed by the rules below like devices and
+  written as `use` lines; the connectivity check takes each leaf pin as one node. Nothing routes between leaves
+  yet, so a macro's inter-tile nets are reported open (`tests/test_macro_place.py`).
 - spacings are in angstrom: 10000 = 1 um. All geometry is integer angstrom on the 50 A (5 nm) grid.
 - a short always stops the cell and writes nothing; an open is reported, and fails the run with
   `--check-connectivity`.
@@ -37,6 +42,8 @@ lucar spi2mag <SPICE> <LIB> <CELL> [same options]
    order (`XMA2` before `XMA10`).
 3. The first instance of a group sits at the group's origin; each next instance of the same group is stacked
    directly on top of the previous one (no gap).
+   A leaf cell placed in a macro is an instance like a device; a row cell (a whole number of rows high) stacked on
+   an odd number of rows is mirrored about x (Magic `FS`), so the rails of one kind meet.
 4. The next group starts at x = the rightmost edge of everything placed so far in the row, plus the x spacing
    of that gap, at the row's y.
 5. `--gbreak N` (0-based, repeatable) ends the row after group N: the next group starts a new row at x = 0 and
