@@ -252,13 +252,13 @@ def write_lyt(out: Path, lefs: list[Path]) -> Path:
     return out
 
 
-def merge_gds(def_file: Path, gds_files: list[Path], lyt: Path, out: Path) -> int:
+def merge_gds(def_file: Path, gds_files: list[Path], lyt: Path, out: Path, top: str = TOP) -> int:
     """ORFS's def2stream merge, called (not copied): DEF routing + cell GDS by name; returns its error count."""
     import klayout.db as kdb
     sys.path.insert(0, str(Path(os.environ["FLOW_HOME"]) / "util"))
     from def2stream import merge_gds as orfs_merge
     with open(out.with_suffix(".merge.log"), "w") as log, contextlib.redirect_stdout(log):
-        return orfs_merge(kdb, str(lyt), "", str(def_file), TOP, " ".join(str(g) for g in gds_files), "", str(out))
+        return orfs_merge(kdb, str(lyt), "", str(def_file), top, " ".join(str(g) for g in gds_files), "", str(out))
 
 
 # ---------------------------------------------------------------- LVS

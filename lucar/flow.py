@@ -46,6 +46,16 @@ class Result:
     report: ConnectivityReport
 
 
+def _bus_members(name: str) -> list[str]:
+    """xschem's bus port `A[3:0]` -> A[3], A[2], A[1], A[0]; any other name is itself."""
+    m = re.fullmatch(r"(.+)\[(\d+):(\d+)\]", name)
+    if not m:
+        return [name]
+    base, hi, lo = m.group(1), int(m.group(2)), int(m.group(3))
+    step = -1 if hi >= lo else 1
+    return [f"{base}[{k}]" for k in range(hi, lo + step, step)]
+
+
 def _pininfo(spice: Path, cell: str) -> dict[str, str]:
     """xschem's `*.PININFO A:I Y:O` comment under the subckt line gives port directions."""
     out, inside = {}, False
@@ -55,8 +65,9 @@ def _pininfo(spice: Path, cell: str) -> dict[str, str]:
             inside = line.split()[1] == cell
         elif inside and low.startswith("*.pininfo"):
             for item in line.split()[1:]:
-                name, _, d = item.partition(":")
-                out[name] = DIRECTION.get(d.upper(), "inout")
+                name, _, d = item.rpartition(":")
+                for member in _bus_members(name):
+                    out[member] = DIRECTION.get(d.upper(), "inout")
     return out
 
 

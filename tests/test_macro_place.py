@@ -70,6 +70,9 @@ def test_groups_of_leaf_cells_abut_in_a_row(tmp_path, leaf_records):
     # nothing routes the carry between the tiles yet: the connectivity check reports it open
     assert "open: net C1 in 2 pieces" in r.report.format("RCA2ROW")
     assert {o.net for o in r.report.opens} == {"C1"}   # rails abut across the tap and both tiles
+    # xschem's bus ports (A[1:0]:I) give each member its direction
+    assert {p: r.layout.pininfo[p] for p in ("A[1]", "A[0]", "CI", "S[0]", "CO")} == {
+        "A[1]": "input", "A[0]": "input", "CI": "input", "S[0]": "output", "CO": "output"}
 
 
 @needs["xschem"]

@@ -1,6 +1,8 @@
 """Magic .mag writer (magscale 1 2: one unit is 50 A)."""
 from __future__ import annotations
 
+import re
+
 from ..errors import GeometryError
 from ..paint.planes import paint_tiles
 
@@ -18,6 +20,11 @@ def _rect(r, tech, cell) -> str:
     return "rect {} {} {} {}".format(*v)
 
 
+def use_id(name: str) -> str:
+    """Magic reads `name[3]` in a use id as an array index: an xschem bus instance xfa[3] is used as xfa_3."""
+    return re.sub(r"\[(\d+)\]", r"_\1", name)
+
+
 def mag_text(layout, *, properties: dict[str, str] | None = None) -> str:
     """The .mag text of a layout: flattened primitives and routes as tiles, other cells as `use`."""
     tech, cell = layout.tech, layout.name
@@ -28,12 +35,16 @@ def mag_text(layout, *, properties: dict[str, str] | None = None) -> str:
     for layer, tiles in paint_tiles(shapes, tech).items():
         lines.append(f"<< {tech.layers[layer].magic} >>")
         lines.extend(_rect(t, tech, cell) for t in tiles)
+    ids: dict[str, str] = {}
     for inst in layout.instances:
         if inst.view.flatten:
             continue
+        uid = use_id(inst.name)
+        if ids.setdefault(uid, inst.name) != inst.name:
+            raise GeometryError(f"cell {cell}: instances {ids[uid]} and {inst.name} would both be used as {uid}")
         a, b, c, d, e, f = inst.transform.magic_matrix()
         w, h = inst.view.width, inst.view.height
-        lines += [f"use {inst.view.name} {inst.name}",
+        lines += [f"use {inst.view.name} {uid}",
                   f"transform {a} {b} {_mag(c, tech, cell, inst.name)} {d} {e} {_mag(f, tech, cell, inst.name)}",
                   f"box 0 0 {_mag(w, tech, cell, inst.name)} {_mag(h, tech, cell, inst.name)}"]
     if layout.port_shapes:

@@ -1,0 +1,78 @@
+"""The 16-bit ripple-carry adder macro (design/lucar_mac/RCA16.sch): FA_1 tiles placed by Lucar's group rules,
+routed by OpenROAD on that placement, and checked on the merged GDS by both DRC decks and by netgen LVS against
+the xschem netlist. A copy of the routed macro with one carry-chain tile missing must fail LVS."""
+from __future__ import annotations
+
+import re
+import subprocess
+
+import pytest
+
+from conftest import ROOT, needs
+from lucar import macro
+
+LIB, CELL = "lucar_mac", "RCA16"
+BUILD = ROOT / "build"
+ROW_H, FA_W, TAP_W = 23800, 110400, 9200
+
+pytestmark = [pytest.mark.tools, *(needs[t] for t in ("xschem", "openroad", "magic", "netgen", "klayout"))]
+
+
+@pytest.fixture(scope="module")
+def routed(tmp_path_factory):
+    subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
+    out = tmp_path_factory.mktemp("macro") / CELL
+    rec = macro.run(LIB, CELL, design=ROOT / "design", build=BUILD, threads=2, out=out)
+    return rec, out
+
+
+def test_rca16_routes_and_passes_drc_and_lvs(routed):
+    rec, _ = routed
+    d = rec["details"]
+    assert rec["ok"], rec["summary"]
+    assert d["route"]["drc"] == 0 and d["merge_errors"] == 0
+    assert d["drc"] == {"magic": 0, "klayout": 0}
+    assert d["lvs"]["final"] == "Circuits match uniquely."
+    # the core is Lucar's placement: 16 FA_1 rows beside a column of taps
+    assert d["core_um"] == [(FA_W + TAP_W) / 1e4, 16 * ROW_H / 1e4]
+
+
+def test_rca16_placement_follows_the_group_rules(routed):
+    _, out = routed
+    place = (out / "place.tcl").read_text()
+    # bit k in row k, mirrored on odd rows; the taps' group ("tap[") sorts after "fa[" so it is the right column
+    for k in (0, 1, 15):
+        orient = "MX" if k % 2 else "R0"
+        assert re.search(rf"-name xfa_{k} -location \[list \[expr {{\$ox \+ 0\.0000}}\] "
+                         rf"\[expr {{\$oy \+ {k * ROW_H / 1e4:.4f}}}\]\] -orientation {orient} ", place)
+        assert f"-name xtap_{k} -location [list [expr {{$ox + {FA_W / 1e4:.4f}}}]" in place
+
+
+def test_a_missing_carry_tile_fails_lvs(routed, tmp_path):
+    rec, out = routed
+    d = rec["details"]
+    text = (out / f"{CELL}.def").read_text()
+    tile = re.compile(r"^\s*- xfa_7 FA_1 .*?;\n", re.M | re.S)
+    assert len(tile.findall(text)) == 1
+    n = int(re.search(r"^COMPONENTS (\d+) ;", text, re.M).group(1))
+    damaged = tmp_path / f"{CELL}.def"
+    damaged.write_text(re.sub(r"^COMPONENTS \d+ ;", f"COMPONENTS {n - 1} ;", tile.sub("", text), flags=re.M))
+    leaf_build = BUILD / "lucar_sc"
+    schematic = BUILD / LIB / "netlist" / f"{CELL}.spice"
+    bad = macro.check_routed(CELL, damaged, d["cells"], leaf_build, schematic, tmp_path, drc=False)
+    assert bad["merge_errors"] == 0 and not bad["lvs"]["ok"], bad["lvs"]
+    # the good copy passes the same check in the same run
+    good = tmp_path / "good"
+    good.mkdir()
+    assert macro.check_routed(CELL, out / f"{CELL}.def", d["cells"], leaf_build, schematic, good,
+                              drc=False)["lvs"]["ok"]
+
+
+def test_verilog_of_the_placed_macro_has_buses_and_no_power():
+    from lucar.flow import Options, sch2mag
+    subprocess.run(["make", "-s", "cells"], cwd=ROOT, check=True, capture_output=True)
+    v = macro.verilog(sch2mag(LIB, CELL, Options(design_dir=ROOT / "design", build_dir=BUILD)).layout)
+    assert v.startswith("module RCA16 (A, B, CI, S, CO);")
+    assert "  input [15:0] A;" in v and "  output [15:0] S;" in v and "  wire [15:1] c;" in v
+    assert "  FA_1 xfa_0 (.A(A[0]), .B(B[0]), .CIN(CI), .SUM(S[0]), .COUT(c[1]));" in v
+    assert "  TAP xtap_3 ();" in v and "VPWR" not in v

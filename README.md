@@ -99,6 +99,7 @@ An exception names the cell and the hook. The API:
 | `lucar/checks/` | route-short and connectivity check |
 | `lucar/writers/` | `.mag`, JSON record (reader too), atomic file writes |
 | `lucar/flow.py`, `lucar/cli.py` | the sch2mag / spi2mag pipeline and command line |
+| `lucar/macro.py`, `blocks/macro.tcl` | a macro: Lucar's placement routed by OpenROAD, merged GDS, DRC, LVS |
 | `tests/cases/` | test inputs written by the project (xschem schematics, SPICE) |
 | `docs/reference/` | the request and the reference documents, copied by command |
 
@@ -180,6 +181,25 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   environment. `lucar/checks/pex.py` runs Magic under `setarch -R`, with a fixed environment, on a copy of the cell
   in a fixed-length `/tmp` folder; `test_extraction_does_not_follow_the_environment` shows one netlist over five
   environment sizes, and several when the caller's environment is passed through.
+
+## Macros (`design/lucar_mac/`, `make macros`)
+
+A macro is another schematic: `design/lucar_mac/RCA16.sch` places `lucar_sc/FA_1.sym` as the bus instance
+`xfa[15:0]` (carry `c[15:1],CI` in, `CO,c[15:1]` out) and `lucar_sc/TAP.sym` as `xtap[15:0]`. `python3 -m
+lucar.macro lucar_mac RCA16` (or `make macros`):
+
+1. `sch2mag` places the leaves by the group rules: group `fa[` stacks bit 0 to 15 upward, every other row mirrored;
+   group `tap[` is the next column. The core is that placement box, 11.96 x 38.08 um.
+2. OpenROAD (`blocks/macro.tcl`) reads the leaves' LEF and the macro's Verilog (`lucar/macro.py` writes it from the
+   placed instances), fixes every instance where Lucar put it, places pins, builds the platform's power grid and
+   routes (`platform/lucar_sc`).
+3. The routed DEF is merged with the leaves' GDS, Magic drc(full) and the KLayout deck run on it, and netgen compares
+   Magic's extraction with the xschem netlist of the macro (its leaves expanded from their own schematics).
+
+Measured (8 cores, 6 threads): 32 instances, route 0 violations in 19 s, Magic 0, KLayout 0, "Circuits match
+uniquely", 27 s in all. `tests/test_macro.py` runs it and shows a copy with the carry tile `xfa[7]` removed from
+the routed DEF failing LVS while the good copy passes. Instance names with a bus index become `xfa_7` in Magic,
+DEF and Verilog (Magic reads `[7]` as an array index).
 
 ## Packages
 
