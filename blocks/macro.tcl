@@ -28,6 +28,12 @@ set oy $my
 source $::env(MACRO_PLACE)
 check_placement -verbose
 place_pins -hor_layers $::env(IO_HOR_LAYER) -ver_layers $::env(IO_VER_LAYER)
+# a core narrower than the platform's strap pitch gets one narrower VPWR/VGND strap pair, half its width apart
+if {$cw < $::env(PDN_M4_PITCH)} {
+  set ::env(PDN_M4_WIDTH) 0.8
+  set ::env(PDN_M4_OFFSET) 0.46
+  set ::env(PDN_M4_PITCH) [expr {0.92 * floor(2 * ($cw - 0.46 - 0.8) / 0.92)}]
+}
 source $::env(PLATFORM_DIR)/pdn.tcl
 pdngen
 

@@ -1,6 +1,7 @@
-"""The 16-bit ripple-carry adder macro (design/lucar_mac/RCA16.sch): FA_1 tiles placed by Lucar's group rules,
-routed by OpenROAD on that placement, and checked on the merged GDS by both DRC decks and by netgen LVS against
-the xschem netlist. A copy of the routed macro with one carry-chain tile missing must fail LVS."""
+"""The macros of design/lucar_mac (16-bit ripple-carry adder RCA16 of FA_1, incrementer INC16 of HA_1, priority
+arbiter ARB16 of GRANT_1): tiles placed by Lucar's group rules, routed by OpenROAD on that placement, and checked
+on the merged GDS by both DRC decks and by netgen LVS against the xschem netlist. A copy of the routed adder with
+one carry-chain tile missing must fail LVS."""
 from __future__ import annotations
 
 import re
@@ -14,27 +15,35 @@ from lucar import macro
 LIB, CELL = "lucar_mac", "RCA16"
 BUILD = ROOT / "build"
 ROW_H, FA_W, TAP_W = 23800, 110400, 9200
+# tile width in sites of 4600 A: FA_1 24, HA_1 10, GRANT_1 7
+MACROS = {"RCA16": 110400, "INC16": 46000, "ARB16": 32200}
 
 pytestmark = [pytest.mark.tools, *(needs[t] for t in ("xschem", "openroad", "magic", "netgen", "klayout"))]
 
 
 @pytest.fixture(scope="module")
-def routed(tmp_path_factory):
+def runs(tmp_path_factory):
     subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
-    out = tmp_path_factory.mktemp("macro") / CELL
-    rec = macro.run(LIB, CELL, design=ROOT / "design", build=BUILD, threads=2, out=out)
-    return rec, out
+    base = tmp_path_factory.mktemp("macro")
+    return {m: (macro.run(LIB, m, design=ROOT / "design", build=BUILD, threads=2, out=base / m), base / m)
+            for m in MACROS}
 
 
-def test_rca16_routes_and_passes_drc_and_lvs(routed):
-    rec, _ = routed
+@pytest.fixture(scope="module")
+def routed(runs):
+    return runs[CELL]
+
+
+@pytest.mark.parametrize("cell", MACROS)
+def test_macro_routes_and_passes_drc_and_lvs(runs, cell):
+    rec, _ = runs[cell]
     d = rec["details"]
     assert rec["ok"], rec["summary"]
     assert d["route"]["drc"] == 0 and d["merge_errors"] == 0
     assert d["drc"] == {"magic": 0, "klayout": 0}
     assert d["lvs"]["final"] == "Circuits match uniquely."
-    # the core is Lucar's placement: 16 FA_1 rows beside a column of taps
-    assert d["core_um"] == [(FA_W + TAP_W) / 1e4, 16 * ROW_H / 1e4]
+    # the core is Lucar's placement: 16 tile rows beside a column of taps
+    assert d["core_um"] == [(MACROS[cell] + TAP_W) / 1e4, 16 * ROW_H / 1e4]
 
 
 def test_rca16_placement_follows_the_group_rules(routed):

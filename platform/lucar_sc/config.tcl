@@ -24,3 +24,7 @@ platform_default CELL_PAD_SITES 1
 platform_default CORE_MARGIN_ROWS 2
 platform_default CORE_MARGIN_SITES 10
 platform_default FOLLOWPIN_WIDTH 0.34
+# met4 straps of the power grid (a narrow macro sets its own, blocks/macro.tcl)
+platform_default PDN_M4_WIDTH 1.6
+platform_default PDN_M4_PITCH 13.8
+platform_default PDN_M4_OFFSET 3.45

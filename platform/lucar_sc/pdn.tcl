@@ -7,5 +7,6 @@ global_connect
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name grid -voltage_domains CORE -pins {met4}
 add_pdn_stripe -grid grid -layer met1 -width $::env(FOLLOWPIN_WIDTH) -followpins
-add_pdn_stripe -grid grid -layer met4 -width 1.6 -pitch 13.8 -offset 3.45
+add_pdn_stripe -grid grid -layer met4 -width $::env(PDN_M4_WIDTH) -pitch $::env(PDN_M4_PITCH) \
+  -offset $::env(PDN_M4_OFFSET)
 add_pdn_connect -grid grid -layers {met1 met4}

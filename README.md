@@ -196,8 +196,16 @@ lucar.macro lucar_mac RCA16` (or `make macros`):
 3. The routed DEF is merged with the leaves' GDS, Magic drc(full) and the KLayout deck run on it, and netgen compares
    Magic's extraction with the xschem netlist of the macro (its leaves expanded from their own schematics).
 
-Measured (8 cores, 6 threads): 32 instances, route 0 violations in 19 s, Magic 0, KLayout 0, "Circuits match
-uniquely", 27 s in all. `tests/test_macro.py` runs it and shows a copy with the carry tile `xfa[7]` removed from
+`INC16.sch` (S = A + CI, a column of HA_1) and `ARB16.sch` (a priority chain of GRANT_1: REQ[0] first, HGI from a
+higher group, ANY for the next) are built the same way. A core narrower than the platform's 13.8 um met4 strap
+pitch gets one narrower VPWR/VGND strap pair (`blocks/macro.tcl`).
+
+| macro | tiles | core (um) | core area (um2) | route violations | Magic | KLayout | LVS | run (6 threads) |
+|---|---|---|---|---|---|---|---|---|
+| RCA16 | 16 FA_1 + 16 TAP | 11.96 x 38.08 | 455.4 | 0 | 0 | 0 | match | 26 s |
+| INC16 | 16 HA_1 + 16 TAP | 5.52 x 38.08 | 210.2 | 0 | 0 | 0 | match | 9 s |
+| ARB16 | 16 GRANT_1 + 16 TAP | 4.14 x 38.08 | 157.7 | 0 | 0 | 0 | match | 7 s |
+ `tests/test_macro.py` runs it and shows a copy with the carry tile `xfa[7]` removed from
 the routed DEF failing LVS while the good copy passes. Instance names with a bus index become `xfa_7` in Magic,
 DEF and Verilog (Magic reads `[7]` as an array index).
 
