@@ -11,3 +11,8 @@ $(MACRO_RUNS): macro-%: block-inputs
 	@PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.macro $(MACRO_LIB) $* --build $(BUILD) --jobs $(JOBS)
 
 macros: $(MACRO_RUNS)
+
+# reports/macros.md: area against Yosys on sky130_fd_sc_hd, and the equivalence proofs
+macro-report: macros
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.macro_report $(MACRO_LIB) --build $(BUILD)
+.PHONY: macro-report

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 needs = {t: pytest.mark.skipif(shutil.which(t) is None, reason=f"{t} not installed")
-         for t in ("xschem", "magic", "netgen", "klayout", "ngspice", "openroad")}
+         for t in ("xschem", "magic", "netgen", "klayout", "ngspice", "openroad", "yosys")}
 
 
 @pytest.fixture(scope="session")

@@ -85,3 +85,28 @@ def test_verilog_of_the_placed_macro_has_buses_and_no_power():
     assert "  input [15:0] A;" in v and "  output [15:0] S;" in v and "  wire [15:1] c;" in v
     assert "  FA_1 xfa_0 (.A(A[0]), .B(B[0]), .CIN(CI), .SUM(S[0]), .COUT(c[1]));" in v
     assert "  TAP xtap_3 ();" in v and "VPWR" not in v
+
+
+@needs["yosys"]
+@pytest.mark.parametrize("cell", MACROS)
+def test_macro_schematic_is_its_reference_function(cell):
+    """Yosys proves the placed leaf instances equal design/lucar_mac/<CELL>_ref.v; a copy with one connection moved
+    (a bit's first input wired to its neighbour's net) fails the proof."""
+    from lucar.checks.equiv import check_equivalence
+    from lucar.flow import Options, sch2mag
+    subprocess.run(["make", "-s", "cells"], cwd=ROOT, check=True, capture_output=True)
+    v = macro.verilog(sch2mag(LIB, cell, Options(design_dir=ROOT / "design", build_dir=BUILD)).layout)
+    ref, models = ROOT / "design" / LIB / f"{cell}_ref.v", ROOT / "views" / "verilog" / "lucar_sc.v"
+    assert check_equivalence(cell, v, ref, models).proved
+    bad = re.sub(r"\[3\]\)", "[4])", v, count=1)
+    assert bad != v
+    assert not check_equivalence(cell, bad, ref, models).proved
+
+
+@needs["yosys"]
+def test_hd_synthesis_of_the_reference_uses_hd_cells_only():
+    from lucar.macro_report import hd_synthesis
+    hd = hd_synthesis(ROOT / "design" / LIB / "ARB16_ref.v", "ARB16")
+    assert hd["cells"] == sum(hd["by_cell"].values()) > 16
+    assert all(c.startswith("sky130_fd_sc_hd__") and "lpflow" not in c for c in hd["by_cell"])
+    assert 100 < hd["area_um2"] < 400

@@ -205,6 +205,13 @@ pitch gets one narrower VPWR/VGND strap pair (`blocks/macro.tcl`).
 | RCA16 | 16 FA_1 + 16 TAP | 11.96 x 38.08 | 455.4 | 0 | 0 | 0 | match | 26 s |
 | INC16 | 16 HA_1 + 16 TAP | 5.52 x 38.08 | 210.2 | 0 | 0 | 0 | match | 9 s |
 | ARB16 | 16 GRANT_1 + 16 TAP | 4.14 x 38.08 | 157.7 | 0 | 0 | 0 | match | 7 s |
+
+Each macro has a reference Verilog beside it (`<CELL>_ref.v`): Yosys proves by SAT that the schematic's leaf
+instances (over the leaves' Verilog models) implement it (`lucar/checks/equiv.py`; a moved connection fails), and
+`make macro-report` synthesizes the same Verilog onto sky130_fd_sc_hd with Yosys (ORFS's don't-use cells left out)
+and writes `reports/macros.md`: the Lucar core is 0.91 (ARB16), 0.92 (INC16) and 0.96 (RCA16) of hd's summed cell
+area, taps included, before hd pays for taps and placement utilisation. Carry delay on the extracted macros is
+not measured yet.
  `tests/test_macro.py` runs it and shows a copy with the carry tile `xfa[7]` removed from
 the routed DEF failing LVS while the good copy passes. Instance names with a bus index become `xfa_7` in Magic,
 DEF and Verilog (Magic reads `[7]` as an array index).
