@@ -30,7 +30,8 @@ def load_cells(path: Path) -> dict[str, RowCell]:
     """design/<LIB>/cells.toml plus any design/<LIB>/<CELL>.toml beside it: one table per row cell
     (kind, optional sites, function of each output, nearest hd cell, a line of description)."""
     path = Path(path)
-    files = ([path] if path.exists() else []) + sorted(p for p in path.parent.glob("*.toml") if p != path)
+    files = ([path] if path.exists() else []) + sorted(p for p in path.parent.glob("*.toml")
+                                                       if p != path and p.with_suffix(".sch").exists())
     out = {}
     for f in files:
         try:

@@ -14,5 +14,5 @@ macros: $(MACRO_RUNS)
 
 # reports/macros.md: area against Yosys on sky130_fd_sc_hd, and the equivalence proofs
 macro-report: macros
-	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.macro_report $(MACRO_LIB) --build $(BUILD)
+	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.macro_report $(MACRO_LIB) --build $(BUILD) --jobs $(JOBS)
 .PHONY: macro-report

@@ -105,8 +105,8 @@ def test_macro_schematic_is_its_reference_function(cell):
 
 @needs["yosys"]
 def test_hd_synthesis_of_the_reference_uses_hd_cells_only():
-    from lucar.macro_report import hd_synthesis
-    hd = hd_synthesis(ROOT / "design" / LIB / "ARB16_ref.v", "ARB16")
+    from lucar.hd_reference import synthesize
+    hd = synthesize(ROOT / "design" / LIB / "ARB16_ref.v", "ARB16")
     assert hd["cells"] == sum(hd["by_cell"].values()) > 16
     assert all(c.startswith("sky130_fd_sc_hd__") and "lpflow" not in c for c in hd["by_cell"])
     assert 100 < hd["area_um2"] < 400

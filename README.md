@@ -100,6 +100,7 @@ An exception names the cell and the hook. The API:
 | `lucar/writers/` | `.mag`, JSON record (reader too), atomic file writes |
 | `lucar/flow.py`, `lucar/cli.py` | the sch2mag / spi2mag pipeline and command line |
 | `lucar/macro.py`, `blocks/macro.tcl` | a macro: Lucar's placement routed by OpenROAD, merged GDS, DRC, LVS |
+| `lucar/hd_reference.py`, `lucar/macro_delay.py`, `lucar/macro_report.py` | the hd comparison: synthesis, carry-delay benches, `reports/macros.md` |
 | `tests/cases/` | test inputs written by the project (xschem schematics, SPICE) |
 | `docs/reference/` | the request and the reference documents, copied by command |
 
@@ -210,8 +211,14 @@ Each macro has a reference Verilog beside it (`<CELL>_ref.v`): Yosys proves by S
 instances (over the leaves' Verilog models) implement it (`lucar/checks/equiv.py`; a moved connection fails), and
 `make macro-report` synthesizes the same Verilog onto sky130_fd_sc_hd with Yosys (ORFS's don't-use cells left out)
 and writes `reports/macros.md`: the Lucar core is 0.91 (ARB16), 0.92 (INC16) and 0.96 (RCA16) of hd's summed cell
-area, taps included, before hd pays for taps and placement utilisation. Carry delay on the extracted macros is
-not measured yet.
+area, taps included, before hd pays for taps and placement utilisation.
+
+The report also times each macro's carry path (`design/lucar_mac/macros.toml`: the input stepped, the other inputs
+held so the step runs the whole chain) with ngspice at tt and ss (`lucar/macro_delay.py`): the Lucar macro on
+Magic's R+C extraction of its routed GDS, hd's synthesis on the kit's cell netlists without wires (a lower bound,
+and Yosys builds trees where the schematics draw ripple chains). Measured, slower edge, tt / ss: RCA16 7.04 / 11.98
+ns against hd 2.55 / 4.21; INC16 6.82 / 10.72 against 1.34 / 2.16; ARB16 4.26 / 6.62 against 1.47 / 2.46. The
+whole report takes 3 min on 6 cores (an R+C bench of RCA16 about 2.5 min each); the tests run the hd bench only.
  `tests/test_macro.py` runs it and shows a copy with the carry tile `xfa[7]` removed from
 the routed DEF failing LVS while the good copy passes. Instance names with a bus index become `xfa_7` in Magic,
 DEF and Verilog (Magic reads `[7]` as an array index).
