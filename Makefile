@@ -11,7 +11,7 @@ STAMP := $(BUILD)/.installed
 LUCAR := PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.cli
 
 .PHONY: all setup cells views check test clean
-all: cells views
+all: cells views macro-report
 
 setup: $(STAMP)
 $(STAMP): pyproject.toml

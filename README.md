@@ -1,8 +1,9 @@
 # Lucar
 
 ```
-make          # set-up and build: installs Lucar from pyproject.toml (pip), builds every cell of design/lucar_sc
-              # and regenerates its views (xschem symbols, LEF, Liberty at tt and ss, Verilog, datasheets)
+make          # set-up and build: installs Lucar from pyproject.toml (pip), builds every cell of design/lucar_sc,
+              # regenerates its views (xschem symbols, LEF, Liberty at tt and ss, Verilog, datasheets), routes and
+              # checks the macros of design/lucar_mac and writes reports/macros.md (area and carry delay vs hd)
 make test     # runs the tests (pytest): core rules, and every cell through DRC, LVS and extracted simulation
 ```
 
