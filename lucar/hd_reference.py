@@ -1,8 +1,10 @@
-"""The comparison point of a macro: Yosys's synthesis of the macro's reference Verilog onto sky130_fd_sc_hd at tt
-(ORFS's sky130hd don't-use cells left out), its summed cell area, and its gate netlist as a SPICE subckt over the
-kit's transistor netlists of the hd cells (for the carry-delay bench)."""
+"""The comparison points of a macro, from its reference Verilog on sky130_fd_sc_hd: Yosys's area-mapped synthesis
+at tt (ORFS's sky130hd don't-use cells left out), its summed cell area and its gate netlist as a SPICE subckt over
+the kit's transistor netlists of the hd cells; and OpenROAD-flow-scripts' whole flow (its own synthesis, placement
+and routing), its areas and its final GDS."""
 from __future__ import annotations
 
+import json
 import os
 import re
 import subprocess
@@ -84,3 +86,77 @@ def to_spice(verilog: str, cell: str) -> str:
         lines.append(f"X{inst.strip(chr(92)).strip('_') or inst} {' '.join(nets)} {master}")
     lines.append(".ends")
     return "\n".join(lines) + "\n"
+
+
+ORFS_CONFIG = """\
+export DESIGN_NAME = {cell}
+export DESIGN_NICKNAME = {cell}
+export PLATFORM = sky130hd
+export VERILOG_FILES = {ref}
+export SDC_FILE = {sdc}
+export PLACE_DENSITY = {density}
+"""
+# combinational: a virtual clock only gives the timing-driven steps their constraint
+ORFS_SDC = """\
+create_clock -name vclk -period {period}
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+"""
+ORFS_UTILIZATION = 50
+ORFS_DENSITY = 0.6
+ORFS_PERIOD_NS = 10
+# the platform's met4 and met5 straps (offset 13.6 um, two at a 15.2 um pitch) need a core of about 29 x 29 um:
+# a smaller design gets that square core, at a lower utilisation, and the report says which
+ORFS_MIN_CORE_UM = 32.0
+ORFS_MARGIN_UM = 5.0
+
+
+def floorplan(synth_um2: float) -> tuple[str, float]:
+    """ORFS floorplan variables for a square core at ORFS_UTILIZATION, or the platform's smallest, and the
+    utilisation that gives."""
+    side = max((synth_um2 * 100 / ORFS_UTILIZATION) ** 0.5, ORFS_MIN_CORE_UM)
+    m = ORFS_MARGIN_UM
+    text = (f"export CORE_AREA = {m:.2f} {m:.2f} {m + side:.2f} {m + side:.2f}\n"
+            f"export DIE_AREA = 0 0 {2 * m + side:.2f} {2 * m + side:.2f}\n")
+    return text, 100 * synth_um2 / side ** 2
+
+
+def orfs(ref: Path, cell: str, work: Path) -> dict:
+    """OpenROAD-flow-scripts on sky130hd for the reference Verilog: its own Yosys synthesis, then a square core
+    from the synthesized area (floorplan), taps, placement, CTS, routing, fill; areas from its finish metrics."""
+    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    work = work.resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "constraint.sdc").write_text(ORFS_SDC.format(period=ORFS_PERIOD_NS))
+    (work / "config.mk").write_text(ORFS_CONFIG.format(cell=cell, ref=ref.resolve(), sdc=work / "constraint.sdc",
+                                                       density=ORFS_DENSITY))
+    make = ["make", "-C", str(flow), f"DESIGN_CONFIG={work / 'config.mk'}", f"WORK_HOME={work}", f"FLOW_HOME={flow}"]
+    base = f"sky130hd/{cell}/base"
+    p = subprocess.run([*make, "synth"], capture_output=True, text=True, timeout=3600)
+    stat = work / "reports" / base / "synth_stat.txt"
+    if p.returncode or not stat.exists():
+        (work / "orfs.log").write_text(p.stdout + p.stderr)
+        raise RuntimeError(f"ORFS synthesis of {ref} failed (rc={p.returncode}); log {work / 'orfs.log'}")
+    synth = float(re.search(r"Chip area for module '\\?\w+': ([\d.]+)", stat.read_text()).group(1))
+    plan, util = floorplan(synth)
+    with open(work / "config.mk", "a") as f:
+        f.write(plan)
+    p = subprocess.run(make, capture_output=True, text=True, timeout=3600)
+    (work / "orfs.log").write_text(p.stdout + p.stderr)
+    gds = work / "results" / base / "6_final.gds"
+    metrics = {}
+    for f in sorted((work / "logs" / base).glob("*.json")) + [work / "reports" / base / "6_finish.json"]:
+        if f.exists():
+            try:
+                metrics.update(json.loads(f.read_text()))
+            except json.JSONDecodeError:
+                pass
+    if p.returncode or not gds.exists():
+        raise RuntimeError(f"ORFS on {ref} failed (rc={p.returncode}); log {work / 'orfs.log'}")
+
+    def m(key: str) -> float:
+        return float(metrics[key])
+    return {"gds": gds, "synth_um2": synth,
+            "stdcell_um2": m("finish__design__instance__area__stdcell"), "core_um2": m("finish__design__core__area"),
+            "die_um2": m("finish__design__die__area"), "instances": int(m("finish__design__instance__count")),
+            "route_drc": int(metrics.get("detailedroute__route__drc_errors", -1)), "utilization": round(util, 1)}

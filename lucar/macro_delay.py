@@ -18,7 +18,7 @@ from .characterize.corners import CORNERS, REF_LOAD_PF, REF_SLEW_NS
 from .checks.kit import model_lib, pdk_root, write_spiceinit
 from .checks.pex import FIXED_ADDRESSES, fixed_environment, read_subckt
 
-SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0"}
+SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VDD": "vpwr", "VSS": "0"}   # ORFS: VDD, VSS
 PERIOD_NS = 40.0
 STEP_PS = 10     # the ramp is 167 ps; a 16-stage chain switches over nanoseconds
 
@@ -98,6 +98,7 @@ def deck(netlist: Path, subckt: str, ports: list[str], path: CarryPath, corner, 
         lines.append(f"V{node(p)} {node(p)} 0 {vdd if path.hold[base] else 0:g}")
     o, i = node(path.output), node(path.input)
     lines += [f"CLOAD {o} 0 {REF_LOAD_PF * 1e3:g}f",
+              ".options klu",             # the sparse solver: 3.5x faster on RCA16's R+C netlist, same delays
               f".tran {STEP_PS}p {PERIOD_NS:g}n",
               f".meas tran rise TRIG v({i}) VAL={vdd / 2:g} RISE=1 TARG v({o}) VAL={vdd / 2:g} RISE=1",
               f".meas tran fall TRIG v({i}) VAL={vdd / 2:g} FALL=1 TARG v({o}) VAL={vdd / 2:g} FALL=1",

@@ -18,7 +18,7 @@ from pathlib import Path
 from .characterize.corners import COMMITTED
 from .checks.equiv import check_equivalence
 from .flow import Options, sch2mag
-from .hd_reference import hd_spice, synthesize, to_spice
+from .hd_reference import hd_spice, orfs, synthesize, to_spice
 from .macro import verilog
 from .macro_delay import carry_paths, extract_macro, simulate
 from .writers.atomic import write_atomic
@@ -36,18 +36,29 @@ def rows(lib: str, design: Path, build: Path, models: Path, jobs: int) -> list[d
         tiles = sum(i.width * i.height for i in layout.instances if i.view.name != "TAP") / 1e8
         x1, y1, x2, y2 = layout.cell_box()
         hd = synthesize(ref, cell)
-        hd_net = write_atomic(build / lib / "macro" / f"{cell}_hd.spice", to_spice(hd["verilog"], cell))
-        out.append({"cell": cell, "instances": len(layout.instances), "core_um2": (x2 - x1) * (y2 - y1) / 1e8,
-                    "tiles_um2": tiles, "equivalent": eq.proved, "checked": rec["summary"] if rec else "not run",
-                    "checked_ok": bool(rec and rec["ok"]), "hd": hd, "hd_spice": hd_net, "delay": {}})
-    # carry delays: every macro, corner and side in parallel (the R+C benches take minutes each)
-    jobs_list = []
+        hd_net = write_atomic(build / lib / "hd" / f"{cell}_gates.spice", to_spice(hd["verilog"], cell))
+        out.append({"cell": cell, "ref": ref, "instances": len(layout.instances),
+                    "core_um2": (x2 - x1) * (y2 - y1) / 1e8, "tiles_um2": tiles, "equivalent": eq.proved,
+                    "checked": rec["summary"] if rec else "not run", "checked_ok": bool(rec and rec["ok"]),
+                    "hd": hd, "hd_spice": hd_net, "delay": {}})
+
+    def flow(r):
+        r["orfs"] = orfs(r["ref"], r["cell"], build / lib / "hd" / r["cell"])
+        print(f"ORFS {r['cell']} core {r['orfs']['core_um2']:.1f} um2, std cells {r['orfs']['stdcell_um2']:.1f} um2, "
+              f"route_drc={r['orfs']['route_drc']}", flush=True)
+
+    with ThreadPoolExecutor(max(1, min(jobs, len(out)))) as pool:
+        list(pool.map(flow, out))
+    # carry delays: every macro, corner and side in parallel (an R+C bench takes minutes)
+    benches = []
     for r in out:
+        cell, here = r["cell"], build / lib / "macro" / r["cell"]
         if r["checked_ok"]:
-            gds = build / lib / "macro" / r["cell"] / f"{r['cell']}.gds"
-            rc = extract_macro(gds, r["cell"], build / lib / "macro" / r["cell"] / f"{r['cell']}_rc.spice")
-            jobs_list += [(r, "lucar", c, rc, f"{r['cell']}_flat", ()) for c in COMMITTED]
-        jobs_list += [(r, "hd", c, r["hd_spice"], r["cell"], (hd_spice(),)) for c in COMMITTED]
+            rc = extract_macro(here / f"{cell}.gds", cell, here / f"{cell}_rc.spice")
+            benches += [(r, "lucar", c, rc, f"{cell}_flat", ()) for c in COMMITTED]
+        rc = extract_macro(r["orfs"]["gds"], cell, build / lib / "hd" / f"{cell}_rc.spice")
+        benches += [(r, "orfs", c, rc, f"{cell}_flat", ()) for c in COMMITTED]
+        benches += [(r, "gates", c, r["hd_spice"], cell, (hd_spice(),)) for c in COMMITTED]
 
     def one(job):
         r, side, corner, net, sub, inc = job
@@ -56,36 +67,45 @@ def rows(lib: str, design: Path, build: Path, models: Path, jobs: int) -> list[d
         return job, d
 
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        for (r, side, corner, *_), d in pool.map(one, jobs_list):
+        for (r, side, corner, *_), d in pool.map(one, benches):
             r["delay"][(side, corner)] = max(d["rise_ns"], d["fall_ns"])
     return out
 
 
 def markdown(lib: str, table: list[dict]) -> str:
     lines = [f"# Macros of {lib} against sky130_fd_sc_hd", "",
-             "Made by `make macro-report` (after `make macros`). hd: Yosys synthesis of the same reference Verilog "
-             "(`design/<LIB>/<CELL>_ref.v`), sum of cell areas at tt, without taps or placement. Lucar: the macro's "
-             "core (tiles and taps) and its tiles alone. Equivalent: Yosys SAT proof that the schematic's "
-             "leaf instances implement the reference.", "",
-             "Carry delay: the slower of rise and fall from the carry input to the carry output (design/<LIB>/"
-             "macros.toml) at half supply, input slew 0.1 ns, 5 fF on the output, ngspice. Lucar: Magic R+C "
-             "extraction of the routed macro. hd: the synthesized netlist on the kit's cell netlists with no wires "
-             "(not placed or routed here), so a lower bound; Yosys also restructures the chain (a tree where it "
-             "can), while the Lucar macros are the ripple chains their schematics draw.", "",
-             "| macro | Lucar core um2 | Lucar tiles um2 | hd cells | hd cell area um2 | core / hd | tiles / hd "
-             "| Lucar carry tt / ss ns | hd carry tt / ss ns | equivalent | routed and checked |",
+             "Made by `make macro-report` (after `make macros`), from each macro's reference Verilog "
+             "(`design/<LIB>/<CELL>_ref.v`). Equivalent: Yosys's SAT proof that the macro schematic's leaf "
+             "instances implement it.", "",
+             "- Lucar: the macro's core (tiles and taps, the routing lies over them) and its tiles alone.",
+             "- hd Yosys: area-mapped synthesis onto hd, summed cell area (no taps, no placement).",
+             "- hd ORFS: OpenROAD-flow-scripts on sky130hd (its own timing-driven synthesis against a 10 ns "
+             "virtual clock, a square core at 50 % of the synthesized area or the platform's smallest, 32 x 32 um, "
+             "for its power straps; taps, buffering, routing): synthesized cell area, placed standard-cell area "
+             "(taps and buffers included), core area and the utilisation it gives.", "",
+             "## Area (um2)", "",
+             "| macro | Lucar core | Lucar tiles | hd Yosys cells | hd Yosys area | hd ORFS synth | hd ORFS std cells "
+             "| hd ORFS core (util %) | Lucar core / ORFS std cells | equivalent | Lucar routed and checked |",
              "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in table:
+        o = r["orfs"]
+        lines.append(f"| {r['cell']} | {r['core_um2']:.1f} | {r['tiles_um2']:.1f} | {r['hd']['cells']} "
+                     f"| {r['hd']['area_um2']:.1f} | {o['synth_um2']:.1f} | {o['stdcell_um2']:.1f} "
+                     f"| {o['core_um2']:.1f} ({o['utilization']:.0f}) | {r['core_um2'] / o['stdcell_um2']:.2f} | {'proved' if r['equivalent'] else 'FAIL'} "
+                     f"| {'ok' if r['checked_ok'] else 'FAIL'} |")
 
     def delays(r, side):
         d = [r["delay"].get((side, c)) for c in COMMITTED]
         return " / ".join(f"{v:.2f}" if v is not None else "-" for v in d)
 
-    for r in table:
-        hd = r["hd"]["area_um2"]
-        lines.append(f"| {r['cell']} | {r['core_um2']:.1f} | {r['tiles_um2']:.1f} | {r['hd']['cells']} | {hd:.1f} "
-                     f"| {r['core_um2'] / hd:.2f} | {r['tiles_um2'] / hd:.2f} | {delays(r, 'lucar')} "
-                     f"| {delays(r, 'hd')} | {'proved' if r['equivalent'] else 'FAIL'} "
-                     f"| {'ok' if r['checked_ok'] else 'FAIL'} |")
+    lines += ["", "## Carry delay (ns, tt / ss)", "",
+              "The slower of rise and fall from the carry input to the carry output (`design/<LIB>/macros.toml`, "
+              "the other inputs held so the step runs the whole chain) at half supply, input slew 0.1 ns, 5 fF on "
+              "the output, ngspice. Lucar and hd ORFS: Magic R+C extraction of the routed GDS (ORFS's includes its "
+              "input and output buffers). hd gates: the Yosys netlist on the kit's cell netlists without wires. "
+              "Yosys builds trees where the Lucar schematics draw ripple chains.", "",
+              "| macro | Lucar R+C | hd ORFS R+C | hd Yosys gates |", "|---|---|---|---|"]
+    lines += [f"| {r['cell']} | {delays(r, 'lucar')} | {delays(r, 'orfs')} | {delays(r, 'gates')} |" for r in table]
     lines += ["", "Run records:", ""] + [f"- {re.sub(r', [0-9.]+ s ', ' ', r['checked'])}" for r in table]
     return "\n".join(lines) + "\n"
 

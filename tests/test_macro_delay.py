@@ -54,3 +54,15 @@ def test_hd_arbiter_chain_is_timed_and_a_stuck_chain_is_refused(tmp_path):
     # a request held present: ANY stays high, so the bench measures nothing and must say so
     with pytest.raises(RuntimeError, match="measured"):
         simulate(net, "ARB16", CarryPath(path.input, path.output, {"REQ": 1}), "tt", (hd_spice(),))
+
+
+@needs["yosys"]
+@needs["openroad"]
+@pytest.mark.tools
+def test_orfs_routes_the_hd_reference_of_the_arbiter(tmp_path):
+    """The hd side of the comparison: ORFS's whole flow on the reference Verilog gives a routed GDS and areas in
+    the order synthesis <= placed standard cells <= core."""
+    from lucar.hd_reference import orfs
+    r = orfs(ROOT / "design" / "lucar_mac" / "ARB16_ref.v", "ARB16", tmp_path / "orfs")
+    assert r["gds"].exists() and r["route_drc"] == 0
+    assert 0 < r["synth_um2"] <= r["stdcell_um2"] <= r["core_um2"] < r["die_um2"]

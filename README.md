@@ -209,20 +209,29 @@ pitch gets one narrower VPWR/VGND strap pair (`blocks/macro.tcl`).
 | ARB16 | 16 GRANT_1 + 16 TAP | 4.14 x 38.08 | 157.7 | 0 | 0 | 0 | match | 7 s |
 
 Each macro has a reference Verilog beside it (`<CELL>_ref.v`): Yosys proves by SAT that the schematic's leaf
-instances (over the leaves' Verilog models) implement it (`lucar/checks/equiv.py`; a moved connection fails), and
-`make macro-report` synthesizes the same Verilog onto sky130_fd_sc_hd with Yosys (ORFS's don't-use cells left out)
-and writes `reports/macros.md`: the Lucar core is 0.91 (ARB16), 0.92 (INC16) and 0.96 (RCA16) of hd's summed cell
-area, taps included, before hd pays for taps and placement utilisation.
+instances (over the leaves' Verilog models) implement it (`lucar/checks/equiv.py`; a moved connection fails).
+`make macro-report` (part of `make`) compares each macro with the same Verilog on sky130_fd_sc_hd and writes
+`reports/macros.md` (`lucar/hd_reference.py`, `lucar/macro_delay.py`, `lucar/macro_report.py`):
 
-The report also times each macro's carry path (`design/lucar_mac/macros.toml`: the input stepped, the other inputs
-held so the step runs the whole chain) with ngspice at tt and ss (`lucar/macro_delay.py`): the Lucar macro on
-Magic's R+C extraction of its routed GDS, hd's synthesis on the kit's cell netlists without wires (a lower bound,
-and Yosys builds trees where the schematics draw ripple chains). Measured, slower edge, tt / ss: RCA16 7.04 / 11.98
-ns against hd 2.55 / 4.21; INC16 6.82 / 10.72 against 1.34 / 2.16; ARB16 4.26 / 6.62 against 1.47 / 2.46. The
-whole report takes 3 min on 6 cores (an R+C bench of RCA16 about 2.5 min each); the tests run the hd bench only.
- `tests/test_macro.py` runs it and shows a copy with the carry tile `xfa[7]` removed from
-the routed DEF failing LVS while the good copy passes. Instance names with a bus index become `xfa_7` in Magic,
-DEF and Verilog (Magic reads `[7]` as an array index).
+- hd Yosys: area-mapped synthesis, summed cell area; its gate netlist as SPICE over the kit's cell netlists.
+- hd ORFS: OpenROAD-flow-scripts from `$FLOW_HOME` on sky130hd with `WORK_HOME` in `build/lucar_mac/hd/` (its own
+  synthesis, a square core at 50 % or the platform's smallest, 32 x 32 um, that its met4/met5 straps need).
+- carry delay (`design/lucar_mac/macros.toml`: the input stepped, the other inputs held so the step runs the whole
+  chain), ngspice at tt and ss with KLU: Lucar and ORFS on Magic's R+C extraction of the routed GDS, the Yosys
+  gates without wires.
+
+Measured (reports/macros.md):
+
+| macro | Lucar core um2 | hd ORFS placed std cells um2 | ratio | carry tt / ss ns: Lucar R+C | hd ORFS R+C |
+|---|---|---|---|---|---|
+| RCA16 | 455.4 | 1332.5 | 0.34 | 7.04 / 11.98 | 4.58 / 7.30 |
+| INC16 | 210.2 | 556.8 | 0.38 | 6.82 / 10.72 | 4.14 / 6.66 |
+| ARB16 | 157.7 | 566.8 | 0.28 | 4.26 / 6.62 | 2.24 / 3.59 |
+
+The Lucar macros are the ripple chains their schematics draw; ORFS's synthesis builds faster structures (and
+buffers the ports), so the tiles trade about 1.5-1.9x the carry delay for a third of the area. The whole report takes
+8 min on 6 cores (an R+C bench of ORFS's RCA16 about 4 min); the tests run ORFS on ARB16 and the hd gate bench only.
+`FLOW_HOME` must point at OpenROAD-flow-scripts (default `/opt/orfs/flow`).
 
 ## Packages
 
