@@ -1,4 +1,5 @@
 import shutil
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -26,6 +27,25 @@ def test_inverter(tmp_path):
     assert (devices["XM1"].params["w"], devices["XM1"].params["l"]) == ("0.42", "0.15")
     assert devices["XM2"].cell == "sky130_fd_pr__pfet_01v8_hvt"
     assert (devices["XM2"].params["w"], devices["XM2"].params["l"]) == ("1", "0.15")
+
+
+def test_home_config_folder_exists_before_xschem_starts(tmp_path, monkeypatch):
+    # xschem creates ~/.xschem at start-up and exits 1 when a parallel run made it first (8 runs on a fresh HOME:
+    # 2 of 5 trials lost one), so the folder must be there before any xschem starts
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    (tmp_path / "home").mkdir()
+    _fake_xschem(tmp_path, monkeypatch, 'test -d "$HOME/.xschem" || { echo "no ~/.xschem" >&2; exit 1; }\n')
+    with pytest.raises(SchematicError, match=r"inv\.sch: xschem wrote no netlist"):   # past the check
+        netlist_schematic(CASES / "inv.sch", tmp_path / "out")
+
+
+@needs_xschem
+def test_parallel_runs_on_a_fresh_home(tmp_path, monkeypatch):
+    monkeypatch.setenv("HOME", str(tmp_path / "home"))
+    (tmp_path / "home").mkdir()
+    with ThreadPoolExecutor(8) as pool:
+        outs = list(pool.map(lambda k: netlist_schematic(CASES / "inv.sch", tmp_path / f"net{k}"), range(8)))
+    assert all(o.is_file() for o in outs)
 
 
 @needs_xschem

@@ -52,6 +52,9 @@ def _faults(text: str) -> list[str]:
 
 
 def _run(cmd: list[str], sch: Path) -> str:
+    # xschem creates ~/.xschem at start-up and exits 1 when a parallel xschem made it first (a fresh machine's
+    # `make -j cells` lost AOI21_1 so); made here, race-free, it only ever finds it
+    (Path.home() / ".xschem").mkdir(exist_ok=True)
     try:
         proc = subprocess.run(cmd, cwd=sch.parent, capture_output=True, text=True, timeout=TIMEOUT,
                               stdin=subprocess.DEVNULL, env=os.environ | {"PDK_ROOT": str(_rcfile().parents[3])})
