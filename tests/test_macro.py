@@ -1,6 +1,6 @@
-"""The macros of design/lucar_mac (16-bit ripple-carry adder RCA16 of FA_1, incrementer INC16 of HA_1, priority
-arbiter ARB16 of GRANT_1): tiles placed by Lucar's group rules, routed by OpenROAD on that placement, and checked
-on the merged GDS by both DRC decks and by netgen LVS against the xschem netlist. A copy of the routed adder with
+"""The macros of design/lucar_mac (ripple-carry adders RCA16/RCA32 of FA_1, incrementers INC16/INC32 of HA_1,
+priority arbiters ARB16/ARB32 of GRANT_1): tiles placed by Lucar's group rules, routed by OpenROAD on that
+placement, and checked on the merged GDS by both DRC decks and by netgen LVS against the xschem netlist. A copy of the routed adder with
 one carry-chain tile missing must fail LVS."""
 from __future__ import annotations
 
@@ -15,8 +15,9 @@ from lucar import macro
 LIB, CELL = "lucar_mac", "RCA16"
 BUILD = ROOT / "build"
 ROW_H, FA_W, TAP_W = 23800, 110400, 9200
-# tile width in sites of 4600 A: FA_1 24, HA_1 10, GRANT_1 7
-MACROS = {"RCA16": 110400, "INC16": 46000, "ARB16": 32200}
+# tile width in sites of 4600 A: FA_1 24, HA_1 10, GRANT_1 7; the bits are the name's number, one tile row each
+TILE_W = {"RCA": 110400, "INC": 46000, "ARB": 32200}
+MACROS = {f"{kind}{bits}": w for bits in (16, 32) for kind, w in TILE_W.items()}
 
 pytestmark = [pytest.mark.tools, *(needs[t] for t in ("xschem", "openroad", "magic", "netgen", "klayout"))]
 
@@ -42,8 +43,8 @@ def test_macro_routes_and_passes_drc_and_lvs(runs, cell):
     assert d["route"]["drc"] == 0 and d["merge_errors"] == 0
     assert d["drc"] == {"magic": 0, "klayout": 0}
     assert d["lvs"]["final"] == "Circuits match uniquely."
-    # the core is Lucar's placement: 16 tile rows beside a column of taps
-    assert d["core_um"] == [(MACROS[cell] + TAP_W) / 1e4, 16 * ROW_H / 1e4]
+    # the core is Lucar's placement: a tile row a bit beside a column of taps
+    assert d["core_um"] == [(MACROS[cell] + TAP_W) / 1e4, int(cell[3:]) * ROW_H / 1e4]
 
 
 def test_rca16_placement_follows_the_group_rules(routed):
