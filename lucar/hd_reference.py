@@ -95,6 +95,7 @@ export PLATFORM = sky130hd
 export VERILOG_FILES = {ref}
 export SDC_FILE = {sdc}
 export PLACE_DENSITY = {density}
+export DONT_BUFFER_PORTS = 1
 """
 # combinational: a virtual clock only gives the timing-driven steps their constraint
 ORFS_SDC = """\
@@ -102,6 +103,8 @@ create_clock -name vclk -period {period}
 set_input_delay 0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]
 """
+# no port buffers: the Lucar macros have none, and ORFS's (a clkdlybuf4s50_1, 10 um2, on every port bit) were 40 % of
+# RCA16's placed cells and pushed ARB32 past its core (GPL-0301, 138 %)
 ORFS_UTILIZATION = 50
 ORFS_DENSITY = 0.6
 ORFS_PERIOD_NS = 10

@@ -81,8 +81,9 @@ def markdown(lib: str, table: list[dict]) -> str:
              "- hd Yosys: area-mapped synthesis onto hd, summed cell area (no taps, no placement).",
              "- hd ORFS: OpenROAD-flow-scripts on sky130hd (its own timing-driven synthesis against a 10 ns "
              "virtual clock, a square core at 50 % of the synthesized area or the platform's smallest, 32 x 32 um, "
-             "for its power straps; taps, buffering, routing): synthesized cell area, placed standard-cell area "
-             "(taps and buffers included), core area and the utilisation it gives.", "",
+             "for its power straps; taps, timing repair, routing; no port buffers, as the Lucar macros have none): "
+             "synthesized cell area, placed standard-cell area (taps and repair buffers included), core area and "
+             "the utilisation it gives.", "",
              "## Area (um2)", "",
              "| macro | Lucar core | Lucar tiles | hd Yosys cells | hd Yosys area | hd ORFS synth | hd ORFS std cells "
              "| hd ORFS core (util %) | Lucar core / ORFS std cells | equivalent | Lucar routed and checked |",
@@ -101,8 +102,8 @@ def markdown(lib: str, table: list[dict]) -> str:
     lines += ["", "## Carry delay (ns, tt / ss)", "",
               "The slower of rise and fall from the carry input to the carry output (`design/<LIB>/macros.toml`, "
               "the other inputs held so the step runs the whole chain) at half supply, input slew 0.1 ns, 5 fF on "
-              "the output, ngspice. Lucar and hd ORFS: Magic R+C extraction of the routed GDS (ORFS's includes its "
-              "input and output buffers). hd gates: the Yosys netlist on the kit's cell netlists without wires. "
+              "the output, ngspice. Lucar and hd ORFS: Magic R+C extraction of the routed GDS (neither buffers "
+              "its ports). hd gates: the Yosys netlist on the kit's cell netlists without wires. "
               "Yosys builds trees where the Lucar schematics draw ripple chains.", "",
               "| macro | Lucar R+C | hd ORFS R+C | hd Yosys gates |", "|---|---|---|---|"]
     lines += [f"| {r['cell']} | {delays(r, 'lucar')} | {delays(r, 'orfs')} | {delays(r, 'gates')} |" for r in table]

@@ -61,8 +61,11 @@ def test_hd_arbiter_chain_is_timed_and_a_stuck_chain_is_refused(tmp_path):
 @pytest.mark.tools
 def test_orfs_routes_the_hd_reference_of_the_arbiter(tmp_path):
     """The hd side of the comparison: ORFS's whole flow on the reference Verilog gives a routed GDS and areas in
-    the order synthesis <= placed standard cells <= core."""
+    the order synthesis <= placed standard cells <= core, with no port buffers."""
     from lucar.hd_reference import orfs
     r = orfs(ROOT / "design" / "lucar_mac" / "ARB16_ref.v", "ARB16", tmp_path / "orfs")
     assert r["gds"].exists() and r["route_drc"] == 0
     assert 0 < r["synth_um2"] <= r["stdcell_um2"] <= r["core_um2"] < r["die_um2"]
+    # no port buffers (RSZ-0027/0028), as the Lucar macros have none
+    place = (tmp_path / "orfs" / "logs" / "sky130hd" / "ARB16" / "base" / "3_3_place_gp.log").read_text()
+    assert "RSZ-0027" not in place and "RSZ-0028" not in place

@@ -199,14 +199,18 @@ lucar.macro lucar_mac RCA16` (or `make macros`):
    Magic's extraction with the xschem netlist of the macro (its leaves expanded from their own schematics).
 
 `INC16.sch` (S = A + CI, a column of HA_1) and `ARB16.sch` (a priority chain of GRANT_1: REQ[0] first, HGI from a
-higher group, ANY for the next) are built the same way. A core narrower than the platform's 13.8 um met4 strap
-pitch gets one narrower VPWR/VGND strap pair (`blocks/macro.tcl`).
+higher group, ANY for the next) are built the same way, and so are the 32-bit widths `RCA32`, `INC32` and `ARB32`:
+the same schematics with 32-wide buses, one column of 32 tile rows. A core narrower than the platform's 13.8 um met4
+strap pitch gets one narrower VPWR/VGND strap pair (`blocks/macro.tcl`).
 
 | macro | tiles | core (um) | core area (um2) | route violations | Magic | KLayout | LVS | run (6 threads) |
 |---|---|---|---|---|---|---|---|---|
-| RCA16 | 16 FA_1 + 16 TAP | 11.96 x 38.08 | 455.4 | 0 | 0 | 0 | match | 26 s |
-| INC16 | 16 HA_1 + 16 TAP | 5.52 x 38.08 | 210.2 | 0 | 0 | 0 | match | 9 s |
-| ARB16 | 16 GRANT_1 + 16 TAP | 4.14 x 38.08 | 157.7 | 0 | 0 | 0 | match | 7 s |
+| RCA16 | 16 FA_1 + 16 TAP | 11.96 x 38.08 | 455.4 | 0 | 0 | 0 | match | 33 s |
+| INC16 | 16 HA_1 + 16 TAP | 5.52 x 38.08 | 210.2 | 0 | 0 | 0 | match | 11 s |
+| ARB16 | 16 GRANT_1 + 16 TAP | 4.14 x 38.08 | 157.7 | 0 | 0 | 0 | match | 9 s |
+| RCA32 | 32 FA_1 + 32 TAP | 11.96 x 76.16 | 910.9 | 0 | 0 | 0 | match | 56 s |
+| INC32 | 32 HA_1 + 32 TAP | 5.52 x 76.16 | 420.4 | 0 | 0 | 0 | match | 15 s |
+| ARB32 | 32 GRANT_1 + 32 TAP | 4.14 x 76.16 | 315.3 | 0 | 0 | 0 | match | 12 s |
 
 Each macro has a reference Verilog beside it (`<CELL>_ref.v`): Yosys proves by SAT that the schematic's leaf
 instances (over the leaves' Verilog models) implement it (`lucar/checks/equiv.py`; a moved connection fails).
@@ -215,7 +219,9 @@ instances (over the leaves' Verilog models) implement it (`lucar/checks/equiv.py
 
 - hd Yosys: area-mapped synthesis, summed cell area; its gate netlist as SPICE over the kit's cell netlists.
 - hd ORFS: OpenROAD-flow-scripts from `$FLOW_HOME` on sky130hd with `WORK_HOME` in `build/lucar_mac/hd/` (its own
-  synthesis, a square core at 50 % or the platform's smallest, 32 x 32 um, that its met4/met5 straps need).
+  synthesis, a square core at 50 % or the platform's smallest, 32 x 32 um, that its met4/met5 straps need). Its
+  ports are not buffered (`DONT_BUFFER_PORTS`), as the Lucar macros' are not: ORFS's port buffers, a 10 um2
+  clkdlybuf4s50_1 on every port bit, were 40 % of RCA16's placed cells and pushed ARB32 past its core.
 - carry delay (`design/lucar_mac/macros.toml`: the input stepped, the other inputs held so the step runs the whole
   chain), ngspice at tt and ss with KLU: Lucar and ORFS on Magic's R+C extraction of the routed GDS, the Yosys
   gates without wires.
@@ -224,13 +230,19 @@ Measured (reports/macros.md):
 
 | macro | Lucar core um2 | hd ORFS placed std cells um2 | ratio | carry tt / ss ns: Lucar R+C | hd ORFS R+C |
 |---|---|---|---|---|---|
-| RCA16 | 455.4 | 1332.5 | 0.34 | 7.04 / 11.98 | 4.58 / 7.30 |
-| INC16 | 210.2 | 556.8 | 0.38 | 6.82 / 10.72 | 4.14 / 6.66 |
-| ARB16 | 157.7 | 566.8 | 0.28 | 4.26 / 6.62 | 2.24 / 3.59 |
+| RCA16 | 455.4 | 832.0 | 0.55 | 7.04 / 11.98 | 3.48 / 5.56 |
+| INC16 | 210.2 | 216.5 | 0.97 | 6.82 / 10.72 | 3.24 / 5.24 |
+| ARB16 | 157.7 | 226.5 | 0.70 | 4.26 / 6.62 | 1.23 / 1.98 |
+| RCA32 | 910.9 | 1968.1 | 0.46 | 14.30 / 24.38 | 5.85 / 9.22 |
+| INC32 | 420.4 | 495.5 | 0.85 | 13.59 / 21.37 | 4.66 / 7.59 |
+| ARB32 | 315.3 | 491.7 | 0.64 | 8.47 / 13.17 | 1.41 / 2.25 |
 
-The Lucar macros are the ripple chains their schematics draw; ORFS's synthesis builds faster structures (and
-buffers the ports), so the tiles trade about 1.5-1.9x the carry delay for a third of the area. The whole report takes
-8 min on 6 cores (an R+C bench of ORFS's RCA16 about 4 min); the tests run ORFS on ARB16 and the hd gate bench only.
+The Lucar macros are the ripple chains their schematics draw, and their figure is a whole core (taps included, the
+routing over the tiles); ORFS's is its placed cells alone, without the room its router needs (its core is 1.8x that
+at 50 % utilisation). ORFS's timing-driven synthesis
+builds faster structures, so the tiles trade 2-6x the carry delay (growing with the width, as a ripple chain's
+does) for about half the adder's area and little of the incrementer's. The whole report takes 23 min on 6 cores
+(the R+C benches of ORFS's 32-bit blocks the longest); the tests run ORFS on ARB16 and the hd gate bench only.
 `FLOW_HOME` must point at OpenROAD-flow-scripts (default `/opt/orfs/flow`).
 
 ## Packages
