@@ -15,8 +15,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .characterize.corners import CORNERS, REF_LOAD_PF, REF_SLEW_NS
-from .checks.kit import model_lib, pdk_root, write_spiceinit
-from .checks.pex import FIXED_ADDRESSES, fixed_environment, read_subckt
+from .checks.kit import model_lib, write_spiceinit
+from .checks.pex import rc_commands, read_subckt, run_fixed_magic
 
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VDD": "vpwr", "VSS": "0"}   # ORFS: VDD, VSS
 PERIOD_NS = 40.0
@@ -39,36 +39,15 @@ def node(port: str) -> str:
     return re.sub(r"[^A-Za-z0-9_]", "_", port).lower()
 
 
-EXTRACT = """\
-gds read {gds}
-load {top}
-select top cell
-flatten {top}_flat
-load {top}_flat
-select top cell
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice lvs
-ext2spice cthresh 0
-ext2spice extresist on
-ext2spice -o {top}_rc.spice
-quit -noprompt
-"""
-
-
 def extract_macro(gds: Path, top: str, out: Path) -> Path:
     """R+C netlist of the flattened macro, subckt `<top>_flat`, written to OUT."""
     with tempfile.TemporaryDirectory(prefix=f"lucar-mpex.{top}.") as tmp:
         work = Path(tmp)
         shutil.copyfile(gds, work / f"{top}.gds")
-        (work / "x.tcl").write_text(EXTRACT.format(gds=f"{top}.gds", top=top))
-        p = subprocess.run([*FIXED_ADDRESSES, "magic", "-dnull", "-noconsole", "-rcfile",
-                            str(pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"), "x.tcl"],
-                           cwd=work, env=fixed_environment(work), capture_output=True, text=True, timeout=1200)
+        (work / "x.tcl").write_text("\n".join([
+            f"gds read {top}.gds", f"load {top}", "select top cell", f"flatten {top}_flat", f"load {top}_flat",
+            "select top cell", *rc_commands(f"{top}_rc.spice"), "quit -noprompt", ""]))
+        p = run_fixed_magic(work, "x.tcl", timeout=1200)
         spice = work / f"{top}_rc.spice"
         if not spice.exists():
             raise RuntimeError(f"R+C extraction of {gds} wrote no netlist:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")

@@ -41,22 +41,23 @@ class Pex:
                              "seconds": round(self.seconds, 2)})
 
 
+def rc_commands(out: str) -> list[str]:
+    """Magic's R+C extraction of the loaded, selected cell into OUT (in the current folder)."""
+    return ["extract do resistance",
+            "extract all",
+            "ext2sim labels on",
+            "ext2sim",
+            "extresist tolerance 10",
+            "extresist all",
+            "ext2spice lvs",
+            "ext2spice cthresh 0",
+            "ext2spice extresist on",
+            f"ext2spice -o {{{out}}}"]
+
+
 def script(cell: str, out: str) -> str:
     # ext2sim and extresist write into the current folder, so magic runs with cwd = the scratch folder
-    return "\n".join([
-        f"load {{{cell}}}",
-        "select top cell",
-        "extract do resistance",
-        "extract all",
-        "ext2sim labels on",
-        "ext2sim",
-        "extresist tolerance 10",
-        "extresist all",
-        "ext2spice lvs",
-        "ext2spice cthresh 0",
-        "ext2spice extresist on",
-        f"ext2spice -o {{{out}}}",
-        "quit -noprompt", ""])
+    return "\n".join([f"load {{{cell}}}", "select top cell", *rc_commands(out), "quit -noprompt", ""])
 
 
 def read_subckt(path: Path, cell: str) -> tuple[list[str], list[str]]:
@@ -96,6 +97,13 @@ def fixed_environment(home: Path) -> dict[str, str]:
     return {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(home), "LANG": "C", "LC_ALL": "C", **keep}
 
 
+def run_fixed_magic(work: Path, tcl: str, timeout: int) -> subprocess.CompletedProcess:
+    """Magic on script WORK/TCL with cwd WORK, at fixed addresses in a fixed environment (above)."""
+    rc = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
+    return subprocess.run([*FIXED_ADDRESSES, "magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl],
+                          cwd=work, env=fixed_environment(work), capture_output=True, text=True, timeout=timeout)
+
+
 def extract_rc(mag: Path, out: Path, expected: list[str]) -> Pex:
     """R+C extraction of `mag` into `out` (written whole or not at all)."""
     cell = mag.stem
@@ -105,10 +113,8 @@ def extract_rc(mag: Path, out: Path, expected: list[str]) -> Pex:
         tmp = work / f"{cell}_rc.spice"
         shutil.copyfile(mag, work / mag.name)
         (work / "pex.tcl").write_text(script(cell, tmp.name))
-        rc = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
         t0 = time.monotonic()
-        run = subprocess.run([*FIXED_ADDRESSES, "magic", "-dnull", "-noconsole", "-rcfile", str(rc), "pex.tcl"],
-                             cwd=work, env=fixed_environment(work), capture_output=True, text=True, timeout=300)
+        run = run_fixed_magic(work, "pex.tcl", timeout=300)
         seconds = time.monotonic() - t0
         if not tmp.exists():
             tail = "\n".join((run.stdout + run.stderr).splitlines()[-8:])
