@@ -10,7 +10,7 @@ from .checks.connectivity import ConnectivityReport, check_connectivity
 from .errors import LucarError, PlacementError
 from .hooks import load_hooks, run_hook
 from .layout import Instance, Layout, Port
-from .netlist.spice import read_spice
+from .netlist.spice import bus_bits, read_spice
 from .place.default import default_place, group_of
 from .primitives.library import CellLibrary
 from .route.router import default_route
@@ -51,9 +51,7 @@ def _bus_members(name: str) -> list[str]:
     m = re.fullmatch(r"(.+)\[(\d+):(\d+)\]", name)
     if not m:
         return [name]
-    base, hi, lo = m.group(1), int(m.group(2)), int(m.group(3))
-    step = -1 if hi >= lo else 1
-    return [f"{base}[{k}]" for k in range(hi, lo + step, step)]
+    return bus_bits(m.group(1), int(m.group(2)), int(m.group(3)))
 
 
 def _pininfo(spice: Path, cell: str) -> dict[str, str]:

@@ -11,17 +11,19 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+from .checks.kit import pdk_root
+from .netlist.spice import bus_bits
+
 DONT_USE = ("*lpflow*", "*probe*")     # as ORFS's sky130hd platform (config.mk DONT_USE_CELLS)
 POWER = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
 
 def hd_liberty() -> Path:
-    return (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) /
-            "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib")
+    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 
 
 def hd_spice() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def synthesize(ref: Path, cell: str) -> dict:
@@ -47,9 +49,7 @@ def _bits(decl: str) -> list[str]:
     m = re.fullmatch(r"\s*\[(\d+):(\d+)\]\s*(\S+)\s*", decl)
     if not m:
         return [decl.strip()]
-    hi, lo, name = int(m.group(1)), int(m.group(2)), m.group(3)
-    step = -1 if hi >= lo else 1
-    return [f"{name}[{k}]" for k in range(hi, lo + step, step)]
+    return bus_bits(m.group(3), int(m.group(1)), int(m.group(2)))
 
 
 def _subckt_ports(spice_text: str) -> dict[str, list[str]]:
@@ -88,6 +88,8 @@ def to_spice(verilog: str, cell: str) -> str:
     return "\n".join(lines) + "\n"
 
 
+# no port buffers: the Lucar macros have none, and ORFS's (a clkdlybuf4s50_1, 10 um2, on every port bit) were 40 % of
+# RCA16's placed cells and pushed ARB32 past its core (GPL-0301, 138 %)
 ORFS_CONFIG = """\
 export DESIGN_NAME = {cell}
 export DESIGN_NICKNAME = {cell}
@@ -103,8 +105,6 @@ create_clock -name vclk -period {period}
 set_input_delay 0 -clock vclk [all_inputs]
 set_output_delay 0 -clock vclk [all_outputs]
 """
-# no port buffers: the Lucar macros have none, and ORFS's (a clkdlybuf4s50_1, 10 um2, on every port bit) were 40 % of
-# RCA16's placed cells and pushed ARB32 past its core (GPL-0301, 138 %)
 ORFS_UTILIZATION = 50
 ORFS_DENSITY = 0.6
 ORFS_PERIOD_NS = 10

@@ -11,6 +11,12 @@ VALUE_ELEMENTS = "RCLVI"  # two nets then a value
 TOP = ""  # name of the pseudo subckt holding top-level instances
 
 
+def bus_bits(base: str, hi: int, lo: int) -> list[str]:
+    """The members of bus BASE[HI:LO] in its written order: base[hi] first."""
+    step = -1 if hi >= lo else 1
+    return [f"{base}[{k}]" for k in range(hi, lo + step, step)]
+
+
 @dataclass(frozen=True)
 class SpiceInstance:
     name: str
