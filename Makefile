@@ -21,6 +21,10 @@ $(STAMP): pyproject.toml
 cells: setup
 	@$(if $(MAGS),$(MAKE) --no-print-directory -j$(JOBS) $(MAGS),echo "no cells in design/$(LIB)")
 
+# the cells' layout is a product: a sub-make that reaches a .mag only through a pattern rule (GDS, LEF,
+# extraction) must not delete it as an intermediate file
+.SECONDARY: $(MAGS)
+
 $(BUILD)/$(LIB)/%.mag: design/$(LIB)/%.sch $(wildcard design/$(LIB)/*.py design/$(LIB)/*.toml) tech/sky130A.toml $(wildcard lucar/*/*.py lucar/*.py)
 	$(LUCAR) sch2mag $(LIB) $* --build $(BUILD) --check-connectivity
 

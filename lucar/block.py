@@ -263,48 +263,37 @@ def merge_gds(def_file: Path, gds_files: list[Path], lyt: Path, out: Path, top: 
 
 # ---------------------------------------------------------------- LVS
 
-EXTRACT = """\
-gds read {gds}
-load {top}
-select top cell
-extract path {work}
-extract all
-ext2spice lvs
-ext2spice -p {work} -o {spice}
-"""
-
 NETGEN = """\
 set l [readnet spice {layout}]
 set s [readnet spice {cells}]
 readnet verilog {verilog} $s
-lvs "$l {top}" "$s {top}" {setup} {report}
+lvs "$l {flat}" "$s {top}" {setup} {report}
 quit
 """
 
 
 def block_lvs(gds: Path, verilog_pwr: Path, cell_spice: list[Path], work: Path) -> dict:
-    """Magic hierarchical extraction of the merged GDS against the routed netlist, cells from their SPICE."""
-    from .checks.lvs import parse_netgen, pdk_root
-    from .views.gds import run_magic
+    """Magic's flat extraction of the merged GDS (extract unique, lucar.checks.lvs.extract) against the routed
+    netlist, cells from their SPICE."""
+    from .checks.lvs import extract, flat_name, parse_netgen, pdk_root
     work = work / "lvs"
     work.mkdir(exist_ok=True)
-    spice, cells, report = work / f"{TOP}.spice", work / "cells.spice", work / f"{TOP}.lvs.out"
+    cells, report = work / "cells.spice", work / f"{TOP}.lvs.out"
     cells.write_text("".join(p.read_text() + "\n" for p in cell_spice))
-    log = run_magic(EXTRACT.format(gds=gds.resolve(), top=TOP, work=work.resolve(), spice=spice.resolve()), work)
-    if not spice.exists():
-        raise RuntimeError(f"magic extraction of {gds} wrote no netlist:\n{log}")
+    ex = extract(gds, work, TOP)
     script = work / "lvs.tcl"
-    script.write_text(NETGEN.format(layout=spice.resolve(), cells=cells.resolve(), verilog=verilog_pwr.resolve(),
-                                    top=TOP, setup=pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl",
+    script.write_text(NETGEN.format(layout=ex.spice.resolve(), cells=cells.resolve(), verilog=verilog_pwr.resolve(),
+                                    top=TOP, flat=flat_name(TOP),
+                                    setup=pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl",
                                     report=report.resolve()))
     p = subprocess.run(["netgen", "-batch", "source", str(script)], cwd=work, capture_output=True, text=True,
                        timeout=600)
     text = report.read_text() if report.exists() else p.stdout + p.stderr
     v = parse_netgen(text)
-    layout_ports = _subckt_ports(spice, TOP)
+    layout_ports = _subckt_ports(ex.spice, flat_name(TOP))
     ok = v.match and not v.property_errors and {"VPWR", "VGND"} <= set(layout_ports)
     return {"ok": ok, "final": v.final, "property_errors": v.property_errors, "layout_ports": layout_ports,
-            "shorted": [l.strip() for l in log.splitlines() if "electrically shorted" in l],
+            "shorted": [l.strip() for l in ex.log.splitlines() if "electrically shorted" in l],
             "report": str(report)}
 
 

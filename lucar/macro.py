@@ -16,7 +16,7 @@ import sys
 import time
 from pathlib import Path
 
-from .block import PLATFORM, SITE_LEF, TECH_LEF, EXTRACT, merge_gds, route_violations, write_lyt
+from .block import PLATFORM, SITE_LEF, TECH_LEF, merge_gds, route_violations, write_lyt
 from .flow import Options, sch2mag
 from .writers.atomic import write_atomic
 from .writers.mag import use_id
@@ -80,23 +80,21 @@ def placement_tcl(layout) -> str:
 
 
 NETGEN = """\
-lvs "{layout} {top}" "{schematic} {top}" {setup} {report}
+lvs "{layout} {flat}" "{schematic} {top}" {setup} {report}
 quit
 """
 
 
 def macro_lvs(gds: Path, schematic: Path, top: str, work: Path) -> dict:
-    """Magic's hierarchical extraction of the merged GDS against the xschem netlist of the macro."""
-    from .checks.lvs import parse_netgen, pdk_root
-    from .views.gds import run_magic
+    """Magic's flat extraction of the merged GDS (extract unique, lucar.checks.lvs.extract) against the xschem
+    netlist of the macro."""
+    from .checks.lvs import extract, flat_name, parse_netgen, pdk_root
     work.mkdir(parents=True, exist_ok=True)
-    spice, report = work / f"{top}.spice", work / f"{top}.lvs.out"
-    run_magic(EXTRACT.format(gds=gds.resolve(), top=top, work=work.resolve(), spice=spice.resolve()), work)
-    if not spice.exists():
-        raise RuntimeError(f"magic extraction of {gds} wrote no netlist")
+    ex = extract(gds, work, top)
+    report = work / f"{top}.lvs.out"
     (work / "lvs.tcl").write_text(NETGEN.format(
-        layout=spice.resolve(), schematic=schematic.resolve(), top=top, report=report.resolve(),
-        setup=pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"))
+        layout=ex.spice.resolve(), flat=flat_name(top), schematic=schematic.resolve(), top=top,
+        report=report.resolve(), setup=pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"))
     p = subprocess.run(["netgen", "-batch", "source", "lvs.tcl"], cwd=work, capture_output=True, text=True,
                        timeout=600)
     v = parse_netgen(report.read_text() if report.exists() else p.stdout + p.stderr)

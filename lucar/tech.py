@@ -26,6 +26,8 @@ class Layer:
     gds: tuple[int, int]
     pin: tuple[int, int] | None = None
     label: tuple[int, int] | None = None
+    magic_border: int = 0   # a contact: Magic's tile is the cut grown by this on each side (its GDS output's
+                            # squares border); a smaller tile writes no cut at all
 
 
 @dataclass(frozen=True)
@@ -66,7 +68,8 @@ class Tech:
         self._rules = MappingProxyType(dict(rules))
         self.layers = MappingProxyType({
             n: Layer(n, d["magic"], tuple(d["gds"]), tuple(d["pin"]) if "pin" in d else None,
-                     tuple(d["label"]) if "label" in d else None)
+                     tuple(d["label"]) if "label" in d else None,
+                     self.rule(d["magic_border"]) if "magic_border" in d else 0)
             for n, d in data.get("layers", {}).items()})
         self.routing_layers: tuple[str, ...] = tuple(data["routing"]["layers"])
         self.directions = MappingProxyType(dict(zip(self.routing_layers, data["routing"]["directions"])))

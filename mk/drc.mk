@@ -5,6 +5,7 @@ DRC_CELLS := $(CELLS:%=drc-%)
 DRC       := PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.checks.drc $(LIB) --build $(BUILD)
 
 .PHONY: gds drc drc-array $(DRC_CELLS)
+.SECONDARY: $(CELL_GDS)        # shipped, and read by LVS, extraction and the block: never an intermediate file
 CHECKS += drc
 
 gds: setup

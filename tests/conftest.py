@@ -6,8 +6,19 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-needs = {t: pytest.mark.skipif(shutil.which(t) is None, reason=f"{t} not installed")
-         for t in ("xschem", "magic", "netgen", "klayout", "ngspice", "openroad", "yosys")}
+def requires(*tools: str):
+    """Mark a test as running these tools: a missing one fails the test (pytest_runtest_setup), never skips it."""
+    return pytest.mark.requires(*tools)
+
+
+needs = {t: requires(t) for t in ("xschem", "magic", "netgen", "klayout", "ngspice", "openroad", "yosys", "sta",
+                                  "iverilog", "vvp")}
+
+
+def pytest_runtest_setup(item):
+    missing = sorted({t for m in item.iter_markers("requires") for t in m.args if shutil.which(t) is None})
+    if missing:
+        pytest.fail(f"{' '.join(missing)} not installed: a missing tool fails, it does not skip", pytrace=False)
 
 
 @pytest.fixture(scope="session")
@@ -26,3 +37,13 @@ def build_case(case: Path, lib: str, cell: str, tmp_path: Path, extra_hook: str 
         hook.write_text(hook.read_text() + extra_hook)
     return spi2mag(design / lib / f"{cell}.spice", lib, cell,
                    Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
+
+
+def as_gds(mag: Path, kind: str | None = None) -> Path:
+    """The GDS of a (possibly damaged) .mag as the library ships it (lucar.views.gds), in a gds/ folder beside it:
+    the sign-off checks read GDS. KIND defaults to the lucar_sc cell of that name's kind (else logic)."""
+    from lucar.tech import load_tech
+    from lucar.views.gds import cell_kind, write_cell_gds
+    mag = Path(mag)
+    kind = kind or cell_kind("lucar_sc", mag.stem, ROOT / "design")
+    return write_cell_gds(mag, mag.parent / "gds" / f"{mag.stem}.gds", kind=kind, tech=load_tech())

@@ -3,7 +3,7 @@ cuts removed."""
 import re
 import subprocess
 
-from conftest import ROOT
+from conftest import ROOT, as_gds
 from lucar.checks import pex, sim
 
 BUILD = ROOT / "build" / "lucar_sc"
@@ -63,7 +63,7 @@ def swap_nets_in_devices(spice_text: str, a: str, b: str) -> str:
 
 def run_sim(cell: str, mag, tmp):
     """Extract mag with R and C and check it against the cell's function at every corner."""
-    p = pex.extract_rc(mag, tmp / f"{cell}_rc.spice", pex.read_subckt(netlist(cell), cell)[0])
+    p = pex.extract_rc(as_gds(mag), tmp / f"{cell}_rc.spice", pex.read_subckt(netlist(cell), cell)[0], netlist(cell))
     assert p.ok, p.record()["summary"]
     spec = sim.cell_spec(cell, p.spice, netlist(cell), CELLS_TOML)
     return sim.check_cell(spec, p.spice, tmp / "sim")

@@ -126,9 +126,8 @@ def test_mcon_diagnosis_finds_the_blocking_met1(tech):
 
 @pytest.fixture(scope="module")
 def block(tmp_path_factory):
-    for t in TOOLS:
-        if shutil.which(t) is None:
-            pytest.skip(f"{t} not installed")
+    missing = [t for t in TOOLS if shutil.which(t) is None]
+    assert not missing, f"{missing} not installed: a missing tool fails, it does not skip"
     subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
     out = tmp_path_factory.mktemp("block") / "block"
     rec = run(Paths(LIB, ROOT / "design", ROOT / "build", out), slices=4, threads=2)

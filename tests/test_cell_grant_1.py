@@ -1,7 +1,7 @@
 """GRANT_1 passes LVS and simulation; REQ and HG swapped (schematic side or layout side) fails, in the same run."""
 import pytest
 
-from conftest import needs
+from conftest import as_gds, needs
 from faults import BUILD, build_cells, failures, netlist, run_sim, swap_label_places, swap_nets_in_devices
 from lucar.checks import lvs
 
@@ -20,7 +20,7 @@ def built():
 @pytest.fixture(scope="module")
 def good(built, tmp_path_factory):
     out = tmp_path_factory.mktemp("grant_good")
-    return lvs.lvs(built, NETLIST, out / "lvs", CELL), run_sim(CELL, built, out)
+    return lvs.lvs(as_gds(built), NETLIST, out / "lvs", CELL), run_sim(CELL, built, out)
 
 
 def test_good_cell_passes(good):
@@ -36,7 +36,7 @@ def test_schematic_swap_fails_lvs(good, built, tmp_path):
     assert swapped != text
     bad = tmp_path / f"{CELL}.spice"
     bad.write_text(swapped)
-    r = lvs.lvs(built, bad, tmp_path / "bad", CELL)
+    r = lvs.lvs(as_gds(built), bad, tmp_path / "bad", CELL)
     assert not r.ok and r.details["netgen_final"] != lvs.MATCH, r.summary
 
 
@@ -45,7 +45,7 @@ def test_layout_swap_fails_lvs_and_simulation(good, built, tmp_path):
     assert good_lvs.ok and good_sim.ok
     bad = tmp_path / f"{CELL}.mag"
     bad.write_text(swap_label_places(built.read_text(), "REQ", "HG"))
-    r = lvs.lvs(bad, NETLIST, tmp_path / "lvs", CELL)
+    r = lvs.lvs(as_gds(bad), NETLIST, tmp_path / "lvs", CELL)
     assert not r.ok, r.summary
     res = run_sim(CELL, bad, tmp_path)
     assert not res.ok

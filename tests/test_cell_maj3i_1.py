@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, needs
+from conftest import ROOT, as_gds, needs
 from lucar.checks import lvs, pex, sim
 from lucar.flow import Options, sch2mag
 from test_cell_grant_1 import failures, swap_label_places
@@ -27,14 +27,14 @@ def built():
 
 
 def run_sim(mag, tmp):
-    p = pex.extract_rc(mag, tmp / f"{CELL}_rc.spice", pex.read_subckt(NETLIST, CELL)[0])
+    p = pex.extract_rc(as_gds(mag), tmp / f"{CELL}_rc.spice", pex.read_subckt(NETLIST, CELL)[0], NETLIST)
     assert p.ok, p.record()["summary"]
     spec = sim.cell_spec(CELL, p.spice, NETLIST, CELLS_TOML)
     return sim.check_cell(spec, p.spice, tmp / "sim")
 
 
 def test_good_cell_passes(built, tmp_path):
-    r = lvs.lvs(built, NETLIST, tmp_path / "lvs", CELL)
+    r = lvs.lvs(as_gds(built), NETLIST, tmp_path / "lvs", CELL)
     assert r.ok, r.summary
     res = run_sim(built, tmp_path)
     assert res.ok, failures(res)
@@ -43,7 +43,7 @@ def test_good_cell_passes(built, tmp_path):
 def test_layout_c_y_swap_fails_lvs_and_simulation(built, tmp_path):
     bad = tmp_path / f"{CELL}.mag"
     bad.write_text(swap_label_places(built.read_text(), "C", "Y"))
-    r = lvs.lvs(bad, NETLIST, tmp_path / "lvs", CELL)
+    r = lvs.lvs(as_gds(bad), NETLIST, tmp_path / "lvs", CELL)
     assert not r.ok, r.summary
     res = run_sim(bad, tmp_path)
     assert all(not c.ok for c in res.corners), "the swap must show at both corners"

@@ -96,7 +96,7 @@ def test_a_tie_on_the_column_breaks_li3(tmp_path, tech, cell, net):
     gds = write_cell_gds(res.mag, tmp_path / "gds" / f"{cell}.gds", kind="logic", tech=tech)
     lib = Library(LIB, ROOT / "build", ROOT / "design")
     tap = lib.tap()
-    bad = check_cell(cell, gds, tap, lib.gds(tap), tmp_path, tech=tech)
+    bad = check_cell(cell, gds, tap, lib.gds(tap), tmp_path, tech=tech, cell_mag=res.mag)
     magic_li3 = sum(n for m, n in bad.magic.rules.items() if m.endswith("(li.3)"))
     assert bad.klayout.rules.get("li.3", 0) > 0 and magic_li3 > 0, bad.line()
 

@@ -9,6 +9,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import requires
+
 from lucar.characterize import check as V
 from lucar.characterize import libread, liberty
 from lucar.characterize.corners import CORNERS, REF_LOAD_PF, REF_SLEW_NS
@@ -22,8 +24,7 @@ DOCS = ROOT / "docs" / "datasheets"
 CELLS = load_cells(ROOT / "design" / LIB / "cells.toml")
 LOGIC = sorted(c for c, rc in CELLS.items() if rc.kind == "logic")
 
-needs_spice = pytest.mark.skipif(any(shutil.which(t) is None for t in ("ngspice", "magic")),
-                                 reason="ngspice or magic not installed")
+needs_spice = requires("ngspice", "magic")
 
 
 @pytest.fixture(scope="session")

@@ -18,29 +18,6 @@ LIB = Library("lucar_sc", ROOT / "build", ROOT / "design")
 CELLS = LIB.cells()
 tools = [needs["magic"], needs["klayout"]]
 
-# Faults of the current layouts, reported to the lead: (deck, rule) -> why. A check whose only failures are
-# these is an expected (strict) failure; any other rule fails the test outright, and a clean check XPASSes.
-KNOWN: dict[tuple[str, str], str] = {}
-KNOWN_ARRAY: dict = {}   # faults of the layout, not of the check, that the array alone finds
-
-
-class KnownFault(AssertionError):
-    pass
-
-
-def assert_clean(r, known):
-    if r.ok:
-        return
-    failing = {(d.deck, _rule_of(m)) for d in (r.magic, r.klayout) for m in d.rules}
-    assert failing <= known.keys(), f"new DRC faults {sorted(failing - known.keys())}: {r.line()}"
-    raise KnownFault(r.line())
-
-
-def _xfail(known):
-    reason = "; ".join(sorted(set(known.values())))
-    return pytest.mark.xfail(bool(known), strict=True, raises=KnownFault, reason=reason or "none")
-
-
 @pytest.fixture(scope="session")
 def gds():
     """The cell GDSs, built by make (idempotent)."""
@@ -66,19 +43,19 @@ def sandwiches(gds, tech_):
 @needs["magic"]
 @needs["klayout"]
 @pytest.mark.parametrize("cell", CELLS)
-@_xfail(KNOWN)
 def test_cell_between_taps_is_drc_clean(sandwiches, cell):
-    assert_clean(sandwiches[cell], KNOWN)
+    """Both decks on the GDS and Magic on the .mag files, the same sandwich, nothing filtered."""
+    r = sandwiches[cell]
+    assert r.ok and r.mag is not None, r.line()
 
 
 @needs["magic"]
 @needs["klayout"]
-@_xfail(KNOWN | KNOWN_ARRAY)
 def test_abutment_array_is_drc_clean(gds, tech_):
     r, info = check_array(LIB, tech=tech_)
     n = 2 * len(CELLS)
     assert info["abutments"] >= n * n
-    assert_clean(r, KNOWN | KNOWN_ARRAY)
+    assert r.ok and r.mag is not None, r.line()
 
 
 # ---- the check catches a fault -------------------------------------------------------------------

@@ -3,6 +3,8 @@ band when the neighbouring p contact columns have their contacts at the rail end
 full-length contact columns beside it the same array breaks li.3."""
 from pathlib import Path
 
+import subprocess
+
 import pytest
 
 from conftest import CASES, ROOT, build_case, needs
@@ -19,18 +21,17 @@ def drc(built, tmp_path, tech):
     from lucar.checks.drc import check_cell
     from lucar.views.gds import write_cell_gds
     tap_mag = ROOT / "build/lucar_sc/TAP.mag"
-    if not tap_mag.exists():
-        pytest.skip("build the library first (make cells)")
+    subprocess.run(["make", "--no-print-directory", "cells"], cwd=ROOT, check=True, capture_output=True)
     gds = write_cell_gds(built.mag, tmp_path / f"{CELL}.gds", kind="logic", tech=tech)
     tap = write_cell_gds(tap_mag, tmp_path / "TAP.gds", kind="tap", tech=tech)
-    return check_cell(CELL, gds, "TAP", tap, tmp_path, tech=tech)
+    return check_cell(CELL, gds, "TAP", tap, tmp_path, tech=tech, cell_mag=built.mag, tap_mag=tap_mag)
 
 
 @needs["magic"]
 @needs["klayout"]
 def test_vertical_pad_array_is_drc_clean(tmp_path, tech):
     res = drc(build(tmp_path / "ok"), tmp_path / "ok", tech)
-    assert res.magic.count == 0 and res.klayout.count == 0, res.line()
+    assert res.ok and res.mag.count == 0, res.line()
 
 
 @needs["magic"]

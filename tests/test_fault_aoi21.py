@@ -1,7 +1,7 @@
 """Planted fault: A1 and B1 swapped in AOI21_1 must fail LVS and simulation; the good cell passes in the same run."""
 import pytest
 
-from conftest import needs
+from conftest import as_gds, needs
 from faults import BUILD, build_cells, netlist, run_sim, swap_label_places, swap_nets_in_devices
 from lucar.checks import lvs
 
@@ -18,11 +18,11 @@ def built():
 
 
 def test_schematic_swap_fails_lvs(built, tmp_path):
-    assert lvs.lvs(built, NETLIST, tmp_path / "good", CELL).ok
+    assert lvs.lvs(as_gds(built), NETLIST, tmp_path / "good", CELL).ok
     bad = tmp_path / f"{CELL}.spice"
     bad.write_text(swap_nets_in_devices(NETLIST.read_text(), "A1", "B1"))
     assert bad.read_text() != NETLIST.read_text()
-    r = lvs.lvs(built, bad, tmp_path / "bad", CELL)
+    r = lvs.lvs(as_gds(built), bad, tmp_path / "bad", CELL)
     assert not r.ok and r.details["netgen_final"] != lvs.MATCH
 
 
@@ -31,8 +31,8 @@ def test_layout_swap_fails_lvs_and_simulation(built, tmp_path):
     bad_dir.mkdir()
     bad = bad_dir / f"{CELL}.mag"
     bad.write_text(swap_label_places(built.read_text(), "A1", "B1"))
-    assert lvs.lvs(built, NETLIST, good_dir / "lvs", CELL).ok
-    assert not lvs.lvs(bad, NETLIST, bad_dir / "lvs", CELL).ok
+    assert lvs.lvs(as_gds(built), NETLIST, good_dir / "lvs", CELL).ok
+    assert not lvs.lvs(as_gds(bad), NETLIST, bad_dir / "lvs", CELL).ok
     good_dir.mkdir(exist_ok=True)
     assert run_sim(CELL, built, good_dir).ok
     res = run_sim(CELL, bad, bad_dir)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import CASES, needs
+from conftest import CASES, as_gds, needs
 from faults import BUILD, build_cells, remove_rects
 from faults import netlist as library_netlist
 from faults import run_sim as run_layout_sim
@@ -94,8 +94,8 @@ def test_layout_coutb_cut_from_sum_stage_fails_lvs_and_simulation(built, tmp_pat
     bad = bad_dir / f"{CELL}.mag"
     bad.write_text(remove_rects(built.read_text(), "viali", sum_stage_coutb_cuts(record, tech), tech.magic_unit))
     net = library_netlist(CELL)
-    assert lvs.lvs(built, net, good_dir / "lvs", CELL).ok
-    assert not lvs.lvs(bad, net, bad_dir / "lvs", CELL).ok
+    assert lvs.lvs(as_gds(built), net, good_dir / "lvs", CELL).ok
+    assert not lvs.lvs(as_gds(bad), net, bad_dir / "lvs", CELL).ok
     assert run_layout_sim(CELL, built, good_dir).ok
     res = run_layout_sim(CELL, bad, bad_dir)
     assert not res.ok and all(not c.ok for c in res.corners), "the cut must show at both corners"

@@ -2,12 +2,13 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from conftest import requires
 
 from lucar.views import lef as L
 
@@ -18,9 +19,8 @@ VIEWS = ROOT / "views" / "lef"
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 TLEF = FLOW_HOME / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="magic not installed")
-needs_openroad = pytest.mark.skipif(shutil.which("openroad") is None or not TLEF.exists(),
-                                    reason="openroad or the ORFS sky130hd platform not installed")
+needs_magic = requires("magic")
+needs_openroad = requires("openroad")       # the ORFS sky130hd platform's tech LEF is read as it is: missing fails
 
 
 @pytest.fixture(scope="session")

@@ -10,6 +10,8 @@ from pathlib import Path
 
 import pytest
 
+from conftest import requires
+
 from lucar.characterize import arcs as A
 from lucar.characterize import check as V
 from lucar.characterize import libread, liberty, resim
@@ -25,8 +27,7 @@ CELLS = load_cells(ROOT / "design" / LIB / "cells.toml")
 LOGIC = sorted(c for c, rc in CELLS.items() if rc.kind == "logic")
 LIBS = {c: liberty.lib_path(ROOT / "views" / "lib", LIB, CORNERS[c]) for c in COMMITTED}
 
-needs = {t: pytest.mark.skipif(shutil.which(t) is None, reason=f"{t} not installed")
-         for t in ("ngspice", "magic", "sta", "yosys")}
+needs = {t: requires(t) for t in ("ngspice", "magic", "sta", "yosys")}
 
 
 @pytest.fixture(scope="session")

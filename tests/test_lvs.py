@@ -5,7 +5,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, needs
+from conftest import ROOT, as_gds, needs
 from lucar.checks.lvs import MATCH, lvs
 
 pytestmark = [needs["magic"], needs["netgen"], needs["xschem"]]
@@ -68,7 +68,7 @@ def copy_cell(tmp_path, cell, mag_text=None, spice_text=None):
     sch = tmp_path / f"{cell}.spice"
     mag.write_text(mag_text if mag_text is not None else (BUILD / f"{cell}.mag").read_text())
     sch.write_text(spice_text if spice_text is not None else (BUILD / "netlist" / f"{cell}.spice").read_text())
-    return lvs(mag, sch, tmp_path / "lvs", cell)
+    return lvs(as_gds(mag), sch, tmp_path / "lvs", cell)
 
 
 def good_and_bad(tmp_path, cell, **damage):
@@ -92,7 +92,8 @@ def test_every_cell_matches(cells, tmp_path):
 def test_no_ext_beside_mag(cells, tmp_path):
     res = copy_cell(tmp_path, "INV_1")
     assert res.ok, res.summary
-    assert sorted(p.name for p in tmp_path.iterdir()) == ["INV_1.mag", "INV_1.spice", "lvs"]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["INV_1.mag", "INV_1.spice", "gds", "lvs"]
+    assert sorted(p.name for p in (tmp_path / "gds").iterdir()) == ["INV_1.gds"]
 
 
 def test_drain_contact_removed_fails(cells, tmp_path):

@@ -10,6 +10,7 @@ import subprocess
 import pytest
 
 from conftest import ROOT, needs
+from gds_lvs_case import gds_lvs
 from lucar import macro
 
 LIB, CELL = "lucar_mac", "RCA16"
@@ -45,6 +46,34 @@ def test_macro_routes_and_passes_drc_and_lvs(runs, cell):
     assert d["lvs"]["final"] == "Circuits match uniquely."
     # the core is Lucar's placement: a tile row a bit beside a column of taps
     assert d["core_um"] == [(MACROS[cell] + TAP_W) / 1e4, int(cell[3:]) * ROW_H / 1e4]
+
+
+@pytest.mark.parametrize("cell", MACROS)
+def test_case_gds_lvs_merged_gds_matches_island_by_island(runs, cell, tmp_path):
+    """Case c-fa1-gds-lvs on the macro's merged GDS (tests/gds_lvs_case.py, no Lucar code): flat, extract unique."""
+    _, out = runs[cell]
+    r = gds_lvs(out / f"{cell}.gds", cell, BUILD / LIB / "netlist" / f"{cell}.spice", tmp_path)
+    assert r.split == [] and r.match and r.devices[0] == r.devices[1], r
+    if cell == "RCA16":
+        assert r.nets == (259, 259), r
+
+
+def test_merged_gds_with_fa1_via1_gone_fails_lvs(routed, tmp_path):
+    """RCA16's merged GDS with the via1 cuts of its FA_1 cell (not the router's) removed: A and B of every
+    tile split into islands joined only by labels; the flat extract-unique LVS fails, Lucar's and the case's."""
+    import klayout.db as kdb
+    _, out = routed
+    ly = kdb.Layout()
+    ly.read(str(out / f"{CELL}.gds"))
+    fa = ly.cell("FA_1").shapes(ly.find_layer(68, 44))
+    assert not fa.is_empty()
+    fa.clear()
+    bad = tmp_path / f"{CELL}.gds"
+    ly.write(str(bad))
+    schematic = BUILD / LIB / "netlist" / f"{CELL}.spice"
+    r = gds_lvs(bad, CELL, schematic, tmp_path / "case")
+    assert not r.match and r.nets[0] > r.nets[1] == 259 and any("_uq" in n for n in r.split), r
+    assert not macro.macro_lvs(bad, schematic, CELL, tmp_path / "lvs")["ok"]
 
 
 def test_rca16_placement_follows_the_group_rules(routed):

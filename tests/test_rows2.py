@@ -2,9 +2,11 @@
 VGND rails at both edges joined by a met2 strap. tests/cases/rows2/INV2ROW: one inverter per row."""
 from pathlib import Path
 
+import subprocess
+
 import pytest
 
-from conftest import CASES, ROOT, build_case, needs
+from conftest import CASES, ROOT, as_gds, build_case, needs
 from lucar.errors import LucarError
 from lucar.row import load_cells
 
@@ -56,12 +58,11 @@ def test_two_row_cell_between_taps_is_drc_clean(built, tmp_path, tech):
     from lucar.views.gds import write_cell_gds
     from lucar.checks.arrays import ArrayBuilder
     tap_mag = ROOT / "build/lucar_sc/TAP.mag"
-    if not tap_mag.exists():
-        pytest.skip("build the library first (make cells)")
+    subprocess.run(["make", "--no-print-directory", "cells"], cwd=ROOT, check=True, capture_output=True)
     gds = write_cell_gds(built.mag, tmp_path / f"{CELL}.gds", kind="logic", tech=tech)
     tap = write_cell_gds(tap_mag, tmp_path / "TAP.gds", kind="tap", tech=tech)
-    res = check_cell(CELL, gds, "TAP", tap, tmp_path, tech=tech)
-    assert res.magic.count == 0 and res.klayout.count == 0, res.line()
+    res = check_cell(CELL, gds, "TAP", tap, tmp_path, tech=tech, cell_mag=built.mag, tap_mag=tap_mag)
+    assert res.ok and res.mag.count == 0, res.line()
     b = ArrayBuilder({CELL: gds}, tech=tech, top="t")
     assert b.rows[CELL] == 2
     import klayout.db as kdb
@@ -76,7 +77,7 @@ def test_two_row_cell_between_taps_is_drc_clean(built, tmp_path, tech):
 @needs["netgen"]
 def test_two_row_cell_lvs(built, tmp_path):
     from lucar.checks.lvs import lvs
-    res = lvs(built.mag, CASE / f"{CELL}.spice", tmp_path, CELL)
+    res = lvs(as_gds(built.mag), CASE / f"{CELL}.spice", tmp_path, CELL)
     assert res.ok, res.summary
 
 
@@ -95,7 +96,7 @@ def test_two_row_lef_is_double_height(built, tech):
 def test_two_row_cell_simulates_at_tt_and_ss(built, tmp_path):
     from lucar.checks import sim
     from lucar.checks.pex import extract_rc
-    rc = extract_rc(built.mag, tmp_path / f"{CELL}_rc.spice", []).spice
+    rc = extract_rc(as_gds(built.mag), tmp_path / f"{CELL}_rc.spice", [], CASE / f"{CELL}.spice").spice
     spec = sim.cell_spec(CELL, rc, CASE / f"{CELL}.spice", CASE / "cells.toml")
     res = sim.check_cell(spec, rc, tmp_path / "sim")
     assert res.ok and [c.corner.name for c in res.corners] == ["tt", "ss"], [c.failures for c in res.corners]

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, needs
+from conftest import ROOT, as_gds, needs
 from lucar.checks import pex, sim
 
 LIB = "lucar_sc"
@@ -78,7 +78,8 @@ def expected_ports(cell: str) -> list[str]:
 
 def extract_and_sim(cell: str, mag: Path, out: Path, function=None, spice: Path | None = None):
     if spice is None:
-        p = pex.extract_rc(mag, out / f"{cell}_rc.spice", expected_ports(cell))
+        p = pex.extract_rc(as_gds(mag), out / f"{cell}_rc.spice", expected_ports(cell),
+                           BUILD / "netlist" / f"{cell}.spice")
         assert p.ok, p.record()["summary"]
         spice = p.spice
     spec = sim.cell_spec(cell, spice, BUILD / "netlist" / f"{cell}.spice", CELLS_TOML, function=function)
@@ -209,22 +210,31 @@ def test_supply_leak_bound(good, tmp_path, ohms, ok):
 @needs["magic"]
 @pytest.mark.tools
 def test_pex_port_order_checked(good, tmp_path):
+    """A GDS holds no port order: Magic takes it from the netlist given (readspice). FA_1's GDS lists its
+    ports in another order than the schematic (A B CIN VPWR VGND SUM COUT ...), so an order taken from a netlist
+    that is not the schematic's, or none at all, is caught."""
     out, _ = good
     assert pex.read_subckt(out / "INV_1_rc.spice", "INV_1")[0] == expected_ports("INV_1")
-    text = (BUILD / "INV_1.mag").read_text()
-    swapped = text.replace("port 1 ", "port @ ").replace("port 2 ", "port 1 ").replace("port @ ", "port 2 ")
-    assert swapped != text
-    (tmp_path / "INV_1.mag").write_text(swapped)
-    p = pex.extract_rc(tmp_path / "INV_1.mag", tmp_path / "INV_1_rc.spice", expected_ports("INV_1"))
-    assert not p.ok and p.ports[:2] == expected_ports("INV_1")[:2][::-1]
+    gds, want = BUILD / "gds" / "FA_1.gds", expected_ports("FA_1")
+    p = pex.extract_rc(gds, tmp_path / "ok" / "FA_1_rc.spice", want, BUILD / "netlist" / "FA_1.spice")
+    assert p.ok and p.ports == want, p.record()["summary"]
+    other = tmp_path / "other.spice"
+    other.write_text(f".subckt FA_1 {' '.join(want[::-1])}\n.ends\n")
+    p = pex.extract_rc(gds, tmp_path / "rev" / "FA_1_rc.spice", want, other)
+    assert not p.ok and p.ports == want[::-1]
+    none = tmp_path / "none.spice"
+    none.write_text("* no subckt\n")
+    p = pex.extract_rc(gds, tmp_path / "none" / "FA_1_rc.spice", want, none)
+    assert not p.ok and sorted(p.ports) == sorted(want)
 
 
-def _extract_with_padded_environment(mag: Path, out: Path, pads: list[int]) -> set[str]:
+def _extract_with_padded_environment(gds: Path, out: Path, pads: list[int]) -> set[str]:
     netlists = set()
     for n in pads:
         os.environ["LUCAR_PAD"] = "x" * n
         try:
-            p = pex.extract_rc(mag, out / f"pad{n}" / f"{mag.stem}_rc.spice", expected_ports(mag.stem))
+            p = pex.extract_rc(gds, out / f"pad{n}" / f"{gds.stem}_rc.spice", expected_ports(gds.stem),
+                               BUILD / "netlist" / f"{gds.stem}.spice")
         finally:
             del os.environ["LUCAR_PAD"]
         netlists.add(p.spice.read_text())
@@ -240,7 +250,7 @@ def test_extraction_does_not_follow_the_environment(built, tmp_path, monkeypatch
     """Magic writes coupling capacitors in pointer-hash order, so its netlist follows the process's addresses, which
     move with the environment's size; the Liberty built on it then moved in its sixth digit on a clean clone.
     The fixed environment gives one netlist; passing the caller's environment through (the damage) gives several."""
-    mag = BUILD / "FA_1.mag"
-    assert len(_extract_with_padded_environment(mag, tmp_path / "fixed", PADS)) == 1
+    gds = as_gds(BUILD / "FA_1.mag")
+    assert len(_extract_with_padded_environment(gds, tmp_path / "fixed", PADS)) == 1
     monkeypatch.setattr(pex, "fixed_environment", lambda home: dict(os.environ))
-    assert len(_extract_with_padded_environment(mag, tmp_path / "passed", PADS)) > 1
+    assert len(_extract_with_padded_environment(gds, tmp_path / "passed", PADS)) > 1

@@ -3,11 +3,12 @@ cell's function on every input state (and a damaged module fails that), one spec
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from pathlib import Path
 
 import pytest
+
+from conftest import requires
 
 from lucar.characterize import arcs as A
 from lucar.characterize.check import module_text
@@ -19,10 +20,8 @@ LIB = "lucar_sc"
 VFILE = ROOT / "views" / "verilog" / f"{LIB}.v"
 CELLS = load_cells(ROOT / "design" / LIB / "cells.toml")
 
-needs_iverilog = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
-                                    reason="iverilog not installed")
-needs_spice = pytest.mark.skipif(shutil.which("ngspice") is None or shutil.which("magic") is None,
-                                 reason="ngspice or magic not installed")
+needs_iverilog = requires("iverilog", "vvp")
+needs_spice = requires("ngspice", "magic")
 
 
 @pytest.fixture(scope="session")

@@ -1,8 +1,9 @@
-import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
+
+from conftest import requires
 
 from lucar.errors import SchematicError
 from lucar.netlist.spice import read_spice
@@ -10,7 +11,7 @@ from lucar.schematic.xschem import netlist_schematic
 
 CASES = Path(__file__).parent / "cases" / "xschem"
 PORTS = ("A", "Y", "VPWR", "VGND", "VPB", "VNB")
-needs_xschem = pytest.mark.skipif(shutil.which("xschem") is None, reason="xschem not installed")
+needs_xschem = requires("xschem")
 
 
 @needs_xschem

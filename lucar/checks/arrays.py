@@ -11,6 +11,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from ..views.gds import _write_layout, gds_only
+from ..writers.atomic import write_atomic
 from ..tech import Tech
 
 TAP_PITCH_NM = 14000     # latch-up: a tap at least every 14 um (diff to tap < 15 um, LU.2 / LU.3)
@@ -43,6 +44,7 @@ class ArrayBuilder:
         self.height = tech.row["height"] // 10
         self.rows = {n: max(1, round(c.bbox_per_layer(sc).height() / self.height)) for n, c in self.cells.items()}
         self.top = self.ly.create_cell(top)
+        self.tech = tech
 
     def place(self, k: int, x: int, s: Slot) -> int:
         """Slot s with its lower row in row k (odd rows mirrored about x, so a two-row cell in an odd row
@@ -62,8 +64,28 @@ class ArrayBuilder:
             x += self.place(k, x, s)
 
     def write(self, out: Path) -> Path:
+        """The GDS at OUT, and beside it (OUT with .mag) the same arrangement as a Magic cell."""
         _write_layout(self.ly, Path(out))
+        write_atomic(Path(out).with_suffix(".mag"), self.mag_text())
         return Path(out)
+
+    def mag_text(self) -> str:
+        """The top as a Magic cell using each cell's own .mag by name, placed as in the GDS, so that Magic checks
+        the .mag files in the very arrangement the decks check in GDS (magscale 1 2)."""
+        unit = self.tech.magic_unit // 10       # nm per Magic unit
+        lines = ["magic", f"tech {self.tech.name}", "magscale 1 2", "timestamp 0"]
+        for k, inst in enumerate(self.top.each_inst()):
+            t, cell = inst.trans, self.ly.cell(inst.cell_index)
+            o = t * kdb.Point(0, 0)
+            ex, ey = t * kdb.Point(1, 0) - o, t * kdb.Point(0, 1) - o
+            box = cell.bbox()
+            if o.x % unit or o.y % unit:
+                raise ValueError(f"{cell.name} at ({o.x}, {o.y}) nm is off the {unit} nm Magic grid")
+            lines += [f"use {cell.name} i{k}",
+                      f"transform {ex.x} {ey.x} {o.x // unit} {ex.y} {ey.y} {o.y // unit}",
+                      f"box {box.left // unit} {box.bottom // unit} {box.right // unit} {box.top // unit}"]
+        lines.append("<< end >>")
+        return "\n".join(lines) + "\n"
 
 
 def taps_sandwich(cell: str, cell_gds: Path, tap: str, tap_gds: Path, out: Path, *, tech: Tech) -> str:

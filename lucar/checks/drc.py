@@ -48,8 +48,7 @@ def _rule_of(message: str) -> str:
 
 
 MAGIC_SCRIPT = """\
-gds read {gds}
-load {top}
+{read}
 select top cell
 puts "LUCAR_BOX [box values]"
 drc style {style}
@@ -65,16 +64,26 @@ foreach {{msg boxes}} [drc listall why] {{
 
 def magic_drc(gds: Path, top: str) -> DeckResult:
     """Magic: read the GDS, load the top, drc(full) (read back), check the whole top, count listall why."""
+    return _magic(f"gds read {Path(gds).resolve()}\nload {top}", top, str(gds), "magic")
+
+
+def magic_mag_drc(mag: Path, top: str, paths: list[Path]) -> DeckResult:
+    """Magic drc(full) on .mag files: the top MAG (an arrangement by ArrayBuilder) using the cells' own .mag
+    files, found in PATHS in that order. This is what Magic itself holds, before any GDS is written."""
+    dirs = [Path(mag).resolve().parent, *(Path(p).resolve() for p in paths)]
+    return _magic("".join(f"addpath {d}\n" for d in dirs) + f"load {top}", top, str(mag), "magic_mag")
+
+
+def _magic(read: str, top: str, what: str, deck: str) -> DeckResult:
     t0 = time.monotonic()
     with tempfile.TemporaryDirectory(prefix="lucar_drc_") as tmp:
-        out = run_magic(MAGIC_SCRIPT.format(gds=Path(gds).resolve(), top=top, style=MAGIC_STYLE,
-                                            samples=SAMPLES - 1), Path(tmp))
+        out = run_magic(MAGIC_SCRIPT.format(read=read, style=MAGIC_STYLE, samples=SAMPLES - 1), Path(tmp))
     lines = {k: v for k, _, v in (l.partition(" ") for l in out.splitlines() if l.startswith("LUCAR_") and "\t" not in l)}
     if lines.get("LUCAR_STYLE") != MAGIC_STYLE:
         raise RuntimeError(f"magic DRC style is {lines.get('LUCAR_STYLE')!r}, not {MAGIC_STYLE}:\n{out}")
     box = [int(v) for v in lines.get("LUCAR_BOX", "0 0 0 0").split()]
     if box[2] <= box[0] or box[3] <= box[1]:
-        raise RuntimeError(f"magic loaded an empty {top} from {gds}:\n{out}")
+        raise RuntimeError(f"magic loaded an empty {top} from {what}:\n{out}")
     rules, samples = Counter(), {}
     for line in out.splitlines():
         if line.startswith("LUCAR_WHY\t"):
@@ -87,7 +96,7 @@ def magic_drc(gds: Path, top: str) -> DeckResult:
     if (total == 0) != (count == 0):     # the two counts must agree on clean / not clean
         rules["magic drc list count total disagrees with listall why"] = max(total, 1)
         count += max(total, 1)
-    return DeckResult("magic", count, dict(rules), samples, time.monotonic() - t0)
+    return DeckResult(deck, count, dict(rules), samples, time.monotonic() - t0)
 
 
 def klayout_drc(gds: Path, top: str, report: Path) -> DeckResult:
@@ -123,28 +132,38 @@ class DrcResult:
     gds: str
     magic: DeckResult
     klayout: DeckResult
+    mag: DeckResult | None = None      # Magic on the .mag files in the same arrangement (cells, not macros)
+
+    @property
+    def decks(self) -> list[DeckResult]:
+        return [d for d in (self.magic, self.klayout, self.mag) if d is not None]
 
     @property
     def ok(self) -> bool:
-        return self.magic.count == 0 and self.klayout.count == 0
+        return all(d.count == 0 for d in self.decks)
 
     def line(self) -> str:
-        s = f"DRC {self.cell} magic={self.magic.count} klayout={self.klayout.count} {'ok' if self.ok else 'FAIL'}"
-        bad = [f"{d.deck}: {d.summary()}" for d in (self.magic, self.klayout) if d.count]
+        mag = "" if self.mag is None else f" mag={self.mag.count}"
+        s = (f"DRC {self.cell} magic={self.magic.count} klayout={self.klayout.count}{mag} "
+             f"{'ok' if self.ok else 'FAIL'}")
+        bad = [f"{d.deck}: {d.summary()}" for d in self.decks if d.count]
         return s + (" (" + "; ".join(bad) + ")" if bad else "")
 
     def record(self, extra: dict | None = None) -> dict:
         return check_record(self.cell, "drc", self.ok, self.line(),
                             {"top": self.top, "gds": self.gds, "magic": asdict(self.magic),
-                             "klayout": asdict(self.klayout), **(extra or {})})
+                             "klayout": asdict(self.klayout), "magic_mag": self.mag and asdict(self.mag),
+                             **(extra or {})})
 
 
-def check_gds(cell: str, gds: Path, top: str, report: Path) -> DrcResult:
-    """Both decks on one GDS, at the same time."""
-    with ThreadPoolExecutor(2) as pool:
+def check_gds(cell: str, gds: Path, top: str, report: Path, mag_paths: list[Path] | None = None) -> DrcResult:
+    """Both decks on one GDS, at the same time; with MAG_PATHS (where the cells' .mag files are) Magic also
+    checks the .mag twin of the arrangement that ArrayBuilder wrote beside the GDS."""
+    with ThreadPoolExecutor(3) as pool:
         m = pool.submit(magic_drc, gds, top)
         k = pool.submit(klayout_drc, gds, top, report)
-        return DrcResult(cell, top, str(gds), m.result(), k.result())
+        g = None if mag_paths is None else pool.submit(magic_mag_drc, Path(gds).with_suffix(".mag"), top, mag_paths)
+        return DrcResult(cell, top, str(gds), m.result(), k.result(), g and g.result())
 
 
 @dataclass(frozen=True)
@@ -170,11 +189,22 @@ class Library:
         return taps[0]
 
 
-def check_cell(cell: str, cell_gds: Path, tap: str, tap_gds: Path, out: Path, *, tech: Tech) -> DrcResult:
-    """Sandwich the cell between taps (mirrored rows above and below) and run both decks."""
+def mag_of(gds: Path) -> Path:
+    """A library cell's .mag: build/<LIB>/<CELL>.mag beside build/<LIB>/gds/<CELL>.gds."""
+    mag = Path(gds).parent.parent / f"{Path(gds).stem}.mag"
+    if not mag.exists():
+        raise FileNotFoundError(f"no .mag {mag} for {gds}: give cell_mag / tap_mag")
+    return mag
+
+
+def check_cell(cell: str, cell_gds: Path, tap: str, tap_gds: Path, out: Path, *, tech: Tech,
+               cell_mag: Path | None = None, tap_mag: Path | None = None) -> DrcResult:
+    """Sandwich the cell between taps (mirrored rows above and below) and run both decks on its GDS, and Magic
+    on its .mag (the cell's and the tap's .mag default to those beside their GDS folders)."""
     gds = out / f"{cell}_taps.gds"
     top = taps_sandwich(cell, cell_gds, tap, tap_gds, gds, tech=tech)
-    return check_gds(cell, gds, top, out / f"{cell}_taps.lyrdb")
+    mags = [(cell_mag or mag_of(cell_gds)).parent, (tap_mag or mag_of(tap_gds)).parent]
+    return check_gds(cell, gds, top, out / f"{cell}_taps.lyrdb", mag_paths=mags)
 
 
 def check_array(lib: Library, *, tech: Tech) -> tuple[DrcResult, dict]:
@@ -184,7 +214,7 @@ def check_array(lib: Library, *, tech: Tech) -> tuple[DrcResult, dict]:
     single = [c for c in lib.cells() if c not in rows or rows[c].rows == 1]     # two-row cells: tap sandwich only
     info = abutment_array({c: lib.gds(c) for c in single}, lib.tap(), gds, tech=tech, top=name)
     info["left_out"] = sorted(set(lib.cells()) - set(single))
-    return check_gds(name, gds, name, lib.out / f"{name}.lyrdb"), info
+    return check_gds(name, gds, name, lib.out / f"{name}.lyrdb", mag_paths=[lib.build / lib.lib]), info
 
 
 def main(argv: list[str] | None = None) -> int:

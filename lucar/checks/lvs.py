@@ -1,4 +1,4 @@
-"""LVS of a cell's Magic layout against its own xschem LVS netlist: Magic extraction, netgen comparison.
+"""LVS of a cell's GDS (the one that ships) against its own xschem LVS netlist: Magic extraction, netgen comparison.
 
 netgen always exits 0 and, for a cell with no devices, reports "no elements and/or nodes. Not checked." and
 "Cell pin lists are equivalent." even when a pin is missing. So the port nets are compared here for every cell:
@@ -20,7 +20,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from ..writers.check_record import check_record, write_check
-from .kit import pdk_root
+from .kit import MAGIC_PRELUDE, magic_argv, pdk_root
 
 MATCH = "Circuits match uniquely."
 PROPERTY_ERRORS = ("Property errors were found.", "match uniquely with property errors")
@@ -59,26 +59,44 @@ class LvsResult:
         return check_record(self.cell, "lvs", self.ok, self.summary, self.details)
 
 
-def extract(mag: Path, workdir: Path) -> Extraction:
-    """Flat LVS extraction of `mag` into `workdir`; nothing is written beside the .mag."""
-    cell = mag.stem
-    spice = workdir / f"{cell}.spice"
+# Magic on the GDS that ships, flattened, with `extract unique`: a label on several separate islands names each
+# island apart (A, A_uq0, ...), so only drawn conductors join a net, never a shared label, and a cut that Magic's
+# GDS writer dropped shows as an open.
+GDS_EXTRACT = MAGIC_PRELUDE + """\
+gds read {gds}
+load {top}
+select top cell
+flatten {flat}
+load {flat}
+select top cell
+extract path {work}
+extract unique
+extract all
+ext2spice lvs
+ext2spice -p {work} -o {spice}
+quit -noprompt
+"""
+
+
+def flat_name(top: str) -> str:
+    return f"{top}_flat"
+
+
+def extract(gds: Path, workdir: Path, top: str | None = None) -> Extraction:
+    """Flat LVS extraction of cell TOP (default: the file's stem) of `gds` into `workdir`; the subckt is
+    flat_name(TOP). Nothing is written beside the GDS."""
+    top = top or Path(gds).stem
+    flat = flat_name(top)
+    spice = workdir / f"{flat}.spice"
     script = workdir / "extract.tcl"
-    script.write_text("\n".join([
-        f"load {{{mag.resolve().with_suffix('')}}}",
-        "select top cell",
-        f"extract path {{{workdir.resolve()}}}",
-        "extract all",
-        "ext2spice lvs",
-        f"ext2spice -p {{{workdir.resolve()}}} -o {{{spice.resolve()}}}",
-        "quit -noprompt", ""]))
-    rc = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script.resolve())],
-                         cwd=workdir, capture_output=True, text=True, timeout=300)
+    script.write_text(GDS_EXTRACT.format(gds=Path(gds).resolve(), top=top, flat=flat, work=workdir.resolve(),
+                                         spice=spice.resolve()))
+    run = subprocess.run(magic_argv(script.resolve()),
+                         cwd=workdir, capture_output=True, text=True, timeout=1800)
     log = run.stdout + run.stderr
     if not spice.exists():
-        raise RuntimeError(f"magic extraction of {cell} wrote no netlist:\n{log}")
-    return Extraction(spice=spice, ext=workdir / f"{cell}.ext", log=log)
+        raise RuntimeError(f"magic extraction of {top} from {gds} wrote no netlist:\n{log[-3000:]}")
+    return Extraction(spice=spice, ext=workdir / f"{flat}.ext", log=log)
 
 
 def ext_port_nets(ext: Path) -> PortNets:
@@ -144,10 +162,10 @@ def compare_ports(layout: PortNets, schematic_ports: list[str]) -> list[str]:
     return errors
 
 
-def run_netgen(layout: Path, schematic: Path, cell: str, report: Path) -> str:
+def run_netgen(layout: Path, layout_cell: str, schematic: Path, cell: str, report: Path) -> str:
     setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
-    run = subprocess.run(["netgen", "-batch", "lvs", f"{layout.resolve()} {cell}", f"{schematic.resolve()} {cell}",
-                          str(setup), str(report.resolve())],
+    run = subprocess.run(["netgen", "-batch", "lvs", f"{layout.resolve()} {layout_cell}",
+                          f"{schematic.resolve()} {cell}", str(setup), str(report.resolve())],
                          cwd=report.parent, capture_output=True, text=True, timeout=300)
     return report.read_text() if report.exists() else run.stdout + run.stderr
 
@@ -160,19 +178,21 @@ def parse_netgen(text: str) -> NetgenVerdict:
     return NetgenVerdict(final=final, match=final == MATCH, property_errors=props, not_checked=NOT_CHECKED in final)
 
 
-def lvs(mag: Path, schematic: Path, outdir: Path, cell: str | None = None) -> LvsResult:
-    """Extract `mag`, compare with `schematic`; extraction and netgen report land in `outdir`."""
-    cell = cell or mag.stem
+def lvs(gds: Path, schematic: Path, outdir: Path, cell: str | None = None) -> LvsResult:
+    """Extract cell `cell` (default: the file's stem) from `gds`, compare with `schematic`; extraction and netgen
+    report land in `outdir`."""
+    cell = cell or Path(gds).stem
+    flat = flat_name(cell)
     outdir.mkdir(parents=True, exist_ok=True)
     t0 = time.monotonic()
     with tempfile.TemporaryDirectory(prefix=f".{cell}.", dir=outdir) as tmp:
         work = Path(tmp)
-        ex = extract(mag, work)
+        ex = extract(gds, work, cell)
         t1 = time.monotonic()
         report = work / f"{cell}.lvs.out"
-        text = run_netgen(ex.spice, schematic, cell, report)
+        text = run_netgen(ex.spice, flat, schematic, cell, report)
         t2 = time.monotonic()
-        layout_ports, layout_devices = spice_subckt(ex.spice, cell)
+        layout_ports, layout_devices = spice_subckt(ex.spice, flat)
         port_nets = ext_port_nets(ex.ext)
         for f in (ex.spice, ex.ext, report):
             if f.exists():
@@ -195,7 +215,7 @@ def lvs(mag: Path, schematic: Path, outdir: Path, cell: str | None = None) -> Lv
                "property_errors": verdict.property_errors, "layout_devices": layout_devices,
                "schematic_devices": sch_devices, "schematic_ports": sch_ports, "layout_ports": layout_ports,
                "layout_port_nets": port_nets.nets, "magic_warnings": shorted,
-               "schematic": str(schematic), "layout": str(mag), "report": str(outdir / report.name),
+               "schematic": str(schematic), "layout": str(gds), "report": str(outdir / report.name),
                "extracted": str(outdir / ex.spice.name),
                "seconds": {"extract": round(t1 - t0, 3), "netgen": round(t2 - t1, 3),
                            "total": round(time.monotonic() - t0, 3)}}
@@ -205,7 +225,7 @@ def lvs(mag: Path, schematic: Path, outdir: Path, cell: str | None = None) -> Lv
 def check_cell(lib: str, cell: str, build: Path = Path("build")) -> LvsResult:
     base = build / lib
     outdir = base / "lvs"
-    result = lvs(base / f"{cell}.mag", base / "netlist" / f"{cell}.spice", outdir, cell)
+    result = lvs(base / "gds" / f"{cell}.gds", base / "netlist" / f"{cell}.spice", outdir, cell)
     write_check(outdir / f"{cell}.json", result.record())
     return result
 

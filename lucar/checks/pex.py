@@ -1,7 +1,9 @@
-"""Magic parasitic R+C extraction of a cell: build/<LIB>/<CELL>.mag -> build/<LIB>/pex/<CELL>_rc.spice.
+"""Magic parasitic R+C extraction of a cell's GDS (the one that ships, build/<LIB>/gds/<CELL>.gds)
+-> build/<LIB>/pex/<CELL>_rc.spice.
 
 The extracted subckt must have the same ports, in the same order, as the cell's xschem LVS netlist
-(build/<LIB>/netlist/<CELL>.spice), so that an instance line written from either one connects the same nets.
+(build/<LIB>/netlist/<CELL>.spice), so that an instance line written from either one connects the same nets. A GDS
+holds no port order, so Magic's `readspice` takes it from that netlist before extracting.
 All intermediate files (.ext, .res.ext, .sim, .nodes) go to a scratch folder under /tmp, removed afterwards.
 """
 from __future__ import annotations
@@ -18,7 +20,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..writers.check_record import check_record, write_check
-from .kit import pdk_root
+from .kit import MAGIC_PRELUDE, magic_argv
 
 
 @dataclass
@@ -55,9 +57,10 @@ def rc_commands(out: str) -> list[str]:
             f"ext2spice -o {{{out}}}"]
 
 
-def script(cell: str, out: str) -> str:
+def script(cell: str, out: str, order: str) -> str:
     # ext2sim and extresist write into the current folder, so magic runs with cwd = the scratch folder
-    return "\n".join([f"load {{{cell}}}", "select top cell", *rc_commands(out), "quit -noprompt", ""])
+    return MAGIC_PRELUDE + "\n".join([f"gds read {{{cell}.gds}}", f"load {{{cell}}}", "select top cell",
+                                       f"readspice {{{order}}}", *rc_commands(out), "quit -noprompt", ""])
 
 
 def read_subckt(path: Path, cell: str) -> tuple[list[str], list[str]]:
@@ -99,20 +102,21 @@ def fixed_environment(home: Path) -> dict[str, str]:
 
 def run_fixed_magic(work: Path, tcl: str, timeout: int) -> subprocess.CompletedProcess:
     """Magic on script WORK/TCL with cwd WORK, at fixed addresses in a fixed environment (above)."""
-    rc = pdk_root() / "sky130A/libs.tech/magic/sky130A.magicrc"
-    return subprocess.run([*FIXED_ADDRESSES, "magic", "-dnull", "-noconsole", "-rcfile", str(rc), tcl],
+    return subprocess.run([*FIXED_ADDRESSES, *magic_argv(tcl)],
                           cwd=work, env=fixed_environment(work), capture_output=True, text=True, timeout=timeout)
 
 
-def extract_rc(mag: Path, out: Path, expected: list[str]) -> Pex:
-    """R+C extraction of `mag` into `out` (written whole or not at all)."""
-    cell = mag.stem
+def extract_rc(gds: Path, out: Path, expected: list[str], order: Path) -> Pex:
+    """R+C extraction of the cell of `gds` (named by its stem) into `out` (written whole or not at all), its
+    ports ordered as the subckt of the same name in the SPICE file `order` (the cell's LVS netlist)."""
+    cell = Path(gds).stem
     out.parent.mkdir(parents=True, exist_ok=True)
     work = Path(tempfile.mkdtemp(prefix=f"lucar-pex.{cell}.", dir=SCRATCH))
     try:
         tmp = work / f"{cell}_rc.spice"
-        shutil.copyfile(mag, work / mag.name)
-        (work / "pex.tcl").write_text(script(cell, tmp.name))
+        shutil.copyfile(gds, work / f"{cell}.gds")
+        shutil.copyfile(order, work / "order.spice")
+        (work / "pex.tcl").write_text(script(cell, tmp.name, "order.spice"))
         t0 = time.monotonic()
         run = run_fixed_magic(work, "pex.tcl", timeout=300)
         seconds = time.monotonic() - t0
@@ -135,9 +139,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", default="build")
     a = ap.parse_args(argv)
     root = Path(a.build) / a.lib
-    expected, _ = read_subckt(root / "netlist" / f"{a.cell}.spice", a.cell)
+    netlist = root / "netlist" / f"{a.cell}.spice"
+    expected, _ = read_subckt(netlist, a.cell)
     try:
-        pex = extract_rc(root / f"{a.cell}.mag", root / "pex" / f"{a.cell}_rc.spice", expected)
+        pex = extract_rc(root / "gds" / f"{a.cell}.gds", root / "pex" / f"{a.cell}_rc.spice", expected, netlist)
     except RuntimeError as e:
         write_check(root / "pex" / f"{a.cell}.json",
                     check_record(a.cell, "pex", False, str(e).splitlines()[0], {"log": str(e)}))

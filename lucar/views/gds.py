@@ -8,6 +8,7 @@ from __future__ import annotations
 import argparse
 import functools
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -16,10 +17,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..checks.kit import MAGIC_PRELUDE, magic_argv
 from ..row import load_cells
 from ..tech import Tech, load_tech
 
-MAGICRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
 BAND_SET = {"logic": "logic", "tie": "logic", "fill": "logic", "tap": "tap"}
 NM_PER_A = 10    # GDS dbu is 1 nm, Lucar geometry is angstrom
 
@@ -36,19 +37,32 @@ def fixed_bbox(mag: Path, tech: Tech) -> tuple[int, int, int, int]:
 def run_magic(script: str, cwd: Path, timeout: int = 600) -> str:
     """Run a Tcl script in batch Magic; returns stdout, raises with the output on failure."""
     path = Path(cwd) / "run.tcl"
-    path.write_text(script + "\nquit -noprompt\n")
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(path)],
+    path.write_text(MAGIC_PRELUDE + script + "\nquit -noprompt\n")
+    p = subprocess.run(magic_argv(path),
                        cwd=cwd, capture_output=True, text=True, timeout=timeout)
     if p.returncode:
         raise RuntimeError(f"magic failed ({p.returncode}):\n{p.stdout}\n{p.stderr}")
     return p.stdout
 
 
+# Magic's GDS writer reports what it could not write (e.g. "no room for contacts in area!" for a via1 tile
+# smaller than a cut and its border) as feedback entries, and writes the GDS without it.
 def magic_gds(mag: Path, out: Path) -> Path:
-    """Magic's own GDS of the cell: drawn layers plus its generated implants, 81/4 and 235/4."""
+    """Magic's own GDS of the cell: drawn layers plus its generated implants, 81/4 and 235/4.
+    Anything Magic reports while writing it is an error naming the cell, the message and the place."""
     mag = Path(mag).resolve()
     with tempfile.TemporaryDirectory(prefix="lucar_gds_") as tmp:
-        run_magic(f"addpath {mag.parent}\nload {mag.stem}\ngds write {Path(out).resolve()}", Path(tmp))
+        feedback = Path(tmp) / "feedback.tcl"
+        log = run_magic(f"addpath {mag.parent}\nload {mag.stem}\ngds write {Path(out).resolve()}\n"
+                        f'puts "LUCAR_FEEDBACK [feedback count]"\nfeedback save {feedback}', Path(tmp))
+        saved = feedback.read_text() if feedback.exists() else ""
+    problems = re.findall(r"^box (\S+) (\S+) (\S+) (\S+)\s*\nfeedback add \"([^\"]*)\"", saved, re.M)
+    if problems or "LUCAR_FEEDBACK 0" not in log:
+        Path(out).unlink(missing_ok=True)
+        where = [f"{msg} at ({int(a) * 0.005:.3f}, {int(b) * 0.005:.3f})-({int(c) * 0.005:.3f}, "
+                 f"{int(d) * 0.005:.3f}) um" for a, b, c, d, msg in problems]
+        raise RuntimeError(f"magic GDS of {mag.stem}: {len(problems)} problem(s) while writing: "
+                           + ("; ".join(where[:5]) or log[-2000:]))
     if not Path(out).exists():
         raise RuntimeError(f"magic wrote no GDS for {mag}")
     return Path(out)

@@ -15,6 +15,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..checks.kit import MAGIC_PRELUDE, magic_argv
 from ..geometry import Rect
 from ..row import RowCell, load_cells
 from ..tech import Tech, load_tech
@@ -52,7 +53,7 @@ def lef_class(cell: RowCell) -> str:
 
 
 def magic_script(mag: Path, out: Path, cell: RowCell, tech: Tech, abutment: list[str]) -> str:
-    lines = [f"load {mag.resolve()}", "box 0 0 0 0",
+    lines = [MAGIC_PRELUDE + f"load {mag.resolve()}", "box 0 0 0 0",
              *(f"port {p} shape abutment" for p in abutment),
              f'property LEFclass "{lef_class(cell)}"',
              f"property LEFsite {tech.row['site_name']}",
@@ -72,15 +73,19 @@ def abutment_ports(mag: "MagCell") -> list[str]:
 def magic_lef(mag_path: Path, cell: RowCell, tech: Tech) -> str:
     """Magic's LEF text for one cell."""
     mag = read_mag(mag_path)
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
     with tempfile.TemporaryDirectory(prefix="lef.") as d:
         out, script = Path(d) / f"{cell.name}.lef", Path(d) / "lef.tcl"
         script.write_text(magic_script(mag_path, out, cell, tech, abutment_ports(mag)))
-        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)],
+        p = subprocess.run(magic_argv(script),
                            cwd=d, capture_output=True, text=True, timeout=120)
         if not out.exists():
             raise RuntimeError(f"magic lef write failed for {cell.name}:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
-        return out.read_text()
+        text = out.read_text()
+    want = [f"CLASS {lef_class(cell)} ;", f"SITE {tech.row['site_name']} ;", "SYMMETRY X Y ;"]
+    if "read-only" in p.stdout + p.stderr or any(w not in text for w in want):
+        raise RuntimeError(f"magic lef write of {cell.name} lacks {[w for w in want if w not in text]} (the "
+                           f"cell's properties were not set):\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
+    return text
 
 
 def macro_blocks(text: str) -> dict[str, str]:

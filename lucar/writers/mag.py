@@ -4,7 +4,8 @@ from __future__ import annotations
 import re
 
 from ..errors import GeometryError
-from ..paint.planes import paint_tiles
+from ..geometry import Rect
+from ..paint.planes import paint_tiles, subtract
 
 PORT_CLASS = {"input": "input", "output": "output", "inout": "bidirectional"}
 
@@ -25,6 +26,32 @@ def use_id(name: str) -> str:
     return re.sub(r"\[(\d+)\]", r"_\1", name)
 
 
+def magic_contacts(shapes: list[Rect], tech, cell: str) -> list[Rect]:
+    """Shapes as Magic draws them: a contact whose Magic tile is larger than its cut (via1: the cut plus via.4a
+    all round) grown to that tile, which must lie inside the conductors it joins. Magic's GDS writer makes no
+    cut in a smaller tile, so a cut-sized via1 would be in the .mag but not in the GDS."""
+    out = []
+    for r in shapes:
+        b = tech.layers[r.layer].magic_border if r.layer in tech.layers else 0
+        if not b:
+            out.append(r)
+            continue
+        g = Rect(r.layer, r.x1 - b, r.y1 - b, r.x2 + b, r.y2 + b, r.net)
+        for layer in tech.contacts[r.layer]:
+            rest = [g]
+            for s in shapes:
+                if s is not r and (s.layer == layer or layer in tech.contacts.get(s.layer, ())):
+                    rest = [q for p in rest for q in subtract(p, s)]
+            if rest:
+                q = rest[0]
+                raise GeometryError(
+                    f"cell {cell}: {r.layer} of net {r.net} at ({r.x1 / 1e4:.3f}, {r.y1 / 1e4:.3f}) um: Magic's "
+                    f"{r.layer} tile (the cut + {b / 1e4:.3f} um) leaves {layer} at ({q.x1 / 1e4:.3f}, "
+                    f"{q.y1 / 1e4:.3f})-({q.x2 / 1e4:.3f}, {q.y2 / 1e4:.3f}) um")
+        out.append(g)
+    return out
+
+
 def mag_text(layout, *, properties: dict[str, str] | None = None) -> str:
     """The .mag text of a layout: flattened primitives and routes as tiles, other cells as `use`."""
     tech, cell = layout.tech, layout.name
@@ -32,6 +59,7 @@ def mag_text(layout, *, properties: dict[str, str] | None = None) -> str:
     shapes = layout.all_shapes()
     for r in shapes:        # name the net of an off-grid shape before painting merges it away
         _rect(r, tech, cell)
+    shapes = magic_contacts(shapes, tech, cell)
     for layer, tiles in paint_tiles(shapes, tech).items():
         lines.append(f"<< {tech.layers[layer].magic} >>")
         lines.extend(_rect(t, tech, cell) for t in tiles)

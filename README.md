@@ -134,13 +134,35 @@ An exception names the cell and the hook. The API:
 
 | target | what | pass |
 |---|---|---|
-| `make drc` | each cell between two TAPs (rows mirrored about both rails) and an abutment array of every cell next to every other, both orders and flips (a tap every 14 um, or 28 um round a pair wider than that): Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) | 0 from both, nothing filtered |
-| `make lvs` | Magic extraction against the xschem LVS netlist of the cell's own schematic, netgen with the kit setup | "Circuits match uniquely." with no property errors; cells without devices: port nets |
-| `make sim` | Magic R+C extraction, ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), every input combination | outputs within 10% of the rail after settling; ties: level under 10 uA; tap/fill: < 1 nA between rails |
+| `make drc` | each cell between two TAPs (rows mirrored about both rails) and an abutment array of every cell next to every other, both orders and flips (a tap every 14 um, or 28 um round a pair wider than that): Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) on the cell GDS, and Magic `drc(full)` on the cells' `.mag` files in the same arrangement | 0 from all three, nothing filtered |
+| `make lvs` | Magic extraction of the cell's GDS (the one that ships, not the `.mag`), flattened, with `extract unique`, against the xschem LVS netlist of the cell's own schematic, netgen with the kit setup | "Circuits match uniquely." with no property errors; cells without devices: port nets |
+| `make sim` | Magic R+C extraction of the cell's GDS, ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), every input combination | outputs within 10% of the rail after settling; ties: level under 10 uA; tap/fill: < 1 nA between rails |
 | `make lef-check` | LEF regenerated equals `views/lef/`, pins cover their layout, sizes are whole sites | equal |
 | `make views-check` | Liberty, Verilog and datasheets regenerated into `build/` equal the committed ones; one arc per cell re-simulated by a separate bench (`lucar/characterize/resim.py`) | equal; within 10 % of the table |
 | `make originality` | KLayout XOR of diffusion, poly and met1 of every cell against every sky130_fd_sc_hd cell, in R0, MX, MY and R180 | no cell equal to a kit cell |
-| `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS against the routed netlist; OpenSTA's worst path on `views/lib/lucar_sc__tt_025C_1v80.lib` (global-route parasitics, a 5 ns virtual clock, blocks/block.sdc) | 0 / 0 / match, a worst path reported; cells the router cannot use are left out and named |
+| `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS of its flat `extract unique` extraction against the routed netlist; OpenSTA's worst path on `views/lib/lucar_sc__tt_025C_1v80.lib` (global-route parasitics, a 5 ns virtual clock, blocks/block.sdc) | 0 / 0 / match, a worst path reported; cells the router cannot use are left out and named |
+
+Every sign-off check reads the geometry that ships, and what Magic holds must be what the GDS holds:
+
+- DRC, LVS, the R+C extraction behind `make sim`, the Liberty and the re-simulation all read the cell GDS
+  (`build/<LIB>/gds/`); a GDS holds no port order, so the R+C extraction takes it from the cell's LVS netlist
+  (Magic's `readspice`). Cells, macros and the block are extracted flat with `extract unique`
+  (`lucar.checks.lvs.extract`): a label on two separate islands names them apart (`A`, `A_uq0`), so only drawn
+  metal joins a net, never a shared label.
+- The `.mag` writer draws every contact as Magic's own tile: via1 is the 0.15 um cut plus via.4a (0.055 um) all
+  round, 0.26 um for one cut (`magic_border` in `tech/sky130A.toml`, pinned to the kit's cifoutput in
+  `tests/test_mag_is_gds.py`), and refuses a tile that its metals do not hold, naming cell, net and place. A
+  cut-sized via1 is legal paint to Magic but flagged by its DRC and dropped by its GDS writer: FA_1 once shipped a
+  GDS with no via1, its A and B inputs in four and three islands that LVS joined only by their labels.
+- The GDS writer (`lucar.views.gds`) fails on anything Magic reports while writing (its feedback entries), naming
+  the cell, the message and the place, and writes no GDS.
+- Magic's DRC also runs on the `.mag` files, in the same tap sandwich and abutment array as the GDS.
+- Lucar's Magic runs never save a `.mag` and run in parallel on one library, so each starts with `locking disable`:
+  a `.mag` that another Magic holds opens read-only, where `property` silently does nothing (it wrote LEFs with
+  `CLASS BLOCK` and no SITE while a DRC run had the cell open).
+- Case `c-fa1-gds-lvs` (`tests/test_case_gds_lvs.py` for every cell, `tests/test_macro.py` for every macro) runs
+  those steps with no Lucar code (`tests/gds_lvs_case.py`): FA_1 21 nets and 28 devices on both sides, RCA16 259
+  nets; FA_1's GDS without its via1 (26 nets, `A_uq0`) and RCA16's merged GDS without FA_1's via1 (339 nets) fail.
 
 The route-short / connectivity check runs inside `lucar sch2mag` before any of these, and so does pin access:
 every signal pin of a row cell gets an li1 landing on a site centre where a block router's mcon and met1 keep
@@ -180,8 +202,8 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   Icarus and OpenROAD read them in tests.
 - That needs a repeatable R+C netlist. Magic writes (and sums) coupling capacitors in pointer-hash order, so its
   netlist follows the process's addresses, which move with address-space randomisation and with the size of the
-  environment. `lucar/checks/pex.py` runs Magic under `setarch -R`, with a fixed environment, on a copy of the cell
-  in a fixed-length `/tmp` folder; `test_extraction_does_not_follow_the_environment` shows one netlist over five
+  environment. `lucar/checks/pex.py` runs Magic under `setarch -R`, with a fixed environment, on a copy of the cell's
+  GDS in a fixed-length `/tmp` folder; `test_extraction_does_not_follow_the_environment` shows one netlist over five
   environment sizes, and several when the caller's environment is passed through.
 
 ## Macros (`design/lucar_mac/`, `make macros`)
@@ -196,7 +218,8 @@ lucar.macro lucar_mac RCA16` (or `make macros`):
    placed instances), fixes every instance where Lucar put it, places pins, builds the platform's power grid and
    routes (`platform/lucar_sc`).
 3. The routed DEF is merged with the leaves' GDS, Magic drc(full) and the KLayout deck run on it, and netgen compares
-   Magic's extraction with the xschem netlist of the macro (its leaves expanded from their own schematics).
+   Magic's flat `extract unique` extraction with the xschem netlist of the macro (its leaves expanded from their own
+   schematics).
 
 `INC16.sch` (S = A + CI, a column of HA_1) and `ARB16.sch` (a priority chain of GRANT_1: REQ[0] first, HGI from a
 higher group, ANY for the next) are built the same way, and so are the 32-bit widths `RCA32`, `INC32` and `ARB32`:
