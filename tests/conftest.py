@@ -1,4 +1,5 @@
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -40,10 +41,17 @@ def build_case(case: Path, lib: str, cell: str, tmp_path: Path, extra_hook: str 
 
 
 def as_gds(mag: Path, kind: str | None = None) -> Path:
-    """The GDS of a (possibly damaged) .mag as the library ships it (lucar.views.gds), in a gds/ folder beside it:
-    the sign-off checks read GDS. KIND defaults to the lucar_sc cell of that name's kind (else logic)."""
+    """The GDS of a .mag as the library ships it (lucar.views.gds): the sign-off checks read GDS. A library cell's
+    own .mag gives its shipped GDS, made by make only when stale (rewriting it would make every extraction and
+    characterization built on it stale too); any other (a damaged copy) gets one in a gds/ folder beside it.
+    KIND defaults to the lucar_sc cell of that name's kind (else logic)."""
     from lucar.tech import load_tech
     from lucar.views.gds import cell_kind, write_cell_gds
-    mag = Path(mag)
+    mag = Path(mag).resolve()
+    if mag.parent == ROOT / "build" / "lucar_sc":
+        gds = mag.parent / "gds" / f"{mag.stem}.gds"
+        subprocess.run(["make", "--no-print-directory", str(gds.relative_to(ROOT))], cwd=ROOT, check=True,
+                       capture_output=True)
+        return gds
     kind = kind or cell_kind("lucar_sc", mag.stem, ROOT / "design")
     return write_cell_gds(mag, mag.parent / "gds" / f"{mag.stem}.gds", kind=kind, tech=load_tech())
