@@ -11,12 +11,13 @@ import pytest
 
 from conftest import ROOT, needs
 from lucar.checks.arrays import PAIR_PITCH_NM, TAP_PITCH_NM, Slot, abutment_sequence, split_rows, taps_sandwich
-from lucar.checks.drc import Library, _rule_of, check_array, check_cell
+from lucar.checks.drc import Library, check_array, check_cell
 from lucar.views.gds import BAND_SET, add_bands, band_ranges, fixed_bbox, gds_only, magic_gds, write_cell_gds
 
 LIB = Library("lucar_sc", ROOT / "build", ROOT / "design")
 CELLS = LIB.cells()
 tools = [needs["magic"], needs["klayout"]]
+
 
 @pytest.fixture(scope="session")
 def gds():

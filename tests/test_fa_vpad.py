@@ -1,11 +1,8 @@
 """FA_1 plan B premise (tests/cases/fa/NOTES.md): a gate pad can carry a 2x1 mcon whose li1 runs up into the p
 band when the neighbouring p contact columns have their contacts at the rail end on wide pfets; with
 full-length contact columns beside it the same array breaks li.3."""
-from pathlib import Path
-
 import subprocess
-
-import pytest
+from pathlib import Path
 
 from conftest import CASES, ROOT, build_case, needs
 
