@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .characterize.corners import CORNERS, REF_LOAD_PF, REF_SLEW_NS
-from .checks.kit import model_lib, write_spiceinit
+from .checks.kit import MAGIC_PRELUDE, model_lib, write_spiceinit
 from .checks.pex import rc_commands, read_subckt, run_fixed_magic
 
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VDD": "vpwr", "VSS": "0"}   # ORFS: VDD, VSS
@@ -44,7 +44,7 @@ def extract_macro(gds: Path, top: str, out: Path) -> Path:
     with tempfile.TemporaryDirectory(prefix=f"lucar-mpex.{top}.") as tmp:
         work = Path(tmp)
         shutil.copyfile(gds, work / f"{top}.gds")
-        (work / "x.tcl").write_text("\n".join([
+        (work / "x.tcl").write_text(MAGIC_PRELUDE + "\n".join([
             f"gds read {top}.gds", f"load {top}", "select top cell", f"flatten {top}_flat", f"load {top}_flat",
             "select top cell", *rc_commands(f"{top}_rc.spice"), "quit -noprompt", ""]))
         p = run_fixed_magic(work, "x.tcl", timeout=1200)
