@@ -1,16 +1,24 @@
 """NLDM characterization of one cell at one corner: one ngspice run, the models loaded once.
 
 The deck instantiates the R+C extraction (build/<LIB>/pex/<CELL>_rc.spice), every input driven by a PWL source
-and every output loaded by a capacitor. Its .control block walks every bench (one toggling input under one
-sensitizing side state, see arcs.py) x input slew x output load: `alter` sets the sources and loads, `tran` runs
-one rising then one falling input ramp and `wrdata` keeps the waves, from which waves.py takes per window and
-per sensitized output the 50 % delay, the 20-80 % transition, the output level at the window's end (settling),
-the VPWR supply charge and the input charge. Points whose outputs did not settle within 2 % of VDD run again,
-in a second run, with longer windows. `op` per input state gives the leakage.
+and every output loaded by a capacitor. Its .control block walks every run x input slew x output load. A run is
+one bench (one toggling input under one sensitizing side state, see arcs.py) and one output it sensitizes, the
+measured output: that output alone carries the swept load; every other output of the cell carries SIDE_LOAD_PF
+(none: its own pin's capacitance only), since NLDM indexes an arc by its own output's load alone. A bench that
+sensitizes two outputs therefore runs twice. `alter` sets the sources and loads, `tran` runs one rising then one
+falling input ramp and `wrdata` keeps the waves, from which waves.py takes per window the measured output's 50 %
+delay and 20-80 % transition, every sensitized output's level at the window's end (settling), the VPWR supply
+charge and the input charge. Points whose outputs did not settle within 2 % of VDD run again, in a second run,
+with longer windows. `op` per input state gives the leakage.
+
+A table holds for any load on the cell's other outputs only if no output net drives a gate inside the cell
+(HA_1's COUT was once NOR(SUM, nor): 4x slower with SUM at 60 fF than the table made with SUM unloaded).
+`load_spec` refuses a multi-output cell whose netlist has one, naming the output and the device.
 
 Conventions as in the kit's hd Liberty: the input ramp's 20-80 % time is the table slew (a linear 0-100 % ramp
-of slew / 0.6); internal energy of a window is the supply energy minus 1/2 C VDD^2 per switching output, shared
-equally between the outputs that switch; input capacitance is the input charge / VDD, averaged over all points
+of slew / 0.6); internal energy of a window is the supply energy minus 1/2 C VDD^2 of the external loads; where a bench
+switches several outputs, the part that grows with the measured output's load is that output's and the rest (at
+the grid's smallest load) is shared equally between the outputs that switch; input capacitance is the input charge / VDD, averaged over all points
 of the input's benches. A table entry of an arc is the worst (max) over the arc's side states; an energy entry
 is the mean. Results: build/<LIB>/char/<corner>/<CELL>.json.
 """
@@ -31,6 +39,7 @@ from pathlib import Path
 from ..checks.kit import model_lib, write_spiceinit
 from ..checks.pex import read_subckt
 from ..checks.sim import POWER, SUPPLY_NODE, combinations, pininfo
+from ..netlist.spice import read_spice
 from ..row import load_cells
 from ..writers.atomic import write_atomic
 from . import arcs as arcs_mod
@@ -43,6 +52,7 @@ START_NS = 0.05                    # first input edge
 SETTLE_NS = 0.5                    # wait after the ramp at zero load ...
 SETTLE_NS_PER_PF = 100.0           # ... plus this per pF of load (a weak output at ss; points that do not
                                    # settle run again with longer windows)
+SIDE_LOAD_PF = 0.0                 # on every output but the measured one (the README states it)
 SETTLE_TOL = 0.02                  # output within 2 % of VDD of its rail at the end of a window
 RUNS, RETRY_FACTOR = 3, 3.0         # points that did not settle run again with windows this much longer
 # the time step cap follows the input ramp and the load's part of the settling time; against a fixed 2 ps cap
@@ -75,7 +85,26 @@ def load_spec(lib: str, cell: str, build: Path, design: Path = ROOT / "design", 
     outputs = [p for p in signal if dirs[p] == "O"]
     if rc.kind in ("logic", "tie") and sorted(rc.function) != sorted(outputs):
         raise ValueError(f"{cell}: function outputs {sorted(rc.function)} != netlist outputs {sorted(outputs)}")
+    if len(outputs) > 1:
+        refuse_output_gates(netlist, cell, outputs)
     return Spec(cell, rc.kind, rc.hd, ports, inputs, outputs, [p for p in dirs if p in POWER], dict(rc.function))
+
+
+def output_gates(netlist: Path, cell: str, outputs: list[str]) -> list[tuple[str, str, int]]:
+    """(output, device, line) for every transistor inside `cell` whose gate is an output net."""
+    sub = read_spice(netlist).get(cell)
+    return [(i.nets[1], i.name, i.line) for i in sub.instances
+            if len(i.nets) == 4 and "fet" in i.cell and i.nets[1] in outputs]
+
+
+def refuse_output_gates(netlist: Path, cell: str, outputs: list[str]) -> None:
+    """A multi-output cell whose output drives a gate inside it has arcs that depend on that output's load, which
+    a table indexed by the arc's own output load cannot hold: no Liberty is made for it."""
+    found = output_gates(netlist, cell, outputs)
+    if found:
+        where = "; ".join(f"output {o} drives the gate of {d} ({netlist}:{ln})" for o, d, ln in found)
+        raise ValueError(f"{cell}: {where}: its other outputs' delays would depend on the load on {found[0][0]}, "
+                         "which NLDM cannot index; drive other logic from an internal node instead")
 
 
 def rc_path(build: Path, lib: str, cell: str) -> Path:
@@ -128,11 +157,23 @@ def header(spec: Spec, corner: Corner, rc_spice: Path) -> list[str]:
     return lines
 
 
-def name(b: int, i: int, j: int, what: str) -> str:
-    return f"m{b}_{i}_{j}_{what}"
+def name(r: int, i: int, j: int, what: str) -> str:
+    return f"m{r}_{i}_{j}_{what}"
 
 
-Point = tuple[int, int, int]          # bench, slew index, load index
+@dataclass(frozen=True)
+class Run:
+    bench: int       # index into arcs.benches(...)
+    output: str      # the measured output, the only one that carries the swept load
+
+
+def runs(spec: Spec) -> list[Run]:
+    """One run per bench and output it sensitizes, in bench order."""
+    return [Run(b, o) for b, bench in enumerate(arcs_mod.benches(spec.inputs, spec.function))
+            for o, _ in bench.outputs]
+
+
+Point = tuple[int, int, int]          # run, slew index, load index
 
 
 def deck(spec: Spec, corner: Corner, g: Grid, rc_spice: Path, stretch: dict[Point, float],
@@ -144,66 +185,72 @@ def deck(spec: Spec, corner: Corner, g: Grid, rc_spice: Path, stretch: dict[Poin
     for k, env in enumerate(combinations(spec.inputs) if leakage and spec.inputs else [{}] if leakage else []):
         ctl += [f"alter @{_src(p)}[pwl] = {_pwl([(0, v * vdd), (1, v * vdd)])}" for p, v in env.items()]
         ctl += ["op", f"let leak{k} = -i(vvpwr) * {vdd:g}", f"print leak{k}"]
-    for b, bench in enumerate(benches):
-        points = sorted(p for p in stretch if p[0] == b)
+    for r, run in enumerate(runs(spec)):
+        bench = benches[run.bench]
+        points = sorted(p for p in stretch if p[0] == r)
         if points:
             ctl += [f"alter @{_src(p)}[pwl] = {_pwl([(0, v * vdd), (1, v * vdd)])}" for p, v in bench.side]
         for _, i, j in points:
-            ctl += transient(spec, bench, b, i, j, g, vdd, stretch[(b, i, j)])
+            ctl += transient(spec, bench, run.output, r, i, j, g, vdd, stretch[(r, i, j)])
     return "\n".join(header(spec, corner, rc_spice) + ctl + [".endc", ".end", ""])
 
 
-def transient(spec: Spec, bench: arcs_mod.Bench, b: int, i: int, j: int, g: Grid, vdd: float,
+def transient(spec: Spec, bench: arcs_mod.Bench, measured: str, r: int, i: int, j: int, g: Grid, vdd: float,
               stretch: float) -> list[str]:
-    """alter + tran + wrdata of one point: the input rises, settles, falls, settles."""
+    """alter + tran + wrdata of one point: the input rises, settles, falls, settles; `measured` carries the
+    load, every other output SIDE_LOAD_PF."""
     src = _src(bench.pin)
     slew, load = g.slews[i], g.loads[j]
     ramp, up, down = windows(slew, load, stretch)
     ctl = [f"alter @{src}[pwl] = " + _pwl([(0, 0), (up.start, 0), (up.start + ramp, vdd),
                                           (down.start, vdd), (down.start + ramp, 0)])]
-    ctl += [f"alter @{_load(o)}[capacitance] = {_g(load * 1e-12)}" for o in spec.outputs]
+    ctl += [f"alter @{_load(o)}[capacitance] = {_g((load if o == measured else SIDE_LOAD_PF) * 1e-12)}"
+            for o in spec.outputs]
     tmax = min(max(ramp / STEP_PER_RAMP, SETTLE_NS_PER_PF * load * 1e-9 / STEP_PER_LOAD_SETTLE, STEP_MIN), STEP_MAX)
     ctl.append(f"tran {_g(tmax)} {_g(down.end)} 0 {_g(tmax)}")
     vecs = [f"v({bench.pin.lower()})"] + [f"v({o.lower()})" for o, _ in bench.outputs] + ["i(vvpwr)", f"i({src})"]
-    ctl.append(f"wrdata {wave_file(b, i, j)} {' '.join(vecs)}")
+    ctl.append(f"wrdata {wave_file(r, i, j)} {' '.join(vecs)}")
     return ctl
 
 
-def wave_file(b: int, i: int, j: int) -> str:
-    return f"w{b}_{i}_{j}.txt"
+def wave_file(r: int, i: int, j: int) -> str:
+    return f"w{r}_{i}_{j}.txt"
 
 
 def measure(spec: Spec, corner: Corner, g: Grid, rundir: Path, stretch: dict[Point, float]) -> dict[str, float]:
-    """Per point and window: 50 % delay (d), 20-80 % transition (t), output level at the window's end (s), supply
-    charge (e) and input charge (q), named as name(b, i, j, what). A point whose waves are missing or whose
-    crossings are not found leaves those names out."""
+    """Per point and window: the measured output's 50 % delay (d) and 20-80 % transition (t), every sensitized
+    output's level at the window's end (s), supply charge (e) and input charge (q), named as name(r, i, j, what).
+    A point whose waves are missing or whose crossings are not found leaves those names out."""
     vdd, out = corner.vdd, {}
     benches = arcs_mod.benches(spec.inputs, spec.function)
-    for (b, i, j), st in stretch.items():
-        path = rundir / wave_file(b, i, j)
+    rs = runs(spec)
+    for (r, i, j), st in stretch.items():
+        path = rundir / wave_file(r, i, j)
         if not path.exists():
             continue
         wv = read_wrdata(path)
-        t, bench = wv.time, benches[b]
+        t, bench, measured = wv.time, benches[rs[r].bench], rs[r].output
         ramp, up, down = windows(g.slews[i], g.loads[j], st)
         if not t or t[-1] < float(_g(down.end)) * (1 - 1e-9):
             continue                                  # the transient stopped early (tstop as written in the deck)
         vin = wv[f"v({bench.pin.lower()})"]
         for w, (win, in_rise) in enumerate(((up, True), (down, False))):
-            out[name(b, i, j, f"e{w}")] = integral(t, wv["i(vvpwr)"], win.start, win.end)
-            out[name(b, i, j, f"q{w}")] = integral(t, wv[f"i({_src(bench.pin)})"], win.start, win.end)
+            out[name(r, i, j, f"e{w}")] = integral(t, wv["i(vvpwr)"], win.start, win.end)
+            out[name(r, i, j, f"q{w}")] = integral(t, wv[f"i({_src(bench.pin)})"], win.start, win.end)
             t_in = cross(t, vin, vdd / 2, in_rise, win.start)
             for o, sense in bench.outputs:
                 ol, v = o.lower(), wv[f"v({o.lower()})"]
                 rise = in_rise == (sense == "positive")
-                out[name(b, i, j, f"s{w}{ol}")] = value_at(t, v, win.end - 1e-12)
+                out[name(r, i, j, f"s{w}{ol}")] = value_at(t, v, win.end - 1e-12)
+                if o != measured:
+                    continue
                 t_out = cross(t, v, vdd / 2, rise, win.start)
                 first, second = (SLEW_LO, SLEW_HI) if rise else (SLEW_HI, SLEW_LO)
                 lo, hi = (cross(t, v, f * vdd, rise, win.start) for f in (first, second))
                 if None not in (t_in, t_out):
-                    out[name(b, i, j, f"d{w}{ol}")] = t_out - t_in
+                    out[name(r, i, j, f"d{w}{ol}")] = t_out - t_in
                 if None not in (lo, hi):
-                    out[name(b, i, j, f"t{w}{ol}")] = hi - lo
+                    out[name(r, i, j, f"t{w}{ol}")] = hi - lo
     return out
 
 
@@ -247,14 +294,15 @@ def _at_stop(line: str, deck_text: str) -> bool:
 def unsettled(spec: Spec, corner: Corner, vals: dict[str, float], points: list[Point]) -> list[Point]:
     """Points where an output missed its rail at the end of a window (or was not measured)."""
     benches = arcs_mod.benches(spec.inputs, spec.function)
+    rs = runs(spec)
     bad = []
-    for b, i, j in points:
+    for r, i, j in points:
         for w in (0, 1):
-            for o, sense in benches[b].outputs:
+            for o, sense in benches[rs[r].bench].outputs:
                 rising = (w == 0) == (sense == "positive")
-                level = vals.get(name(b, i, j, f"s{w}{o.lower()}"))
+                level = vals.get(name(r, i, j, f"s{w}{o.lower()}"))
                 if level is None or abs(level - (corner.vdd if rising else 0.0)) > SETTLE_TOL * corner.vdd:
-                    bad.append((b, i, j))
+                    bad.append((r, i, j))
     return sorted(set(bad))
 
 
@@ -269,23 +317,32 @@ def reduce(spec: Spec, corner: Corner, g: Grid, vals: dict[str, float]) -> dict:
             raise KeyError(f"{spec.cell} {corner.name}: measurement {key} missing (see ngspice.log)")
         return vals[key]
 
-    # per bench, point, window: delays/transitions per output, energy per output, input charge
+    # per bench, point, window and measured output (one run): delay, transition, energy; input charge per run
     caps: dict[str, dict[str, list[float]]] = {p: {"rise": [], "fall": []} for p in spec.inputs}
     meas: dict[tuple[int, int, int, int, str], dict[str, float]] = {}
-    for b, bench in enumerate(benches):
+    for r, run in enumerate(runs(spec)):
+        b, o = run.bench, run.output
+        bench = benches[b]
+        n_sw, ol = len(bench.outputs), o.lower()
+        rising_w0 = dict(bench.outputs)[o] == "positive"
+        def internal(i: int, j: int, w: int) -> float:
+            """The window's internal energy (pJ): supply energy less the external loads' 1/2 C VDD^2 (the
+            measured output's swept load, the others' SIDE_LOAD_PF)."""
+            e_loads = 0.5 * (g.loads[j] + (n_sw - 1) * SIDE_LOAD_PF) * vdd ** 2
+            return -get(name(r, i, j, f"e{w}")) * vdd * 1e12 - e_loads
+
         for i in range(n):
             for j in range(m):
                 for w in (0, 1):
-                    q = get(name(b, i, j, f"q{w}"))
+                    q = get(name(r, i, j, f"q{w}"))
                     caps[bench.pin]["rise" if w == 0 else "fall"].append(abs(q) / vdd * 1e12)
-                    e_supply = -get(name(b, i, j, f"e{w}")) * vdd * 1e12   # pJ
-                    e_int = (e_supply - len(bench.outputs) * 0.5 * g.loads[j] * vdd ** 2) / len(bench.outputs)
-                    for o, sense in bench.outputs:
-                        ol = o.lower()
-                        rising = (w == 0) == (sense == "positive")
-                        meas[(b, i, j, w, o)] = {"delay": get(name(b, i, j, f"d{w}{ol}")) * 1e9,
-                                                 "transition": get(name(b, i, j, f"t{w}{ol}")) * 1e9,
-                                                 "energy": e_int, "rising": rising}
+                    # what grows with this output's load is its own; the rest (at the grid's smallest load) is
+                    # shared equally between the outputs that switch, so the entries of an event's outputs,
+                    # each at its own load, add up to the event's internal energy
+                    e_int = internal(i, j, w) - (n_sw - 1) / n_sw * internal(i, 0, w)
+                    meas[(b, i, j, w, o)] = {"delay": get(name(r, i, j, f"d{w}{ol}")) * 1e9,
+                                             "transition": get(name(r, i, j, f"t{w}{ol}")) * 1e9,
+                                             "energy": e_int, "rising": (w == 0) == rising_w0}
     out_arcs = []
     for arc in arcs_mod.arcs(spec.inputs, spec.function):
         idx = [b for b, bench in enumerate(benches) if bench.pin == arc.pin and bench.side in arc.states]
@@ -328,8 +385,7 @@ def characterize(spec: Spec, corner: Corner, rc_spice: Path, rundir: Path) -> di
     seconds = cpu = 0.0
     todo: dict[Point, float] | None = None        # first run: every point at stretch 1
     vals: dict[str, float] = {}
-    every = {(b, i, j): 1.0 for b in range(len(arcs_mod.benches(spec.inputs, spec.function)))
-             for i in range(len(g.slews)) for j in range(len(g.loads))}
+    every = {(r, i, j): 1.0 for r in range(len(runs(spec))) for i in range(len(g.slews)) for j in range(len(g.loads))}
     for stale in rundir.glob("w*_*_*.txt"):
         stale.unlink()
     for attempt in range(1, RUNS + 1):
@@ -354,18 +410,19 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--build", type=Path, default=ROOT / "build")
     a = ap.parse_args(argv)
     corner = CORNERS[a.corner]
-    spec = load_spec(a.lib, a.cell, a.build)
     t0 = time.monotonic()
     try:
+        spec = load_spec(a.lib, a.cell, a.build)
         res = characterize(spec, corner, rc_path(a.build, a.lib, a.cell), a.build / a.lib / "char" / "run" /
                            f"{a.cell}_{corner.name}")
-    except (RuntimeError, KeyError) as e:
+    except (RuntimeError, KeyError, ValueError) as e:
         print(f"CHAR {a.cell} {corner.name} FAIL {e}")
         return 1
     write_atomic(result_path(a.build, a.lib, corner.name, a.cell), json.dumps(res, indent=1, sort_keys=True) + "\n")
-    n_b = len(arcs_mod.benches(spec.inputs, spec.function))
-    pts = n_b * len(res.get("grid", {}).get("slews", [])) * len(res.get("grid", {}).get("loads", []))
-    print(f"CHAR {a.cell} {corner.name} {spec.kind} arcs={len(res.get('arcs', []))} benches={n_b} points={pts} "
+    n_b, n_r = len(arcs_mod.benches(spec.inputs, spec.function)), len(runs(spec))
+    pts = n_r * len(res.get("grid", {}).get("slews", [])) * len(res.get("grid", {}).get("loads", []))
+    print(f"CHAR {a.cell} {corner.name} {spec.kind} arcs={len(res.get('arcs', []))} benches={n_b} runs={n_r} "
+          f"points={pts} "
           f"ngspice={res['seconds']:.1f}s cpu={res['cpu_seconds']:.1f}s wall={time.monotonic() - t0:.1f}s ok")
     return 0
 

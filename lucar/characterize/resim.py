@@ -1,12 +1,19 @@
-"""Re-simulation check: one arc per cell, taken from a Liberty file, simulated again by a plain transient deck.
+"""Re-simulation check: arcs taken from a Liberty file, simulated again by a plain transient deck.
 
 A separate code path from the characterizer (bench.py): the arc, its sense, the function and the grid point all
 come from the Liberty under test; the side states are found again by evaluating that Liberty function; the deck
 is a netlist-level `.tran` with `.meas` (no .control loop, no alter), one DUT instance per side state with its
-own sources and loads, a fixed 2 ps step cap and one long pulse. Checked: the first timing group of the first
-output pin, at the middle point of its grid (slew index_1[n//2], load index_2[m//2]); cell_rise, cell_fall,
-rise_transition and fall_transition must each lie within TOL = 10 % of the re-simulated value (the worst over the
-side states of that sense, as the tables hold). Record: build/<LIB>/resim/<CELL>.json.
+own sources and loads, a fixed 2 ps step cap and one long pulse. The measured output carries the table's load;
+every other output carries the case's side load. Checked: cell_rise, cell_fall, rise_transition and
+fall_transition must each lie within TOL = 10 % of the re-simulated value (the worst over the side states of that
+sense, as the tables hold), for
+- every cell: the first timing group of the first output pin, at the middle point of its grid (slew
+  index_1[n//2], load index_2[m//2]), the other outputs unloaded;
+- every cell with more than one output (`cross_cases`): every timing group of every output at CROSS_POINTS, once
+  with the other outputs unloaded and once with each at the largest load of the grid (the pins'
+  max_capacitance). NLDM indexes an arc by its own output's load alone, so a table holds only if the arc does
+  not depend on what the other outputs carry (HA_1's COUT, once NOR(SUM, nor), was 4x slower with SUM at 60 fF).
+Record: build/<LIB>/resim/<CELL>.json.
 """
 from __future__ import annotations
 
@@ -16,6 +23,7 @@ import re
 import subprocess
 import sys
 import tempfile
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -42,31 +50,57 @@ class Case:
     load: float            # pF
     table: dict[str, float]
     states: list[dict[str, int]]
+    side_load: float = 0.0  # pF on every output but the measured one
+
+
+# grid points (index_1, index_2) of the cross-load check: a fast input into a light and a heavy load, and the middle
+CROSS_POINTS = ((1, 1), (1, 5), (3, 3))
+
+
+def _case(cell: str, out: libread.Group, t: libread.Group, inputs: list[str], point: tuple[int, int] | None,
+          side_load: float) -> Case:
+    """The case of timing group `t` of output `out` at grid point `point` (None: the middle one)."""
+    pin, sense = t.attrs["related_pin"], t.attrs["timing_sense"]
+    tabs = {k: libread.table(t.one(k)) for k in KINDS}
+    ref = tabs["cell_rise"]
+    i, j = point or (len(ref.index_1) // 2, len(ref.index_2) // 2)
+    func = out.attrs["function"]
+    others = [p for p in inputs if p != pin]
+    states = []
+    for k in range(2 ** len(others)):
+        env = {p: (k >> n) & 1 for n, p in enumerate(others)}
+        lo, hi = evaluate(func, {**env, pin: 0}), evaluate(func, {**env, pin: 1})
+        if lo != hi and (hi == 1) == (sense == "positive_unate"):
+            states.append(env)
+    return Case(cell, out.name, pin, sense, ref.index_1[i], ref.index_2[j],
+                {k: tab.values[i][j] for k, tab in tabs.items()}, states, side_load)
+
+
+def _pins(lib: libread.Group, cell: str) -> tuple[list[str], list[libread.Group]]:
+    c = lib.one("cell", cell)
+    inputs = sorted(p.name for p in c.sub("pin") if p.attrs.get("direction") == "input")
+    outputs = sorted((p for p in c.sub("pin") if p.attrs.get("direction") == "output"), key=lambda p: p.name)
+    return inputs, outputs
 
 
 def pick(lib: libread.Group, cell: str) -> Case | None:
     """The checked arc of `cell` in `lib`, or None when the cell has no timing."""
-    c = lib.one("cell", cell)
-    inputs = sorted(p.name for p in c.sub("pin") if p.attrs.get("direction") == "input")
-    for out in sorted(c.sub("pin"), key=lambda p: p.name):
-        if not out.sub("timing"):
-            continue
-        t = out.sub("timing")[0]
-        pin, sense = t.attrs["related_pin"], t.attrs["timing_sense"]
-        tabs = {k: libread.table(t.one(k)) for k in KINDS}
-        ref = tabs["cell_rise"]
-        i, j = len(ref.index_1) // 2, len(ref.index_2) // 2
-        func = out.attrs["function"]
-        others = [p for p in inputs if p != pin]
-        states = []
-        for k in range(2 ** len(others)):
-            env = {p: (k >> n) & 1 for n, p in enumerate(others)}
-            lo, hi = evaluate(func, {**env, pin: 0}), evaluate(func, {**env, pin: 1})
-            if lo != hi and (hi == 1) == (sense == "positive_unate"):
-                states.append(env)
-        return Case(cell, out.name, pin, sense, ref.index_1[i], ref.index_2[j],
-                    {k: tab.values[i][j] for k, tab in tabs.items()}, states)
+    inputs, outputs = _pins(lib, cell)
+    for out in outputs:
+        if out.sub("timing"):
+            return _case(cell, out, out.sub("timing")[0], inputs, None, 0.0)
     return None
+
+
+def cross_cases(lib: libread.Group, cell: str) -> list[Case]:
+    """Every arc of a cell with more than one output at CROSS_POINTS, with the other outputs unloaded and at the
+    largest load of the grid; none for a cell with one output."""
+    inputs, outputs = _pins(lib, cell)
+    if len(outputs) < 2:
+        return []
+    heavy = max(float(o.attrs["max_capacitance"]) for o in outputs)
+    return [_case(cell, out, t, inputs, point, side)
+            for out in outputs for t in out.sub("timing") for point in CROSS_POINTS for side in (0.0, heavy)]
 
 
 def corner_of(lib: libread.Group) -> tuple[str, float, float]:
@@ -78,10 +112,12 @@ def corner_of(lib: libread.Group) -> tuple[str, float, float]:
 def deck(case: Case, rc_spice: Path, vdd: float, temp: float, model: str) -> str:
     ports = read_subckt(rc_spice, case.cell)[0]
     ramp = case.slew / 0.6                     # ns, 0-100 % of a 20-80 % slew
-    t_rise, width = 1.0, 2 * ramp + 5.0        # ns: the middle load settles well within 5 ns
+    # ns: the middle load settles well within 5 ns; a heavier load (on any output) gets 100 ns per pF more
+    t_rise, width = 1.0, 2 * ramp + 5.0 + 100 * max(case.load, case.side_load)
     stop = t_rise + 2 * width
     models = model_lib()
-    lines = [f"* re-simulation of {case.cell} {case.pin}->{case.output}", f".lib {models} {model}",
+    lines = [f"* re-simulation of {case.cell} {case.pin}->{case.output}, other outputs at {case.side_load} pF",
+             f".lib {models} {model}",
              f".include {rc_spice.resolve()}", f".temp {temp}", f"vsup vdd 0 {vdd}"]
     meas = []
     rising_in = "positive" in case.sense
@@ -94,7 +130,9 @@ def deck(case: Case, rc_spice: Path, vdd: float, temp: float, model: str) -> str
         lines.append(f"vin{s} {node(case.pin)} 0 pulse(0 {vdd} {t_rise}n {ramp}n {ramp}n {width - ramp}n {2 * stop}n)")
         for p in ports:
             if p not in POWER_NODES and p not in env and p != case.pin:
-                lines.append(f"cl{s}_{p.lower()} {node(p)} 0 {case.load}p")
+                load = case.load if p == case.output else case.side_load
+                if load:
+                    lines.append(f"cl{s}_{p.lower()} {node(p)} 0 {load}p")
         o, i = node(case.output), node(case.pin)
         for edge, t0 in (("in_rise", 0.0), ("in_fall", t_rise + width - 0.5)):
             out_rise = (edge == "in_rise") == rising_in
@@ -151,22 +189,45 @@ def check(lib_file: Path, lib_name: str, cell: str, build: Path) -> Result | Non
     return resimulate(case, build / lib_name / "pex" / f"{cell}_rc.spice", lib)
 
 
-def record(cell: str, lib_files: list[Path], results: list[Result | None]) -> dict:
-    ok = all(r is None or r.ok for r in results)
+def cross_check(lib_file: Path, cell: str, rc_spice: Path, jobs: int = 1) -> list[Result]:
+    """Every cross-load case of `cell` (none for a cell with one output), simulated on `rc_spice`."""
+    lib = libread.read(lib_file)
+    cases = cross_cases(lib, cell)
+    with ThreadPoolExecutor(max(1, jobs)) as pool:
+        return list(pool.map(lambda c: resimulate(c, rc_spice, lib), cases))
+
+
+def _entry(r: Result) -> dict:
+    return {"corner": r.corner, "output": r.case.output, "pin": r.case.pin, "sense": r.case.sense,
+            "slew_ns": r.case.slew, "load_pf": r.case.load, "side_load_pf": r.case.side_load,
+            "states": r.case.states, "table": r.case.table, "resim": r.values, "relative_error": r.errors,
+            "problem": r.problem}
+
+
+def _worst(r: Result) -> float:
+    return max(abs(e) for e in r.errors.values()) if r.errors else float("nan")
+
+
+def record(cell: str, lib_files: list[Path], results: list[Result | None],
+           cross: list[list[Result]] | None = None) -> dict:
+    cross = cross or []
+    ok = all(r is None or r.ok for r in results) and all(r.ok for rs in cross for r in rs)
     parts = []
     for r in results:
         if r is None:
             continue
-        worst = max(abs(e) for e in r.errors.values()) if r.errors else float("nan")
-        parts.append(f"{r.corner} {r.case.pin}->{r.case.output} worst {100 * worst:.1f} %"
+        parts.append(f"{r.corner} {r.case.pin}->{r.case.output} worst {100 * _worst(r):.1f} %"
                      + ("" if r.ok else f" FAIL {r.problem}"))
+    for rs in (rs for rs in cross if rs):
+        bad = [r for r in rs if not r.ok]
+        parts.append(f"{rs[0].corner} cross-load {len(rs)} cases worst {100 * max(_worst(r) for r in rs):.1f} %"
+                     + "".join(f" FAIL {r.case.pin}->{r.case.output} at {r.case.slew:g} ns {r.case.load:g} pF, "
+                               f"other outputs {r.case.side_load:g} pF: {r.problem}" for r in bad))
     summary = "; ".join(parts) or "no timing arcs"
-    corners = [None if r is None else {"corner": r.corner, "output": r.case.output, "pin": r.case.pin,
-                                       "sense": r.case.sense, "slew_ns": r.case.slew, "load_pf": r.case.load,
-                                       "states": r.case.states, "table": r.case.table, "resim": r.values,
-                                       "relative_error": r.errors, "problem": r.problem} for r in results]
+    corners = [None if r is None else _entry(r) for r in results]
     return check_record(cell, "resim", ok, summary,
-                        {"tolerance": TOL, "libs": [str(p) for p in lib_files], "corners": corners})
+                        {"tolerance": TOL, "libs": [str(p) for p in lib_files], "corners": corners,
+                         "cross_load": [_entry(r) for rs in cross for r in rs]})
 
 
 def main(argv: list[str] | None = None) -> int:
@@ -176,10 +237,13 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--liberty", type=Path, action="append",
                     help="Liberty file(s) to check; default views/lib/<LIB>__*.lib (tt and ss)")
     ap.add_argument("--build", type=Path, default=ROOT / "build")
+    ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once for the cross-load cases")
     a = ap.parse_args(argv)
     files = a.liberty or sorted((ROOT / "views" / "lib").glob(f"{a.lib}__*.lib"))
     results = [check(f, a.lib, a.cell, a.build) for f in files]
-    rec = record(a.cell, files, results)
+    rc = a.build / a.lib / "pex" / f"{a.cell}_rc.spice"
+    cross = [cross_check(f, a.cell, rc, a.jobs) for f in files]
+    rec = record(a.cell, files, results, cross)
     write_check(a.build / a.lib / "resim" / f"{a.cell}.json", rec)
     print(f"RESIM {a.cell} {rec['summary']} {'ok' if rec['ok'] else 'FAIL'}")
     return 0 if rec["ok"] else 1
