@@ -4,7 +4,7 @@ An input `pin` sensitizes output `out` under a side state (values of the other i
 toggles `out`. The sense of that state is positive when out follows pin. An arc is one (out, pin, sense) with
 every side state of that sense; a (out, pin) pair with states of both senses is non_unate and, as in the kit's
 hd Liberty, becomes one positive_unate and one negative_unate arc. A bench is one toggling input under one
-side state; every output it sensitizes is measured in the same transient.
+side state; the characterizer runs it once per output it sensitizes, with that output alone loaded.
 """
 from __future__ import annotations
 

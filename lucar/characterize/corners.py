@@ -29,7 +29,7 @@ COMMITTED = ("tt", "ss")
 @dataclass(frozen=True)
 class Grid:
     slews: tuple[float, ...]   # ns, 20-80 % input transition
-    loads: tuple[float, ...]   # pF on every output
+    loads: tuple[float, ...]   # pF on the measured output (the others carry bench.SIDE_LOAD_PF)
     source: str                # the hd cell the grid was read from
 
 

@@ -16,8 +16,13 @@ from ..row import load_cells
 from ..views.lef import UM, parse_lef
 from ..writers.atomic import write_atomic
 from .arcs import liberty_function
-from .bench import ROOT, result_path
+from .bench import ROOT, SIDE_LOAD_PF, result_path
 from .corners import CORNERS, Corner
+
+# what the tables assume of the cell's other outputs (bench.SIDE_LOAD_PF), said where STA users look
+COMMENT = (f"Each timing and internal_power table of an output pin: that pin loaded by index_2, every other output "
+           f"of the cell at {SIDE_LOAD_PF:g} pF. No output drives a gate inside its cell, and re-simulation holds every "
+           "arc of a multi-output cell within 10 % of its table whatever load its other outputs carry.")
 
 PG_TYPE = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS = {"VPWR": "VPB", "VGND": "VNB"}
@@ -60,7 +65,7 @@ class W:
 
 def header(w: W, name: str, corner: Corner, max_slew: float) -> None:
     w.open(f'library ("{name}")')
-    for line in ['technology ("cmos");', 'delay_model : "table_lookup";', 'time_unit : "1ns";',
+    for line in [f'comment : "{COMMENT}";', 'technology ("cmos");', 'delay_model : "table_lookup";', 'time_unit : "1ns";',
                  'voltage_unit : "1V";', 'current_unit : "1mA";', 'leakage_power_unit : "1nW";',
                  'pulling_resistance_unit : "1kohm";', 'capacitive_load_unit (1, "pf");',
                  "input_threshold_pct_rise : 50;", "input_threshold_pct_fall : 50;",

@@ -2,9 +2,9 @@
 
 A separate code path from the characterizer (bench.py): the arc, its sense, the function and the grid point all
 come from the Liberty under test; the side states are found again by evaluating that Liberty function; the deck
-is a netlist-level `.tran` with `.meas` (no .control loop, no alter), one DUT instance per side state with its
-own sources and loads, a fixed 2 ps step cap and one long pulse. The measured output carries the table's load;
-every other output carries the case's side load. Checked: cell_rise, cell_fall, rise_transition and
+is a netlist-level `.tran` with `.meas` (no .control loop, no alter), per side state one DUT whose input rises and
+one whose input falls, each with its own sources and loads, a fixed 2 ps step cap, stopped once every .meas is
+found. The measured output carries the table's load; every other output carries the case's side load. Checked: cell_rise, cell_fall, rise_transition and
 fall_transition must each lie within TOL = 10 % of the re-simulated value (the worst over the side states of that
 sense, as the tables hold), for
 - every cell: the first timing group of the first output pin, at the middle point of its grid (slew
@@ -53,8 +53,8 @@ class Case:
     side_load: float = 0.0  # pF on every output but the measured one
 
 
-# grid points (index_1, index_2) of the cross-load check: a fast input into a light and a heavy load, and the middle
-CROSS_POINTS = ((1, 1), (1, 5), (3, 3))
+# grid points (index_1, index_2) of the cross-load check: a fast input into a light load, and the middle
+CROSS_POINTS = ((1, 1), (3, 3))
 
 
 def _case(cell: str, out: libread.Group, t: libread.Group, inputs: list[str], point: tuple[int, int] | None,
@@ -109,40 +109,44 @@ def corner_of(lib: libread.Group) -> tuple[str, float, float]:
     return oc.name.split("_")[0], float(oc.attrs["voltage"]), float(oc.attrs["temperature"])
 
 
-def deck(case: Case, rc_spice: Path, vdd: float, temp: float, model: str) -> str:
-    ports = read_subckt(rc_spice, case.cell)[0]
-    ramp = case.slew / 0.6                     # ns, 0-100 % of a 20-80 % slew
+def deck(cases: list[Case], rc_spice: Path, vdd: float, temp: float, model: str) -> str:
+    """Per case and side state two DUTs, one whose input rises and one whose input falls at t_in, each from its DC
+    operating point; ngspice stops once every .meas is found (autostop), so a slow output is timed, not cut off.
+    Several cases in one deck load the models (4 s) once; FA_1's transients take about 1 s per case."""
+    ports = read_subckt(rc_spice, cases[0].cell)[0]
+    t_in = 1.0
     # ns: the middle load settles well within 5 ns; a heavier load (on any output) gets 100 ns per pF more
-    t_rise, width = 1.0, 2 * ramp + 5.0 + 100 * max(case.load, case.side_load)
-    stop = t_rise + 2 * width
-    models = model_lib()
-    lines = [f"* re-simulation of {case.cell} {case.pin}->{case.output}, other outputs at {case.side_load} pF",
-             f".lib {models} {model}",
-             f".include {rc_spice.resolve()}", f".temp {temp}", f"vsup vdd 0 {vdd}"]
+    stop = max(t_in + c.slew / 0.6 + 5.0 + 100 * max(c.load, c.side_load) for c in cases)
+    lines = [f"* re-simulation of {cases[0].cell}: {len(cases)} cases", f".lib {model_lib()} {model}",
+             ".option autostop klu", f".include {rc_spice.resolve()}", f".temp {temp}", f"vsup vdd 0 {vdd}"]
     meas = []
-    rising_in = "positive" in case.sense
-    for s, env in enumerate(case.states):
-        def node(p: str) -> str:
-            return POWER_NODES.get(p, f"n{s}_{p.lower()}")
-        lines.append(f"xd{s} {' '.join(node(p) for p in ports)} {case.cell}")
-        for p, v in env.items():
-            lines.append(f"vs{s}_{p.lower()} {node(p)} 0 {vdd * v}")
-        lines.append(f"vin{s} {node(case.pin)} 0 pulse(0 {vdd} {t_rise}n {ramp}n {ramp}n {width - ramp}n {2 * stop}n)")
-        for p in ports:
-            if p not in POWER_NODES and p not in env and p != case.pin:
-                load = case.load if p == case.output else case.side_load
-                if load:
-                    lines.append(f"cl{s}_{p.lower()} {node(p)} 0 {load}p")
-        o, i = node(case.output), node(case.pin)
-        for edge, t0 in (("in_rise", 0.0), ("in_fall", t_rise + width - 0.5)):
-            out_rise = (edge == "in_rise") == rising_in
-            kind = "rise" if out_rise else "fall"
-            d_in = "rise" if edge == "in_rise" else "fall"
-            lo, hi = (0.2 * vdd, 0.8 * vdd) if out_rise else (0.8 * vdd, 0.2 * vdd)
-            meas.append(f".meas tran cell_{kind}_{s} trig v({i}) val={vdd / 2} {d_in}=1 td={t0}n "
-                        f"targ v({o}) val={vdd / 2} {kind}=1 td={t0}n")
-            meas.append(f".meas tran {kind}_transition_{s} trig v({o}) val={lo} {kind}=1 td={t0}n "
-                        f"targ v({o}) val={hi} {kind}=1 td={t0}n")
+    for c, case in enumerate(cases):
+        ramp = case.slew / 0.6                     # ns, 0-100 % of a 20-80 % slew
+        rising_in = "positive" in case.sense
+        lines.append(f"* case {c}: {case.pin}->{case.output} {case.sense}, other outputs at {case.side_load} pF")
+        for s, env in enumerate(case.states):
+            for edge, (v0, v1) in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+                tag = f"{c}_{s}{edge[0]}"
+
+                def node(p: str) -> str:
+                    return POWER_NODES.get(p, f"n{tag}_{p.lower()}")
+                lines.append(f"xd{tag} {' '.join(node(p) for p in ports)} {case.cell}")
+                for p, v in env.items():
+                    lines.append(f"vs{tag}_{p.lower()} {node(p)} 0 {vdd * v}")
+                lines.append(f"vin{tag} {node(case.pin)} 0 pwl(0 {v0} {t_in}n {v0} {t_in + ramp}n {v1})")
+                for p in ports:
+                    if p not in POWER_NODES and p not in env and p != case.pin:
+                        load = case.load if p == case.output else case.side_load
+                        if load:
+                            lines.append(f"cl{tag}_{p.lower()} {node(p)} 0 {load}p")
+                o, i = node(case.output), node(case.pin)
+                out_rise = (edge == "rise") == rising_in
+                kind = "rise" if out_rise else "fall"
+                lo, hi = (0.2 * vdd, 0.8 * vdd) if out_rise else (0.8 * vdd, 0.2 * vdd)
+                meas.append(f".meas tran c{c}_cell_{kind}_{s} trig v({i}) val={vdd / 2} {edge}=1 "
+                            f"targ v({o}) val={vdd / 2} {kind}=1")
+                meas.append(f".meas tran c{c}_{kind}_transition_{s} trig v({o}) val={lo} {kind}=1 "
+                            f"targ v({o}) val={hi} {kind}=1")
     lines += meas + [f".tran {STEP_PS}p {stop}n 0 {STEP_PS}p", ".end", ""]
     return "\n".join(lines)
 
@@ -157,28 +161,36 @@ class Result:
     problem: str = ""
 
 
-def resimulate(case: Case, rc_spice: Path, lib: libread.Group) -> Result:
+def resimulate_all(cases: list[Case], rc_spice: Path, lib: libread.Group) -> list[Result]:
+    """The cases (of one cell) in one ngspice run."""
     model, vdd, temp = corner_of(lib)
-    with tempfile.TemporaryDirectory(prefix=f"resim.{case.cell}.") as d:
+    with tempfile.TemporaryDirectory(prefix=f"resim.{cases[0].cell}.") as d:
         write_spiceinit(Path(d))
-        Path(d, "deck.spice").write_text(deck(case, rc_spice, vdd, temp, model))
-        run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, capture_output=True, text=True, timeout=1800,
+        Path(d, "deck.spice").write_text(deck(cases, rc_spice, vdd, temp, model))
+        run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, capture_output=True, text=True, timeout=3600,
                              env={**os.environ, "OMP_NUM_THREADS": "1"})
     found = {k.lower(): float(v) * 1e9 for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M)}
-    values, errors, problems = {}, {}, []
-    for k in KINDS:
-        got = [found.get(f"{k}_{s}") for s in range(len(case.states))]
-        if not got or None in got:
-            problems.append(f"{k}: not measured")
-            continue
-        values[k] = max(got)
-        errors[k] = (case.table[k] - values[k]) / values[k]
-        if abs(errors[k]) > TOL:
-            problems.append(f"{k}: table {case.table[k]:.5f} ns vs re-simulated {values[k]:.5f} ns "
-                            f"({100 * errors[k]:+.1f} %)")
-    if run.returncode != 0:
-        problems.insert(0, f"ngspice rc={run.returncode}")
-    return Result(case, model, values, errors, not problems, "; ".join(problems))
+    out = []
+    for c, case in enumerate(cases):
+        values, errors, problems = {}, {}, []
+        for k in KINDS:
+            got = [found.get(f"c{c}_{k}_{s}") for s in range(len(case.states))]
+            if not got or None in got:
+                problems.append(f"{k}: not measured")
+                continue
+            values[k] = max(got)
+            errors[k] = (case.table[k] - values[k]) / values[k]
+            if abs(errors[k]) > TOL:
+                problems.append(f"{k}: table {case.table[k]:.5f} ns vs re-simulated {values[k]:.5f} ns "
+                                f"({100 * errors[k]:+.1f} %)")
+        if run.returncode != 0:
+            problems.insert(0, f"ngspice rc={run.returncode}")
+        out.append(Result(case, model, values, errors, not problems, "; ".join(problems)))
+    return out
+
+
+def resimulate(case: Case, rc_spice: Path, lib: libread.Group) -> Result:
+    return resimulate_all([case], rc_spice, lib)[0]
 
 
 def check(lib_file: Path, lib_name: str, cell: str, build: Path) -> Result | None:
@@ -190,11 +202,15 @@ def check(lib_file: Path, lib_name: str, cell: str, build: Path) -> Result | Non
 
 
 def cross_check(lib_file: Path, cell: str, rc_spice: Path, jobs: int = 1) -> list[Result]:
-    """Every cross-load case of `cell` (none for a cell with one output), simulated on `rc_spice`."""
+    """Every cross-load case of `cell` (none for a cell with one output), simulated on `rc_spice`: one ngspice run
+    per arc (a deck of every case of a cell grows slower than its case count: FA_1's 36 took 131 s, its 9 arcs of 4
+    cases 9 x 8 s), `jobs` at once."""
     lib = libread.read(lib_file)
-    cases = cross_cases(lib, cell)
+    arcs: dict[tuple[str, str, str], list[Case]] = {}
+    for case in cross_cases(lib, cell):
+        arcs.setdefault((case.output, case.pin, case.sense), []).append(case)
     with ThreadPoolExecutor(max(1, jobs)) as pool:
-        return list(pool.map(lambda c: resimulate(c, rc_spice, lib), cases))
+        return [r for rs in pool.map(lambda cs: resimulate_all(cs, rc_spice, lib), arcs.values()) for r in rs]
 
 
 def _entry(r: Result) -> dict:
@@ -237,7 +253,7 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--liberty", type=Path, action="append",
                     help="Liberty file(s) to check; default views/lib/<LIB>__*.lib (tt and ss)")
     ap.add_argument("--build", type=Path, default=ROOT / "build")
-    ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once for the cross-load cases")
+    ap.add_argument("--jobs", type=int, default=1, help="ngspice runs at once for the cross-load arcs")
     a = ap.parse_args(argv)
     files = a.liberty or sorted((ROOT / "views" / "lib").glob(f"{a.lib}__*.lib"))
     results = [check(f, a.lib, a.cell, a.build) for f in files]

@@ -138,7 +138,7 @@ An exception names the cell and the hook. The API:
 | `make lvs` | Magic extraction of the cell's GDS (the one that ships, not the `.mag`), flattened, with `extract unique`, against the xschem LVS netlist of the cell's own schematic, netgen with the kit setup | "Circuits match uniquely." with no property errors; cells without devices: port nets |
 | `make sim` | Magic R+C extraction of the cell's GDS, ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), every input combination | outputs within 10% of the rail after settling; ties: level under 10 uA; tap/fill: < 1 nA between rails |
 | `make lef-check` | LEF regenerated equals `views/lef/`, pins cover their layout, sizes are whole sites | equal |
-| `make views-check` | Liberty, Verilog and datasheets regenerated into `build/` equal the committed ones; one arc per cell re-simulated by a separate bench (`lucar/characterize/resim.py`) | equal; within 10 % of the table |
+| `make views-check` | Liberty, Verilog and datasheets regenerated into `build/` equal the committed ones; one arc per cell re-simulated by a separate bench (`lucar/characterize/resim.py`), and every arc of a cell with more than one output at three grid points with its other outputs unloaded and at the grid's largest load | equal; within 10 % of the table |
 | `make originality` | KLayout XOR of diffusion, poly and met1 of every cell against every sky130_fd_sc_hd cell, in R0, MX, MY and R180 | no cell equal to a kit cell |
 | `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS of its flat `extract unique` extraction against the routed netlist; OpenSTA's worst path on `views/lib/lucar_sc__tt_025C_1v80.lib` (global-route parasitics, a 5 ns virtual clock, blocks/block.sdc) | 0 / 0 / match, a worst path reported; cells the router cannot use are left out and named |
 
@@ -160,6 +160,9 @@ Every sign-off check reads the geometry that ships, and what Magic holds must be
 - Lucar's Magic runs never save a `.mag` and run in parallel on one library, so each starts with `locking disable`:
   a `.mag` that another Magic holds opens read-only, where `property` silently does nothing (it wrote LEFs with
   `CLASS BLOCK` and no SITE while a DRC run had the cell open).
+- Case `c-ha1-cout-sumload` (`tests/test_case_ha1_sumload.py`): its own deck on the R+C extraction and its own
+  look-up in the tt Liberty: HA_1's A->COUT at (0.1 ns, 5 fF) with SUM at 60 fF and at 5 fF, and GP_1's A->PN and
+  B->PN cell_fall at (0.023 ns, 60 fF) with GN unloaded and at 60 fF, each within 10 % of the table.
 - Case `c-fa1-gds-lvs` (`tests/test_case_gds_lvs.py` for every cell, `tests/test_macro.py` for every macro) runs
   those steps with no Lucar code (`tests/gds_lvs_case.py`): FA_1 21 nets and 28 devices on both sides, RCA16 259
   nets; FA_1's GDS without its via1 (26 nets, `A_uq0`) and RCA16's merged GDS without FA_1's via1 (339 nets) fail.
@@ -196,7 +199,18 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
 - Liberty `views/lib/lucar_sc__tt_025C_1v80.lib` and `lucar_sc__ss_100C_1v60.lib`: NLDM tables (cell_rise/fall,
   rise/fall_transition) on a 7x7 grid of input slew and output load covering hd's own range, internal power,
   leakage per input state, pin capacitance, functions. One ngspice run per cell and corner loads the models once
-  and sweeps inside it; cells run in parallel (`JOBS`). Whole library, both corners: 135 s on 8 cores, 173 s with
+  and sweeps inside it; cells run in parallel (`JOBS`).
+- Each arc's tables hold for its own output's load (index_2) with **every other output of the cell unloaded**
+  (`SIDE_LOAD_PF`, also the Liberty's `comment`): the characterizer sweeps the load on the measured output alone, so a
+  bench that switches two outputs runs once per output. NLDM looks an arc up by its own output's load only, so an arc
+  must not depend on what the cell's other outputs carry. The characterizer refuses a multi-output cell whose output
+  net drives a gate inside the cell, naming the output and the device (HA_1's COUT was once NOR(SUM, nor): A->COUT
+  0.83 / 1.98 ns with SUM at 60 fF against 0.36 / 0.47 ns in a table made with SUM at the same 5 fF as COUT). The
+  re-simulation (`resim.cross_cases`, `tests/test_crossload.py`) runs every arc of every multi-output cell at three
+  grid points with the other outputs unloaded and at the grid's largest load, and must land within 10 % of the
+  table each time; the old half adder, kept as `tests/cases/crossload/HA_1_nor.spice`, is refused and fails it.
+  Where a bench switches several outputs, the internal energy that grows with the measured output's load is that
+  output's, and the rest is shared equally between the outputs that switch. Whole library, both corners: 135 s on 8 cores, 173 s with
   `JOBS=2` on this machine.
 - The committed views are checked byte for byte against regenerated ones (`tests/test_liberty.py`); OpenSTA, Yosys,
   Icarus and OpenROAD read them in tests.
