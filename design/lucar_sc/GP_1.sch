@@ -13,52 +13,72 @@ C {devices/iopin.sym} -100 -200 0 0 {name=p_VGND lab=VGND}
 C {devices/iopin.sym} -100 -180 0 0 {name=p_VPB lab=VPB}
 C {devices/iopin.sym} -100 -160 0 0 {name=p_VNB lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MA1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 130 0 0 {name=l_MA1_S sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 20 70 0 0 {name=l_MA1_D sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} -20 100 0 1 {name=l_MA1_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 20 130 0 0 {name=l_MA1_S sig_type=std_logic lab=PN}
+C {devices/lab_pin.sym} 20 70 0 0 {name=l_MA1_D sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} -20 100 0 1 {name=l_MA1_G sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 20 100 0 0 {name=l_MA1_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 -100 0 0 {name=MA2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 -130 0 0 {name=l_MA2_S sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 20 -70 0 0 {name=l_MA2_D sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MA2_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 20 -130 0 0 {name=l_MA2_S sig_type=std_logic lab=PN}
+C {devices/lab_pin.sym} 20 -70 0 0 {name=l_MA2_D sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} -20 -100 0 1 {name=l_MA2_G sig_type=std_logic lab=nand}
 C {devices/lab_pin.sym} 20 -100 0 0 {name=l_MA2_B sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MB1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 320 130 0 0 {name=l_MB1_S sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 320 70 0 0 {name=l_MB1_D sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 280 100 0 1 {name=l_MB1_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 320 130 0 0 {name=l_MB1_S sig_type=std_logic lab=pm}
+C {devices/lab_pin.sym} 320 70 0 0 {name=l_MB1_D sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 280 100 0 1 {name=l_MB1_G sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 320 100 0 0 {name=l_MB1_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 300 -100 0 0 {name=MB2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 320 -130 0 0 {name=l_MB2_S sig_type=std_logic lab=GN}
-C {devices/lab_pin.sym} 320 -70 0 0 {name=l_MB2_D sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 280 -100 0 1 {name=l_MB2_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 320 -130 0 0 {name=l_MB2_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 320 -70 0 0 {name=l_MB2_D sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 280 -100 0 1 {name=l_MB2_G sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 320 -100 0 0 {name=l_MB2_B sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MC1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 620 130 0 0 {name=l_MC1_S sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 620 70 0 0 {name=l_MC1_D sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 620 70 0 0 {name=l_MC1_D sig_type=std_logic lab=pm}
 C {devices/lab_pin.sym} 580 100 0 1 {name=l_MC1_G sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 620 100 0 0 {name=l_MC1_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 600 -100 0 0 {name=MC2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 620 -130 0 0 {name=l_MC2_S sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 620 -70 0 0 {name=l_MC2_D sig_type=std_logic lab=q}
+C {devices/lab_pin.sym} 620 -130 0 0 {name=l_MC2_S sig_type=std_logic lab=m}
+C {devices/lab_pin.sym} 620 -70 0 0 {name=l_MC2_D sig_type=std_logic lab=PN}
 C {devices/lab_pin.sym} 580 -100 0 1 {name=l_MC2_G sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 620 -100 0 0 {name=l_MC2_B sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 900 100 0 0 {name=MD1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 920 130 0 0 {name=l_MD1_S sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 920 70 0 0 {name=l_MD1_D sig_type=std_logic lab=VGND}
-C {devices/lab_pin.sym} 880 100 0 1 {name=l_MD1_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 920 130 0 0 {name=l_MD1_S sig_type=std_logic lab=nand}
+C {devices/lab_pin.sym} 920 70 0 0 {name=l_MD1_D sig_type=std_logic lab=nn}
+C {devices/lab_pin.sym} 880 100 0 1 {name=l_MD1_G sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l_MD1_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 900 -100 0 0 {name=MD2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 920 -130 0 0 {name=l_MD2_S sig_type=std_logic lab=q}
-C {devices/lab_pin.sym} 920 -70 0 0 {name=l_MD2_D sig_type=std_logic lab=PN}
-C {devices/lab_pin.sym} 880 -100 0 1 {name=l_MD2_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 920 -130 0 0 {name=l_MD2_S sig_type=std_logic lab=nand}
+C {devices/lab_pin.sym} 920 -70 0 0 {name=l_MD2_D sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 880 -100 0 1 {name=l_MD2_G sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 920 -100 0 0 {name=l_MD2_B sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 100 0 0 {name=ME1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1220 130 0 0 {name=l_ME1_S sig_type=std_logic lab=PN}
-C {devices/lab_pin.sym} 1220 70 0 0 {name=l_ME1_D sig_type=std_logic lab=m}
-C {devices/lab_pin.sym} 1180 100 0 1 {name=l_ME1_G sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1220 130 0 0 {name=l_ME1_S sig_type=std_logic lab=nn}
+C {devices/lab_pin.sym} 1220 70 0 0 {name=l_ME1_D sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1180 100 0 1 {name=l_ME1_G sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1220 100 0 0 {name=l_ME1_B sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 -100 0 0 {name=ME2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {devices/lab_pin.sym} 1220 -130 0 0 {name=l_ME2_S sig_type=std_logic lab=PN}
-C {devices/lab_pin.sym} 1220 -70 0 0 {name=l_ME2_D sig_type=std_logic lab=VPWR}
-C {devices/lab_pin.sym} 1180 -100 0 1 {name=l_ME2_G sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1220 -130 0 0 {name=l_ME2_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1220 -70 0 0 {name=l_ME2_D sig_type=std_logic lab=nand}
+C {devices/lab_pin.sym} 1180 -100 0 1 {name=l_ME2_G sig_type=std_logic lab=B}
 C {devices/lab_pin.sym} 1220 -100 0 0 {name=l_ME2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 100 0 0 {name=MF1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1520 130 0 0 {name=l_MF1_S sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1520 70 0 0 {name=l_MF1_D sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1480 100 0 1 {name=l_MF1_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1520 100 0 0 {name=l_MF1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 -100 0 0 {name=MF2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1520 -130 0 0 {name=l_MF2_S sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1520 -70 0 0 {name=l_MF2_D sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1480 -100 0 1 {name=l_MF2_G sig_type=std_logic lab=B}
+C {devices/lab_pin.sym} 1520 -100 0 0 {name=l_MF2_B sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=MG1 L=0.15 W=0.65 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1820 130 0 0 {name=l_MG1_S sig_type=std_logic lab=x}
+C {devices/lab_pin.sym} 1820 70 0 0 {name=l_MG1_D sig_type=std_logic lab=VGND}
+C {devices/lab_pin.sym} 1780 100 0 1 {name=l_MG1_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1820 100 0 0 {name=l_MG1_B sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1800 -100 0 0 {name=MG2 L=0.15 W=0.63 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {devices/lab_pin.sym} 1820 -130 0 0 {name=l_MG2_S sig_type=std_logic lab=VPWR}
+C {devices/lab_pin.sym} 1820 -70 0 0 {name=l_MG2_D sig_type=std_logic lab=GN}
+C {devices/lab_pin.sym} 1780 -100 0 1 {name=l_MG2_G sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 1820 -100 0 0 {name=l_MG2_B sig_type=std_logic lab=VPB}
