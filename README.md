@@ -77,7 +77,7 @@ An exception names the cell and the hook. The API:
   an li1 track free above it (that terminal's rail only: the other rail's column at the same x keeps its own tie).
 - raw geometry, only where no API fits: `layout.add_shape(Rect(layer, x1, y1, x2, y2, net))`
 - shared plans: `from lucar.hooks import sibling; plan = sibling(__file__, "XOR2_1")` loads another cell's
-  hooks file beside this one (XNOR2_1 and HA_1 use XOR2_1's, OAI21_1 AOI21_1's, BUF_4 BUF_2's)
+  hooks file beside this one (XNOR2_1, HA_1 and GP_1 use XOR2_1's, OAI21_1 AOI21_1's, BUF_4 BUF_2's)
 - pins (beforePlace): `layout.pin_met1 = True` makes a signal's own met1 part of its pin when the landing meets
   it (closer than met1.2), so the LEF does not turn that met1 into an obstruction a router may not touch
 - pins (beforePlace): `layout.landings_clear_own_met1 = True` makes a landing keep met1.2 from the pin's own met1
@@ -121,9 +121,9 @@ An exception names the cell and the hook. The API:
   contacts shared by abutting devices, gate contacts on the middle line. A W below 0.42 um must be
   `special_nfet_01v8` in the schematic, which is what Magic extracts and what the models simulate.
 - Signal pins on li1; a pin's li1 is widened onto the nearest site centre (0.23 + 0.46k um) so a router lands on it.
-- In-cell met2 (FA_1's A and B trunks) keeps met2.2 from the 0.37 um met2 pad of the power grid's via stack on each
-  rail (`rail_via_met2`), which the grid drops wherever a met4 strap crosses the row; `lucar sch2mag` refuses a
-  cell whose signal met2 enters that band, naming the net and place.
+- In-cell met2 (FA_1's A and B trunks, GP_1's A trunk) keeps met2.2 from the 0.37 um met2 pad of the power
+  grid's via stack on each rail (`rail_via_met2`), which the grid drops wherever a met4 strap crosses the row;
+  `lucar sch2mag` refuses a cell whose signal met2 enters that band, naming the net and place.
 - Double-height cells: `rows = 2` in the cell's .toml puts the devices of the second placement row (after a
   `--gbreak`) into an upper row mirrored about the shared VPWR rail (VGND rails at 0 and 4.76 um, joined by a
   met2 strap; both labelled VGND). Their DRC sandwich has a TAP beside each row; the abutment array leaves them out.
