@@ -16,8 +16,8 @@ from lucar import macro
 LIB, CELL = "lucar_mac", "RCA16"
 BUILD = ROOT / "build"
 ROW_H, FA_W, TAP_W = 23800, 110400, 9200
-# tile width in sites of 4600 A: FA_1 24, HA_1 10, GRANT_1 7; the bits are the name's number, one tile row each
-TILE_W = {"RCA": 110400, "INC": 46000, "ARB": 32200}
+# tile width in sites of 4600 A: FA_1 24, HA_1 11, GRANT_1 7; the bits are the name's number, one tile row each
+TILE_W = {"RCA": 110400, "INC": 50600, "ARB": 32200}
 MACROS = {f"{kind}{bits}": w for bits in (16, 32) for kind, w in TILE_W.items()}
 
 pytestmark = [pytest.mark.tools, *(needs[t] for t in ("xschem", "openroad", "magic", "netgen", "klayout"))]

@@ -13,9 +13,14 @@ def _pad_half(t):
 
 
 def _cout_break(layout):
-    """e2 to c0: COUT's column crosses the middle line li.3 left of the shared nand pad, one pitch left of c0."""
-    t = layout.tech
-    return layout.inst("XLA1").width + _pad_half(t) + t.rule("li.3") + t.rule("licon.1") // 2
+    """e2 to c0: COUT's column crosses the middle line li.3 left of the shared nand pad, one pitch left of c0, and
+    COUT's landing (the site centre left of e2) keeps the router's patch and met1.2 from the nand pad's array."""
+    t, P = layout.tech, layout.inst("XLA1").width
+    li = P + _pad_half(t) + t.rule("li.3") + t.rule("licon.1") // 2
+    p, e2 = t.row["site_width"], _e0(layout) + 2 * P
+    land = (e2 - p // 2) // p * p + p // 2
+    m1 = land + PATCH + t.rule("met1.2") + _m1_half(t) - _nand_dx(layout) + P - e2
+    return max(li, m1)
 
 
 def _e0(layout):
@@ -25,16 +30,35 @@ def _e0(layout):
     return strip + t.rule("li.3") + _pad_half(t) - layout.inst("XLA1").width // 2
 
 
+PATCH = 3450    # OpenROAD's min-area met1 patch past its via on a bare li1 pin (INC16's route_drc.rpt, either side)
+
+
+def _m1_half(t):
+    """Half the met1 of an upright mcon array across it (ct.1/2 + met1.4)."""
+    return t.rule("ct.1") // 2 + t.rule("met1.4")
+
+
+def _nand_dx(layout):
+    """The upright array on the nand pad moved right until its met1 keeps met1.2 from xn's array on c0."""
+    t = layout.tech
+    return layout.inst("XLA1").width - 2 * _m1_half(t) - t.rule("met1.2")
+
+
+def _xn_x(t):
+    """xn's upright array on SUM's pad: its li1 li.3 right of SUM's strip."""
+    return t.rule("li.3") // 2 + t.rule("li.1") + t.rule("li.3") + t.rule("ct.1") // 2
+
+
 def beforePlace(layout):
     layout.place_xspace = [0, _cout_break(layout), 0, 0, _form.BREAK, 0]
 
 
 def afterPlace(layout):
     _form.form_place(layout, "2", "1")
-    back = _e0(layout) + 100 - layout.inst("XLA1").x
+    t, P = layout.tech, layout.inst("XLA1").width
+    back = _e0(layout) - layout.inst("XLA1").x
     for i in layout.instances:
         i.x += back
-    P = layout.inst("XLA1").width
     for k in "12":
         layout.reshape("XLA" + k, pad="gate", s="outer", d="outer")
         layout.reshape("XLB" + k, pad="right", pad_dx=_cout_break(layout) - P, s="none")
@@ -47,9 +71,11 @@ def afterPlace(layout):
 def beforeRoute(layout):
     t = layout.tech
     mid = t.row["implant_y"]
-    _form.form_route(layout, "2", "1", "xn", "nand")
+    _form.form_route(layout, "2", "1", "xn", "nand", pad_dx=_nand_dx(layout))
     _, _, _, o_m1 = _form.tracks(layout, "2")
-    layout.route("xn", "metal1", track=o_m1, array="vertical", terminals=[("XLA1", "G"), ("XMA1", "S")])
+    pad = layout.inst("XLA1").access("G")[0].centre[0]
+    layout.route("xn", "metal1", track=o_m1, array="vertical", terminals=[("XLA1", "G"), ("XMA1", "S")],
+                 arrays={("XLA1", "G"): ("vertical", _xn_x(t) - pad)})
     layout.route("COUT", "locali", track=mid, terminals=[("XLB1", "D"), ("XLB2", "D")])
     n, p = layout.inst("XLA1").access("S")[0], layout.inst("XLA2").access("S")[0]
     x1, w = t.rule("li.3") // 2, t.rule("li.1")

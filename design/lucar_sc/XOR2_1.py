@@ -70,7 +70,8 @@ def tracks(layout, s):
     return mid + up * li_off, mid - up * li_off, mid + up * m1_off, mid - up * m1_off
 
 
-def form_route(layout, s, o, out, inner):
+def form_route(layout, s, o, out, inner, pad_dx=0):
+    """`pad_dx` moves the upright array on the inner pad along it (HA_1: away from COUT's landing)."""
     mid = layout.tech.row["implant_y"]
     s_strip, o_strip, s_m1, o_m1 = tracks(layout, s)
     layout.route(out, "locali", track=mid, terminals=[("XMA1", "S"), ("XMA2", "S")])
@@ -78,8 +79,8 @@ def form_route(layout, s, o, out, inner):
     layout.route("pm", "locali", track=o_strip, terminals=[("XMA" + o, "D"), ("XMC" + o, "D")])
     layout.route(inner, "locali", track=mid, terminals=[("XMD1", "S"), ("XMD2", "S")])
     layout.route(inner, "locali", track=s_strip, terminals=[("XMD" + s, "S"), ("XME" + s, "D")])
-    layout.route(inner, "metal1", track=s_m1, array="vertical",
-                 terminals=[("XMA1", "G"), ("XMD" + s, "S")])
+    layout.route(inner, "metal1", track=s_m1, array="vertical", terminals=[("XMA1", "G"), ("XMD" + s, "S")],
+                 arrays={("XMA1", "G"): ("vertical", pad_dx)} if pad_dx else None)
     # B's array on the NOR pad slides into the o band, li.3 clear of c6's contact and of the strip under it,
     # so B lands past it at the cell's right end, met1.2 clear of all the cell's met1
     layout.route("B", "metal1", track=o_m1, array="vertical", terminals=[("XMB1", "G"), ("XME1", "G")],
