@@ -1,5 +1,21 @@
 """HA_1: nand = NAND(A, B), xn = OAI21(A, B; nand) = XNOR(A, B) (the XNOR2_1 form), SUM = INV(xn), COUT = INV(nand).
-(draft)"""
+14 transistors; no output drives a gate inside the cell, so each output's delay depends on its own load alone.
+Columns e0 e1 e2 | c0 .. c6, the inverter pair before the XNOR2_1 form after a diffusion break:
+n: SUM -xn- VGND -nand- COUT | XNOR2_1's n row
+p: SUM -xn- VPWR -nand- COUT | XNOR2_1's p row
+- COUT's gate pad is the form's nand pad, one pitch left of c0 (pad_dx past e2; same poly, li1 and contact drawn
+  twice). COUT's column crosses the middle line in li1 li.3 left of that pad, so this break is wider than the
+  form's (difftap.3 alone would put the pad over e2).
+- SUM's pad sits on its own gate: on e1 it would come within poly.2 of COUT's gate. e0 cannot cross the middle
+  line under it, so SUM goes round the pad's left on an li1 strip li.3/2 from the cell edge, joined to e0's
+  contacts at the rail ends.
+- xn: met1 on the n band's inner track (the one B takes further right) from c0's n column to an upright array on
+  SUM's pad, pulled left to li.3 from SUM's strip. e1's contacts sit at the rail ends, clear of that array's li1;
+  its VGND tie lies along the rail toward e2, whose n contact sits at the inner end, clear of the tie.
+- COUT lands on the site centre left of e2. A block router's via there takes a min-area met1 patch to one side
+  (PATCH), so xn's array (pulled left) and the nand pad's array (moved right as far as met1.2 from xn's array
+  on c0 allows) keep PATCH + met1.2 from the landing on both sides; the break gives the rest.
+- Pins land under their own met1, which joins the pin (pin_met1): clear of it, B has no landing."""
 
 from lucar.geometry import Rect
 from lucar.hooks import sibling
