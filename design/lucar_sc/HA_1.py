@@ -22,36 +22,29 @@ from lucar.hooks import sibling
 
 _form = sibling(__file__, "XOR2_1")
 
+PATCH = 3450    # OpenROAD's min-area met1 patch past its via on a bare li1 pin (INC16's route_drc.rpt, either side)
+
 
 def _pad_half(t):
-    """Half the li1 of a gate pad along the middle line (licon.1 + li.5 on each side)."""
+    """Half the li1 of a gate pad along the middle line (licon.1/2 + li.5)."""
     return t.rule("licon.1") // 2 + t.rule("li.5")
-
-
-def _cout_break(layout):
-    """e2 to c0: COUT's column crosses the middle line li.3 left of the shared nand pad, one pitch left of c0, and
-    COUT's landing (the site centre left of e2) keeps the router's patch and met1.2 from the nand pad's array."""
-    t, P = layout.tech, layout.inst("XLA1").width
-    li = P + _pad_half(t) + t.rule("li.3") + t.rule("licon.1") // 2
-    p, e2 = t.row["site_width"], _e0(layout) + 2 * P
-    land = (e2 - p // 2) // p * p + p // 2
-    m1 = land + PATCH + t.rule("met1.2") + _m1_half(t) - _nand_dx(layout) + P - e2
-    return max(li, m1)
-
-
-def _e0(layout):
-    """SUM's first column: its li1 strip li.3/2 from the cell edge, li.3 from the xn pad over e0's gate."""
-    t = layout.tech
-    strip = t.rule("li.3") // 2 + t.rule("li.1")
-    return strip + t.rule("li.3") + _pad_half(t) - layout.inst("XLA1").width // 2
-
-
-PATCH = 3450    # OpenROAD's min-area met1 patch past its via on a bare li1 pin (INC16's route_drc.rpt, either side)
 
 
 def _m1_half(t):
     """Half the met1 of an upright mcon array across it (ct.1/2 + met1.4)."""
     return t.rule("ct.1") // 2 + t.rule("met1.4")
+
+
+def _e0(layout):
+    """SUM's column: its li1 strip li.3/2 from the cell edge, the pad over e0's gate li.3 past the strip."""
+    t = layout.tech
+    strip = t.rule("li.3") // 2 + t.rule("li.1")
+    return strip + t.rule("li.3") + _pad_half(t) - layout.inst("XLA1").width // 2
+
+
+def _xn_x(t):
+    """xn's upright array on SUM's pad, pulled left: its li1 li.3 right of SUM's strip."""
+    return t.rule("li.3") // 2 + t.rule("li.1") + t.rule("li.3") + t.rule("ct.1") // 2
 
 
 def _nand_dx(layout):
@@ -60,9 +53,16 @@ def _nand_dx(layout):
     return layout.inst("XLA1").width - 2 * _m1_half(t) - t.rule("met1.2")
 
 
-def _xn_x(t):
-    """xn's upright array on SUM's pad: its li1 li.3 right of SUM's strip."""
-    return t.rule("li.3") // 2 + t.rule("li.1") + t.rule("li.3") + t.rule("ct.1") // 2
+def _cout_break(layout):
+    """e2 to c0: COUT's column crosses the middle line li.3 left of the shared nand pad, one pitch left of c0, and
+    COUT's landing (the site centre left of e2) keeps PATCH and met1.2 from the nand pad's array."""
+    t, P = layout.tech, layout.inst("XLA1").width
+    li = P + _pad_half(t) + t.rule("li.3") + t.rule("licon.1") // 2
+    p, e2 = t.row["site_width"], _e0(layout) + 2 * P
+    land = (e2 - p // 2) // p * p + p // 2
+    assert _xn_x(t) + _m1_half(t) + t.rule("met1.2") + PATCH <= land, "xn's array too near COUT's landing"
+    m1 = land + PATCH + t.rule("met1.2") + _m1_half(t) - _nand_dx(layout) + P - e2
+    return max(li, m1)
 
 
 def beforePlace(layout):
@@ -71,14 +71,14 @@ def beforePlace(layout):
 
 def afterPlace(layout):
     _form.form_place(layout, "2", "1")
-    t, P = layout.tech, layout.inst("XLA1").width
-    back = _e0(layout) - layout.inst("XLA1").x
+    back = _e0(layout) - layout.inst("XLA1").x     # the form's shift makes room for the nand pad, which the break holds
     for i in layout.instances:
         i.x += back
+    to_pad = _cout_break(layout) - layout.inst("XLA1").width
     for k in "12":
         layout.reshape("XLA" + k, pad="gate", s="outer", d="outer")
-        layout.reshape("XLB" + k, pad="right", pad_dx=_cout_break(layout) - P, s="none")
-    layout.reshape("XLB1", pad="right", pad_dx=_cout_break(layout) - P, s="none", d="inner")
+        layout.reshape("XLB" + k, pad="right", pad_dx=to_pad, s="none", d="inner" if k == "1" else "full")
+    # pins land under their own met1, which joins the pin: clear of it, B has no landing
     layout.landings_clear_own_met1 = False
     layout.pin_met1 = True
     layout.side_ties.update({("XLA1", "D"): "right"})
@@ -86,13 +86,13 @@ def afterPlace(layout):
 
 def beforeRoute(layout):
     t = layout.tech
-    mid = t.row["implant_y"]
     _form.form_route(layout, "2", "1", "xn", "nand", pad_dx=_nand_dx(layout))
     _, _, _, o_m1 = _form.tracks(layout, "2")
     pad = layout.inst("XLA1").access("G")[0].centre[0]
     layout.route("xn", "metal1", track=o_m1, array="vertical", terminals=[("XLA1", "G"), ("XMA1", "S")],
                  arrays={("XLA1", "G"): ("vertical", _xn_x(t) - pad)})
-    layout.route("COUT", "locali", track=mid, terminals=[("XLB1", "D"), ("XLB2", "D")])
+    layout.route("COUT", "locali", track=t.row["implant_y"], terminals=[("XLB1", "D"), ("XLB2", "D")])
+    # SUM round its pad: a strip li.3/2 from the cell edge, joined to e0's contacts at the rail ends
     n, p = layout.inst("XLA1").access("S")[0], layout.inst("XLA2").access("S")[0]
     x1, w = t.rule("li.3") // 2, t.rule("li.1")
     for r in (Rect("locali", x1, n.y1, x1 + w, p.y2, "SUM"), Rect("locali", x1, n.y1, n.x2, n.y2, "SUM"),
