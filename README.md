@@ -229,10 +229,10 @@ strap pitch gets one narrower VPWR/VGND strap pair (`blocks/macro.tcl`).
 | macro | tiles | core (um) | core area (um2) | route violations | Magic | KLayout | LVS | run (6 threads) |
 |---|---|---|---|---|---|---|---|---|
 | RCA16 | 16 FA_1 + 16 TAP | 11.96 x 38.08 | 455.4 | 0 | 0 | 0 | match | 33 s |
-| INC16 | 16 HA_1 + 16 TAP | 5.52 x 38.08 | 210.2 | 0 | 0 | 0 | match | 11 s |
+| INC16 | 16 HA_1 + 16 TAP | 5.98 x 38.08 | 227.7 | 0 | 0 | 0 | match | 6 s (2 threads) |
 | ARB16 | 16 GRANT_1 + 16 TAP | 4.14 x 38.08 | 157.7 | 0 | 0 | 0 | match | 9 s |
 | RCA32 | 32 FA_1 + 32 TAP | 11.96 x 76.16 | 910.9 | 0 | 0 | 0 | match | 56 s |
-| INC32 | 32 HA_1 + 32 TAP | 5.52 x 76.16 | 420.4 | 0 | 0 | 0 | match | 15 s |
+| INC32 | 32 HA_1 + 32 TAP | 5.98 x 76.16 | 455.4 | 0 | 0 | 0 | match | 8 s (2 threads) |
 | ARB32 | 32 GRANT_1 + 32 TAP | 4.14 x 76.16 | 315.3 | 0 | 0 | 0 | match | 12 s |
 
 Each macro has a reference Verilog beside it (`<CELL>_ref.v`): Yosys proves by SAT that the schematic's leaf
@@ -254,17 +254,18 @@ Measured (reports/macros.md):
 | macro | Lucar core um2 | hd ORFS placed std cells um2 | ratio | carry tt / ss ns: Lucar R+C | hd ORFS R+C |
 |---|---|---|---|---|---|
 | RCA16 | 455.4 | 832.0 | 0.55 | 7.09 / 12.06 | 3.48 / 5.56 |
-| INC16 | 210.2 | 216.5 | 0.97 | 6.82 / 10.72 | 3.24 / 5.24 |
+| INC16 | 227.7 | 216.5 | 1.05 | 3.54 / 5.49 | 3.24 / 5.24 |
 | ARB16 | 157.7 | 226.5 | 0.70 | 4.26 / 6.62 | 1.23 / 1.98 |
 | RCA32 | 910.9 | 1968.1 | 0.46 | 14.40 / 24.56 | 5.85 / 9.22 |
-| INC32 | 420.4 | 495.5 | 0.85 | 13.59 / 21.37 | 4.66 / 7.59 |
+| INC32 | 455.4 | 495.5 | 0.92 | 7.12 / 11.03 | 4.66 / 7.59 |
 | ARB32 | 315.3 | 491.7 | 0.64 | 8.47 / 13.17 | 1.41 / 2.25 |
 
 The Lucar macros are the ripple chains their schematics draw, and their figure is a whole core (taps included, the
 routing over the tiles); ORFS's is its placed cells alone, without the room its router needs (its core is 1.8x that
 at 50 % utilisation). ORFS's timing-driven synthesis
-builds faster structures, so the tiles trade 2-6x the carry delay (growing with the width, as a ripple chain's
-does) for about half the adder's area and little of the incrementer's. The whole report takes 23 min on 6 cores
+builds faster structures, so the tiles trade 1.1-6x the carry delay (growing with the width, as a ripple chain's
+does) for about half the adder's area; the incrementer's core is about ORFS's placed cells (1.05x at 16 bits, 0.92x
+at 32). The whole report takes 23 min on 6 cores
 (the R+C benches of ORFS's 32-bit blocks the longest); the tests run ORFS on ARB16 and the hd gate bench only.
 `FLOW_HOME` must point at OpenROAD-flow-scripts (default `/opt/orfs/flow`).
 
