@@ -123,17 +123,15 @@ def test_the_cross_load_check_passes_the_inverter_output_twin(planted):
 
 @pytest.fixture(scope="module")
 def library_cross():
-    cases = []
-    for corner in COMMITTED:
-        lib = libread.read(LIBS[corner])
-        for cell in MULTI:
-            cases += [(cell, corner, c, lib) for c in resim.cross_cases(lib, cell)]
+    """(cell, corner, result) of every cross-load case of every multi-output cell, from the committed Liberty."""
+    jobs = [(cell, corner) for corner in COMMITTED for cell in MULTI]
 
-    def one(item):
-        cell, corner, case, lib = item
-        return cell, corner, resim.resimulate(case, BUILD / LIB / "pex" / f"{cell}_rc.spice", lib)
-    with ThreadPoolExecutor(4) as pool:
-        return list(pool.map(one, cases))
+    def one(job):
+        cell, corner = job
+        return [(cell, corner, r) for r in resim.cross_check(LIBS[corner], cell,
+                                                             BUILD / LIB / "pex" / f"{cell}_rc.spice", jobs=2)]
+    with ThreadPoolExecutor(2) as pool:
+        return [x for rs in pool.map(one, jobs) for x in rs]
 
 
 @requires("ngspice", "magic")

@@ -72,6 +72,15 @@ def test_table_interpolation_hits_grid_points_and_is_bilinear():
     assert t.at(2.0, 0.0) == pytest.approx(9.0)   # linear extrapolation
 
 
+def test_step_cap_resolves_a_fast_output_behind_a_slow_input():
+    from lucar.characterize.bench import step_cap
+    assert step_cap(1.5e-9 / 0.6, 0.0005) == pytest.approx(2e-12)       # was ramp / 100 = 25 ps: SUM's 24 ps edge
+    assert step_cap(0.12e-9 / 0.6, 0.0005) == pytest.approx(2e-12)      # ramp / 100
+    assert step_cap(0.01e-9 / 0.6, 0.0005) == pytest.approx(1e-12)      # the floor
+    assert step_cap(1.5e-9 / 0.6, 0.06) == pytest.approx(60e-12)        # the load's settling, 100 ns/pF / 100
+    assert step_cap(0.01e-9 / 0.6, 0.16) == pytest.approx(100e-12)      # the ceiling
+
+
 def test_grid_covers_the_hd_range():
     for c in COMMITTED:
         for name, rc in CELLS.items():

@@ -56,8 +56,10 @@ SIDE_LOAD_PF = 0.0                 # on every output but the measured one (the R
 SETTLE_TOL = 0.02                  # output within 2 % of VDD of its rail at the end of a window
 RUNS, RETRY_FACTOR = 3, 3.0         # points that did not settle run again with windows this much longer
 # the time step cap follows the input ramp and the load's part of the settling time; against a fixed 2 ps cap
-# the INV_1 tt tables differ by < 1.3 % (the largest at a 15 ps delay) and the energies by < 0.6 %
-STEP_PER_RAMP, STEP_PER_LOAD_SETTLE, STEP_MIN, STEP_MAX = 100, 100, 1e-12, 100e-12
+# the INV_1 tt tables differ by < 1.3 % (the largest at a 15 ps delay) and the energies by < 0.6 %. The ramp's
+# part is at most STEP_EDGE: behind a gain stage a light output switches in some 20 ps however slow the input
+# (HA_1's SUM fall at 1.5 ns slew, 0.5 fF: 24.2 ps; a 25 ps cap, ramp / 100, made it 33.0 ps)
+STEP_PER_RAMP, STEP_PER_LOAD_SETTLE, STEP_MIN, STEP_MAX, STEP_EDGE = 100, 100, 1e-12, 100e-12, 2e-12
 
 
 @dataclass
@@ -206,11 +208,17 @@ def transient(spec: Spec, bench: arcs_mod.Bench, measured: str, r: int, i: int, 
                                           (down.start, vdd), (down.start + ramp, 0)])]
     ctl += [f"alter @{_load(o)}[capacitance] = {_g((load if o == measured else SIDE_LOAD_PF) * 1e-12)}"
             for o in spec.outputs]
-    tmax = min(max(ramp / STEP_PER_RAMP, SETTLE_NS_PER_PF * load * 1e-9 / STEP_PER_LOAD_SETTLE, STEP_MIN), STEP_MAX)
+    tmax = step_cap(ramp, load)
     ctl.append(f"tran {_g(tmax)} {_g(down.end)} 0 {_g(tmax)}")
     vecs = [f"v({bench.pin.lower()})"] + [f"v({o.lower()})" for o, _ in bench.outputs] + ["i(vvpwr)", f"i({src})"]
     ctl.append(f"wrdata {wave_file(r, i, j)} {' '.join(vecs)}")
     return ctl
+
+
+def step_cap(ramp: float, load: float) -> float:
+    """The transient's step cap (s) for an input ramp (s) into a load (pF)."""
+    by_ramp = min(ramp / STEP_PER_RAMP, STEP_EDGE)
+    return min(max(by_ramp, SETTLE_NS_PER_PF * load * 1e-9 / STEP_PER_LOAD_SETTLE, STEP_MIN), STEP_MAX)
 
 
 def wave_file(r: int, i: int, j: int) -> str:

@@ -21,8 +21,7 @@ from .corners import CORNERS, Corner
 
 # what the tables assume of the cell's other outputs (bench.SIDE_LOAD_PF), said where STA users look
 COMMENT = (f"Each timing and internal_power table of an output pin: that pin loaded by index_2, every other output "
-           f"of the cell at {SIDE_LOAD_PF:g} pF. No output drives a gate inside its cell, and re-simulation holds every "
-           "arc of a multi-output cell within 10 % of its table whatever load its other outputs carry.")
+           f"of the cell at {SIDE_LOAD_PF:g} pF. No output drives a gate inside its cell.")
 
 PG_TYPE = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
 BIAS = {"VPWR": "VPB", "VGND": "VNB"}

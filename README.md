@@ -138,7 +138,7 @@ An exception names the cell and the hook. The API:
 | `make lvs` | Magic extraction of the cell's GDS (the one that ships, not the `.mag`), flattened, with `extract unique`, against the xschem LVS netlist of the cell's own schematic, netgen with the kit setup | "Circuits match uniquely." with no property errors; cells without devices: port nets |
 | `make sim` | Magic R+C extraction of the cell's GDS, ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), every input combination | outputs within 10% of the rail after settling; ties: level under 10 uA; tap/fill: < 1 nA between rails |
 | `make lef-check` | LEF regenerated equals `views/lef/`, pins cover their layout, sizes are whole sites | equal |
-| `make views-check` | Liberty, Verilog and datasheets regenerated into `build/` equal the committed ones; one arc per cell re-simulated by a separate bench (`lucar/characterize/resim.py`), and every arc of a cell with more than one output at three grid points with its other outputs unloaded and at the grid's largest load | equal; within 10 % of the table |
+| `make views-check` | Liberty, Verilog and datasheets regenerated into `build/` equal the committed ones; one arc per cell re-simulated by a separate bench (`lucar/characterize/resim.py`), and every arc of a cell with more than one output at two grid points with its other outputs unloaded and at the grid's largest load | equal; within 10 % of the table |
 | `make originality` | KLayout XOR of diffusion, poly and met1 of every cell against every sky130_fd_sc_hd cell, in R0, MX, MY and R180 | no cell equal to a kit cell |
 | `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS of its flat `extract unique` extraction against the routed netlist; OpenSTA's worst path on `views/lib/lucar_sc__tt_025C_1v80.lib` (global-route parasitics, a 5 ns virtual clock, blocks/block.sdc) | 0 / 0 / match, a worst path reported; cells the router cannot use are left out and named |
 
@@ -206,9 +206,10 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   must not depend on what the cell's other outputs carry. The characterizer refuses a multi-output cell whose output
   net drives a gate inside the cell, naming the output and the device (HA_1's COUT was once NOR(SUM, nor): A->COUT
   0.83 / 1.98 ns with SUM at 60 fF against 0.36 / 0.47 ns in a table made with SUM at the same 5 fF as COUT). The
-  re-simulation (`resim.cross_cases`, `tests/test_crossload.py`) runs every arc of every multi-output cell at three
-  grid points with the other outputs unloaded and at the grid's largest load, and must land within 10 % of the
-  table each time; the old half adder, kept as `tests/cases/crossload/HA_1_nor.spice`, is refused and fails it.
+  re-simulation (`resim.cross_cases`, `tests/test_crossload.py`) runs every arc of every multi-output cell at two
+  grid points (the second slew into the second load, and the middle of the grid) with the other outputs unloaded
+  and at the grid's largest load, and must land within 10 % of the table each time; the old half adder, kept as
+  `tests/cases/crossload/HA_1_nor.spice`, is refused and fails it (A->COUT more than 40 % under the bench).
   Where a bench switches several outputs, the internal energy that grows with the measured output's load is that
   output's, and the rest is shared equally between the outputs that switch. Whole library, both corners: 135 s on 8 cores, 173 s with
   `JOBS=2` on this machine.

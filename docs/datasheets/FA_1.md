@@ -50,53 +50,53 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 |---|---|---|---|---|
 | A -> COUT positive_unate: delay, output rise (ps) | 288.2 | 190.9 | 477.2 | 349.3 |
 | A -> COUT positive_unate: delay, output fall (ps) | 464.1 | 443.2 | 783.2 | 965.4 |
-| A -> COUT positive_unate: transition, rise (ps) | 170.7 | 69.0 | 268.5 | 115.6 |
+| A -> COUT positive_unate: transition, rise (ps) | 170.7 | 69.0 | 268.4 | 115.6 |
 | A -> COUT positive_unate: transition, fall (ps) | 97.9 | 83.1 | 150.3 | 164.0 |
 | B -> COUT positive_unate: delay, output rise (ps) | 285.8 | 189.3 | 480.2 | 340.7 |
-| B -> COUT positive_unate: delay, output fall (ps) | 462.5 | 416.2 | 780.6 | 901.2 |
-| B -> COUT positive_unate: transition, rise (ps) | 170.8 | 72.6 | 268.7 | 122.4 |
+| B -> COUT positive_unate: delay, output fall (ps) | 462.5 | 416.2 | 780.4 | 901.2 |
+| B -> COUT positive_unate: transition, rise (ps) | 170.8 | 72.6 | 268.6 | 122.4 |
 | B -> COUT positive_unate: transition, fall (ps) | 97.9 | 83.1 | 150.3 | 163.6 |
 | CIN -> COUT positive_unate: delay, output rise (ps) | 265.6 | 186.1 | 425.4 | 330.5 |
-| CIN -> COUT positive_unate: delay, output fall (ps) | 325.8 | 391.2 | 487.7 | 845.1 |
-| CIN -> COUT positive_unate: transition, rise (ps) | 169.6 | 73.0 | 265.6 | 123.8 |
-| CIN -> COUT positive_unate: transition, fall (ps) | 79.9 | 81.2 | 117.6 | 163.9 |
+| CIN -> COUT positive_unate: delay, output fall (ps) | 325.8 | 391.2 | 487.3 | 845.1 |
+| CIN -> COUT positive_unate: transition, rise (ps) | 169.5 | 73.0 | 265.6 | 123.8 |
+| CIN -> COUT positive_unate: transition, fall (ps) | 79.8 | 81.2 | 117.3 | 163.9 |
 | A -> SUM positive_unate: delay, output rise (ps) | 299.3 | 185.3 | 512.8 | 358.5 |
 | A -> SUM positive_unate: delay, output fall (ps) | 518.9 | 500.0 | 848.8 | 1108.2 |
 | A -> SUM positive_unate: transition, rise (ps) | 172.7 | 71.4 | 271.3 | 121.2 |
 | A -> SUM positive_unate: transition, fall (ps) | 94.7 | 88.6 | 143.3 | 175.5 |
-| A -> SUM negative_unate: delay, output rise (ps) | 683.1 | 560.6 | 1166.1 | 1165.7 |
-| A -> SUM negative_unate: delay, output fall (ps) | 391.7 | 408.5 | 647.5 | 872.3 |
-| A -> SUM negative_unate: transition, rise (ps) | 170.2 | 74.1 | 265.5 | 126.0 |
-| A -> SUM negative_unate: transition, fall (ps) | 76.4 | 67.7 | 120.3 | 134.0 |
+| A -> SUM negative_unate: delay, output rise (ps) | 691.7 | 560.6 | 1177.6 | 1165.7 |
+| A -> SUM negative_unate: delay, output fall (ps) | 393.4 | 408.5 | 650.4 | 872.3 |
+| A -> SUM negative_unate: transition, rise (ps) | 169.8 | 74.1 | 264.8 | 126.0 |
+| A -> SUM negative_unate: transition, fall (ps) | 76.3 | 67.7 | 119.9 | 134.0 |
 | B -> SUM positive_unate: delay, output rise (ps) | 297.9 | 181.8 | 505.4 | 344.4 |
 | B -> SUM positive_unate: delay, output fall (ps) | 508.2 | 481.1 | 830.8 | 1054.6 |
 | B -> SUM positive_unate: transition, rise (ps) | 172.6 | 71.6 | 271.2 | 121.4 |
 | B -> SUM positive_unate: transition, fall (ps) | 94.7 | 89.4 | 143.3 | 176.1 |
-| B -> SUM negative_unate: delay, output rise (ps) | 680.4 | 531.1 | 1160.9 | 1096.0 |
-| B -> SUM negative_unate: delay, output fall (ps) | 415.4 | 435.4 | 683.7 | 934.4 |
-| B -> SUM negative_unate: transition, rise (ps) | 170.2 | 74.0 | 265.5 | 125.4 |
-| B -> SUM negative_unate: transition, fall (ps) | 75.9 | 70.0 | 119.5 | 136.8 |
+| B -> SUM negative_unate: delay, output rise (ps) | 689.0 | 531.1 | 1172.6 | 1096.0 |
+| B -> SUM negative_unate: delay, output fall (ps) | 417.0 | 435.4 | 686.0 | 934.4 |
+| B -> SUM negative_unate: transition, rise (ps) | 169.8 | 74.0 | 264.8 | 125.4 |
+| B -> SUM negative_unate: transition, fall (ps) | 75.8 | 70.0 | 119.1 | 136.8 |
 | CIN -> SUM positive_unate: delay, output rise (ps) | 294.9 | 181.3 | 492.7 | 340.0 |
 | CIN -> SUM positive_unate: delay, output fall (ps) | 473.4 | 457.5 | 776.8 | 1026.9 |
 | CIN -> SUM positive_unate: transition, rise (ps) | 172.6 | 71.4 | 271.2 | 121.1 |
 | CIN -> SUM positive_unate: transition, fall (ps) | 94.7 | 88.9 | 143.3 | 176.6 |
-| CIN -> SUM negative_unate: delay, output rise (ps) | 527.8 | 509.2 | 826.3 | 1050.5 |
-| CIN -> SUM negative_unate: delay, output fall (ps) | 416.7 | 430.8 | 675.7 | 921.1 |
-| CIN -> SUM negative_unate: transition, rise (ps) | 168.3 | 71.0 | 262.2 | 118.1 |
-| CIN -> SUM negative_unate: transition, fall (ps) | 71.0 | 69.3 | 105.6 | 137.6 |
-| A -> COUT: internal energy, rise (fJ) | 6.89 | 3.44 | 5.74 | 0.89 |
-| A -> COUT: internal energy, fall (fJ) | 18.26 | 14.17 | 14.62 | 10.42 |
-| B -> COUT: internal energy, rise (fJ) | 7.83 | 3.48 | 6.50 | 0.89 |
-| B -> COUT: internal energy, fall (fJ) | 18.36 | 13.85 | 14.64 | 10.18 |
-| CIN -> COUT: internal energy, rise (fJ) | 8.22 | 4.45 | 6.74 | 1.45 |
-| CIN -> COUT: internal energy, fall (fJ) | 17.00 | 13.03 | 13.48 | 9.66 |
-| A -> SUM: internal energy, rise (fJ) | 13.55 | 10.55 | 10.96 | 5.12 |
-| A -> SUM: internal energy, fall (fJ) | 12.10 | 6.71 | 9.18 | 5.92 |
-| B -> SUM: internal energy, rise (fJ) | 13.79 | 10.24 | 11.12 | 4.86 |
-| B -> SUM: internal energy, fall (fJ) | 11.49 | 6.76 | 8.78 | 5.91 |
-| CIN -> SUM: internal energy, rise (fJ) | 14.04 | 9.43 | 11.23 | 4.38 |
-| CIN -> SUM: internal energy, fall (fJ) | 10.65 | 7.72 | 8.21 | 6.48 |
-| A: input capacitance (fF) | 10.48 | 6.73 | 10.31 | 6.50 |
-| B: input capacitance (fF) | 9.81 | 6.03 | 9.64 | 5.85 |
-| CIN: input capacitance (fF) | 7.17 | 4.52 | 7.07 | 4.40 |
+| CIN -> SUM negative_unate: delay, output rise (ps) | 534.3 | 509.2 | 834.5 | 1050.5 |
+| CIN -> SUM negative_unate: delay, output fall (ps) | 418.1 | 430.8 | 677.9 | 921.1 |
+| CIN -> SUM negative_unate: transition, rise (ps) | 168.1 | 71.0 | 261.9 | 118.1 |
+| CIN -> SUM negative_unate: transition, fall (ps) | 70.8 | 69.3 | 105.2 | 137.6 |
+| A -> COUT: internal energy, rise (fJ) | 14.84 | 3.44 | 11.43 | 0.89 |
+| A -> COUT: internal energy, fall (fJ) | 10.51 | 14.17 | 8.58 | 10.42 |
+| B -> COUT: internal energy, rise (fJ) | 15.75 | 3.48 | 12.20 | 0.89 |
+| B -> COUT: internal energy, fall (fJ) | 10.65 | 13.85 | 8.54 | 10.18 |
+| CIN -> COUT: internal energy, rise (fJ) | 16.23 | 4.45 | 12.43 | 1.45 |
+| CIN -> COUT: internal energy, fall (fJ) | 9.54 | 13.03 | 7.19 | 9.66 |
+| A -> SUM: internal energy, rise (fJ) | 17.38 | 10.55 | 14.04 | 5.12 |
+| A -> SUM: internal energy, fall (fJ) | 8.34 | 6.71 | 6.13 | 5.92 |
+| B -> SUM: internal energy, rise (fJ) | 17.65 | 10.24 | 14.20 | 4.86 |
+| B -> SUM: internal energy, fall (fJ) | 7.72 | 6.76 | 5.75 | 5.91 |
+| CIN -> SUM: internal energy, rise (fJ) | 18.01 | 9.43 | 14.27 | 4.38 |
+| CIN -> SUM: internal energy, fall (fJ) | 6.90 | 7.72 | 5.17 | 6.48 |
+| A: input capacitance (fF) | 10.54 | 6.73 | 10.36 | 6.50 |
+| B: input capacitance (fF) | 9.78 | 6.03 | 9.62 | 5.85 |
+| CIN: input capacitance (fF) | 7.09 | 4.52 | 7.00 | 4.40 |
 | leakage, mean over input states (pW) | 37.5 | 7.3 | 47.1 | 9699.2 |

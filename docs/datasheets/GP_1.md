@@ -45,38 +45,38 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> GN negative_unate: delay, output rise (ps) | 164.3 | - | 220.6 | - |
-| A -> GN negative_unate: delay, output fall (ps) | 81.3 | - | 120.6 | - |
-| A -> GN negative_unate: transition, rise (ps) | 147.2 | - | 208.1 | - |
-| A -> GN negative_unate: transition, fall (ps) | 60.7 | - | 94.3 | - |
-| B -> GN negative_unate: delay, output rise (ps) | 146.7 | - | 195.7 | - |
+| A -> GN negative_unate: delay, output rise (ps) | 164.4 | - | 220.7 | - |
+| A -> GN negative_unate: delay, output fall (ps) | 81.4 | - | 120.6 | - |
+| A -> GN negative_unate: transition, rise (ps) | 147.0 | - | 207.9 | - |
+| A -> GN negative_unate: transition, fall (ps) | 60.7 | - | 94.4 | - |
+| B -> GN negative_unate: delay, output rise (ps) | 146.7 | - | 195.8 | - |
 | B -> GN negative_unate: delay, output fall (ps) | 79.8 | - | 114.0 | - |
-| B -> GN negative_unate: transition, rise (ps) | 130.9 | - | 186.3 | - |
-| B -> GN negative_unate: transition, fall (ps) | 64.2 | - | 95.0 | - |
-| A -> PN positive_unate: delay, output rise (ps) | 182.1 | - | 265.2 | - |
-| A -> PN positive_unate: delay, output fall (ps) | 178.8 | - | 254.9 | - |
-| A -> PN positive_unate: transition, rise (ps) | 132.5 | - | 189.4 | - |
-| A -> PN positive_unate: transition, fall (ps) | 72.4 | - | 114.1 | - |
+| B -> GN negative_unate: transition, rise (ps) | 131.0 | - | 186.2 | - |
+| B -> GN negative_unate: transition, fall (ps) | 64.2 | - | 95.1 | - |
+| A -> PN positive_unate: delay, output rise (ps) | 182.6 | - | 266.0 | - |
+| A -> PN positive_unate: delay, output fall (ps) | 178.6 | - | 254.9 | - |
+| A -> PN positive_unate: transition, rise (ps) | 132.7 | - | 189.6 | - |
+| A -> PN positive_unate: transition, fall (ps) | 72.6 | - | 114.5 | - |
 | A -> PN negative_unate: delay, output rise (ps) | 290.4 | - | 419.4 | - |
 | A -> PN negative_unate: delay, output fall (ps) | 92.7 | - | 138.9 | - |
 | A -> PN negative_unate: transition, rise (ps) | 299.1 | - | 436.5 | - |
 | A -> PN negative_unate: transition, fall (ps) | 68.7 | - | 105.9 | - |
-| B -> PN positive_unate: delay, output rise (ps) | 184.8 | - | 272.2 | - |
-| B -> PN positive_unate: delay, output fall (ps) | 202.2 | - | 287.3 | - |
-| B -> PN positive_unate: transition, rise (ps) | 132.5 | - | 189.4 | - |
-| B -> PN positive_unate: transition, fall (ps) | 73.3 | - | 112.9 | - |
+| B -> PN positive_unate: delay, output rise (ps) | 185.4 | - | 273.3 | - |
+| B -> PN positive_unate: delay, output fall (ps) | 202.5 | - | 287.9 | - |
+| B -> PN positive_unate: transition, rise (ps) | 132.6 | - | 189.5 | - |
+| B -> PN positive_unate: transition, fall (ps) | 73.5 | - | 113.2 | - |
 | B -> PN negative_unate: delay, output rise (ps) | 306.8 | - | 446.5 | - |
 | B -> PN negative_unate: delay, output fall (ps) | 94.5 | - | 141.2 | - |
 | B -> PN negative_unate: transition, rise (ps) | 299.2 | - | 436.6 | - |
 | B -> PN negative_unate: transition, fall (ps) | 66.9 | - | 105.1 | - |
-| A -> GN: internal energy, rise (fJ) | 13.56 | - | 10.88 | - |
-| A -> GN: internal energy, fall (fJ) | 3.44 | - | 3.02 | - |
-| B -> GN: internal energy, rise (fJ) | 13.66 | - | 11.00 | - |
-| B -> GN: internal energy, fall (fJ) | 2.92 | - | 2.64 | - |
-| A -> PN: internal energy, rise (fJ) | 13.37 | - | 10.69 | - |
-| A -> PN: internal energy, fall (fJ) | 1.93 | - | 1.74 | - |
-| B -> PN: internal energy, rise (fJ) | 13.75 | - | 11.16 | - |
-| B -> PN: internal energy, fall (fJ) | 2.49 | - | 2.27 | - |
-| A: input capacitance (fF) | 7.20 | 3.03 | 7.07 | 2.90 |
-| B: input capacitance (fF) | 7.35 | 2.84 | 7.22 | 2.74 |
+| A -> GN: internal energy, rise (fJ) | 21.60 | - | 17.27 | - |
+| A -> GN: internal energy, fall (fJ) | -4.29 | - | -3.08 | - |
+| B -> GN: internal energy, rise (fJ) | 21.44 | - | 17.18 | - |
+| B -> GN: internal energy, fall (fJ) | -4.80 | - | -3.45 | - |
+| A -> PN: internal energy, rise (fJ) | 17.21 | - | 13.73 | - |
+| A -> PN: internal energy, fall (fJ) | -2.05 | - | -1.40 | - |
+| B -> PN: internal energy, rise (fJ) | 17.59 | - | 14.19 | - |
+| B -> PN: internal energy, fall (fJ) | -1.40 | - | -0.81 | - |
+| A: input capacitance (fF) | 7.23 | 3.03 | 7.11 | 2.90 |
+| B: input capacitance (fF) | 7.43 | 2.84 | 7.29 | 2.74 |
 | leakage, mean over input states (pW) | 23.4 | 7.8 | 34.3 | 9258.8 |

@@ -45,30 +45,30 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| REQ -> GNT positive_unate: delay, output rise (ps) | 285.7 | - | 415.8 | - |
-| REQ -> GNT positive_unate: delay, output fall (ps) | 269.1 | - | 398.1 | - |
-| REQ -> GNT positive_unate: transition, rise (ps) | 244.5 | - | 355.4 | - |
-| REQ -> GNT positive_unate: transition, fall (ps) | 76.5 | - | 112.7 | - |
-| HG -> GNT negative_unate: delay, output rise (ps) | 222.9 | - | 317.4 | - |
+| REQ -> GNT positive_unate: delay, output rise (ps) | 277.2 | - | 405.8 | - |
+| REQ -> GNT positive_unate: delay, output fall (ps) | 272.5 | - | 403.7 | - |
+| REQ -> GNT positive_unate: transition, rise (ps) | 237.8 | - | 347.9 | - |
+| REQ -> GNT positive_unate: transition, fall (ps) | 75.4 | - | 111.8 | - |
+| HG -> GNT negative_unate: delay, output rise (ps) | 223.0 | - | 317.5 | - |
 | HG -> GNT negative_unate: delay, output fall (ps) | 67.9 | - | 91.5 | - |
 | HG -> GNT negative_unate: transition, rise (ps) | 237.6 | - | 347.8 | - |
 | HG -> GNT negative_unate: transition, fall (ps) | 49.1 | - | 63.9 | - |
-| REQ -> KILL positive_unate: delay, output rise (ps) | 168.2 | - | 236.8 | - |
-| REQ -> KILL positive_unate: delay, output fall (ps) | 257.1 | - | 381.1 | - |
-| REQ -> KILL positive_unate: transition, rise (ps) | 119.4 | - | 167.9 | - |
-| REQ -> KILL positive_unate: transition, fall (ps) | 70.6 | - | 104.2 | - |
+| REQ -> KILL positive_unate: delay, output rise (ps) | 168.1 | - | 236.9 | - |
+| REQ -> KILL positive_unate: delay, output fall (ps) | 259.0 | - | 384.5 | - |
+| REQ -> KILL positive_unate: transition, rise (ps) | 117.9 | - | 167.0 | - |
+| REQ -> KILL positive_unate: transition, fall (ps) | 71.0 | - | 105.6 | - |
 | HG -> KILL positive_unate: delay, output rise (ps) | 171.4 | - | 241.7 | - |
-| HG -> KILL positive_unate: delay, output fall (ps) | 268.3 | - | 400.5 | - |
+| HG -> KILL positive_unate: delay, output fall (ps) | 267.2 | - | 399.0 | - |
 | HG -> KILL positive_unate: transition, rise (ps) | 114.8 | - | 163.2 | - |
-| HG -> KILL positive_unate: transition, fall (ps) | 68.7 | - | 101.9 | - |
+| HG -> KILL positive_unate: transition, fall (ps) | 70.4 | - | 104.6 | - |
 | HG -> GNT: internal energy, rise (fJ) | 16.93 | - | 13.43 | - |
 | HG -> GNT: internal energy, fall (fJ) | -10.49 | - | -8.10 | - |
-| REQ -> GNT: internal energy, rise (fJ) | 14.33 | - | 11.44 | - |
-| REQ -> GNT: internal energy, fall (fJ) | 1.06 | - | 0.97 | - |
+| REQ -> GNT: internal energy, rise (fJ) | 13.86 | - | 11.01 | - |
+| REQ -> GNT: internal energy, fall (fJ) | 1.44 | - | 1.44 | - |
 | HG -> KILL: internal energy, rise (fJ) | 14.86 | - | 12.02 | - |
-| HG -> KILL: internal energy, fall (fJ) | 16.49 | - | 13.09 | - |
-| REQ -> KILL: internal energy, rise (fJ) | 14.33 | - | 11.44 | - |
-| REQ -> KILL: internal energy, fall (fJ) | 1.06 | - | 0.97 | - |
+| HG -> KILL: internal energy, fall (fJ) | 15.76 | - | 12.60 | - |
+| REQ -> KILL: internal energy, rise (fJ) | 13.95 | - | 11.22 | - |
+| REQ -> KILL: internal energy, fall (fJ) | 1.54 | - | 1.43 | - |
 | HG: input capacitance (fF) | 3.61 | - | 3.53 | - |
 | REQ: input capacitance (fF) | 1.97 | - | 1.92 | - |
 | leakage, mean over input states (pW) | 17.2 | 5.3 | 26.7 | 6913.4 |

@@ -45,38 +45,38 @@ At input slew 0.1 ns (20-80 %) and load 5 fF, tt = 1.80 V 25 C, ss = 1.60 V 100 
 
 | quantity | tt Lucar | tt hd | ss Lucar | ss hd |
 |---|---|---|---|---|
-| A -> COUT positive_unate: delay, output rise (ps) | 189.7 | 166.4 | 277.4 | 303.8 |
-| A -> COUT positive_unate: delay, output fall (ps) | 187.3 | 226.2 | 263.9 | 436.5 |
-| A -> COUT positive_unate: transition, rise (ps) | 119.3 | 68.5 | 171.3 | 114.2 |
-| A -> COUT positive_unate: transition, fall (ps) | 49.7 | 53.1 | 72.2 | 102.8 |
-| B -> COUT positive_unate: delay, output rise (ps) | 192.2 | 164.9 | 285.7 | 294.4 |
+| A -> COUT positive_unate: delay, output rise (ps) | 189.6 | 166.4 | 277.5 | 303.8 |
+| A -> COUT positive_unate: delay, output fall (ps) | 187.3 | 226.2 | 263.8 | 436.5 |
+| A -> COUT positive_unate: transition, rise (ps) | 119.1 | 68.5 | 170.9 | 114.2 |
+| A -> COUT positive_unate: transition, fall (ps) | 49.7 | 53.1 | 72.1 | 102.8 |
+| B -> COUT positive_unate: delay, output rise (ps) | 192.1 | 164.9 | 285.8 | 294.4 |
 | B -> COUT positive_unate: delay, output fall (ps) | 205.9 | 209.5 | 290.3 | 406.7 |
-| B -> COUT positive_unate: transition, rise (ps) | 119.5 | 68.5 | 171.4 | 114.1 |
+| B -> COUT positive_unate: transition, rise (ps) | 119.2 | 68.5 | 171.0 | 114.1 |
 | B -> COUT positive_unate: transition, fall (ps) | 51.8 | 50.8 | 74.8 | 100.4 |
 | A -> SUM positive_unate: delay, output rise (ps) | 185.6 | 153.1 | 275.9 | 276.9 |
-| A -> SUM positive_unate: delay, output fall (ps) | 277.8 | 320.7 | 414.5 | 675.0 |
+| A -> SUM positive_unate: delay, output fall (ps) | 277.9 | 320.7 | 414.5 | 675.0 |
 | A -> SUM positive_unate: transition, rise (ps) | 120.4 | 60.0 | 171.1 | 101.5 |
-| A -> SUM positive_unate: transition, fall (ps) | 62.6 | 63.9 | 91.3 | 128.9 |
-| A -> SUM negative_unate: delay, output rise (ps) | 306.6 | 308.9 | 445.6 | 589.7 |
-| A -> SUM negative_unate: delay, output fall (ps) | 213.2 | 247.0 | 320.3 | 516.7 |
-| A -> SUM negative_unate: transition, rise (ps) | 120.8 | 59.9 | 172.0 | 102.0 |
-| A -> SUM negative_unate: transition, fall (ps) | 44.6 | 43.9 | 65.5 | 87.9 |
-| B -> SUM positive_unate: delay, output rise (ps) | 188.5 | 142.2 | 280.6 | 258.3 |
-| B -> SUM positive_unate: delay, output fall (ps) | 293.8 | 302.1 | 439.4 | 638.4 |
+| A -> SUM positive_unate: transition, fall (ps) | 62.6 | 63.9 | 91.4 | 128.9 |
+| A -> SUM negative_unate: delay, output rise (ps) | 311.0 | 308.9 | 450.8 | 589.7 |
+| A -> SUM negative_unate: delay, output fall (ps) | 215.1 | 247.0 | 323.4 | 516.7 |
+| A -> SUM negative_unate: transition, rise (ps) | 120.5 | 59.9 | 171.6 | 102.0 |
+| A -> SUM negative_unate: transition, fall (ps) | 44.5 | 43.9 | 65.4 | 87.9 |
+| B -> SUM positive_unate: delay, output rise (ps) | 188.5 | 142.2 | 280.5 | 258.3 |
+| B -> SUM positive_unate: delay, output fall (ps) | 293.8 | 302.1 | 439.5 | 638.4 |
 | B -> SUM positive_unate: transition, rise (ps) | 120.2 | 58.6 | 171.2 | 99.1 |
 | B -> SUM positive_unate: transition, fall (ps) | 62.6 | 64.2 | 91.4 | 129.5 |
-| B -> SUM negative_unate: delay, output rise (ps) | 325.9 | 304.7 | 471.0 | 582.8 |
-| B -> SUM negative_unate: delay, output fall (ps) | 215.7 | 245.1 | 328.4 | 506.8 |
-| B -> SUM negative_unate: transition, rise (ps) | 121.2 | 61.1 | 172.1 | 104.2 |
-| B -> SUM negative_unate: transition, fall (ps) | 44.5 | 43.7 | 65.5 | 88.1 |
-| A -> COUT: internal energy, rise (fJ) | 9.01 | 3.54 | 7.40 | 0.93 |
-| A -> COUT: internal energy, fall (fJ) | 14.08 | 11.05 | 11.30 | 8.52 |
-| B -> COUT: internal energy, rise (fJ) | 8.44 | 3.73 | 6.95 | 1.02 |
-| B -> COUT: internal energy, fall (fJ) | 15.24 | 10.90 | 12.19 | 8.42 |
-| A -> SUM: internal energy, rise (fJ) | 14.33 | 6.98 | 11.60 | 3.00 |
-| A -> SUM: internal energy, fall (fJ) | 9.76 | 7.01 | 7.93 | 6.15 |
-| B -> SUM: internal energy, rise (fJ) | 15.11 | 6.90 | 12.19 | 2.93 |
-| B -> SUM: internal energy, fall (fJ) | 9.92 | 7.19 | 8.02 | 6.25 |
-| A: input capacitance (fF) | 3.63 | 3.03 | 3.55 | 2.90 |
+| B -> SUM negative_unate: delay, output rise (ps) | 330.4 | 304.7 | 476.5 | 582.8 |
+| B -> SUM negative_unate: delay, output fall (ps) | 217.7 | 245.1 | 331.5 | 506.8 |
+| B -> SUM negative_unate: transition, rise (ps) | 120.9 | 61.1 | 171.8 | 104.2 |
+| B -> SUM negative_unate: transition, fall (ps) | 44.5 | 43.7 | 65.4 | 88.1 |
+| A -> COUT: internal energy, rise (fJ) | 16.75 | 3.54 | 13.51 | 0.93 |
+| A -> COUT: internal energy, fall (fJ) | 6.47 | 11.05 | 5.30 | 8.52 |
+| B -> COUT: internal energy, rise (fJ) | 16.18 | 3.73 | 13.05 | 1.02 |
+| B -> COUT: internal energy, fall (fJ) | 7.62 | 10.90 | 6.19 | 8.42 |
+| A -> SUM: internal energy, rise (fJ) | 18.19 | 6.98 | 14.63 | 3.00 |
+| A -> SUM: internal energy, fall (fJ) | 5.89 | 7.01 | 4.87 | 6.15 |
+| B -> SUM: internal energy, rise (fJ) | 18.98 | 6.90 | 15.24 | 2.93 |
+| B -> SUM: internal energy, fall (fJ) | 6.05 | 7.19 | 4.96 | 6.25 |
+| A: input capacitance (fF) | 3.64 | 3.03 | 3.56 | 2.90 |
 | B: input capacitance (fF) | 4.91 | 2.84 | 4.82 | 2.74 |
 | leakage, mean over input states (pW) | 26.6 | 7.8 | 38.4 | 9258.8 |
