@@ -6,6 +6,7 @@ of 5132e48 (COUT = NOR(SUM, nor)) is refused and fails the cross-load check, its
 from __future__ import annotations
 
 import dataclasses
+import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -124,6 +125,10 @@ def test_the_cross_load_check_passes_the_inverter_output_twin(planted):
 @pytest.fixture(scope="module")
 def library_cross():
     """(cell, corner, result) of every cross-load case of every multi-output cell, from the committed Liberty."""
+    rcs = [BUILD / LIB / "pex" / f"{cell}_rc.spice" for cell in MULTI]
+    made = subprocess.run(["make", "--no-print-directory", "-j4", *(str(rc.relative_to(ROOT)) for rc in rcs)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert made.returncode == 0, made.stdout[-2000:] + made.stderr[-2000:]
     jobs = [(cell, corner) for corner in COMMITTED for cell in MULTI]
 
     def one(job):
@@ -153,14 +158,27 @@ def test_every_arc_of_a_multi_output_cell_holds_for_any_load_on_the_other_output
     print(f"{cell} {corner}: {len(res)} cases, worst {100 * worst:.1f} %")
 
 
+@pytest.fixture(scope="module")
+def tolerance_base(library_cross):
+    """A cross-load case of HA_1 (COUT with SUM at the largest load, tt) re-simulated alone: the reference."""
+    cell, corner, r = next((c, k, r) for c, k, r in library_cross
+                           if c == "HA_1" and k == "tt" and r.case.output == "COUT" and r.case.side_load > 0)
+    lib = libread.read(LIBS[corner])
+    rc = BUILD / LIB / "pex" / f"{cell}_rc.spice"
+    base = resim.resimulate(r.case, rc, lib)
+    # alone or among the arc's other cases in one deck: the same answer within the steps' noise
+    assert base.values == pytest.approx(r.values, rel=0.01)
+    return base, rc, lib
+
+
 @requires("ngspice", "magic")
 @pytest.mark.tools
 @pytest.mark.parametrize("scale, ok", [(1.09, True), (1.11, False), (0.91, True), (0.89, False)])
-def test_the_cross_load_tolerance_is_ten_percent_either_way(library_cross, scale, ok):
-    """A cross-load case of HA_1 with its table set to the re-simulated value x scale: 9 % off passes, 11 % fails."""
-    cell, corner, r = next((c, k, r) for c, k, r in library_cross
-                           if c == "HA_1" and k == "tt" and r.case.output == "COUT" and r.case.side_load > 0)
-    case = dataclasses.replace(r.case, table={k: v * scale for k, v in r.values.items()})
-    again = resim.resimulate(case, BUILD / LIB / "pex" / f"{cell}_rc.spice", libread.read(LIBS[corner]))
-    assert again.values == pytest.approx(r.values, rel=1e-9)      # the same bench, the same answer
+def test_the_cross_load_tolerance_is_ten_percent_either_way(tolerance_base, scale, ok):
+    """The case with its table set to the re-simulated value x scale: 9 % off passes, 11 % fails."""
+    base, rc, lib = tolerance_base
+    case = dataclasses.replace(base.case, table={k: v * scale for k, v in base.values.items()})
+    again = resim.resimulate(case, rc, lib)
+    assert again.values == base.values                              # the same deck, the same answer
+    assert again.errors == pytest.approx({k: scale - 1 for k in resim.KINDS}, rel=1e-6)
     assert again.ok is ok, again.problem
