@@ -210,6 +210,12 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   grid points (the second slew into the second load, and the middle of the grid) with the other outputs unloaded
   and at the grid's largest load, and must land within 10 % of the table each time; the old half adder, kept as
   `tests/cases/crossload/HA_1_nor.spice`, is refused and fails it (A->COUT more than 40 % under the bench).
+  Over the whole grid (7 slews x the 6 lighter loads, tt, every other output at the largest load) the tables hold
+  within 2.8 % (HA_1), 3.2 % (GP_1) and 4.5 % (FA_1). GRANT_1's GNT and KILL share their inner node nk (KILL =
+  INV(nk), GNT = NOR(nk, HG)), so a heavy KILL reaches GNT through nk: REQ->GNT's rise_transition table is then
+  up to 9.6 % under the re-simulated value over most of the grid, and at one point of 168 (fall_transition at 1.5 ns
+  slew into 0.5 fF) 10.8 % over it; its delays stay within 6.2 %. That one point is past the 10 % that the check
+  holds at its two points: GRANT_1's transitions are good to 11 % when KILL carries far more than GNT.
   Where a bench switches several outputs, the internal energy that grows with the measured output's load is that
   output's, and the rest is shared equally between the outputs that switch. Whole library, both corners: 135 s on 8 cores, 173 s with
   `JOBS=2` on this machine.
