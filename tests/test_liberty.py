@@ -74,7 +74,7 @@ def test_table_interpolation_hits_grid_points_and_is_bilinear():
 
 def test_step_cap_resolves_a_fast_output_behind_a_slow_input():
     from lucar.characterize.bench import step_cap
-    assert step_cap(1.5e-9 / 0.6, 0.0005) == pytest.approx(2e-12)       # was ramp / 100 = 25 ps: SUM's 24 ps edge
+    assert step_cap(1.5e-9 / 0.6, 0.0005) == pytest.approx(4e-12)       # was ramp / 100 = 25 ps: SUM's 24 ps edge
     assert step_cap(0.12e-9 / 0.6, 0.0005) == pytest.approx(2e-12)      # ramp / 100
     assert step_cap(0.01e-9 / 0.6, 0.0005) == pytest.approx(1e-12)      # the floor
     assert step_cap(1.5e-9 / 0.6, 0.06) == pytest.approx(60e-12)        # the load's settling, 100 ns/pF / 100

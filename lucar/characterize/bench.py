@@ -16,11 +16,11 @@ A table holds for any load on the cell's other outputs only if no output net dri
 `load_spec` refuses a multi-output cell whose netlist has one, naming the output and the device.
 
 Conventions as in the kit's hd Liberty: the input ramp's 20-80 % time is the table slew (a linear 0-100 % ramp
-of slew / 0.6); internal energy of a window is the supply energy minus 1/2 C VDD^2 of the external loads; where a bench
-switches several outputs, the part that grows with the measured output's load is that output's and the rest (at
-the grid's smallest load) is shared equally between the outputs that switch; input capacitance is the input charge / VDD, averaged over all points
-of the input's benches. A table entry of an arc is the worst (max) over the arc's side states; an energy entry
-is the mean. Results: build/<LIB>/char/<corner>/<CELL>.json.
+of slew / 0.6); internal energy of a window is the supply energy minus 1/2 C VDD^2 of the external loads; where
+a bench switches several outputs, the part that grows with the measured output's load is that output's and the
+rest (at the grid's smallest load) is shared equally between the outputs that switch; input capacitance is the
+input charge / VDD, averaged over all points of the input's runs. A table entry of an arc is the worst (max) over
+the arc's side states; an energy entry is the mean. Results: build/<LIB>/char/<corner>/<CELL>.json.
 """
 from __future__ import annotations
 
@@ -58,8 +58,9 @@ RUNS, RETRY_FACTOR = 3, 3.0         # points that did not settle run again with 
 # the time step cap follows the input ramp and the load's part of the settling time; against a fixed 2 ps cap
 # the INV_1 tt tables differ by < 1.3 % (the largest at a 15 ps delay) and the energies by < 0.6 %. The ramp's
 # part is at most STEP_EDGE: behind a gain stage a light output switches in some 20 ps however slow the input
-# (HA_1's SUM fall at 1.5 ns slew, 0.5 fF: 24.2 ps; a 25 ps cap, ramp / 100, made it 33.0 ps)
-STEP_PER_RAMP, STEP_PER_LOAD_SETTLE, STEP_MIN, STEP_MAX, STEP_EDGE = 100, 100, 1e-12, 100e-12, 2e-12
+# (HA_1's SUM fall at 1.5 ns slew, 0.5 fF: 24.2 ps; a 25 ps cap, ramp / 100, made it 33.0 ps). HA_1 and GRANT_1
+# at tt and ss with 4 ps lie within 1 % of their tables with 2 ps, in 3/4 of the time
+STEP_PER_RAMP, STEP_PER_LOAD_SETTLE, STEP_MIN, STEP_MAX, STEP_EDGE = 100, 100, 1e-12, 100e-12, 4e-12
 
 
 @dataclass

@@ -64,8 +64,8 @@ class W:
 
 def header(w: W, name: str, corner: Corner, max_slew: float) -> None:
     w.open(f'library ("{name}")')
-    for line in [f'comment : "{COMMENT}";', 'technology ("cmos");', 'delay_model : "table_lookup";', 'time_unit : "1ns";',
-                 'voltage_unit : "1V";', 'current_unit : "1mA";', 'leakage_power_unit : "1nW";',
+    for line in [f'comment : "{COMMENT}";', 'technology ("cmos");', 'delay_model : "table_lookup";',
+                 'time_unit : "1ns";', 'voltage_unit : "1V";', 'current_unit : "1mA";', 'leakage_power_unit : "1nW";',
                  'pulling_resistance_unit : "1kohm";', 'capacitive_load_unit (1, "pf");',
                  "input_threshold_pct_rise : 50;", "input_threshold_pct_fall : 50;",
                  "output_threshold_pct_rise : 50;", "output_threshold_pct_fall : 50;",

@@ -4,9 +4,9 @@ A separate code path from the characterizer (bench.py): the arc, its sense, the 
 come from the Liberty under test; the side states are found again by evaluating that Liberty function; the deck
 is a netlist-level `.tran` with `.meas` (no .control loop, no alter), per side state one DUT whose input rises and
 one whose input falls, each with its own sources and loads, a fixed 2 ps step cap, stopped once every .meas is
-found. The measured output carries the table's load; every other output carries the case's side load. Checked: cell_rise, cell_fall, rise_transition and
-fall_transition must each lie within TOL = 10 % of the re-simulated value (the worst over the side states of that
-sense, as the tables hold), for
+found. The measured output carries the table's load; every other output carries the case's side load. Checked:
+cell_rise, cell_fall, rise_transition and fall_transition must each lie within TOL = 10 % of the re-simulated value
+(the worst over the side states of that sense, as the tables hold), for
 - every cell: the first timing group of the first output pin, at the middle point of its grid (slew
   index_1[n//2], load index_2[m//2]), the other outputs unloaded;
 - every cell with more than one output (`cross_cases`): every timing group of every output at CROSS_POINTS, once
