@@ -205,7 +205,8 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   bench that switches two outputs runs once per output. NLDM looks an arc up by its own output's load only, so an arc
   must not depend on what the cell's other outputs carry. The characterizer refuses a multi-output cell whose output
   net drives a gate inside the cell, naming the output and the device (HA_1's COUT was once NOR(SUM, nor): A->COUT
-  0.83 / 1.98 ns with SUM at 60 fF against 0.36 / 0.47 ns in a table made with SUM at the same 5 fF as COUT). The
+  0.83 / 1.98 ns with SUM at 60 fF against 0.36 / 0.47 ns in a table made with SUM at the same 5 fF as COUT; its
+  COUT is now an inverter on an inner node: 0.19 / 0.19 ns in the bench and the table, SUM at 5 fF or 60 fF). The
   re-simulation (`resim.cross_cases`, `tests/test_crossload.py`) runs every arc of every multi-output cell at two
   grid points (the second slew into the second load, and the middle of the grid) with the other outputs unloaded
   and at the grid's largest load, and must land within 10 % of the table each time; the old half adder, kept as
@@ -214,11 +215,12 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   within 2.8 % (HA_1), 3.2 % (GP_1) and 4.5 % (FA_1). GRANT_1's GNT and KILL share their inner node nk (KILL =
   INV(nk), GNT = NOR(nk, HG)), so a heavy KILL reaches GNT through nk: REQ->GNT's rise_transition table is then
   up to 9.6 % under the re-simulated value over most of the grid, and at one point of 168 (fall_transition at 1.5 ns
-  slew into 0.5 fF) 10.8 % over it; its delays stay within 6.2 %. That one point is past the 10 % that the check
+  slew into 0.5 fF) 10.9 % over it; its delays stay within 7.5 %. That one point is past the 10 % that the check
   holds at its two points: GRANT_1's transitions are good to 11 % when KILL carries far more than GNT.
   Where a bench switches several outputs, the internal energy that grows with the measured output's load is that
-  output's, and the rest is shared equally between the outputs that switch. Whole library, both corners: 135 s on 8 cores, 173 s with
-  `JOBS=2` on this machine.
+  output's, and the rest is shared equally between the outputs that switch.
+- Whole library, both corners: under 9 min on 6 cores. FA_1 at ss is the longest job (18 runs x 49 points in one
+  ngspice run, 450 s on one core), then FA_1 at tt (260 s).
 - The committed views are checked byte for byte against regenerated ones (`tests/test_liberty.py`); OpenSTA, Yosys,
   Icarus and OpenROAD read them in tests.
 - That needs a repeatable R+C netlist. Magic writes (and sums) coupling capacitors in pointer-hash order, so its
