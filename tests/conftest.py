@@ -40,6 +40,15 @@ def build_case(case: Path, lib: str, cell: str, tmp_path: Path, extra_hook: str 
                    Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
 
 
+def rc_spice(*cells: str, lib: str = "lucar_sc") -> list[Path]:
+    """The R+C extractions of library cells (build/<LIB>/pex/<CELL>_rc.spice), made by make only when stale."""
+    rcs = [ROOT / "build" / lib / "pex" / f"{c}_rc.spice" for c in cells]
+    made = subprocess.run(["make", "--no-print-directory", "-j4", *(str(rc.relative_to(ROOT)) for rc in rcs)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert made.returncode == 0, made.stdout[-2000:] + made.stderr[-2000:]
+    return rcs
+
+
 def as_gds(mag: Path, kind: str | None = None) -> Path:
     """The GDS of a .mag as the library ships it (lucar.views.gds): the sign-off checks read GDS. A library cell's
     own .mag gives its shipped GDS, made by make only when stale (rewriting it would make every extraction and

@@ -17,7 +17,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, requires
+from conftest import ROOT, rc_spice, requires
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
@@ -62,17 +62,10 @@ def _lookup(cell, out, pin, sense, kind, slew, load) -> float:
             + fx * fy * v[k + 1][m + 1])
 
 
-def _rc(cell: str) -> Path:
-    rc = ROOT / "build/lucar_sc/pex" / f"{cell}_rc.spice"
-    subprocess.run(["make", "--no-print-directory", str(rc.relative_to(ROOT))], cwd=ROOT, check=True,
-                   capture_output=True)
-    return rc
-
-
-def _bench(tmp: Path, cell: str, held: dict[str, float], toggled: str, out: str, loads: list[dict[str, float]],
+def bench(tmp: Path, cell: str, held: dict[str, float], toggled: str, out: str, loads: list[dict[str, float]],
            slew_ns: float) -> list[dict[str, float]]:
     """50 % delays toggled -> out, rise and fall of out, for each load set (pF per output pin): one DUT each."""
-    rc = _rc(cell)
+    rc, = rc_spice(cell)
     ports = re.search(rf"^\.subckt {cell} (.*)$", rc.read_text(), re.M | re.I).group(1).split()
     ramp = slew_ns / 0.6
     lines = [f"* case c-ha1-cout-sumload {cell}", f".lib {MODELS} tt", f".include {rc}", ".temp 25",
@@ -102,7 +95,7 @@ def _bench(tmp: Path, cell: str, held: dict[str, float], toggled: str, out: str,
 @pytest.mark.tools
 def test_ha1_a_to_cout_holds_with_sum_loaded(tmp_path):
     table = {e: _lookup("HA_1", "COUT", "A", "positive_unate", f"cell_{e}", 0.1, 0.005) for e in ("rise", "fall")}
-    heavy, light = _bench(tmp_path, "HA_1", {"B": 1}, "A", "COUT",
+    heavy, light = bench(tmp_path, "HA_1", {"B": 1}, "A", "COUT",
                           [{"COUT": 0.005, "SUM": 0.060}, {"COUT": 0.005, "SUM": 0.005}], 0.1)
     for name, got in (("SUM 60 fF", heavy), ("SUM 5 fF", light)):
         for e in ("rise", "fall"):
@@ -117,7 +110,7 @@ def test_ha1_a_to_cout_holds_with_sum_loaded(tmp_path):
 def test_gp1_pn_fall_holds_with_gn_unloaded_or_loaded(tmp_path, pin, other):
     slew, load = 0.0230506, 0.060
     table = _lookup("GP_1", "PN", pin, "positive_unate", "cell_fall", slew, load)
-    unloaded, loaded = _bench(tmp_path, "GP_1", {other: 1}, pin, "PN",
+    unloaded, loaded = bench(tmp_path, "GP_1", {other: 1}, pin, "PN",
                               [{"PN": load, "GN": 0.0}, {"PN": load, "GN": 0.060}], slew)
     for name, got in (("GN unloaded", unloaded), ("GN 60 fF", loaded)):
         err = (table - got["fall"]) / got["fall"]

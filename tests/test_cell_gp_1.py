@@ -4,6 +4,7 @@ its own output's load only. Why 11 sites: the width of each one-row arrangement 
 import pytest
 
 from conftest import needs
+from test_case_ha1_sumload import bench
 from test_cell_xor2 import LIB, copy_design
 from lucar.flow import Options, sch2mag
 from lucar.row import diffusion_break, rail_via_clashes
@@ -72,27 +73,9 @@ def test_ten_sites_hold_no_arrangement(built):
 def test_pn_delay_does_not_follow_gn_load(tmp_path):
     """On the R+C extraction of the shipped GDS, at tt: two copies of the cell, PN at 60 fF on both, GN unloaded
     on one and at 60 fF on the other; A steps up and down with B = 1, so PN follows A while GN switches the other
-    way. PN's delays agree within 1 %. (With PN = OAI21(A, B; GN), which waited for GN, this bench gave PN fall
-    0.53 / 1.66 ns and rise 0.87 / 1.52 ns, GN unloaded / at 60 fF.)"""
-    import re
-    import subprocess
-    from conftest import ROOT
-    from lucar.checks.kit import model_lib, write_spiceinit
-    rc = ROOT / "build" / LIB / "pex" / "GP_1_rc.spice"
-    subprocess.run(["make", "--no-print-directory", str(rc.relative_to(ROOT))], cwd=ROOT, check=True,
-                   capture_output=True)
-    vdd, ramp, t = 1.8, 0.1 / 0.6, 4.0                  # V; ns: a 0.1 ns 20-80 % slew; ns between the edges
-    dut = lambda k, gn: (f"X{k} a vdd gn{k} pn{k} vdd 0 vdd 0 GP_1\nCPN{k} pn{k} 0 60f\n"
-                         + (f"CGN{k} gn{k} 0 {gn}f\n" if gn else ""))
-    meas = "".join(f"meas tran {e}{k} trig v(a) val={vdd / 2} {e}=1 targ v(pn{k}) val={vdd / 2} {e}=1\n"
-                   for k in (0, 1) for e in ("rise", "fall"))
-    deck = (f"* GP_1 PN vs GN load\n.lib {model_lib()} tt\n.include {rc}\n.temp 25\nVDD vdd 0 {vdd}\n"
-            f"VA a 0 PWL(0 0 {t}n 0 {t + ramp}n {vdd} {2 * t}n {vdd} {2 * t + ramp}n 0)\n"
-            + dut(0, 0) + dut(1, 60) + f".tran 1p {3 * t}n\n.control\nrun\n{meas}.endc\n.end\n")
-    write_spiceinit(tmp_path)
-    (tmp_path / "deck.spice").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp_path, capture_output=True, text=True).stdout
-    d = {m[0]: float(m[1]) for m in re.findall(r"^(rise\d|fall\d)\s*=\s*(\S+)", out, re.M)}
-    assert len(d) == 4, out[-2000:]
+    way. PN's delays agree within 1 % (the case c-ha1-cout-sumload's bench). With PN = OAI21(A, B; GN), which
+    waited for GN, a bench like it gave PN fall 0.53 / 1.66 ns and rise 0.87 / 1.52 ns, GN unloaded / at 60 fF."""
+    unloaded, loaded = bench(tmp_path, "GP_1", {"B": 1}, "A", "PN", [{"PN": 0.060, "GN": 0.0},
+                                                                    {"PN": 0.060, "GN": 0.060}], 0.1)
     for e in ("rise", "fall"):
-        assert d[e + "0"] > 0 and abs(d[e + "1"] - d[e + "0"]) <= 0.01 * d[e + "0"], d
+        assert unloaded[e] > 0 and abs(loaded[e] - unloaded[e]) <= 0.01 * unloaded[e], (unloaded, loaded)

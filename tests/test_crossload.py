@@ -6,13 +6,12 @@ of 5132e48 (COUT = NOR(SUM, nor)) is refused and fails the cross-load check, its
 from __future__ import annotations
 
 import dataclasses
-import subprocess
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT, requires
+from conftest import CASES, ROOT, rc_spice, requires
 from lucar.characterize import bench, liberty, libread, resim
 from lucar.characterize.corners import COMMITTED, CORNERS
 from lucar.row import load_cells
@@ -58,7 +57,7 @@ def test_only_the_measured_output_carries_the_swept_load(tmp_path):
     spec = _spec()
     runs = bench.runs(spec)
     # A toggles under B=1 (both outputs switch) and B=0 (SUM only); the same for B: six runs
-    assert [(r.bench, r.output) for r in runs] == [(0, "SUM"), (1, "COUT"), (1, "SUM"), (2, "SUM"), (3, "COUT"),
+    assert [(r.b, r.output) for r in runs] == [(0, "SUM"), (1, "COUT"), (1, "SUM"), (2, "SUM"), (3, "COUT"),
                                                    (3, "SUM")]
     g = bench.Grid((0.01, 0.1), (0.001, 0.05), "test")
     text = bench.deck(spec, CORNERS["tt"], g, tmp_path / "x.spice", {(1, 0, 1): 1.0, (2, 1, 0): 1.0},
@@ -125,16 +124,12 @@ def test_the_cross_load_check_passes_the_inverter_output_twin(planted):
 @pytest.fixture(scope="module")
 def library_cross():
     """(cell, corner, result) of every cross-load case of every multi-output cell, from the committed Liberty."""
-    rcs = [BUILD / LIB / "pex" / f"{cell}_rc.spice" for cell in MULTI]
-    made = subprocess.run(["make", "--no-print-directory", "-j4", *(str(rc.relative_to(ROOT)) for rc in rcs)],
-                          cwd=ROOT, capture_output=True, text=True)
-    assert made.returncode == 0, made.stdout[-2000:] + made.stderr[-2000:]
+    rcs = dict(zip(MULTI, rc_spice(*MULTI)))
     jobs = [(cell, corner) for corner in COMMITTED for cell in MULTI]
 
     def one(job):
         cell, corner = job
-        return [(cell, corner, r) for r in resim.cross_check(LIBS[corner], cell,
-                                                             BUILD / LIB / "pex" / f"{cell}_rc.spice", jobs=2)]
+        return [(cell, corner, r) for r in resim.cross_check(LIBS[corner], cell, rcs[cell], jobs=2)]
     with ThreadPoolExecutor(2) as pool:
         return [x for rs in pool.map(one, jobs) for x in rs]
 

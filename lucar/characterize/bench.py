@@ -166,13 +166,14 @@ def name(r: int, i: int, j: int, what: str) -> str:
 
 @dataclass(frozen=True)
 class Run:
-    bench: int       # index into arcs.benches(...)
-    output: str      # the measured output, the only one that carries the swept load
+    b: int                   # the bench's index in arcs.benches(...)
+    bench: arcs_mod.Bench
+    output: str              # the measured output, the only one that carries the swept load
 
 
 def runs(spec: Spec) -> list[Run]:
     """One run per bench and output it sensitizes, in bench order."""
-    return [Run(b, o) for b, bench in enumerate(arcs_mod.benches(spec.inputs, spec.function))
+    return [Run(b, bench, o) for b, bench in enumerate(arcs_mod.benches(spec.inputs, spec.function))
             for o, _ in bench.outputs]
 
 
@@ -183,18 +184,16 @@ def deck(spec: Spec, corner: Corner, g: Grid, rc_spice: Path, stretch: dict[Poin
          leakage: bool = True) -> str:
     """The deck for every point in `stretch` (point -> window stretch), with the leakage states if `leakage`."""
     vdd = corner.vdd
-    benches = arcs_mod.benches(spec.inputs, spec.function)
     ctl = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for k, env in enumerate(combinations(spec.inputs) if leakage and spec.inputs else [{}] if leakage else []):
         ctl += [f"alter @{_src(p)}[pwl] = {_pwl([(0, v * vdd), (1, v * vdd)])}" for p, v in env.items()]
         ctl += ["op", f"let leak{k} = -i(vvpwr) * {vdd:g}", f"print leak{k}"]
     for r, run in enumerate(runs(spec)):
-        bench = benches[run.bench]
         points = sorted(p for p in stretch if p[0] == r)
         if points:
-            ctl += [f"alter @{_src(p)}[pwl] = {_pwl([(0, v * vdd), (1, v * vdd)])}" for p, v in bench.side]
+            ctl += [f"alter @{_src(p)}[pwl] = {_pwl([(0, v * vdd), (1, v * vdd)])}" for p, v in run.bench.side]
         for _, i, j in points:
-            ctl += transient(spec, bench, run.output, r, i, j, g, vdd, stretch[(r, i, j)])
+            ctl += transient(spec, run.bench, run.output, r, i, j, g, vdd, stretch[(r, i, j)])
     return "\n".join(header(spec, corner, rc_spice) + ctl + [".endc", ".end", ""])
 
 
@@ -231,14 +230,13 @@ def measure(spec: Spec, corner: Corner, g: Grid, rundir: Path, stretch: dict[Poi
     output's level at the window's end (s), supply charge (e) and input charge (q), named as name(r, i, j, what).
     A point whose waves are missing or whose crossings are not found leaves those names out."""
     vdd, out = corner.vdd, {}
-    benches = arcs_mod.benches(spec.inputs, spec.function)
     rs = runs(spec)
     for (r, i, j), st in stretch.items():
         path = rundir / wave_file(r, i, j)
         if not path.exists():
             continue
         wv = read_wrdata(path)
-        t, bench, measured = wv.time, benches[rs[r].bench], rs[r].output
+        t, bench, measured = wv.time, rs[r].bench, rs[r].output
         ramp, up, down = windows(g.slews[i], g.loads[j], st)
         if not t or t[-1] < float(_g(down.end)) * (1 - 1e-9):
             continue                                  # the transient stopped early (tstop as written in the deck)
@@ -302,12 +300,11 @@ def _at_stop(line: str, deck_text: str) -> bool:
 
 def unsettled(spec: Spec, corner: Corner, vals: dict[str, float], points: list[Point]) -> list[Point]:
     """Points where an output missed its rail at the end of a window (or was not measured)."""
-    benches = arcs_mod.benches(spec.inputs, spec.function)
     rs = runs(spec)
     bad = []
     for r, i, j in points:
         for w in (0, 1):
-            for o, sense in benches[rs[r].bench].outputs:
+            for o, sense in rs[r].bench.outputs:
                 rising = (w == 0) == (sense == "positive")
                 level = vals.get(name(r, i, j, f"s{w}{o.lower()}"))
                 if level is None or abs(level - (corner.vdd if rising else 0.0)) > SETTLE_TOL * corner.vdd:
@@ -330,10 +327,10 @@ def reduce(spec: Spec, corner: Corner, g: Grid, vals: dict[str, float]) -> dict:
     caps: dict[str, dict[str, list[float]]] = {p: {"rise": [], "fall": []} for p in spec.inputs}
     meas: dict[tuple[int, int, int, int, str], dict[str, float]] = {}
     for r, run in enumerate(runs(spec)):
-        b, o = run.bench, run.output
-        bench = benches[b]
+        b, bench, o = run.b, run.bench, run.output
         n_sw, ol = len(bench.outputs), o.lower()
         rising_w0 = dict(bench.outputs)[o] == "positive"
+
         def internal(i: int, j: int, w: int) -> float:
             """The window's internal energy (pJ): supply energy less the external loads' 1/2 C VDD^2 (the
             measured output's swept load, the others' SIDE_LOAD_PF)."""
