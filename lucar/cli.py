@@ -45,6 +45,9 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     if not res.report.ok:
         print(res.report.format(a.cell), file=sys.stderr)
+    for left, right, gap in res.layout.opened:
+        print(f"{a.cell}: {left} and {right} differ in width where they abut: their column opened {gap / 1e4:g} um "
+              "(poly.4)")
     print(f"{a.cell}: {len(res.layout.instances)} instances, {len(res.layout.routes)} routes -> {res.mag}, {res.record}")
     return 0
 

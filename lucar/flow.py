@@ -11,11 +11,12 @@ from .errors import LucarError, PlacementError
 from .hooks import load_hooks, run_hook
 from .layout import Instance, Layout, Port
 from .netlist.spice import bus_bits, read_spice
+from .place.abut import space_unequal_abutments
 from .place.default import default_place, group_of
 from .primitives.library import CellLibrary
 from .route.router import default_route
 from .pins import find_landing, nearest_track, own_met1_at, place_landings
-from .row import fit_to_row, load_cells, paint_frame, power_routes, rail_via_clashes
+from .row import fit_box, fit_to_row, load_cells, paint_frame, power_routes, rail_via_clashes
 from .schematic.xschem import netlist_schematic
 from .tech import load_tech
 from .writers.atomic import write_atomic
@@ -148,6 +149,9 @@ def run_flow(layout: Layout, hooks_file: Path | None, opts: Options) -> Result:
         fit_to_row(layout, layout.row_cell)
     layout.trace.append("place")
     run_hook(hooks, "afterPlace", layout)
+    layout.opened = space_unequal_abutments(layout)
+    if layout.opened:       # devices moved right: the box may need another site
+        fit_box(layout, layout.row_cell)
     run_hook(hooks, "beforeRoute", layout)
     default_route(layout)
     if layout.row_cell is not None and not layout.noPowerRoute:

@@ -69,6 +69,12 @@ def fit_to_row(layout, cell: RowCell) -> None:
         if k == 1:      # mirrored about the shared VPWR rail
             i.y, i.orient = 2 * row["height"] - i.y - i.height, "FS"
         i.x += row["edge_margin"]
+    fit_box(layout, cell)
+
+
+def fit_box(layout, cell: RowCell) -> None:
+    """The cell box: the fewest sites that hold every device and the edge margin (or the cell's own sites)."""
+    row = layout.tech.row
     right = max((i.x + i.width for i in layout.instances), default=0) + row["edge_margin"]
     sites = cell.sites or max(1, -(-right // row["site_width"]))
     if sites * row["site_width"] < right:

@@ -72,6 +72,7 @@ class Layout:
         self.side_ties: dict[tuple[str, str], str] = {}    # rail-net columns tied beside, not on, the column
         self.landings_clear_own_met1 = False    # pin landings keep met1.2 from the pin's own met1 too
         self.landings_exact_cost = False        # landing li1 costed by its area outside the pin (pins.find_landing)
+        self.opened: list[tuple[str, str, int]] = []   # abutments of unequal widths opened (place.abut)
 
     # ---- lookup
     def inst(self, name: str) -> Instance:

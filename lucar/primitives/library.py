@@ -6,7 +6,7 @@ import re
 from dataclasses import replace
 from pathlib import Path
 
-from ..errors import PlacementError
+from ..errors import GeometryError, PlacementError
 from ..geometry import Rect
 from ..layout.cellview import CellView
 from .mosfet import MosSpec, make_mosfet
@@ -57,7 +57,10 @@ class CellLibrary:
             if w_total % nf or (w_total // nf) % self.tech.grid:
                 raise PlacementError(f"{what}: W={params.get('w')} um does not split into {nf} on-grid fingers")
             l = um_to_angstrom(params.get("l", "0.15"), self.tech.grid, what)
-            return self.mosfet(MosSpec(kind, w_total // nf, l, nf))
+            try:
+                return self.mosfet(MosSpec(kind, w_total // nf, l, nf))
+            except GeometryError as e:      # name the cell and the instance, not only the primitive
+                raise PlacementError(f"{what}: {e}") from None
         rec = self._find_record(model)
         if rec is None:
             dirs = ", ".join(str(d) for d in self.record_dirs) or "no record folders"
@@ -70,7 +73,7 @@ class CellLibrary:
         if "kind" not in p:
             raise PlacementError(f"{view.name} is not a primitive device; it cannot be reshaped")
         spec = MosSpec(p["kind"], int(p["w"]), int(p["l"]), int(p["nf"]), p["pad"], p["s"], p["d"],
-                       int(p.get("pad_dx", 0)))
+                       int(p.get("pad_dx", 0)), p.get("bare", ""))
         return self.mosfet(replace(spec, **changes))
 
     def _find_record(self, name: str) -> dict | None:

@@ -29,6 +29,7 @@ class MosSpec:
     s: str = "full"    # source contacts: "full" column, one at the "inner" (middle-line) or "outer" (rail) end, "none"
     d: str = "full"    # drain contacts, the same choices
     pad_dx: int = 0    # gate contact moved this far along the middle line (e.g. past a run end); poly joins it
+    bare: str = ""     # "left" / "right" / "both": end column(s) without contacts (a neighbour's has them, place.abut)
 
     def name(self) -> str:
         dev = "nfet" if self.kind == "n" else "pfet_hvt"
@@ -36,6 +37,8 @@ class MosSpec:
                        if v != MosSpec.__dataclass_fields__[k].default)
         if self.pad_dx:
             opts += f"_dx{'m' if self.pad_dx < 0 else ''}{abs(self.pad_dx)}"
+        if self.bare:
+            opts += f"_bare{self.bare}"
         return f"lucar_{dev}_w{self.w}_l{self.l}_nf{self.nf}{opts}"
 
 
@@ -69,9 +72,12 @@ def make_mosfet(spec: MosSpec, tech) -> CellView:
     what = f"primitive {spec.name()}"
     half = r("licon.1") // 2
     if spec.w < r("difftap.2sc"):
-        raise GeometryError(f"{what}: W={spec.w} A is below the {r('difftap.2sc')} A minimum (difftap.2sc)")
+        raise GeometryError(f"{what}: W={spec.w / 1e4:g} um per finger is below the {r('difftap.2sc') / 1e4:g} um "
+                            "minimum (difftap.2sc)")
     if spec.pad not in ("gate", "left", "right"):
         raise GeometryError(f"{what}: pad {spec.pad!r} is not gate, left or right")
+    if spec.bare not in ("", "left", "right", "both"):
+        raise GeometryError(f"{what}: bare end column {spec.bare!r} is not left, right or both")
     for v in (spec.s, spec.d):
         if v not in PLACES:
             raise GeometryError(f"{what}: contact placement {v!r} is not one of {PLACES}")
@@ -95,7 +101,9 @@ def make_mosfet(spec: MosSpec, tech) -> CellView:
     # the mirrored row across the rail: its diffusion (difftap.3) and its gate endcaps (poly.2 past poly.8)
     edge = max(r("difftap.3") // 2, r("poly.2") // 2 + r("poly.8"))
     if d_bot < (edge if spec.kind == "n" else 0) or d_top > band - (0 if spec.kind == "n" else edge):
-        raise GeometryError(f"{what}: W={spec.w} A does not fit in the {spec.kind} band")
+        room = d_top - edge if spec.kind == "n" else band - edge - d_bot
+        raise GeometryError(f"{what}: W={spec.w / 1e4:g} um per finger does not fit in the {spec.kind} band, which "
+                            f"holds {room / 1e4:g} um (more fingers, nf, make each narrower)")
     width = spec.nf * P
     ext = half + r("licon.5a")
     shapes: list[Rect] = []
@@ -128,7 +136,8 @@ def make_mosfet(spec: MosSpec, tech) -> CellView:
         pin = "S" if i % 2 == 0 else "D"
         x = i * P
         where = spec.s if pin == "S" else spec.d
-        if where == "none":
+        bare = (i == 0 and spec.bare in ("left", "both")) or (i == spec.nf and spec.bare in ("right", "both"))
+        if where == "none" or bare:
             continue
         c = r("licon.1")
         inner_high = spec.kind == "n"
@@ -146,5 +155,7 @@ def make_mosfet(spec: MosSpec, tech) -> CellView:
               "pad": spec.pad, "s": spec.s, "d": spec.d}
     if spec.pad_dx:         # only when used, so records of cells without it stay as they were
         params["pad_dx"] = str(spec.pad_dx)
+    if spec.bare:
+        params["bare"] = spec.bare
     return CellView(name=spec.name(), width=width, height=band, pins=PINS, shapes=tuple(shapes),
                     access={k: tuple(v) for k, v in access.items()}, flatten=True, params=params)

@@ -1,0 +1,2 @@
+[STEP]
+function = { Y = "!(A & B)" }

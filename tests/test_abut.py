@@ -1,0 +1,124 @@
+"""Abutted devices of unequal width (lucar.place.abut): the column opens by poly.4's gap, worked by hand, and that
+gap is the least that is clean (one grid step less and Magic flags poly.4); widths past a band are refused."""
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+from conftest import CASES, ROOT, build_case, needs
+from lucar.checks.drc import check_cell
+from lucar.checks.lvs import lvs
+from lucar.errors import LucarError, PlacementError
+from lucar.flow import Options, sch2mag
+from lucar.place import abut
+from lucar.views.gds import write_cell_gds
+
+LIB = "lucar_sc"
+BUILT = ROOT / "build" / LIB
+CONT = ("ndiffc", "pdiffc")
+
+
+@pytest.fixture(scope="module")
+def tap_built():
+    """The library's tap cell (.mag for the sandwich of sch2mag, GDS for the decks), made by make when stale."""
+    import subprocess
+    subprocess.run(["make", "--no-print-directory", "build/lucar_sc/gds/TAP.gds"], cwd=ROOT, check=True,
+                   capture_output=True)
+    return BUILT
+
+
+def sized(tmp_path: Path, cell: str, widths: dict[str, float], tap_built: Path):
+    """The library cell built with some device widths changed in its schematic, in a build folder of its own."""
+    design, build = tmp_path / "design", tmp_path / "b"
+    shutil.copytree(ROOT / "design" / LIB, design / LIB)
+    sch = design / LIB / f"{cell}.sch"
+    text = sch.read_text()
+    for dev, w in widths.items():
+        text, n = re.subn(rf"(name={dev} L=[\d.]+ W=)[\d.]+", rf"\g<1>{w}", text)
+        assert n == 1, dev
+    sch.write_text(text)
+    (build / LIB / "gds").mkdir(parents=True)
+    for f in ("TAP.mag", "TAP.json", "gds/TAP.gds"):
+        shutil.copy(tap_built / f, build / LIB / f)
+    return sch2mag(LIB, cell, Options(design_dir=design, build_dir=build, check_connectivity=True))
+
+
+def test_the_gap_is_poly4_by_hand(tech):
+    # the wider end diffusion reaches licon.1/2 + licon.5a past the shared column; the narrower gate starts
+    # licon.1/2 + licon.11sc past it; poly.4 between them
+    hand = 750 + (850 + 400) - (850 + 500)
+    assert hand == tech.rule("poly.4") + tech.rule("licon.5a") - tech.rule("licon.11sc") == 650
+
+
+@pytest.mark.parametrize("widths, pair", [({"MA1": 0.65}, ("XMA1", "XMB1")),     # wider on the left
+                                          ({"MB1": 0.65}, ("XMA1", "XMB1")),     # wider on the right
+                                          ({"MA2": 0.58}, ("XMA2", "XMB2"))])    # the p band
+def test_unequal_abutment_opens_by_the_gap(tmp_path, tap_built, widths, pair):
+    lay = sized(tmp_path, "NAND2_1", widths, tap_built).layout
+    assert lay.opened == [(*pair, 650)]
+    left, right = lay.inst(pair[0]), lay.inst(pair[1])
+    assert right.x - (left.x + left.width) == 650
+    wide, narrow = (left, right) if left.view.params["w"] > right.view.params["w"] else (right, left)
+    diff = [s for s in wide.placed_shapes() if s.layer in abut.DIFF]
+    gate = [s for s in narrow.placed_shapes() if s.layer in abut.GATE]
+    assert min(abs(d.x2 - g.x1) if wide is left else abs(g.x2 - d.x1) for d in diff for g in gate) == 750
+
+
+def test_equal_widths_open_nothing(tmp_path, tap_built):
+    assert sized(tmp_path, "NAND2_1", {}, tap_built).layout.opened == []
+
+
+def test_a_split_column_keeps_one_contact_column(tmp_path, tap_built):
+    """The n step opens the p band's shared Y column too: XMA2 keeps its contacts there, XMB2's end goes bare."""
+    lay = sized(tmp_path, "NAND2_1", {"MA1": 0.65}, tap_built).layout
+    a, b = lay.inst("XMA2"), lay.inst("XMB2")
+    assert b.view.params["bare"] == "left" and "bare" not in a.view.params
+    xs = {c.centre[0] for i in (a, b) for c in i.placed_shapes() if c.layer in CONT}
+    assert a.x + a.width in xs and b.x not in xs
+    # the two diffusions still overlap, so Y stays one node (the connectivity check of sch2mag passed too)
+    da, db = abut._end_diff(a, "right"), abut._end_diff(b, "left")
+    assert db.x1 < da.x2
+
+
+def test_the_box_takes_another_site_when_the_gap_needs_it(tmp_path, tap_built, tech):
+    lay = sized(tmp_path, "NAND2_1", {"MA1": 0.65}, tap_built).layout
+    site = tech.row["site_width"]
+    # edge margin 0.26 + two devices 0.84 + gap 0.065 + edge margin 0.26 = 1.425 um > 3 sites (1.38 um)
+    assert lay.box[2] == 4 * site
+
+
+def test_refused_where_a_device_spans_the_column(tmp_path):
+    with pytest.raises(PlacementError) as e:
+        build_case(CASES / "abut", "abut", "STEP", tmp_path)
+    text = str(e.value)
+    assert "cell STEP" in text and "XMA1 and XMB1" in text and "XMA2 spans" in text and "0.065 um" in text
+
+
+@pytest.mark.parametrize("dev, fits, past, room", [("MA1", 0.68, 0.685, "0.68 um"), ("MA2", 0.635, 0.64, "0.635 um")])
+def test_a_width_past_its_band_is_refused_naming_the_instance(tmp_path, tap_built, dev, fits, past, room):
+    assert sized(tmp_path / "in", "INV_1", {dev: fits}, tap_built).layout.inst(f"X{dev}")
+    with pytest.raises(LucarError) as e:
+        sized(tmp_path / "past", "INV_1", {dev: past}, tap_built)
+    assert f"cell INV_1: instance X{dev}" in str(e.value) and f"holds {room}" in str(e.value)
+
+
+@needs["magic"]
+@needs["klayout"]
+@needs["netgen"]
+@pytest.mark.parametrize("less", [0, 50])
+def test_the_gap_is_the_least_that_is_clean(tmp_path, tap_built, tech, monkeypatch, less):
+    """The case's NAND2_1 (MA1 0.65 um) in its tap sandwich: with the gap, both decks 0 and LVS matches; one grid
+    step (5 nm) less and Magic's drc(full) flags poly.4."""
+    step_gap = abut.step_gap
+    monkeypatch.setattr(abut, "step_gap", lambda t, a, b: max(0, step_gap(t, a, b) - less))
+    res = sized(tmp_path, "NAND2_1", {"MA1": 0.65}, tap_built)
+    b = tmp_path / "b" / LIB
+    gds = write_cell_gds(res.mag, b / "gds" / "NAND2_1.gds", kind="logic", tech=tech)
+    drc = check_cell("NAND2_1", gds, "TAP", b / "gds" / "TAP.gds", b / "drc", tech=tech)
+    if less:
+        assert drc.magic.rules.get("poly spacing to Diffusion < 0.075um (poly.4)", 0) > 0, drc.line()
+        return
+    assert drc.ok, drc.line()
+    result = lvs(gds, b / "netlist" / "NAND2_1.spice", b / "lvs", "NAND2_1")
+    assert result.ok, result.summary
