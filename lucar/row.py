@@ -78,7 +78,11 @@ def fit_box(layout, cell: RowCell) -> None:
     right = max((i.x + i.width for i in layout.instances), default=0) + row["edge_margin"]
     sites = cell.sites or max(1, -(-right // row["site_width"]))
     if sites * row["site_width"] < right:
-        raise PlacementError(f"cell {layout.name}: devices need {right / 1e4:.3f} um, more than {sites} sites")
+        why = "".join(f", after {a} and {b} were opened {g / 1e4:g} um apart (unequal widths, poly.4)"
+                      for a, b, g in layout.opened)
+        fixed = " (the sites its .toml gives)" if cell.sites else ""
+        raise PlacementError(f"cell {layout.name}: devices need {right / 1e4:.3f} um, more than {sites} sites{fixed}"
+                             f"{why}")
     layout.box = (0, 0, sites * row["site_width"], cell.rows * row["height"])
 
 

@@ -28,8 +28,9 @@ def tap_built():
     return BUILT
 
 
-def sized(tmp_path: Path, cell: str, widths: dict[str, float], tap_built: Path):
-    """The library cell built with some device widths changed in its schematic, in a build folder of its own."""
+def sized(tmp_path: Path, cell: str, widths: dict[str, float], tap_built: Path, edits: dict[str, str] = {}):
+    """The library cell built with some device widths changed in its schematic (and EDITS: text replaced in it),
+    in a build folder of its own."""
     design, build = tmp_path / "design", tmp_path / "b"
     shutil.copytree(ROOT / "design" / LIB, design / LIB)
     sch = design / LIB / f"{cell}.sch"
@@ -37,6 +38,9 @@ def sized(tmp_path: Path, cell: str, widths: dict[str, float], tap_built: Path):
     for dev, w in widths.items():
         text, n = re.subn(rf"(name={dev} L=[\d.]+ W=)[\d.]+", rf"\g<1>{w}", text)
         assert n == 1, dev
+    for a, b in edits.items():
+        assert a in text
+        text = text.replace(a, b)
     sch.write_text(text)
     (build / LIB / "gds").mkdir(parents=True)
     for f in ("TAP.mag", "TAP.json", "gds/TAP.gds"):
@@ -122,3 +126,16 @@ def test_the_gap_is_the_least_that_is_clean(tmp_path, tap_built, tech, monkeypat
     assert drc.ok, drc.line()
     result = lvs(gds, b / "netlist" / "NAND2_1.spice", b / "lvs", "NAND2_1")
     assert result.ok, result.summary
+
+
+@pytest.mark.parametrize("dev, model", [("MA1", "nfet_01v8"), ("MA2", "pfet_01v8_hvt")])
+def test_the_model_must_be_what_magic_extracts_at_that_width(tmp_path, tap_built, dev, model):
+    """Magic extracts a standard-cell device under 0.42 um as special_*: 0.42 um builds with the plain model and
+    0.415 um is refused with it, naming the special model; with that model 0.415 um builds and 0.42 um is refused."""
+    assert sized(tmp_path / "a", "INV_1", {dev: 0.42}, tap_built).layout.inst(f"X{dev}")
+    with pytest.raises(PlacementError, match=f"instance X{dev}: W=0.415 um .* must name sky130_fd_pr__special_{model}"):
+        sized(tmp_path / "b", "INV_1", {dev: 0.415}, tap_built)
+    special = {f"model={model}": f"model=special_{model}"}
+    assert sized(tmp_path / "c", "INV_1", {dev: 0.415}, tap_built, special).layout.inst(f"X{dev}")
+    with pytest.raises(PlacementError, match=f"W=0.42 um .* must name sky130_fd_pr__{model}"):
+        sized(tmp_path / "d", "INV_1", {dev: 0.42}, tap_built, special)

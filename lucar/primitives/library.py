@@ -57,6 +57,13 @@ class CellLibrary:
             if w_total % nf or (w_total // nf) % self.tech.grid:
                 raise PlacementError(f"{what}: W={params.get('w')} um does not split into {nf} on-grid fingers")
             l = um_to_angstrom(params.get("l", "0.15"), self.tech.grid, what)
+            special, w, limit = "special_" in model.lower(), w_total // nf, self.tech.rule("difftap.2")
+            if special != (w < limit):      # else LVS meets the other model in the extraction
+                want = ("sky130_fd_pr__special_" if w < limit else "sky130_fd_pr__") + \
+                    model.lower().split("__")[-1].replace("special_", "")
+                raise PlacementError(f"{what}: W={w / 1e4:g} um per finger with model {model}: Magic extracts a "
+                                     f"standard-cell device {'under' if w < limit else 'of at least'} {limit / 1e4:g} "
+                                     f"um as {want}, so the schematic must name {want}")
             try:
                 return self.mosfet(MosSpec(kind, w_total // nf, l, nf))
             except GeometryError as e:      # name the cell and the instance, not only the primitive
