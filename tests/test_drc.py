@@ -207,7 +207,7 @@ def test_rows_put_a_pair_wider_than_the_tap_pitch_alone_between_taps():
 
 @needs["magic"]
 def test_taps_sandwich_shares_both_rails(tmp_path, gds, tech_):
-    top = taps_sandwich("INV_1", gds["INV_1"], LIB.tap(), gds[LIB.tap()], tmp_path / "s.gds", tech=tech_)
+    top = taps_sandwich("INV_1", gds["INV_1"], LIB.tap(), gds[LIB.tap()], tmp_path / "s.gds", tech=tech_).top
     ly = kdb.Layout()
     ly.read(str(tmp_path / "s.gds"))
     t = ly.cell(top)

@@ -22,7 +22,7 @@ from ..row import load_cells
 from ..tech import Tech, load_tech
 from ..views.gds import run_magic
 from ..writers.check_record import check_record, write_check
-from .arrays import abutment_array, taps_sandwich
+from .arrays import Arrangement, abutment_array, taps_sandwich
 
 KLAYOUT_DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 MAGIC_STYLE = "drc(full)"
@@ -38,8 +38,70 @@ class DeckResult:
     samples: dict[str, list] = field(default_factory=dict)
     seconds: float = 0.0
 
-    def summary(self) -> str:
-        return ", ".join(f"{r} x{n}" for r, n in sorted(self.rules.items()))
+    def summary(self, arrangement: Arrangement | None = None) -> str:
+        """Each rule with its count and, given the arrangement checked, its first place."""
+        def where(rule: str) -> str:
+            place = first_place(self.samples.get(rule, []), arrangement) if arrangement else None
+            return f" at {place_text(arrangement, place)}" if place else ""
+        return ", ".join(f"{r} x{n}{where(r)}" for r, n in sorted(self.rules.items()))
+
+
+NUMBER = r"-?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?"
+Box = tuple[float, float, float, float]
+Place = tuple[str, Box]         # a box (um) in the coordinates of the named cell
+
+
+def sample_place(sample, top: str) -> Place | None:
+    """A deck's sample as a place: Magic's [x1, y1, x2, y2] in the top, or KLayout's [cell, value] (value an edge
+    pair "(x1,y1;x2,y2)|(...)", a polygon "(x,y;x,y;...)", ...: its first point) in that cell's coordinates."""
+    if len(sample) == 4:
+        return top, tuple(float(v) for v in sample)
+    cell, text = sample
+    m = re.search(rf"({NUMBER})\s*,\s*({NUMBER})", text)
+    return (cell, (float(m[1]), float(m[2])) * 2) if m else None
+
+
+def _centre(box: Box) -> tuple[float, float]:
+    return (box[0] + box[2]) * 500, (box[1] + box[3]) * 500      # um -> nm
+
+
+def local_place(arr: Arrangement, place: Place) -> Place | None:
+    """A place in the cell it falls in: a box of the top through the copy that holds it (the sandwich's own
+    cell first); None on an edge between copies of different cells."""
+    cell, box = place
+    if cell != arr.top:
+        return place
+    copies = arr.at(*_centre(box))
+    pick = [c for c in copies if c.cell == arr.focus] or copies
+    if len({c.cell for c in pick}) != 1:
+        return None
+    return pick[0].cell, tuple(v / 1000 for v in pick[0].local(*(v * 1000 for v in box)))
+
+
+def first_place(samples: list, arr: Arrangement) -> Place | None:
+    """The first sample that falls in the cell a sandwich checks, else the first sample."""
+    places = [p for p in (sample_place(s, arr.top) for s in samples) if p]
+    mine = [p for p in places if arr.focus and (lp := local_place(arr, p)) and lp[0] == arr.focus]
+    return (mine or places or [None])[0]
+
+
+def _um(box: Box) -> str:
+    x1, y1, x2, y2 = box
+    pt = f"({x1:.3f}, {y1:.3f})"
+    return f"{pt} um" if (x1, y1) == (x2, y2) else f"{pt}-({x2:.3f}, {y2:.3f}) um"
+
+
+def place_text(arr: Arrangement, place: Place) -> str:
+    """A place in its cell's own coordinates; a box of the array also where it is there, and one on an edge
+    between cells the cells that meet there."""
+    found = local_place(arr, place)
+    cell, box = place
+    if found and (arr.focus or cell != arr.top):
+        return f"{_um(found[1])} in {found[0]}"
+    top = f"{_um(box)} of {arr.top}"
+    if found:
+        return f"{_um(found[1])} in {found[0]} ({top})"
+    return f"{top}, where {' | '.join(sorted({c.cell for c in arr.at(*_centre(box))}))} meet"
 
 
 def _rule_of(message: str) -> str:
@@ -120,8 +182,8 @@ def klayout_drc(gds: Path, top: str, report: Path) -> DeckResult:
     for item in ET.parse(report).getroot().iter("item"):
         cat = item.findtext("category", "").strip("'")
         rules[cat] += 1
-        if len(samples.setdefault(cat, [])) < SAMPLES:
-            samples[cat].append(item.findtext("values/value", ""))
+        if len(samples.setdefault(cat, [])) < SAMPLES:     # values are in the coordinates of the item's cell
+            samples[cat].append([item.findtext("cell", ""), item.findtext("values/value", "")])
     return DeckResult("klayout", sum(rules.values()), dict(rules), samples, time.monotonic() - t0)
 
 
@@ -133,6 +195,7 @@ class DrcResult:
     magic: DeckResult
     klayout: DeckResult
     mag: DeckResult | None = None      # Magic on the .mag files in the same arrangement (cells, not macros)
+    arrangement: Arrangement | None = None  # the copies in the top: failure places map back through them
 
     @property
     def decks(self) -> list[DeckResult]:
@@ -146,7 +209,7 @@ class DrcResult:
         mag = "" if self.mag is None else f" mag={self.mag.count}"
         s = (f"DRC {self.cell} magic={self.magic.count} klayout={self.klayout.count}{mag} "
              f"{'ok' if self.ok else 'FAIL'}")
-        bad = [f"{d.deck}: {d.summary()}" for d in self.decks if d.count]
+        bad = [f"{d.deck}: {d.summary(self.arrangement)}" for d in self.decks if d.count]
         return s + (" (" + "; ".join(bad) + ")" if bad else "")
 
     def record(self, extra: dict | None = None) -> dict:
@@ -156,14 +219,16 @@ class DrcResult:
                              **(extra or {})})
 
 
-def check_gds(cell: str, gds: Path, top: str, report: Path, mag_paths: list[Path] | None = None) -> DrcResult:
+def check_gds(cell: str, gds: Path, top: str, report: Path, mag_paths: list[Path] | None = None,
+              arrangement: Arrangement | None = None) -> DrcResult:
     """Both decks on one GDS, at the same time; with MAG_PATHS (where the cells' .mag files are) Magic also
-    checks the .mag twin of the arrangement that ArrayBuilder wrote beside the GDS."""
+    checks the .mag twin of the arrangement that ArrayBuilder wrote beside the GDS; with its ARRANGEMENT the
+    failure places are given in the cells' own coordinates."""
     with ThreadPoolExecutor(3) as pool:
         m = pool.submit(magic_drc, gds, top)
         k = pool.submit(klayout_drc, gds, top, report)
         g = None if mag_paths is None else pool.submit(magic_mag_drc, Path(gds).with_suffix(".mag"), top, mag_paths)
-        return DrcResult(cell, top, str(gds), m.result(), k.result(), g and g.result())
+        return DrcResult(cell, top, str(gds), m.result(), k.result(), g and g.result(), arrangement)
 
 
 @dataclass(frozen=True)
@@ -202,9 +267,9 @@ def check_cell(cell: str, cell_gds: Path, tap: str, tap_gds: Path, out: Path, *,
     """Sandwich the cell between taps (mirrored rows above and below) and run both decks on its GDS, and Magic
     on its .mag (the cell's and the tap's .mag default to those beside their GDS folders)."""
     gds = out / f"{cell}_taps.gds"
-    top = taps_sandwich(cell, cell_gds, tap, tap_gds, gds, tech=tech)
+    arr = taps_sandwich(cell, cell_gds, tap, tap_gds, gds, tech=tech)
     mags = [(cell_mag or mag_of(cell_gds)).parent, (tap_mag or mag_of(tap_gds)).parent]
-    return check_gds(cell, gds, top, out / f"{cell}_taps.lyrdb", mag_paths=mags)
+    return check_gds(cell, gds, arr.top, out / f"{cell}_taps.lyrdb", mag_paths=mags, arrangement=arr)
 
 
 def check_array(lib: Library, *, tech: Tech) -> tuple[DrcResult, dict]:
@@ -212,9 +277,10 @@ def check_array(lib: Library, *, tech: Tech) -> tuple[DrcResult, dict]:
     gds = lib.out / f"{name}.gds"
     rows = load_cells(lib.design / lib.lib / "cells.toml")
     single = [c for c in lib.cells() if c not in rows or rows[c].rows == 1]     # two-row cells: tap sandwich only
-    info = abutment_array({c: lib.gds(c) for c in single}, lib.tap(), gds, tech=tech, top=name)
+    arr, info = abutment_array({c: lib.gds(c) for c in single}, lib.tap(), gds, tech=tech, top=name)
     info["left_out"] = sorted(set(lib.cells()) - set(single))
-    return check_gds(name, gds, name, lib.out / f"{name}.lyrdb", mag_paths=[lib.build / lib.lib]), info
+    return check_gds(name, gds, name, lib.out / f"{name}.lyrdb", mag_paths=[lib.build / lib.lib],
+                     arrangement=arr), info
 
 
 def main(argv: list[str] | None = None) -> int:
