@@ -7,6 +7,7 @@ from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .checks.connectivity import ConnectivityReport, check_connectivity
+from .checks.gate import refuse_dirty
 from .errors import LucarError, PlacementError
 from .hooks import load_hooks, run_hook
 from .layout import Instance, Layout, Port
@@ -170,7 +171,9 @@ def run_flow(layout: Layout, hooks_file: Path | None, opts: Options) -> Result:
     if report.shorts or (opts.check_connectivity and not report.ok):
         raise LucarError(report.format(layout.name))
     out = opts.build_dir / layout.lib
-    mag = write_atomic(out / f"{layout.name}.mag", mag_text(layout))
+    text = mag_text(layout)
+    refuse_dirty(layout, text, opts)        # a row cell is published only DRC clean between taps
+    mag = write_atomic(out / f"{layout.name}.mag", text)
     rec = write_atomic(out / f"{layout.name}.json", record_text(layout))
     return Result(layout, mag, rec, report)
 
