@@ -28,6 +28,17 @@ def tech():
     return load_tech()
 
 
+def with_tap(build: Path, lib: str = "lucar_sc") -> Path:
+    """A build folder holding the tap's published layout (lucar_sc's TAP.mag, made by make when stale), as make
+    cells leaves it: sch2mag checks a row cell between copies of it and refuses without it."""
+    tap = ROOT / "build" / "lucar_sc" / "TAP.mag"
+    subprocess.run(["make", "--no-print-directory", str(tap.relative_to(ROOT))], cwd=ROOT, check=True,
+                   capture_output=True)
+    (build / lib).mkdir(parents=True, exist_ok=True)
+    shutil.copyfile(tap, build / lib / "TAP.mag")
+    return build
+
+
 def build_case(case: Path, lib: str, cell: str, tmp_path: Path, extra_hook: str = ""):
     """Build a test-case cell from a copy of its folder, with `extra_hook` appended to its hooks file."""
     from lucar.flow import Options, spi2mag
@@ -37,7 +48,7 @@ def build_case(case: Path, lib: str, cell: str, tmp_path: Path, extra_hook: str 
         hook = design / lib / f"{cell}.py"
         hook.write_text(hook.read_text() + extra_hook)
     return spi2mag(design / lib / f"{cell}.spice", lib, cell,
-                   Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
+                   Options(design_dir=design, build_dir=with_tap(tmp_path / "b", lib), check_connectivity=True))
 
 
 def rc_spice(*cells: str, lib: str = "lucar_sc") -> list[Path]:

@@ -3,7 +3,7 @@ gate contact is the form's last pad. No output net is a gate in the cell: a Libe
 its own output's load only. Why 11 sites: the width of each one-row arrangement of the form and a NAND2."""
 import pytest
 
-from conftest import needs
+from conftest import needs, with_tap
 from test_case_ha1_sumload import bench
 from test_cell_xor2 import LIB, copy_design
 from lucar.flow import Options, sch2mag
@@ -15,7 +15,7 @@ pytestmark = needs["xschem"]
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("gp1")
-    return sch2mag(LIB, "GP_1", Options(design_dir=copy_design(tmp, "GP_1"), build_dir=tmp / "b",
+    return sch2mag(LIB, "GP_1", Options(design_dir=copy_design(tmp, "GP_1"), build_dir=with_tap(tmp / "b"),
                                         check_connectivity=True)).layout
 
 

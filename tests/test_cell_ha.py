@@ -5,7 +5,7 @@ router's min-area patch; and damaged copies (the form's break, landings clear of
 
 import pytest
 
-from conftest import needs
+from conftest import needs, with_tap
 from test_cell_xor2 import LIB, copy_design
 from lucar.errors import LucarError
 from lucar.flow import Options, sch2mag
@@ -14,7 +14,7 @@ from lucar.pins import landing_met1
 
 def _build(tmp_path, edit=lambda s: s):
     design = copy_design(tmp_path, "HA_1", edit)
-    return sch2mag(LIB, "HA_1", Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
+    return sch2mag(LIB, "HA_1", Options(design_dir=design, build_dir=with_tap(tmp_path / "b"), check_connectivity=True))
 
 
 @pytest.fixture(scope="module")

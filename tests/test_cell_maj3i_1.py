@@ -7,7 +7,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, as_gds, needs
+from conftest import ROOT, as_gds, needs, with_tap
 from lucar.checks import lvs, pex, sim
 from lucar.flow import Options, sch2mag
 from test_cell_grant_1 import failures, swap_label_places
@@ -56,7 +56,7 @@ def build_copy(tmp_path, extra_hook=""):
     for f in (f"{CELL}.sch", f"{CELL}.toml", "cells.toml"):
         shutil.copy(src / f, d)
     (d / f"{CELL}.py").write_text((src / f"{CELL}.py").read_text() + extra_hook)
-    res = sch2mag(LIB, CELL, Options(design_dir=tmp_path / "design", build_dir=tmp_path / "b"))
+    res = sch2mag(LIB, CELL, Options(design_dir=tmp_path / "design", build_dir=with_tap(tmp_path / "b")))
     return res, json.loads(res.record.read_text())
 
 

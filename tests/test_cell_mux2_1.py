@@ -6,7 +6,7 @@ import shutil
 
 import pytest
 
-from conftest import ROOT, needs
+from conftest import ROOT, needs, with_tap
 from lucar.flow import Options, sch2mag
 from lucar.geometry import Rect
 from lucar.pins import _gap
@@ -23,7 +23,7 @@ def build_copy(tmp_path, extra_hook=""):
     for f in (f"{CELL}.sch", f"{CELL}.toml", "cells.toml"):
         shutil.copy(src / f, d)
     (d / f"{CELL}.py").write_text((src / f"{CELL}.py").read_text() + extra_hook)
-    res = sch2mag(LIB, CELL, Options(design_dir=tmp_path / "design", build_dir=tmp_path / "b"))
+    res = sch2mag(LIB, CELL, Options(design_dir=tmp_path / "design", build_dir=with_tap(tmp_path / "b")))
     return res, json.loads(res.record.read_text())
 
 

@@ -1,20 +1,18 @@
 """XOR2_1 / XNOR2_1 and the core options they use: a gate contact moved along the middle line (pad_dx),
 per-terminal cut-array orientation (and the "slide" 2x1 array), rail ties lying along the rail beside their
-column, and pin landings clear of the pin's own met1. Without the
-side ties, the li1 strips over the rail columns break li.3 in both decks (the 0.03 um the ties leave)."""
+column, and pin landings clear of the pin's own met1. Without the side ties, the li1 strips over the rail columns
+break li.3 (the 0.03 um the ties leave), and sch2mag refuses the cell."""
 import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT, needs
-from lucar.checks.drc import Library, check_cell
+from conftest import ROOT, needs, with_tap
+from lucar.errors import LucarError
 from lucar.flow import Options, sch2mag
 from lucar.primitives.mosfet import MosSpec, make_mosfet
 from lucar.row import rail_tie, side_tie
 from lucar.geometry import Rect
 from lucar.pins import landing_met1
-from lucar.views.gds import write_cell_gds
 
 LIB = "lucar_sc"
 
@@ -61,7 +59,7 @@ def copy_design(tmp_path, cell, edit=lambda s: s):
 
 @needs["xschem"]
 def test_b_gets_one_flat_and_one_upright_array(tmp_path):
-    res = sch2mag(LIB, "XOR2_1", Options(design_dir=copy_design(tmp_path, "XOR2_1"), build_dir=tmp_path / "b",
+    res = sch2mag(LIB, "XOR2_1", Options(design_dir=copy_design(tmp_path, "XOR2_1"), build_dir=with_tap(tmp_path / "b"),
                                          check_connectivity=True))
     cuts = [c for r in res.layout.routes if r.net == "B" for c in r.cuts if c.layer == "viali"]
     pairs = [cuts[i:i + 2] for i in range(0, len(cuts), 2)]
@@ -82,23 +80,19 @@ def test_b_gets_one_flat_and_one_upright_array(tmp_path):
 
 @needs["xschem"]
 @needs["magic"]
-@needs["klayout"]
 @pytest.mark.parametrize("cell, net", [("XOR2_1", "VGND"), ("XNOR2_1", "VPWR")])
 def test_a_tie_on_the_column_breaks_li3(tmp_path, tech, cell, net):
-    """The same cell with the li1 of a rail_tie added on c1, under the output strip: li.3 fails in both decks."""
+    """The same cell with the li1 of a rail_tie added on c1, under the output strip: li.3 fails, so sch2mag
+    refuses the cell (Magic drc(full) between taps) and publishes nothing."""
     hook = ("\nfrom lucar.row import rail_tie as _rail_tie\n"
             "def afterRoute(layout):\n"
             f"    col = layout.inst('XMA1').access('D')[0] if '{net}' == 'VGND' else layout.inst('XMA2').access('D')[0]\n"
             f"    layout.add_shape(_rail_tie(layout.tech, col.centre[0], '{net}')[0])\n")
     design = copy_design(tmp_path, cell, lambda s: s + hook)
-    subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, check=True, capture_output=True)
-    res = sch2mag(LIB, cell, Options(design_dir=design, build_dir=tmp_path / "b", check_connectivity=True))
-    gds = write_cell_gds(res.mag, tmp_path / "gds" / f"{cell}.gds", kind="logic", tech=tech)
-    lib = Library(LIB, ROOT / "build", ROOT / "design")
-    tap = lib.tap()
-    bad = check_cell(cell, gds, tap, lib.gds(tap), tmp_path, tech=tech, cell_mag=res.mag)
-    magic_li3 = sum(n for m, n in bad.magic.rules.items() if m.endswith("(li.3)"))
-    assert bad.klayout.rules.get("li.3", 0) > 0 and magic_li3 > 0, bad.line()
+    build = with_tap(tmp_path / "b")
+    with pytest.raises(LucarError, match=rf"cell {cell}: .*\n.*\(li\.3\) x\d+: first at .* um in {cell}"):
+        sch2mag(LIB, cell, Options(design_dir=design, build_dir=build, check_connectivity=True))
+    assert not (build / LIB / f"{cell}.mag").exists()
 
 
 @needs["xschem"]
@@ -118,7 +112,7 @@ def test_seven_sites_are_out_of_reach_of_the_form(tmp_path, tech):
     # a contact on a gate: the neighbouring column's li1 (licon.1 wide) comes within li.3 of it
     assert P // 2 - r("licon.1") // 2 - pad.width // 2 < r("li.3")
     c0_min = r("li.3") // 2 + pad.width + r("li.3") + r("licon.1") // 2
-    res = sch2mag(LIB, "XOR2_1", Options(design_dir=copy_design(tmp_path, "XOR2_1"), build_dir=tmp_path / "b",
+    res = sch2mag(LIB, "XOR2_1", Options(design_dir=copy_design(tmp_path, "XOR2_1"), build_dir=with_tap(tmp_path / "b"),
                                          check_connectivity=True))
     lay = res.layout
     c0 = lay.inst("XMA1").x

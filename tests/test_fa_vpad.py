@@ -1,10 +1,13 @@
 """FA_1 plan B premise (tests/cases/fa/NOTES.md): a gate pad can carry a 2x1 mcon whose li1 runs up into the p
 band when the neighbouring p contact columns have their contacts at the rail end on wide pfets; with
-full-length contact columns beside it the same array breaks li.3."""
+full-length contact columns beside it the same array breaks li.3 (sch2mag refuses it)."""
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from conftest import CASES, ROOT, build_case, needs
+from lucar.errors import LucarError
 
 CASE = CASES / "fa" / "vpad"
 CELL = "VPAD"
@@ -32,11 +35,10 @@ def test_vertical_pad_array_is_drc_clean(tmp_path, tech):
 
 
 @needs["magic"]
-@needs["klayout"]
-def test_vertical_pad_array_beside_full_contact_columns_fails(tmp_path, tech):
+def test_vertical_pad_array_beside_full_contact_columns_fails(tmp_path):
     full = ("\n\ndef afterPlace(layout):\n"
             "    for name, pad in (('XMA', 'left'), ('XMB', 'gate'), ('XMC', 'right')):\n"
             "        for k in '12':\n"
             "            layout.reshape(name + k, pad=pad)\n")
-    res = drc(build(tmp_path / "bad", full), tmp_path / "bad", tech)
-    assert res.magic.count > 0 and res.klayout.count > 0, res.line()
+    with pytest.raises(LucarError, match=r"cell VPAD: .*\n(.*\n)*.*\(li\.3\) x\d+: first at .* um in VPAD"):
+        build(tmp_path / "bad", full)        # sch2mag refuses it: Magic drc(full) between taps

@@ -5,7 +5,7 @@ import shutil
 
 import pytest
 
-from conftest import ROOT, needs
+from conftest import ROOT, needs, with_tap
 from lucar.flow import Options, sch2mag
 from lucar.errors import LucarError
 from lucar.pins import landing_met1
@@ -25,7 +25,7 @@ def copy_design(tmp_path, cell, extra_hook=""):
 
 
 def test_landings_sit_on_site_centres_clear_of_other_met1(tmp_path, tech):
-    res = sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path, "INV_1"), build_dir=tmp_path / "b"))
+    res = sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path, "INV_1"), build_dir=with_tap(tmp_path / "b")))
     rec = json.loads(res.record.read_text())
     assert rec["unreachable_pins"] == []
     m1 = [s for s in res.layout.all_shapes() if s.layer == "metal1"]
@@ -41,11 +41,12 @@ def test_landings_sit_on_site_centres_clear_of_other_met1(tmp_path, tech):
 
 
 def test_met1_over_a_pin_is_reported_unreachable(tmp_path):
-    # a VGND met1 strap across the whole middle band leaves no landing for A
+    # a VGND met1 strap across the whole middle band (met1.2 from the cell's met1 above and below) leaves no
+    # landing for A
     hook = ("\nfrom lucar.geometry import Rect\n"
             "def afterRoute(layout):\n"
-            "    layout.add_shape(Rect('metal1', 0, 7000, layout.box[2], 16800, 'VGND'))\n")
-    res = sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path, "INV_1", hook), build_dir=tmp_path / "b"))
+            "    layout.add_shape(Rect('metal1', 0, 8000, layout.box[2], 15800, 'VGND'))\n")
+    res = sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path, "INV_1", hook), build_dir=with_tap(tmp_path / "b")))
     assert "A" in json.loads(res.record.read_text())["unreachable_pins"]
 
 
@@ -69,7 +70,7 @@ def test_aoi21_oai21_four_sites_every_input_on_the_gate_line_y_met1_in_pin(tmp_p
     for cell in ("AOI21_1", "OAI21_1"):
         design = copy_design(tmp_path / cell, cell)
         shutil.copy(ROOT / "design" / LIB / "AOI21_1.py", design / LIB) if cell == "OAI21_1" else None
-        res = sch2mag(LIB, cell, Options(design_dir=design, build_dir=tmp_path / cell / "b"))
+        res = sch2mag(LIB, cell, Options(design_dir=design, build_dir=with_tap(tmp_path / cell / "b")))
         rec = json.loads(res.record.read_text())
         assert rec["unreachable_pins"] == [] and rec["box"][2] == 4 * 4600
         m1 = {s.net for s in res.layout.all_shapes() if s.layer == "metal1"}
@@ -98,10 +99,10 @@ def test_signal_met2_keeps_clear_of_the_rail_vias(tmp_path, tech):
     half = tech.row["rail_via_met2"] // 2 + tech.rule("met2.2")
     w = tech.rule("met2.1")
     ok = _MET2.format(y1=half, y2=half + w)
-    sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path / "ok", "INV_1", ok), build_dir=tmp_path / "b1"))
+    sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path / "ok", "INV_1", ok), build_dir=with_tap(tmp_path / "b1")))
     for y1 in (half - 50, tech.row["height"] - half - w + 50):
         bad = _MET2.format(y1=y1, y2=y1 + w)
         d = copy_design(tmp_path / f"bad{y1}", "INV_1", bad)
         with pytest.raises(LucarError, match=r"INV_1: met2 of net A .* rail vias"):
-            sch2mag(LIB, "INV_1", Options(design_dir=d, build_dir=tmp_path / f"b{y1}"))
+            sch2mag(LIB, "INV_1", Options(design_dir=d, build_dir=with_tap(tmp_path / f"b{y1}")))
         assert not (tmp_path / f"b{y1}" / LIB / "INV_1.mag").exists()
