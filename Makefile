@@ -11,7 +11,13 @@ STAMP := $(BUILD)/.installed
 LUCAR := PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.cli
 
 .PHONY: all setup cells views check test clean
-all: cells views macro-report
+# one step after the other even under make -j: no view, LEF, Liberty, report or macro result is written before
+# every cell and the abutment array pass both DRC decks (drc-passed, mk/drc.mk)
+all: setup
+	@$(MAKE) --no-print-directory cells
+	@$(MAKE) --no-print-directory drc-passed
+	@$(MAKE) --no-print-directory views
+	@$(MAKE) --no-print-directory macro-report
 
 setup: $(STAMP)
 $(STAMP): pyproject.toml
@@ -27,6 +33,12 @@ cells: setup
 
 $(BUILD)/$(LIB)/%.mag: design/$(LIB)/%.sch $(wildcard design/$(LIB)/*.py design/$(LIB)/*.toml) tech/sky130A.toml $(wildcard lucar/*/*.py lucar/*.py)
 	$(LUCAR) sch2mag $(LIB) $* --build $(BUILD) --check-connectivity
+
+# the tap cell (kind "tap" in cells.toml): sch2mag checks every other cell between copies of its published .mag
+TAP_CELL := $(firstword $(sort $(shell awk '/^\[/ {c = $$0} /^kind *= *"tap"/ {gsub(/[][[:space:]]/, "", c); print c}' \
+                                       design/$(LIB)/cells.toml 2>/dev/null)))
+TAP_MAG  := $(TAP_CELL:%=$(BUILD)/$(LIB)/%.mag)
+$(filter-out $(TAP_MAG),$(MAGS)): | $(TAP_MAG)
 
 # physical checks, one make fragment each (mk/*.mk adds its target to CHECKS)
 CHECKS :=

@@ -12,11 +12,11 @@ $(BUILD)/$(LIB)/lef/%.lef: $(BUILD)/$(LIB)/%.mag lucar/views/lef.py design/$(LIB
 lef-cells: cells
 	@$(MAKE) --no-print-directory -j$(JOBS) $(CELL_LEFS)
 
-lef: lef-cells
+lef: lef-cells drc-passed
 	$(LEFVIEW) --merge --out views/lef
 
 lef-check: lef-cells
 	$(LEFVIEW) --check --out views/lef
 
-report:
+report: drc-passed
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.report $(LIB) --build $(BUILD)

@@ -6,13 +6,14 @@ MACRO_RUNS := $(MACROS:%=macro-%)
 CHECKS += macros
 .PHONY: macros $(MACRO_RUNS)
 
-# the leaves' LEF and GDS (mk/block.mk); each macro records what passed in build/$(MACRO_LIB)/macro/<CELL>
-$(MACRO_RUNS): macro-%: block-inputs
+# the leaves' LEF and GDS (mk/block.mk), DRC clean (mk/drc.mk); each macro records what passed in
+# build/$(MACRO_LIB)/macro/<CELL>
+$(MACRO_RUNS): macro-%: block-inputs drc-passed
 	@PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.macro $(MACRO_LIB) $* --build $(BUILD) --jobs $(JOBS)
 
 macros: $(MACRO_RUNS)
 
 # reports/macros.md: area against Yosys on sky130_fd_sc_hd, and the equivalence proofs
-macro-report: macros
+macro-report: macros drc-passed
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.macro_report $(MACRO_LIB) --build $(BUILD) --jobs $(JOBS)
 .PHONY: macro-report

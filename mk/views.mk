@@ -31,18 +31,18 @@ $(BUILD)/$(LIB)/char/ff/%.json: $(BUILD)/$(LIB)/pex/%_rc.spice $(CHAR_SRC) $(wil
 characterize: cells
 	@$(MAKE) --no-print-directory -j$(JOBS) $(VIEW_PEX) $(CHAR_TT) $(CHAR_SS) $(VIEW_LEFS)
 
-liberty: characterize
+liberty: characterize drc-passed
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.characterize.liberty $(LIB) --build $(BUILD) --out views/lib
 
-liberty-ff: cells
+liberty-ff: cells drc-passed
 	@$(MAKE) --no-print-directory -j$(JOBS) $(CHAR_FF) $(VIEW_LEFS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.characterize.liberty $(LIB) --corner ff --build $(BUILD) \
 	    --out $(BUILD)/$(LIB)/lib
 
-verilog: cells
+verilog: cells drc-passed
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.views.verilog $(LIB) --build $(BUILD) --out views/verilog
 
-datasheets: cells
+datasheets: cells drc-passed
 	@$(MAKE) --no-print-directory -j$(JOBS) $(CELL_GDS) $(VIEW_LEFS)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.views.datasheet $(LIB) --build $(BUILD) --out docs/datasheets
 
