@@ -46,7 +46,8 @@ def test_met1_over_a_pin_is_reported_unreachable(tmp_path):
     hook = ("\nfrom lucar.geometry import Rect\n"
             "def afterRoute(layout):\n"
             "    layout.add_shape(Rect('metal1', 0, 8000, layout.box[2], 15800, 'VGND'))\n")
-    res = sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path, "INV_1", hook), build_dir=with_tap(tmp_path / "b")))
+    res = sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path, "INV_1", hook),
+                                        build_dir=with_tap(tmp_path / "b")))
     assert "A" in json.loads(res.record.read_text())["unreachable_pins"]
 
 
@@ -99,7 +100,8 @@ def test_signal_met2_keeps_clear_of_the_rail_vias(tmp_path, tech):
     half = tech.row["rail_via_met2"] // 2 + tech.rule("met2.2")
     w = tech.rule("met2.1")
     ok = _MET2.format(y1=half, y2=half + w)
-    sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path / "ok", "INV_1", ok), build_dir=with_tap(tmp_path / "b1")))
+    sch2mag(LIB, "INV_1", Options(design_dir=copy_design(tmp_path / "ok", "INV_1", ok),
+                                  build_dir=with_tap(tmp_path / "b1")))
     for y1 in (half - 50, tech.row["height"] - half - w + 50):
         bad = _MET2.format(y1=y1, y2=y1 + w)
         d = copy_design(tmp_path / f"bad{y1}", "INV_1", bad)

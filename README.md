@@ -2,6 +2,7 @@
 
 ```
 make          # set-up and build: installs Lucar from pyproject.toml (pip), builds every cell of design/lucar_sc,
+              # checks every cell and the abutment array with both DRC decks (make drc), then, only when all pass,
               # regenerates its views (xschem symbols, LEF, Liberty at tt and ss, Verilog, datasheets), routes and
               # checks the macros of design/lucar_mac and writes reports/macros.md (area and carry delay vs hd)
 make test     # runs the tests (pytest): core rules, and every cell through DRC, LVS and extracted simulation
@@ -26,6 +27,12 @@ lucar spi2mag <SPICE> <LIB> <CELL> [same options]
 - schematic `design/<LIB>/<CELL>.sch`, optional physical intent `design/<LIB>/<CELL>.py`
 - outputs `build/<LIB>/<CELL>.mag` and `build/<LIB>/<CELL>.json` (`build/` is not in git); the xschem LVS
   netlist goes to `build/<LIB>/netlist/<CELL>.spice`
+- a row cell is written only DRC clean: before publishing, Magic `drc(full)` checks its new `.mag` in its tap
+  sandwich (as `make drc` arranges it, with the library's tap, kind "tap" in `cells.toml`, from its published
+  `build/<LIB>/<TAP>.mag`: build the tap first; `make cells` does). Any error stops the cell (exit 1) naming each
+  rule with its count, its first place in the cell in um and the devices there, e.g.
+  `poly spacing to Diffusion < 0.075um (poly.4) x3: first at (0.740, 0.265)-(0.805, 0.365) um in NAND2_1, touching
+  XMA1, XMB1`, and removes the cell's old `.mag`, `.json`, GDS and LEF (`tests/test_drc_gate.py`)
 - a macro is a schematic in its own library (`design/<MACRO_LIB>/`) that places leaf cells through their symbols
   (`lucar_sc/FA_1.sym`); sch2mag finds the leaf libraries from those symbols (spi2mag: `--leaf-lib LIB`) and reads
   each leaf's built record from `build/<LIB>/<CELL>.json`. The leaves are placed by the rules below like devices and
@@ -134,7 +141,7 @@ An exception names the cell and the hook. The API:
 
 | target | what | pass |
 |---|---|---|
-| `make drc` | each cell between two TAPs (rows mirrored about both rails) and an abutment array of every cell next to every other, both orders and flips (a tap every 14 um, or 28 um round a pair wider than that): Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) on the cell GDS, and Magic `drc(full)` on the cells' `.mag` files in the same arrangement | 0 from all three, nothing filtered |
+| `make drc` | each cell between two TAPs (rows mirrored about both rails) and an abutment array of every cell next to every other, both orders and flips (a tap every 14 um, or 28 um round a pair wider than that): Magic `drc(full)` and the kit's `sky130A_mr.drc` (feol, beol, offgrid) on the cell GDS, and Magic `drc(full)` on the cells' `.mag` files in the same arrangement | 0 from all three, nothing filtered; a failure names each rule's first place in the cell's own coordinates (in the array also the cells there). `build/<LIB>/drc/passed` is made only when all pass, and `make lef`, `liberty`, `liberty-ff`, `verilog`, `datasheets`, `report`, the macro runs and `macro-report` wait for it |
 | `make lvs` | Magic extraction of the cell's GDS (the one that ships, not the `.mag`), flattened, with `extract unique`, against the xschem LVS netlist of the cell's own schematic, netgen with the kit setup | "Circuits match uniquely." with no property errors; cells without devices: port nets |
 | `make sim` | Magic R+C extraction of the cell's GDS, ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), every input combination | outputs within 10% of the rail after settling; ties: level under 10 uA; tap/fill: < 1 nA between rails |
 | `make lef-check` | LEF regenerated equals `views/lef/`, pins cover their layout, sizes are whole sites | equal |
