@@ -1,5 +1,6 @@
 """Abutted devices of unequal width (lucar.place.abut): the column opens by poly.4's gap, worked by hand, and that
-gap is the least that is clean (one grid step less and Magic flags poly.4); widths past a band are refused."""
+gap is the least that is clean (one grid step less and the DRC gate refuses the cell for poly.4); widths past a
+band, or against the model Magic extracts, are refused naming the instance."""
 import re
 import shutil
 from pathlib import Path
@@ -110,23 +111,28 @@ def test_a_width_past_its_band_is_refused_naming_the_instance(tmp_path, tap_buil
 @needs["magic"]
 @needs["klayout"]
 @needs["netgen"]
-@pytest.mark.parametrize("less", [0, 50])
-def test_the_gap_is_the_least_that_is_clean(tmp_path, tap_built, tech, monkeypatch, less):
-    """The case's NAND2_1 (MA1 0.65 um) in its tap sandwich: with the gap, both decks 0 and LVS matches; one grid
-    step (5 nm) less and Magic's drc(full) flags poly.4."""
-    step_gap = abut.step_gap
-    monkeypatch.setattr(abut, "step_gap", lambda t, a, b: max(0, step_gap(t, a, b) - less))
+def test_the_gap_is_the_least_that_is_clean(tmp_path, tap_built, tech):
+    """The case's NAND2_1 (MA1 0.65 um) in its tap sandwich: with the gap, both decks 0 and LVS matches."""
     res = sized(tmp_path, "NAND2_1", {"MA1": 0.65}, tap_built)
     b = tmp_path / "b" / LIB
     gds = write_cell_gds(res.mag, b / "gds" / "NAND2_1.gds", kind="logic", tech=tech)
     drc = check_cell("NAND2_1", gds, "TAP", b / "gds" / "TAP.gds", b / "drc", tech=tech)
-    if less:
-        assert drc.magic.rules.get("poly spacing to Diffusion < 0.075um (poly.4)", 0) > 0, drc.line()
-        return
     assert drc.ok, drc.line()
     result = lvs(gds, b / "netlist" / "NAND2_1.spice", b / "lvs", "NAND2_1")
     assert result.ok, result.summary
 
+
+@needs["magic"]
+def test_one_grid_step_less_is_refused(tmp_path, tap_built, monkeypatch):
+    """The gap 5 nm short: Magic's drc(full) flags poly.4 between XMA1's step and XMB1's endcap, and sch2mag's
+    DRC gate refuses the cell, naming the rule, the place and both devices, and writes nothing."""
+    step_gap = abut.step_gap
+    monkeypatch.setattr(abut, "step_gap", lambda t, a, b: max(0, step_gap(t, a, b) - t.grid))
+    with pytest.raises(LucarError) as e:
+        sized(tmp_path, "NAND2_1", {"MA1": 0.65}, tap_built)
+    text = str(e.value)
+    assert "cell NAND2_1" in text and "(poly.4)" in text and "XMA1" in text and "XMB1" in text, text
+    assert not (tmp_path / "b" / LIB / "NAND2_1.mag").exists()
 
 @pytest.mark.parametrize("dev, model", [("MA1", "nfet_01v8"), ("MA2", "pfet_01v8_hvt")])
 def test_the_model_must_be_what_magic_extracts_at_that_width(tmp_path, tap_built, dev, model):

@@ -30,8 +30,9 @@ lucar spi2mag <SPICE> <LIB> <CELL> [same options]
 - a row cell is written only DRC clean: before publishing, Magic `drc(full)` checks its new `.mag` in its tap
   sandwich (as `make drc` arranges it, with the library's tap, kind "tap" in `cells.toml`, from its published
   `build/<LIB>/<TAP>.mag`: build the tap first; `make cells` does). Any error stops the cell (exit 1) naming each
-  rule with its count, its first place in the cell in um and the devices there, e.g.
-  `poly spacing to Diffusion < 0.075um (poly.4) x3: first at (0.740, 0.265)-(0.805, 0.365) um in NAND2_1, touching
+  rule with its count, its first place in the cell in um and the devices there, e.g. (NAND2_1 with MA1 at 0.65 um
+  and the step gap below made 5 nm short, `tests/test_abut.py`)
+  `poly spacing to Diffusion < 0.075um (poly.4) x3: first at (0.800, 0.265)-(0.805, 0.365) um in NAND2_1, touching
   XMA1, XMB1`, and removes the cell's old `.mag`, `.json`, GDS and LEF (`tests/test_drc_gate.py`)
 - a macro is a schematic in its own library (`design/<MACRO_LIB>/`) that places leaf cells through their symbols
   (`lucar_sc/FA_1.sym`); sch2mag finds the leaf libraries from those symbols (spi2mag: `--leaf-lib LIB`) and reads
@@ -100,16 +101,17 @@ An exception names the cell and the hook. The API:
 | `lucar/schematic/` | xschem batch netlisting; the cells' xschem symbols (`design/<LIB>/<CELL>.sym`) |
 | `lucar/netlist/` | SPICE reader |
 | `lucar/primitives/` | Lucar's own nfet / pfet_hvt device cells, generated from the rule table |
-| `lucar/place/` | default placement |
+| `lucar/place/` | default placement; opening abutments of unequal widths (`abut.py`) |
 | `lucar/hooks.py` | loading and running the six hooks |
 | `lucar/route/` | net-driven router, cut arrays (1x2 / 2x1 only) |
 | `lucar/paint/` | shapes -> non-overlapping Magic tiles per plane |
-| `lucar/checks/` | route-short and connectivity check |
+| `lucar/checks/` | route-short and connectivity check; sch2mag's DRC gate (`gate.py`); DRC, LVS, extraction, simulation |
 | `lucar/writers/` | `.mag`, JSON record (reader too), atomic file writes |
 | `lucar/flow.py`, `lucar/cli.py` | the sch2mag / spi2mag pipeline and command line |
 | `lucar/macro.py`, `blocks/macro.tcl` | a macro: Lucar's placement routed by OpenROAD, merged GDS, DRC, LVS |
 | `lucar/hd_reference.py`, `lucar/macro_delay.py`, `lucar/macro_report.py` | the hd comparison: synthesis, carry-delay benches, `reports/macros.md` |
 | `tests/cases/` | test inputs written by the project (xschem schematics, SPICE) |
+| `tests/fixtures/` | test inputs taken from elsewhere (the shared cases' files, unchanged) |
 | `docs/reference/` | the request and the reference documents, copied by command |
 
 ## The dense row (`tech/sky130A.toml`, `[row]`; `lucar/row.py`)
@@ -125,8 +127,24 @@ An exception names the cell and the hook. The API:
   implant islands round its taps that stay 0.38 um from a logic neighbour's same implant.
 - Devices: `nfet_01v8` and `pfet_01v8_hvt` from Lucar's own primitives (`lucar/primitives/mosfet.py`), drawn with the
   standard-cell device types (areaid.sc), one gate per column on the contacted gate pitch of 0.42 um, diffusion
-  contacts shared by abutting devices, gate contacts on the middle line. A W below 0.42 um must be
-  `special_nfet_01v8` in the schematic, which is what Magic extracts and what the models simulate.
+  contacts shared by abutting devices, gate contacts on the middle line. A W per finger below 0.42 um must be
+  `special_nfet_01v8` / `special_pfet_01v8_hvt` in the schematic, which is what Magic extracts and what the models
+  simulate, and 0.42 um or more the plain model: sch2mag refuses the other pairing, naming the cell, the instance
+  and the model to name (`difftap.2` in the rule table). A W per finger past its band (n 0.68 um, p 0.635 um, one
+  finger in the 2.38 um row) or under 0.36 um (difftap.2sc) is refused the same way: more fingers (`nf`) make
+  each narrower.
+- Devices of unequal width abutted in one band (a sizing change, e.g. case `c-nand2-w065`: NAND2_1's MA1 at
+  0.65 um beside MB1 at 0.55 um): the wider one's shared diffusion steps down beside the narrower one's gate and
+  endcap 0.01 um from it, where poly.4 asks 0.075 um, and no trimming of the step helps (poly.7 wants 0.25 um of
+  diffusion past the wider gate, and the gates are 0.27 um apart). After the `afterPlace` hook sch2mag opens such
+  a column by poly.4 + licon.5a - licon.11sc = 0.065 um, moving everything right of it in that row
+  (`lucar/place/abut.py`), and says so (`NAND2_1: XMA1 and XMB1 differ in width where they abut: their column
+  opened 0.065 um`). A column the gap splits (the other band's, or the stepped pair's if both have contacts there)
+  keeps the left device's contacts and the right device's end goes bare (`bare` in `MosSpec`); their diffusions
+  still overlap, one node. The box may take another site: that NAND2_1 is 4 sites (1.84 um), the library's 3. A
+  device of the other band spanning the column stops the cell, naming the three devices. The gap is pinned by hand
+  and from both sides in `tests/test_abut.py`: with it the case is clean in both decks and matches LVS, 5 nm less
+  and the DRC gate refuses it (poly.4).
 - Signal pins on li1; a pin's li1 is widened onto the nearest site centre (0.23 + 0.46k um) so a router lands on it.
 - In-cell met2 (FA_1's A and B trunks, GP_1's A trunk) keeps met2.2 from the 0.37 um met2 pad of the power
   grid's via stack on each rail (`rail_via_met2`), which the grid drops wherever a met4 strap crosses the row;
