@@ -145,3 +145,23 @@ def test_the_model_must_be_what_magic_extracts_at_that_width(tmp_path, tap_built
     assert sized(tmp_path / "c", "INV_1", {dev: 0.415}, tap_built, special).layout.inst(f"X{dev}")
     with pytest.raises(PlacementError, match=f"W=0.42 um .* must name sky130_fd_pr__{model}"):
         sized(tmp_path / "d", "INV_1", {dev: 0.42}, tap_built, special)
+
+
+@needs["magic"]
+@needs["klayout"]
+@needs["netgen"]
+@pytest.mark.parametrize("cell, dev, w", [(c, d, w) for c, devs in (("NAND2_1", ("MA1", "MB1")), ("NOR2_1", ("MA2", "MB2")))
+                                          for d in devs for w in ((0.42, 0.68) if d.endswith("1") else (0.42, 0.635))])
+def test_each_series_device_at_its_band_limits_is_clean(tmp_path, tap_built, tech, cell, dev, w):
+    """Other sizes than the case's: each device of the series stacks at 0.42 um and at its band's largest width is
+    published (the gate's Magic check), clean in both decks between taps, and matches LVS with that W."""
+    res = sized(tmp_path, cell, {dev: w}, tap_built)
+    assert res.layout.opened, "the stack's widths differ: its shared column must open"
+    b = tmp_path / "b" / LIB
+    gds = write_cell_gds(res.mag, b / "gds" / f"{cell}.gds", kind="logic", tech=tech)
+    drc = check_cell(cell, gds, "TAP", b / "gds" / "TAP.gds", b / "drc", tech=tech)
+    assert drc.ok, drc.line()
+    result = lvs(gds, b / "netlist" / f"{cell}.spice", b / "lvs", cell)
+    assert result.ok, result.summary
+    extracted = (b / "lvs" / f"{cell}_flat.spice").read_text()
+    assert f"w={w:g} " in extracted, extracted
