@@ -174,7 +174,8 @@ Measured:
   10450..16950: 0.37 um between such pads instead of 0.79) when both neighbouring p contact columns have their
   contacts at the rail end on pfets of W >= 0.605 um (downward: nfets W >= 0.65 um).
   Drawn and checked: tests/cases/fa/vpad (tests/test_fa_vpad.py) is clean in both decks with 0.61 um pfets,
-  and breaks li.3 in both when the neighbouring columns keep full-length contacts.
+  and breaks li.3 when the neighbouring columns keep full-length contacts (Magic drc(full) between taps: sch2mag
+  refuses it since issue 26).
 - 14 gate columns take 64000; each break 5200; 24 sites hold at most 8 breaks (9 runs).
 
 What made it fit (drawn in design/lucar_sc/FA_1.py):
