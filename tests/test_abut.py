@@ -165,3 +165,20 @@ def test_each_series_device_at_its_band_limits_is_clean(tmp_path, tap_built, tec
     assert result.ok, result.summary
     extracted = (b / "lvs" / f"{cell}_flat.spice").read_text()
     assert f"w={w:g} " in extracted, extracted
+
+
+def test_the_sizing_sweep_varies_every_device_and_names_each_outcome():
+    """lucar.checks.sizing (make sizing, reports/sizing.md): NAND2_1's four devices each at 0.42, W -/+ 0.05,
+    W + 0.07, the band's largest and 0.75 um; and each kind of outcome is told apart, a fault from a refusal."""
+    from lucar.checks import sizing
+    got = sizing.variants(ROOT / "design", LIB, ["NAND2_1"])
+    assert {(d, nw) for _, d, _, nw in got if d == "MA1"} == {("MA1", w) for w in (0.42, 0.5, 0.6, 0.62, 0.68, 0.75)}
+    assert {(d, nw) for _, d, _, nw in got if d == "MA2"} == {("MA2", w) for w in (0.42, 0.58, 0.68, 0.7, 0.635, 0.75)}
+    assert len(got) == 24
+    o = sizing.outcome
+    assert o({"error": "cell X: instance XMA1: ... does not fit in the n band"}) == "out of range"
+    assert o({"error": "cell X: Magic drc(full) finds 3 error(s) in its tap sandwich"}) == "refused: DRC"
+    assert o({"error": "X: short between A and B on locali at (1, 2) um"}) == "refused: short/open"
+    assert o({"drc_ok": False, "lvs_ok": True}) == "FAULT: published dirty"
+    assert o({"drc_ok": True, "lvs_ok": False}) == "FAULT: LVS"
+    assert o({"drc_ok": True, "lvs_ok": True}) == "clean"
