@@ -145,6 +145,17 @@ An exception names the cell and the hook. The API:
   device of the other band spanning the column stops the cell, naming the three devices. The gap is pinned by hand
   and from both sides in `tests/test_abut.py`: with it the case is clean in both decks and matches LVS, 5 nm less
   and the DRC gate refuses it (poly.4).
+- What a sizing change gives (`make sizing`, `reports/sizing.md`; about 45 min on 4 jobs, not in CI): each device of
+  each cell at 0.42 um, W -/+ 0.05, W + 0.07, its band's largest and 0.75 um, 832 schematics. 356 are refused before
+  layout, naming the instance (past the band, under 0.36 um or not on-grid fingers: 343; the wrong model for the
+  width: 13). Of the other 476, 325 give layout clean in both decks between taps that matches LVS, and 151 are
+  refused by sch2mag naming the cell and the rule or net and place: 94 by its DRC gate, 15 as a short or open, 42
+  (every change in HA_1, whose 11 sites its devices fill to 5 nm) for want of sites. None is published dirty and none
+  fails LVS. Every in-range change of INV_1, INV_2, NAND2_1, NOR2_1, TIEHI and TIELO builds clean. **Not mended:**
+  the refusals are in the cells whose hooks plan their geometry by hand around today's sizes (BUF_2 and BUF_4 for
+  every change; FA_1, MUX2_1, GP_1, GRANT_1, XOR2_1, XNOR2_1, AOI21_1, OAI21_1, MAJ3I_1 for some; HA_1 for want of
+  a site): after a sizing change there, `make cells` stops as above, and the cell's hooks (or its `sites`) must be
+  revised by hand.
 - Signal pins on li1; a pin's li1 is widened onto the nearest site centre (0.23 + 0.46k um) so a router lands on it.
 - In-cell met2 (FA_1's A and B trunks, GP_1's A trunk) keeps met2.2 from the 0.37 um met2 pad of the power
   grid's via stack on each rail (`rail_via_met2`), which the grid drops wherever a met4 strap crosses the row;
