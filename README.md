@@ -33,7 +33,10 @@ lucar spi2mag <SPICE> <LIB> <CELL> [same options]
   rule with its count, its first place in the cell in um and the devices there, e.g. (NAND2_1 with MA1 at 0.65 um
   and the step gap below made 5 nm short, `tests/test_abut.py`)
   `poly spacing to Diffusion < 0.075um (poly.4) x3: first at (0.800, 0.265)-(0.805, 0.365) um in NAND2_1, touching
-  XMA1, XMB1`, and removes the cell's old `.mag`, `.json`, GDS and LEF (`tests/test_drc_gate.py`)
+  XMA1, XMB1`, and removes the cell's old `.mag`, `.json`, GDS and LEF (`tests/test_drc_gate.py`). The kit's KLayout
+  deck reads the GDS, which is made from the published `.mag`, so a fault only it finds stops `make` at its DRC step
+  instead: that cell's `.mag` and GDS stay in `build/` to be looked at, and no view, LEF, Liberty, datasheet, report
+  or macro is written from them (`build/<LIB>/drc/passed`, in the checks table below)
 - a macro is a schematic in its own library (`design/<MACRO_LIB>/`) that places leaf cells through their symbols
   (`lucar_sc/FA_1.sym`); sch2mag finds the leaf libraries from those symbols (spi2mag: `--leaf-lib LIB`) and reads
   each leaf's built record from `build/<LIB>/<CELL>.json`. The leaves are placed by the rules below like devices and
