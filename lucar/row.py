@@ -52,6 +52,14 @@ def load_cells(path: Path) -> dict[str, RowCell]:
     return dict(sorted(out.items()))
 
 
+def tap_cell(path: Path) -> str:
+    """The library's tap cell (the first of kind 'tap' in cells.toml): row cells are DRC-checked between copies."""
+    taps = [n for n, c in load_cells(path).items() if c.kind == "tap"]
+    if not taps:
+        raise LucarError(f"no cell of kind 'tap' in {path}")
+    return taps[0]
+
+
 def fit_to_row(layout, cell: RowCell) -> None:
     """After the default placement: n devices in the n band, p devices in the p band, x past the edge margin."""
     row = layout.tech.row

@@ -106,6 +106,18 @@ def test_a_missing_tap_is_named(tmp_path):
     assert not (tmp_path / "build" / LIB / "INV_1.mag").exists()
 
 
+
+def test_the_tap_is_the_first_cell_of_kind_tap(tmp_path):
+    """One lookup (row.tap_cell) for the gate, make drc and make sizing: the first tap by name, or an error naming
+    the cells.toml when the library has none."""
+    from lucar.row import tap_cell
+    toml = tmp_path / "cells.toml"
+    toml.write_text('[INV_1]\n[TAPB]\nkind = "tap"\n[TAPA]\nkind = "tap"\n')
+    assert tap_cell(toml) == "TAPA"
+    toml.write_text("[INV_1]\n")
+    with pytest.raises(LucarError, match=r"no cell of kind 'tap' in .*cells\.toml"):
+        tap_cell(toml)
+
 # ---- the failure line's places -------------------------------------------------------------------
 
 def test_failure_line_maps_places_back_into_the_cell():

@@ -18,7 +18,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from ..row import load_cells
+from ..errors import LucarError
+from ..row import load_cells, tap_cell
 from ..tech import Tech, load_tech
 from ..views.gds import run_magic
 from ..writers.check_record import check_record, write_check
@@ -248,10 +249,10 @@ class Library:
         return sorted(p.stem for p in (self.design / self.lib).glob("*.sch"))
 
     def tap(self) -> str:
-        taps = sorted(n for n, c in load_cells(self.design / self.lib / "cells.toml").items() if c.kind == "tap")
-        if not taps:
-            raise SystemExit(f"no cell of kind 'tap' in {self.design / self.lib / 'cells.toml'}")
-        return taps[0]
+        try:
+            return tap_cell(self.design / self.lib / "cells.toml")
+        except LucarError as e:
+            raise SystemExit(str(e)) from None
 
 
 def mag_of(gds: Path) -> Path:

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..errors import LucarError
 from ..geometry import bbox
-from ..row import load_cells
+from ..row import tap_cell
 from ..writers.atomic import write_atomic
 from .arrays import Arrangement, sandwich_mag
 from .drc import DeckResult, first_place, local_place, magic_mag_drc, place_text
@@ -30,12 +30,10 @@ def unpublish(build: Path, lib: str, cell: str) -> None:
 
 
 def tap_of(layout, design_dir: Path) -> str:
-    toml = Path(design_dir) / layout.lib / "cells.toml"
-    taps = sorted(n for n, c in load_cells(toml).items() if c.kind == "tap")
-    if not taps:
-        raise LucarError(f"cell {layout.name}: no cell of kind 'tap' in {toml}: a row cell is DRC-checked "
-                         f"between taps")
-    return taps[0]
+    try:
+        return tap_cell(Path(design_dir) / layout.lib / "cells.toml")
+    except LucarError as e:
+        raise LucarError(f"cell {layout.name}: {e}: a row cell is DRC-checked between taps") from None
 
 
 def tap_mag(layout, tap: str, build: Path) -> Path:

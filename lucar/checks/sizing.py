@@ -113,10 +113,10 @@ def main(argv: list[str] | None = None) -> int:
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--out", type=Path, help="the markdown table (default: print it)")
     a = ap.parse_args(argv)
-    from ..row import load_cells
+    from ..row import tap_cell
     root = Path.cwd()
     design = root / "design"
-    tap = next(n for n, c in load_cells(design / a.lib / "cells.toml").items() if c.kind == "tap")
+    tap = tap_cell(design / a.lib / "cells.toml")
     cells = a.cells or sorted(p.stem for p in (design / a.lib).glob("*.sch") if DEVICE.search(p.read_text())
                               and p.stem != tap)
     todo = variants(design, a.lib, cells)
