@@ -17,17 +17,20 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 DEVICE = re.compile(r"name=(\w+) L=([\d.]+) W=([\d.]+) nf=(\d+)[^}]*model=(\w+)")
-BAND_MAX = {"n": 0.68, "p": 0.635}        # the widest single finger each band holds (README, the dense row)
 EXTRA = 0.75                             # past both bands: must be refused
 
 
 def variants(design: Path, lib: str, cells: list[str]) -> list[tuple[str, str, float, float]]:
-    """(cell, device, W, new W): each device at 0.42 um, W -/+ 0.05, W + 0.07, its band's largest and 0.75 um."""
+    """(cell, device, W, new W): each device at 0.42 um, W -/+ 0.05, W + 0.07, its band's largest single finger
+    (the generator's band_room) and 0.75 um."""
+    from ..primitives.mosfet import band_room
+    from ..tech import load_tech
+    tech = load_tech()
     out = []
     for cell in cells:
         for m in DEVICE.finditer((design / lib / f"{cell}.sch").read_text()):
             name, w, model = m[1], float(m[3]), m[5]
-            top = BAND_MAX["n" if "nfet" in model else "p"]
+            top = band_room(tech, "n" if "nfet" in model else "p") / 1e4
             for nw in sorted({0.42, round(w - 0.05, 2), round(w + 0.05, 2), round(w + 0.07, 2), top, EXTRA}):
                 if nw >= 0.42 and nw != w:
                     out.append((cell, name, w, nw))

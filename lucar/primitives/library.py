@@ -65,7 +65,7 @@ class CellLibrary:
                                      f"standard-cell device {'under' if w < limit else 'of at least'} {limit / 1e4:g} "
                                      f"um as {want}, so the schematic must name {want}")
             try:
-                return self.mosfet(MosSpec(kind, w_total // nf, l, nf))
+                return self.mosfet(MosSpec(kind, w, l, nf))
             except GeometryError as e:      # name the cell and the instance, not only the primitive
                 raise PlacementError(f"{what}: {e}") from None
         rec = self._find_record(model)

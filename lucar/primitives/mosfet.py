@@ -65,10 +65,31 @@ def _contact_column(tech, x: int, lo: int, hi: int, layer: str, what: str) -> li
     return [Rect(layer, x - c // 2, y + k * (c + s), x + c // 2, y + k * (c + s) + c) for k in range(n)]
 
 
+def band_of(tech, kind: str) -> int:
+    """The band's height: n from the VGND rail's middle line up to the implant edge, p from there to VPWR's."""
+    row = tech.row
+    return row["implant_y"] if kind == "n" else row["height"] - row["implant_y"]
+
+
+def gate_side_diff(tech, kind: str) -> int:
+    """The diffusion's edge nearest the middle line (n: its top, p: its bottom); the finger grows from it toward
+    the rail."""
+    half = tech.rule("licon.1") // 2
+    return band_of(tech, "n") - half - tech.rule("licon.14") if kind == "n" else half + tech.rule("licon.9")
+
+
+def band_room(tech, kind: str) -> int:
+    """The widest finger a band holds: from its gate-side edge to the mirrored row across the rail (that row's
+    diffusion, difftap.3, and its gate endcaps, poly.2 past poly.8)."""
+    r = tech.rule
+    edge = max(r("difftap.3") // 2, r("poly.2") // 2 + r("poly.8"))
+    return gate_side_diff(tech, kind) - edge if kind == "n" else band_of(tech, kind) - edge - gate_side_diff(tech, kind)
+
+
 def make_mosfet(spec: MosSpec, tech) -> CellView:
     r = tech.rule
     row = tech.row
-    band = row["implant_y"] if spec.kind == "n" else row["height"] - row["implant_y"]
+    band = band_of(tech, spec.kind)
     what = f"primitive {spec.name()}"
     half = r("licon.1") // 2
     if spec.w < r("difftap.2sc"):
@@ -88,20 +109,18 @@ def make_mosfet(spec: MosSpec, tech) -> CellView:
     li_top = gate_y - half - r("li.3")                # contact li stays li.3 clear of the gate-contact line
     li_floor = signal_li_floor(tech)                  # and of the mirrored row's li1 across the rail
     if spec.kind == "n":
-        d_top = gate_y - half - r("licon.14")
+        d_top = gate_side_diff(tech, "n")
         d_bot = d_top - spec.w
         c_lo, c_hi = max(d_bot + r("licon.5c"), li_floor + r("li.5")), min(d_top - r("licon.5c"), li_top - r("li.5"))
         diff, cont, gate, well = "ndiff", "ndiffc", "scnmos", None
     else:
-        d_bot = gate_y + half + r("licon.9")
+        d_bot = gate_side_diff(tech, "p")
         d_top = d_bot + spec.w
         c_lo = max(d_bot + r("licon.5c"), -li_top + r("li.5"))
         c_hi = min(d_top - r("licon.5c"), band - li_floor - r("li.5"))
         diff, cont, gate, well = "pdiff", "pdiffc", "scpmoshvt", "nwell"
-    # the mirrored row across the rail: its diffusion (difftap.3) and its gate endcaps (poly.2 past poly.8)
-    edge = max(r("difftap.3") // 2, r("poly.2") // 2 + r("poly.8"))
-    if d_bot < (edge if spec.kind == "n" else 0) or d_top > band - (0 if spec.kind == "n" else edge):
-        room = d_top - edge if spec.kind == "n" else band - edge - d_bot
+    room = band_room(tech, spec.kind)
+    if spec.w > room:
         raise GeometryError(f"{what}: W={spec.w / 1e4:g} um per finger does not fit in the {spec.kind} band, which "
                             f"holds {room / 1e4:g} um (more fingers, nf, make each narrower)")
     width = spec.nf * P
