@@ -1,19 +1,15 @@
 """Abutted devices of unequal width (lucar.place.abut): the column opens by poly.4's gap, worked by hand, and that
 gap is the least that is clean (one grid step less and the DRC gate refuses the cell for poly.4); widths past a
 band, or against the model Magic extracts, are refused naming the instance."""
-import re
-import shutil
 from pathlib import Path
 
 import pytest
 
 from conftest import CASES, ROOT, build_case, needs
-from lucar.checks.drc import check_cell
-from lucar.checks.lvs import lvs
+from lucar.checks import sizing
 from lucar.errors import LucarError, PlacementError
 from lucar.flow import Options, sch2mag
 from lucar.place import abut
-from lucar.views.gds import write_cell_gds
 
 LIB = "lucar_sc"
 BUILT = ROOT / "build" / LIB
@@ -31,21 +27,15 @@ def tap_built():
 
 def sized(tmp_path: Path, cell: str, widths: dict[str, float], tap_built: Path, edits: dict[str, str] = {}):
     """The library cell built with some device widths changed in its schematic (and EDITS: text replaced in it),
-    in a build folder of its own."""
-    design, build = tmp_path / "design", tmp_path / "b"
-    shutil.copytree(ROOT / "design" / LIB, design / LIB)
+    in folders of its own (tmp_path/design, tmp_path/build), as make sizing builds a variant. TAP_BUILT: the
+    fixture that has made the tap's .mag and GDS in build/, which the variant copies."""
+    design, build = sizing.variant_folders(ROOT, LIB, "TAP", cell, widths, tmp_path)
     sch = design / LIB / f"{cell}.sch"
     text = sch.read_text()
-    for dev, w in widths.items():
-        text, n = re.subn(rf"(name={dev} L=[\d.]+ W=)[\d.]+", rf"\g<1>{w}", text)
-        assert n == 1, dev
     for a, b in edits.items():
         assert a in text
         text = text.replace(a, b)
     sch.write_text(text)
-    (build / LIB / "gds").mkdir(parents=True)
-    for f in ("TAP.mag", "TAP.json", "gds/TAP.gds"):
-        shutil.copy(tap_built / f, build / LIB / f)
     return sch2mag(LIB, cell, Options(design_dir=design, build_dir=build, check_connectivity=True))
 
 
@@ -114,11 +104,8 @@ def test_a_width_past_its_band_is_refused_naming_the_instance(tmp_path, tap_buil
 def test_the_gap_is_the_least_that_is_clean(tmp_path, tap_built, tech):
     """The case's NAND2_1 (MA1 0.65 um) in its tap sandwich: with the gap, both decks 0 and LVS matches."""
     res = sized(tmp_path, "NAND2_1", {"MA1": 0.65}, tap_built)
-    b = tmp_path / "b" / LIB
-    gds = write_cell_gds(res.mag, b / "gds" / "NAND2_1.gds", kind="logic", tech=tech)
-    drc = check_cell("NAND2_1", gds, "TAP", b / "gds" / "TAP.gds", b / "drc", tech=tech)
+    drc, result = sizing.check_variant(res, LIB, "TAP", tmp_path / "design", tmp_path / "build", tech)
     assert drc.ok, drc.line()
-    result = lvs(gds, b / "netlist" / "NAND2_1.spice", b / "lvs", "NAND2_1")
     assert result.ok, result.summary
 
 
@@ -132,7 +119,7 @@ def test_one_grid_step_less_is_refused(tmp_path, tap_built, monkeypatch):
         sized(tmp_path, "NAND2_1", {"MA1": 0.65}, tap_built)
     text = str(e.value)
     assert "cell NAND2_1" in text and "(poly.4)" in text and "XMA1" in text and "XMB1" in text, text
-    assert not (tmp_path / "b" / LIB / "NAND2_1.mag").exists()
+    assert not (tmp_path / "build" / LIB / "NAND2_1.mag").exists()
 
 @pytest.mark.parametrize("dev, model", [("MA1", "nfet_01v8"), ("MA2", "pfet_01v8_hvt")])
 def test_the_model_must_be_what_magic_extracts_at_that_width(tmp_path, tap_built, dev, model):
@@ -157,24 +144,24 @@ def test_each_series_device_at_its_band_limits_is_clean(tmp_path, tap_built, tec
     published (the gate's Magic check), clean in both decks between taps, and matches LVS with that W."""
     res = sized(tmp_path, cell, {dev: w}, tap_built)
     assert res.layout.opened, "the stack's widths differ: its shared column must open"
-    b = tmp_path / "b" / LIB
-    gds = write_cell_gds(res.mag, b / "gds" / f"{cell}.gds", kind="logic", tech=tech)
-    drc = check_cell(cell, gds, "TAP", b / "gds" / "TAP.gds", b / "drc", tech=tech)
+    drc, result = sizing.check_variant(res, LIB, "TAP", tmp_path / "design", tmp_path / "build", tech)
     assert drc.ok, drc.line()
-    result = lvs(gds, b / "netlist" / f"{cell}.spice", b / "lvs", cell)
     assert result.ok, result.summary
-    extracted = (b / "lvs" / f"{cell}_flat.spice").read_text()
+    extracted = (tmp_path / "build" / LIB / "lvs" / f"{cell}_flat.spice").read_text()
     assert f"w={w:g} " in extracted, extracted
 
 
 def test_the_sizing_sweep_varies_every_device_and_names_each_outcome():
     """lucar.checks.sizing (make sizing, reports/sizing.md): NAND2_1's four devices each at 0.42, W -/+ 0.05,
     W + 0.07, the band's largest and 0.75 um; and each kind of outcome is told apart, a fault from a refusal."""
-    from lucar.checks import sizing
     got = sizing.variants(ROOT / "design", LIB, ["NAND2_1"])
     assert {(d, nw) for _, d, _, nw in got if d == "MA1"} == {("MA1", w) for w in (0.42, 0.5, 0.6, 0.62, 0.68, 0.75)}
     assert {(d, nw) for _, d, _, nw in got if d == "MA2"} == {("MA2", w) for w in (0.42, 0.58, 0.68, 0.7, 0.635, 0.75)}
     assert len(got) == 24
+    sch = (ROOT / "design" / LIB / "NAND2_1.sch").read_text()
+    assert "name=MA1 L=0.15 W=0.6 " in sizing.resize(sch, {"MA1": 0.6}, "NAND2_1.sch")
+    with pytest.raises(ValueError, match="NAND2_1.sch: device MZ9 is named 0 times, not once"):
+        sizing.resize(sch, {"MZ9": 0.6}, "NAND2_1.sch")
     o = sizing.outcome
     assert o({"error": "cell X: instance XMA1: ... does not fit in the n band"}) == "out of range"
     assert o({"error": "cell X: Magic drc(full) finds 3 error(s) in its tap sandwich"}) == "refused: DRC"

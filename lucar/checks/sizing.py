@@ -52,33 +52,55 @@ def outcome(rec: dict) -> str:
     return "clean" if rec["lvs_ok"] else "FAULT: LVS"
 
 
+def resize(text: str, widths: dict[str, float], where: str) -> str:
+    """Schematic text with each named device's W set; a device named other than once is an error."""
+    for dev, w in widths.items():
+        text, n = re.subn(rf"(name={dev} L=[\d.]+ W=)[\d.]+", rf"\g<1>{w}", text)
+        if n != 1:
+            raise ValueError(f"{where}: device {dev} is named {n} times, not once")
+    return text
+
+
+def variant_folders(root: Path, lib: str, tap: str, cell: str, widths: dict[str, float],
+                    work: Path) -> tuple[Path, Path]:
+    """WORK/design (design/<LIB> copied, CELL's schematic with WIDTHS) and WORK/build holding the tap's published
+    .mag, .json and GDS (sch2mag's gate and the decks' sandwich read them)."""
+    design, build = work / "design", work / "build"
+    shutil.copytree(root / "design" / lib, design / lib)
+    sch = design / lib / f"{cell}.sch"
+    sch.write_text(resize(sch.read_text(), widths, str(sch)))
+    (build / lib / "gds").mkdir(parents=True)
+    for f in (f"{tap}.mag", f"{tap}.json", f"gds/{tap}.gds"):
+        shutil.copy(root / "build" / lib / f, build / lib / f)
+    return design, build
+
+
+def check_variant(res, lib: str, tap: str, design: Path, build: Path, tech):
+    """A published variant's GDS in its tap sandwich through both decks, and LVS: (DrcResult, LvsResult)."""
+    from ..views.gds import cell_kind, write_cell_gds
+    from .drc import check_cell
+    from .lvs import lvs
+    cell, out = res.layout.name, build / lib
+    gds = write_cell_gds(res.mag, out / "gds" / f"{cell}.gds", kind=cell_kind(lib, cell, design), tech=tech)
+    drc = check_cell(cell, gds, tap, out / "gds" / f"{tap}.gds", out / "drc", tech=tech)
+    return drc, lvs(gds, out / "netlist" / f"{cell}.spice", out / "lvs", cell)
+
+
 def run_one(args: tuple) -> dict:
     """Build one variant in its own folder and check it; the record says what came out."""
     root, lib, tap, work, (cell, dev, w, nw) = args
     from ..errors import LucarError
     from ..flow import Options, sch2mag
     from ..tech import load_tech
-    from ..views.gds import cell_kind, write_cell_gds
-    from .drc import check_cell
-    from .lvs import lvs
     rec = {"cell": cell, "device": dev, "w": w, "new_w": nw}
     shutil.rmtree(work, ignore_errors=True)
-    design, build = work / "design", work / "build"
-    shutil.copytree(root / "design" / lib, design / lib)
-    sch = design / lib / f"{cell}.sch"
-    sch.write_text(re.sub(rf"(name={dev} L=[\d.]+ W=)[\d.]+", rf"\g<1>{nw}", sch.read_text()))
-    (build / lib / "gds").mkdir(parents=True)
-    for f in (f"{tap}.mag", f"{tap}.json", f"gds/{tap}.gds"):
-        shutil.copy(root / "build" / lib / f, build / lib / f)
+    design, build = variant_folders(root, lib, tap, cell, {dev: nw}, work)
     try:
         res = sch2mag(lib, cell, Options(design_dir=design, build_dir=build, check_connectivity=True))
     except LucarError as e:
         rec["error"] = str(e)
         return rec
-    tech = load_tech()
-    gds = write_cell_gds(res.mag, build / lib / "gds" / f"{cell}.gds", kind=cell_kind(lib, cell, design), tech=tech)
-    drc = check_cell(cell, gds, tap, build / lib / "gds" / f"{tap}.gds", build / lib / "drc", tech=tech)
-    result = lvs(gds, build / lib / "netlist" / f"{cell}.spice", build / lib / "lvs", cell)
+    drc, result = check_variant(res, lib, tap, design, build, load_tech())
     rec.update(drc_ok=drc.ok, drc=drc.line(), lvs_ok=result.ok, lvs=result.summary, opened=res.layout.opened)
     shutil.rmtree(work, ignore_errors=True)
     return rec
