@@ -42,7 +42,10 @@ def scratch(tmp_path_factory):
         if (ROOT / f).is_file():
             (where / f).parent.mkdir(parents=True, exist_ok=True)
             shutil.copy(ROOT / f, where / f)
-    shutil.copytree(ROOT / "build", where / "build", copy_function=shutil.copy)     # newer than the sources
+    # newer than the sources; not the characterization runs (hundreds of MB) nor the sizing sweep's folders,
+    # which no target run here reads
+    shutil.copytree(ROOT / "build", where / "build", copy_function=shutil.copy,
+                    ignore=shutil.ignore_patterns("char", "sizing"))
     shutil.copy(FIXTURE, where / "design" / LIB / "NAND2_1.sch")
     return where
 
