@@ -3,6 +3,7 @@ macro schematic of two FA_1 instances netlists to instance lines in that order; 
 from __future__ import annotations
 
 import re
+import tempfile
 from pathlib import Path
 
 import pytest
@@ -42,6 +43,27 @@ def test_every_schematic_has_a_symbol():
 def test_committed_symbols_equal_regenerated():
     assert symbol.main([LIB, "--design", str(DESIGN), "--check"]) == 0
 
+
+
+@needs["xschem"]
+@pytest.mark.tools
+@pytest.mark.parametrize("folder", ["tmp", "tmp.schx"])
+def test_a_scratch_path_holding_sch_is_refused_not_lost(tmp_path, monkeypatch, folder):
+    """xschem's make_sym.awk cuts the schematic's path at its first '.sch' to name the symbol: the scratch copy
+    lies where no folder holds '.sch' (a random folder name starting 'sch' once lost INV_1's symbol in CI), and a
+    temporary folder that does is refused by name, not reported as 'xschem made no symbol'."""
+    where = tmp_path / folder
+    where.mkdir()
+    monkeypatch.setenv("TMPDIR", str(where))
+    monkeypatch.setattr(tempfile, "tempdir", None)          # tempfile reads TMPDIR again
+    sch = DESIGN / LIB / "INV_1.sch"
+    if ".sch" in folder:
+        with pytest.raises(SchematicError, match=r"INV_1\.sch: xschem would write its symbol outside the scratch "
+                                                 r"copy .*tmp\.schx.*'\.sch' in its name"):
+            symbol.make_symbol(sch)
+    else:
+        assert symbol.make_symbol(sch) == (DESIGN / LIB / "INV_1.sym").read_text()
+    assert not list(tmp_path.rglob("*.sym")), "nothing left outside the scratch copy"
 
 @needs["xschem"]
 @pytest.mark.tools

@@ -25,8 +25,14 @@ def make_symbol(sch: Path) -> str:
     sch = Path(sch).resolve()
     if not sch.is_file():
         raise SchematicError(f"{sch}: schematic not found")
-    with tempfile.TemporaryDirectory(prefix=f"lucar-sym.{sch.stem}.") as tmp:
+    # xschem's make_sym.awk names the symbol by cutting the schematic's whole path at its first ".sch": a folder
+    # with ".sch" in its name sends the symbol elsewhere. The scratch folder's name has no "." (its random part
+    # once began with "sch"), and a path that still holds one is refused rather than lost.
+    with tempfile.TemporaryDirectory(prefix=f"lucar-sym-{sch.stem}-") as tmp:
         copy = Path(tmp) / sch.parent.name / sch.name   # the library folder name stays, as in design/<LIB>
+        if ".sch" in str(copy.parent):
+            raise SchematicError(f"{sch}: xschem would write its symbol outside the scratch copy {copy}: a folder "
+                                 f"of that path has '.sch' in its name (make_sym.awk cuts the path there)")
         copy.parent.mkdir()
         shutil.copyfile(sch, copy)
         log = _run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(_rcfile()),
