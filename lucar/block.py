@@ -23,6 +23,8 @@ from collections import deque
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from .checks.kit import flow_home, netgen_setup, tool_env
+from .errors import run_main
 from .row import load_cells
 from .writers.atomic import write_atomic
 
@@ -30,7 +32,7 @@ ROOT = Path(__file__).resolve().parent.parent
 PLATFORM = ROOT / "platform" / "lucar_sc"
 FLOW_TCL = ROOT / "blocks" / "flow.tcl"
 TOP = "lucar_block"
-TECH_LEF = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
+TECH_LEF = flow_home() / "platforms/sky130hd/lef/sky130_fd_sc_hd.tlef"
 SITE_LEF = ROOT / "views" / "lef" / "lucar_sc_site.lef"
 STA_CORNER = "tt_025C_1v80"      # the corner OpenSTA reports the block's worst path at
 
@@ -194,7 +196,7 @@ def _key_values(line: str) -> dict[str, float]:
 
 def run_openroad(netlist: Path, out: Path, *, cells: list[CellPins], lefs: list[Path], threads: int,
                  libs: list[Path] = ()) -> Route:
-    env = dict(os.environ, PLATFORM_DIR=str(PLATFORM), TECH_LEF=str(TECH_LEF), SITE_LEF=str(SITE_LEF),
+    env = tool_env(PLATFORM_DIR=str(PLATFORM), TECH_LEF=str(TECH_LEF), SITE_LEF=str(SITE_LEF),
                LIB_FILES=" ".join(str(p.resolve()) for p in libs),
                BLOCK_VERILOG=str(netlist.resolve()), BLOCK_TOP=TOP, BLOCK_OUT=str(out.resolve()),
                SC_LEF=" ".join(str(p.resolve()) for p in lefs), THREADS=str(threads),
@@ -243,7 +245,7 @@ def write_lyt(out: Path, lefs: list[Path]) -> Path:
     """The kit's KLayout technology (layer map, DEF options) with our tech, site and cell LEFs."""
     import klayout.db as kdb
     tech = kdb.Technology()
-    tech.load(str(Path(os.environ["FLOW_HOME"]) / "platforms/sky130hd/sky130hd.lyt"))
+    tech.load(str(flow_home() / "platforms/sky130hd/sky130hd.lyt"))
     opts = tech.load_layout_options
     opts.lefdef_config.lef_files = [str(p.resolve()) for p in lefs]
     opts.lefdef_config.read_lef_with_def = False
@@ -255,7 +257,7 @@ def write_lyt(out: Path, lefs: list[Path]) -> Path:
 def merge_gds(def_file: Path, gds_files: list[Path], lyt: Path, out: Path, top: str = TOP) -> int:
     """ORFS's def2stream merge, called (not copied): DEF routing + cell GDS by name; returns its error count."""
     import klayout.db as kdb
-    sys.path.insert(0, str(Path(os.environ["FLOW_HOME"]) / "util"))
+    sys.path.insert(0, str(flow_home() / "util"))
     from def2stream import merge_gds as orfs_merge
     with open(out.with_suffix(".merge.log"), "w") as log, contextlib.redirect_stdout(log):
         return orfs_merge(kdb, str(lyt), "", str(def_file), top, " ".join(str(g) for g in gds_files), "", str(out))
@@ -275,7 +277,7 @@ quit
 def block_lvs(gds: Path, verilog_pwr: Path, cell_spice: list[Path], work: Path) -> dict:
     """Magic's flat extraction of the merged GDS (extract unique, lucar.checks.lvs.extract) against the routed
     netlist, cells from their SPICE."""
-    from .checks.lvs import extract, flat_name, parse_netgen, pdk_root
+    from .checks.lvs import extract, flat_name, parse_netgen
     work = work / "lvs"
     work.mkdir(exist_ok=True)
     cells, report = work / "cells.spice", work / f"{TOP}.lvs.out"
@@ -284,9 +286,10 @@ def block_lvs(gds: Path, verilog_pwr: Path, cell_spice: list[Path], work: Path) 
     script = work / "lvs.tcl"
     script.write_text(NETGEN.format(layout=ex.spice.resolve(), cells=cells.resolve(), verilog=verilog_pwr.resolve(),
                                     top=TOP, flat=flat_name(TOP),
-                                    setup=pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl",
+                                    setup=netgen_setup(),
                                     report=report.resolve()))
-    p = subprocess.run(["netgen", "-batch", "source", str(script)], cwd=work, capture_output=True, text=True,
+    p = subprocess.run(["netgen", "-batch", "source", str(script)], cwd=work, env=tool_env(), capture_output=True,
+                       text=True,
                        timeout=600)
     text = report.read_text() if report.exists() else p.stdout + p.stderr
     v = parse_netgen(text)
@@ -467,4 +470,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -1,4 +1,5 @@
 """Errors that name the cell, net and place of a fault."""
+import sys
 
 
 class LucarError(Exception):
@@ -35,3 +36,13 @@ class RouteError(LucarError):
 
 class GeometryError(LucarError):
     pass
+
+
+def run_main(main) -> int:
+    """A module's command line: an uncaught LucarError ends it with its one-line message (exit 1), not a
+    traceback."""
+    try:
+        return main()
+    except LucarError as e:
+        print(f"lucar: error: {e}", file=sys.stderr)
+        return 1

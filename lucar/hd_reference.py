@@ -5,13 +5,12 @@ and routing), its areas and its final GDS."""
 from __future__ import annotations
 
 import json
-import os
 import re
 import subprocess
 import tempfile
 from pathlib import Path
 
-from .checks.kit import pdk_root
+from .checks.kit import flow_home, kit_file, require, tool_env
 from .netlist.spice import bus_bits
 
 DONT_USE = ("*lpflow*", "*probe*")     # as ORFS's sky130hd platform (config.mk DONT_USE_CELLS)
@@ -19,11 +18,11 @@ POWER = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
 
 def hd_liberty() -> Path:
-    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
+    return require(kit_file("libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"))
 
 
 def hd_spice() -> Path:
-    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    return require(kit_file("libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"))
 
 
 def synthesize(ref: Path, cell: str) -> dict:
@@ -33,7 +32,7 @@ def synthesize(ref: Path, cell: str) -> dict:
     with tempfile.TemporaryDirectory(prefix="lucar-hd.") as tmp:
         script = (f"read_verilog {ref.resolve()}; synth -top {cell} -flatten; abc -liberty {lib} {dont}; "
                   f"opt_clean; stat -liberty {lib}; write_verilog -noattr hd.v")
-        p = subprocess.run(["yosys", "-p", script], cwd=tmp, capture_output=True, text=True, timeout=600)
+        p = subprocess.run(["yosys", "-p", script], cwd=tmp, env=tool_env(), capture_output=True, text=True, timeout=600)
         netlist = (Path(tmp) / "hd.v").read_text() if (Path(tmp) / "hd.v").exists() else ""
     area = re.search(r"Chip area for module '\\?\w+': ([\d.]+)", p.stdout)
     if p.returncode or not area or not netlist:
@@ -127,7 +126,7 @@ def floorplan(synth_um2: float) -> tuple[str, float]:
 def orfs(ref: Path, cell: str, work: Path) -> dict:
     """OpenROAD-flow-scripts on sky130hd for the reference Verilog: its own Yosys synthesis, then a square core
     from the synthesized area (floorplan), taps, placement, CTS, routing, fill; areas from its finish metrics."""
-    flow = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    flow = flow_home()
     work = work.resolve()
     work.mkdir(parents=True, exist_ok=True)
     (work / "constraint.sdc").write_text(ORFS_SDC.format(period=ORFS_PERIOD_NS))
@@ -135,7 +134,7 @@ def orfs(ref: Path, cell: str, work: Path) -> dict:
                                                        density=ORFS_DENSITY))
     make = ["make", "-C", str(flow), f"DESIGN_CONFIG={work / 'config.mk'}", f"WORK_HOME={work}", f"FLOW_HOME={flow}"]
     base = f"sky130hd/{cell}/base"
-    p = subprocess.run([*make, "synth"], capture_output=True, text=True, timeout=3600)
+    p = subprocess.run([*make, "synth"], env=tool_env(), capture_output=True, text=True, timeout=3600)
     stat = work / "reports" / base / "synth_stat.txt"
     if p.returncode or not stat.exists():
         (work / "orfs.log").write_text(p.stdout + p.stderr)
@@ -144,7 +143,7 @@ def orfs(ref: Path, cell: str, work: Path) -> dict:
     plan, util = floorplan(synth)
     with open(work / "config.mk", "a") as f:
         f.write(plan)
-    p = subprocess.run(make, capture_output=True, text=True, timeout=3600)
+    p = subprocess.run(make, env=tool_env(), capture_output=True, text=True, timeout=3600)
     (work / "orfs.log").write_text(p.stdout + p.stderr)
     gds = work / "results" / base / "6_final.gds"
     metrics = {}

@@ -17,6 +17,8 @@ import time
 from pathlib import Path
 
 from .block import PLATFORM, SITE_LEF, TECH_LEF, merge_gds, route_violations, write_lyt
+from .checks.kit import netgen_setup, tool_env
+from .errors import run_main
 from .flow import Options, sch2mag
 from .writers.atomic import write_atomic
 from .writers.mag import use_id
@@ -88,14 +90,14 @@ quit
 def macro_lvs(gds: Path, schematic: Path, top: str, work: Path) -> dict:
     """Magic's flat extraction of the merged GDS (extract unique, lucar.checks.lvs.extract) against the xschem
     netlist of the macro."""
-    from .checks.lvs import extract, flat_name, parse_netgen, pdk_root
+    from .checks.lvs import extract, flat_name, parse_netgen
     work.mkdir(parents=True, exist_ok=True)
     ex = extract(gds, work, top)
     report = work / f"{top}.lvs.out"
     (work / "lvs.tcl").write_text(NETGEN.format(
         layout=ex.spice.resolve(), flat=flat_name(top), schematic=schematic.resolve(), top=top,
-        report=report.resolve(), setup=pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"))
-    p = subprocess.run(["netgen", "-batch", "source", "lvs.tcl"], cwd=work, capture_output=True, text=True,
+        report=report.resolve(), setup=netgen_setup()))
+    p = subprocess.run(["netgen", "-batch", "source", "lvs.tcl"], cwd=work, env=tool_env(), capture_output=True, text=True,
                        timeout=600)
     v = parse_netgen(report.read_text() if report.exists() else p.stdout + p.stderr)
     return {"ok": v.match and not v.property_errors, "final": v.final, "property_errors": v.property_errors,
@@ -107,7 +109,7 @@ def route(layout, leaf_build: Path, work: Path, threads: int) -> dict:
     x1, y1, x2, y2 = layout.cell_box()
     write_atomic(work / f"{layout.name}.v", verilog(layout))
     write_atomic(work / "place.tcl", placement_tcl(layout))
-    env = dict(os.environ, PLATFORM_DIR=str(PLATFORM), TECH_LEF=str(TECH_LEF), SITE_LEF=str(SITE_LEF),
+    env = tool_env(PLATFORM_DIR=str(PLATFORM), TECH_LEF=str(TECH_LEF), SITE_LEF=str(SITE_LEF),
                SC_LEF=" ".join(str((leaf_build / "lef" / f"{c}.lef").resolve()) for c in cells),
                MACRO_VERILOG=str(work / f"{layout.name}.v"), MACRO_TOP=layout.name, MACRO_OUT=str(work),
                MACRO_PLACE=str(work / "place.tcl"), CORE_W=f"{(x2 - x1) / 1e4:.4f}", CORE_H=f"{(y2 - y1) / 1e4:.4f}",
@@ -192,4 +194,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .characterize.corners import CORNERS, REF_LOAD_PF, REF_SLEW_NS
-from .checks.kit import MAGIC_PRELUDE, model_lib, write_spiceinit
+from .checks.kit import MAGIC_PRELUDE, model_lib, tool_env, write_spiceinit
 from .checks.pex import rc_commands, read_subckt, run_fixed_magic
 
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VDD": "vpwr", "VSS": "0"}   # ORFS: VDD, VSS
@@ -96,7 +96,8 @@ def simulate(netlist: Path, subckt: str, path: CarryPath, corner_name: str,
         run = Path(tmp)
         write_spiceinit(run)
         (run / "deck.spice").write_text(deck(netlist, subckt, ports, path, CORNERS[corner_name], includes))
-        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, capture_output=True, text=True, timeout=1800)
+        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, env=tool_env(), capture_output=True, text=True,
+                           timeout=1800)
     vals = {k: float(v) for k, v in re.findall(r"^(rise|fall)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
     if p.returncode or set(vals) != {"rise", "fall"}:
         raise RuntimeError(f"{subckt} at {corner_name}: ngspice rc={p.returncode}, measured {vals}\n"

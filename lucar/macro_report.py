@@ -17,6 +17,7 @@ from pathlib import Path
 
 from .characterize.corners import COMMITTED
 from .checks.equiv import check_equivalence
+from .errors import run_main
 from .flow import Options, sch2mag
 from .hd_reference import hd_spice, orfs, synthesize, to_spice
 from .macro import verilog
@@ -126,4 +127,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -3,11 +3,12 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
+from .checks.kit import kit_file, require
+from .errors import run_main
 from .row import load_cells
 from .tech import load_tech
 from .views.lef import UM, parse_lef
@@ -18,7 +19,7 @@ CHECKS = ("drc", "lvs", "sim", "lef")
 
 
 def hd_lef() -> Path:
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+    return require(kit_file("libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"))
 
 
 @dataclass(frozen=True)
@@ -107,4 +108,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

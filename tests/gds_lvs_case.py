@@ -10,7 +10,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")     # the README's default
+PDK = PDK_ROOT / "sky130A/libs.tech"
+ENV = dict(os.environ, PDK_ROOT=str(PDK_ROOT))                  # the kit's magicrc reads it
 
 SCRIPT = """\
 locking disable
@@ -52,12 +54,12 @@ def gds_lvs(gds: Path, cell: str, netlist: Path, work: Path) -> CaseResult:
     work.mkdir(parents=True, exist_ok=True)
     (work / "x.tcl").write_text(SCRIPT.format(gds=Path(gds).resolve(), cell=cell))
     subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "magic/sky130A.magicrc"), "x.tcl"],
-                   cwd=work, capture_output=True, text=True, timeout=1800, check=True)
+                   cwd=work, env=ENV, capture_output=True, text=True, timeout=1800, check=True)
     spice = (work / f"{cell}.spice").read_text()
     report = work / "lvs.out"
     subprocess.run(["netgen", "-batch", "lvs", f"{cell}.spice {cell}_flat", f"{Path(netlist).resolve()} {cell}",
                     str(PDK / "netgen/sky130A_setup.tcl"), str(report)],
-                   cwd=work, capture_output=True, text=True, timeout=1800, check=True)
+                   cwd=work, env=ENV, capture_output=True, text=True, timeout=1800, check=True)
     text = report.read_text()
     finals = re.findall(r"Final result:\s*(.*)", text)
     head = re.search(rf"^\.subckt {re.escape(cell)}_flat (.*(?:\n\+.*)*)", spice, re.M)

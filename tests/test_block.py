@@ -130,7 +130,10 @@ def block(tmp_path_factory):
     assert not missing, f"{missing} not installed: a missing tool fails, it does not skip"
     subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
     out = tmp_path_factory.mktemp("block") / "block"
-    rec = run(Paths(LIB, ROOT / "design", ROOT / "build", out), slices=4, threads=2)
+    with pytest.MonkeyPatch.context() as env:       # the README's defaults, unexported (tests/test_kit.py)
+        for var in ("PDK_ROOT", "PDK", "FLOW_HOME"):
+            env.delenv(var, raising=False)
+        rec = run(Paths(LIB, ROOT / "design", ROOT / "build", out), slices=4, threads=2)
     return rec, out
 
 

@@ -1,12 +1,11 @@
 """sch2mag end to end: files written atomically, record round trip, Magic reads the .mag back."""
 import json
-import os
 import subprocess
-from pathlib import Path
 
 import pytest
 
 from conftest import CASES, needs
+from lucar.checks.kit import magic_argv, tool_env
 from lucar.cli import main
 from lucar.errors import GeometryError, LucarError, PlacementError
 from lucar.geometry import Rect
@@ -59,8 +58,7 @@ def test_magic_loads_the_mag_and_reads_back_its_box(tmp_path):
     script = tmp_path / "load.tcl"
     script.write_text("load inv\nputs \"FIXED [property FIXED_BBOX]\"\nselect top cell\n"
                       "puts \"BOX [box values]\"\nquit -noprompt\n")
-    rc = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/magic/sky130A.magicrc"
-    out = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(script)], cwd=res.mag.parent,
+    out = subprocess.run(magic_argv(script), cwd=res.mag.parent, env=tool_env(),
                          capture_output=True, text=True, timeout=120).stdout
     rec = json.loads(res.record.read_text())
     x1, y1, x2, y2 = (v // 50 for v in rec["box"])

@@ -27,8 +27,11 @@ pytestmark = [pytest.mark.tools, *(needs[t] for t in ("xschem", "openroad", "mag
 def runs(tmp_path_factory):
     subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
     base = tmp_path_factory.mktemp("macro")
-    return {m: (macro.run(LIB, m, design=ROOT / "design", build=BUILD, threads=2, out=base / m), base / m)
-            for m in MACROS}
+    with pytest.MonkeyPatch.context() as env:       # the README's defaults, unexported (tests/test_kit.py)
+        for var in ("PDK_ROOT", "PDK", "FLOW_HOME"):
+            env.delenv(var, raising=False)
+        return {m: (macro.run(LIB, m, design=ROOT / "design", build=BUILD, threads=2, out=base / m), base / m)
+                for m in MACROS}
 
 
 @pytest.fixture(scope="module")

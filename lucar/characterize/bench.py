@@ -26,7 +26,6 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
 import resource
 import statistics
@@ -36,9 +35,10 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..checks.kit import model_lib, write_spiceinit
+from ..checks.kit import model_lib, tool_env, write_spiceinit
 from ..checks.pex import read_subckt
 from ..checks.sim import POWER, SUPPLY_NODE, combinations, pininfo
+from ..errors import run_main
 from ..netlist.spice import read_spice
 from ..row import load_cells
 from ..writers.atomic import write_atomic
@@ -271,7 +271,7 @@ def run_ngspice(text: str, rundir: Path) -> tuple[dict[str, float], str, float, 
     write_spiceinit(rundir)
     write_atomic(rundir / "deck.spice", text)
     t0, cpu0 = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    env = {**os.environ, "OMP_NUM_THREADS": "1"}
+    env = tool_env(OMP_NUM_THREADS="1")
     run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=rundir, capture_output=True, text=True,
                          timeout=3600, env=env)
     seconds = time.monotonic() - t0
@@ -434,4 +434,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

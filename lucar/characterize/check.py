@@ -9,12 +9,13 @@ import re
 import sys
 from pathlib import Path
 
+from ..errors import run_main
 from ..row import load_cells
 from ..writers.check_record import check_record, write_check
 from .bench import ROOT
 from .corners import COMMITTED, CORNERS
-from .libread import cell_text
 from .liberty import lib_path
+from .libread import cell_text
 
 
 def module_text(text: str, cell: str) -> str | None:
@@ -83,4 +84,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

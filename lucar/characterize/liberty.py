@@ -12,6 +12,7 @@ import json
 import sys
 from pathlib import Path
 
+from ..errors import run_main
 from ..row import load_cells
 from ..views.lef import UM, parse_lef
 from ..writers.atomic import write_atomic
@@ -229,4 +230,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

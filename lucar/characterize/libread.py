@@ -7,10 +7,11 @@ from __future__ import annotations
 
 import bisect
 import functools
-import os
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from ..checks.kit import kit_file, require
 
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([-+A-Za-z0-9_.!&|^\'\[\]]+)|([{}():;,])|(\\\n))', re.S)
 
@@ -157,8 +158,7 @@ def table(g: Group) -> Table:
 # ---- the kit's hd library ----------------------------------------------------------------------------------------
 
 def hd_lib_path(corner_name: str) -> Path:
-    return (Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-            / f"sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner_name}.lib")
+    return require(kit_file(f"libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner_name}.lib"))
 
 
 @functools.lru_cache(maxsize=4)

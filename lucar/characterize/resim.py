@@ -18,7 +18,6 @@ Record: build/<LIB>/resim/<CELL>.json.
 from __future__ import annotations
 
 import argparse
-import os
 import re
 import subprocess
 import sys
@@ -27,9 +26,10 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..checks.kit import model_lib, tool_env, write_spiceinit
 from ..checks.pex import read_subckt
-from ..checks.kit import model_lib, write_spiceinit
 from ..checks.sim import evaluate
+from ..errors import run_main
 from ..writers.check_record import check_record, write_check
 from . import libread
 
@@ -168,7 +168,7 @@ def resimulate_all(cases: list[Case], rc_spice: Path, lib: libread.Group) -> lis
         write_spiceinit(Path(d))
         Path(d, "deck.spice").write_text(deck(cases, rc_spice, vdd, temp, model))
         run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=d, capture_output=True, text=True, timeout=3600,
-                             env={**os.environ, "OMP_NUM_THREADS": "1"})
+                             env=tool_env(OMP_NUM_THREADS="1"))
     found = {k.lower(): float(v) * 1e9 for k, v in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M)}
     out = []
     for c, case in enumerate(cases):
@@ -266,4 +266,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -18,14 +18,14 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
 
-from ..errors import LucarError
+from ..errors import LucarError, run_main
 from ..row import load_cells, tap_cell
 from ..tech import Tech, load_tech
 from ..views.gds import run_magic
 from ..writers.check_record import check_record, write_check
 from .arrays import Arrangement, abutment_array, taps_sandwich
+from .kit import klayout_deck, tool_env
 
-KLAYOUT_DECK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/drc/sky130A_mr.drc"
 MAGIC_STYLE = "drc(full)"
 UM_PER_MAGIC = 0.005
 SAMPLES = 5         # locations kept per rule in the record
@@ -171,10 +171,10 @@ def klayout_drc(gds: Path, top: str, report: Path) -> DeckResult:
     os.close(fd)
     tmp_report = Path(tmp)
     tmp_report.unlink()         # klayout must write it: an existing file would hide a crash
-    cmd = ["klayout", "-b", "-r", str(KLAYOUT_DECK), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={top}",
+    cmd = ["klayout", "-b", "-r", str(klayout_deck()), "-rd", f"input={Path(gds).resolve()}", "-rd", f"top_cell={top}",
            "-rd", f"report={tmp_report.resolve()}", "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
     with tempfile.TemporaryDirectory(prefix="lucar_drc_") as tmp:
-        p = subprocess.run(cmd, cwd=tmp, capture_output=True, text=True, timeout=3600)
+        p = subprocess.run(cmd, cwd=tmp, env=tool_env(), capture_output=True, text=True, timeout=3600)
     if p.returncode or not tmp_report.exists():
         tmp_report.unlink(missing_ok=True)
         raise RuntimeError(f"klayout DRC failed ({p.returncode}):\n{p.stdout[-4000:]}\n{p.stderr[-4000:]}")
@@ -308,4 +308,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -11,6 +11,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from .kit import tool_env
+
 
 @dataclass(frozen=True)
 class Equivalence:
@@ -42,6 +44,7 @@ def check_equivalence(cell: str, gate_verilog: str, ref: Path, models: Path) -> 
         if f"module ref_{cell} " not in (t / "ref.v").read_text():
             raise ValueError(f"{ref}: no `module {cell} (` to compare with")
         (t / "equiv.ys").write_text(_script(models.resolve(), t / "gate.v", t / "ref.v", cell))
-        p = subprocess.run(["yosys", "-q", "-s", "equiv.ys"], cwd=t, capture_output=True, text=True, timeout=600)
+        p = subprocess.run(["yosys", "-q", "-s", "equiv.ys"], cwd=t, env=tool_env(), capture_output=True, text=True,
+                           timeout=600)
     log = p.stdout + p.stderr
     return Equivalence(cell, p.returncode == 0 and "proof did fail" not in log, log)

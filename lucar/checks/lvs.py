@@ -19,8 +19,9 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import run_main
 from ..writers.check_record import check_record, write_check
-from .kit import MAGIC_PRELUDE, magic_argv, pdk_root
+from .kit import MAGIC_PRELUDE, magic_argv, netgen_setup, tool_env
 
 MATCH = "Circuits match uniquely."
 PROPERTY_ERRORS = ("Property errors were found.", "match uniquely with property errors")
@@ -91,7 +92,7 @@ def extract(gds: Path, workdir: Path, top: str | None = None) -> Extraction:
     script = workdir / "extract.tcl"
     script.write_text(GDS_EXTRACT.format(gds=Path(gds).resolve(), top=top, flat=flat, work=workdir.resolve(),
                                          spice=spice.resolve()))
-    run = subprocess.run(magic_argv(script.resolve()),
+    run = subprocess.run(magic_argv(script.resolve()), env=tool_env(),
                          cwd=workdir, capture_output=True, text=True, timeout=1800)
     log = run.stdout + run.stderr
     if not spice.exists():
@@ -163,10 +164,10 @@ def compare_ports(layout: PortNets, schematic_ports: list[str]) -> list[str]:
 
 
 def run_netgen(layout: Path, layout_cell: str, schematic: Path, cell: str, report: Path) -> str:
-    setup = pdk_root() / "sky130A/libs.tech/netgen/sky130A_setup.tcl"
+    setup = netgen_setup()
     run = subprocess.run(["netgen", "-batch", "lvs", f"{layout.resolve()} {layout_cell}",
                           f"{schematic.resolve()} {cell}", str(setup), str(report.resolve())],
-                         cwd=report.parent, capture_output=True, text=True, timeout=300)
+                         cwd=report.parent, env=tool_env(), capture_output=True, text=True, timeout=300)
     return report.read_text() if report.exists() else run.stdout + run.stderr
 
 
@@ -246,4 +247,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -15,16 +15,17 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from ..errors import run_main
 from ..tech import load_tech
 from ..writers.atomic import write_atomic
-from .kit import pdk_root
+from .kit import kit_file, require
 
 LAYERS = ("ndiff", "poly", "metal1")       # Magic names; their GDS numbers come from the rule table
 ORIENTATIONS = {"R0": kdb.Trans.R0, "MX": kdb.Trans.M0, "MY": kdb.Trans.M90, "R180": kdb.Trans.R180}
 
 
 def kit_gds() -> Path:
-    return pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
+    return require(kit_file("libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"))
 
 
 def gds_layers() -> list[tuple[int, int]]:
@@ -129,4 +130,4 @@ def main(argv=None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -19,8 +19,9 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..errors import run_main
 from ..writers.check_record import check_record, write_check
-from .kit import MAGIC_PRELUDE, magic_argv
+from .kit import MAGIC_PRELUDE, magic_argv, pdk, pdk_root
 
 
 @dataclass
@@ -96,8 +97,10 @@ SCRATCH = Path("/tmp")
 
 
 def fixed_environment(home: Path) -> dict[str, str]:
-    keep = {k: os.environ[k] for k in ("PDK_ROOT", "PDK") if k in os.environ}
-    return {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(home), "LANG": "C", "LC_ALL": "C", **keep}
+    # the kit's variables always (the magicrc reads PDK_ROOT), so that PDK_ROOT unset gives the bytes PDK_ROOT
+    # exported to its default gives; nothing more, as every byte here moves Magic's addresses
+    return {"PATH": os.environ.get("PATH", "/usr/bin:/bin"), "HOME": str(home), "LANG": "C", "LC_ALL": "C",
+            "PDK_ROOT": str(pdk_root()), "PDK": pdk()}
 
 
 def run_fixed_magic(work: Path, tcl: str, timeout: int) -> subprocess.CompletedProcess:
@@ -157,4 +160,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -29,10 +29,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import run_main
+from ..row import load_cells
 from ..writers.atomic import write_atomic
 from ..writers.check_record import check_record, write_check
-from ..row import load_cells
-from .kit import model_lib, write_spiceinit
+from .kit import model_lib, tool_env, write_spiceinit
 from .pex import read_subckt
 
 POWER = ("VPWR", "VGND", "VPB", "VNB")
@@ -309,7 +310,8 @@ def run_ngspice(deck: str, rundir: Path) -> tuple[dict[str, float], str, float, 
     write_spiceinit(rundir)
     write_atomic(rundir / "deck.spice", deck)
     t0 = time.monotonic()
-    run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=rundir, capture_output=True, text=True, timeout=900)
+    run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=rundir, env=tool_env(), capture_output=True, text=True,
+                         timeout=900)
     seconds = time.monotonic() - t0
     log = run.stdout + run.stderr
     write_atomic(rundir / "ngspice.log", log)
@@ -382,4 +384,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -16,6 +16,8 @@ from collections import Counter, defaultdict
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from ..errors import run_main
+
 DEVICE = re.compile(r"name=(\w+) L=([\d.]+) W=([\d.]+) nf=(\d+)[^}]*model=(\w+)")
 EXTRA = 0.75                             # past both bands: must be refused
 
@@ -163,4 +165,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -8,6 +8,7 @@ import subprocess
 import uuid
 from pathlib import Path
 
+from ..checks.kit import kit_file, kit_source, tool_env
 from ..errors import SchematicError
 
 TIMEOUT = 60
@@ -23,7 +24,7 @@ NOISE = ("Using run time", "Sourcing ", "open_pdks", "SKYWATER_", "setup_tcp_bes
 
 
 def _rcfile() -> Path:
-    return Path(os.environ.get("PDK_ROOT") or "/opt/pdk") / "sky130A/libs.tech/xschem/xschemrc"
+    return kit_file("libs.tech/xschem/xschemrc")
 
 
 def _tail(text: str, lines: int = 15) -> str:
@@ -57,7 +58,7 @@ def _run(cmd: list[str], sch: Path) -> str:
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     try:
         proc = subprocess.run(cmd, cwd=sch.parent, capture_output=True, text=True, timeout=TIMEOUT,
-                              stdin=subprocess.DEVNULL, env=os.environ | {"PDK_ROOT": str(_rcfile().parents[3])})
+                              stdin=subprocess.DEVNULL, env=tool_env())
     except FileNotFoundError:
         raise SchematicError(f"{sch}: xschem is not installed (not on PATH)") from None
     except subprocess.TimeoutExpired as exc:
@@ -89,7 +90,7 @@ def netlist_schematic(sch: Path, outdir: Path, *, lvs: bool = True) -> Path:
     if shutil.which("xschem") is None:
         raise SchematicError(f"{sch}: xschem is not installed (not on PATH)")
     if not _rcfile().is_file():
-        raise SchematicError(f"{sch}: xschem rc file {_rcfile()} not found (set PDK_ROOT)")
+        raise SchematicError(f"{sch}: xschem rc file {_rcfile()} not found ({kit_source()})")
     outdir = Path(outdir).resolve()
     outdir.mkdir(parents=True, exist_ok=True)  # xschem silently writes nothing into a missing folder
     cell = sch.stem  # xschem names the top .subckt after the file, whatever -N says

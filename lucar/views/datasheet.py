@@ -17,6 +17,8 @@ from ..characterize.arcs import arcs, unateness
 from ..characterize.bench import load_spec
 from ..characterize.corners import CORNERS, REF_LOAD_PF, REF_SLEW_NS
 from ..characterize.liberty import lib_path
+from ..checks.kit import kit_file, pdk, require
+from ..errors import run_main
 from ..report import hd_lef
 from ..row import load_cells
 from ..tech import load_tech
@@ -38,8 +40,7 @@ def render_png(gds: Path, png: Path) -> int:
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.load_layout(str(gds), True)
-    view.load_layer_props(str(Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-                              / "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.load_layer_props(str(require(kit_file(f"libs.tech/klayout/tech/{pdk()}.lyp"))))
     view.max_hier()
     view.zoom_fit()
     box = view.cellview(0).layout().top_cell().dbbox()
@@ -194,4 +195,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

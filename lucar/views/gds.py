@@ -17,7 +17,8 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from ..checks.kit import MAGIC_PRELUDE, magic_argv
+from ..checks.kit import MAGIC_PRELUDE, magic_argv, tool_env
+from ..errors import run_main
 from ..row import load_cells
 from ..tech import Tech, load_tech
 
@@ -38,8 +39,7 @@ def run_magic(script: str, cwd: Path, timeout: int = 600) -> str:
     """Run a Tcl script in batch Magic; returns stdout, raises with the output on failure."""
     path = Path(cwd) / "run.tcl"
     path.write_text(MAGIC_PRELUDE + script + "\nquit -noprompt\n")
-    p = subprocess.run(magic_argv(path),
-                       cwd=cwd, capture_output=True, text=True, timeout=timeout)
+    p = subprocess.run(magic_argv(path), cwd=cwd, env=tool_env(), capture_output=True, text=True, timeout=timeout)
     if p.returncode:
         raise RuntimeError(f"magic failed ({p.returncode}):\n{p.stdout}\n{p.stderr}")
     return p.stdout
@@ -161,4 +161,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

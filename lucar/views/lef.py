@@ -15,7 +15,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..checks.kit import MAGIC_PRELUDE, magic_argv
+from ..checks.kit import MAGIC_PRELUDE, magic_argv, tool_env
+from ..errors import run_main
 from ..geometry import Rect
 from ..row import RowCell, load_cells
 from ..tech import Tech, load_tech
@@ -76,8 +77,7 @@ def magic_lef(mag_path: Path, cell: RowCell, tech: Tech) -> str:
     with tempfile.TemporaryDirectory(prefix="lef.") as d:
         out, script = Path(d) / f"{cell.name}.lef", Path(d) / "lef.tcl"
         script.write_text(magic_script(mag_path, out, cell, tech, abutment_ports(mag)))
-        p = subprocess.run(magic_argv(script),
-                           cwd=d, capture_output=True, text=True, timeout=120)
+        p = subprocess.run(magic_argv(script), cwd=d, env=tool_env(), capture_output=True, text=True, timeout=120)
         if not out.exists():
             raise RuntimeError(f"magic lef write failed for {cell.name}:\n{p.stdout[-2000:]}{p.stderr[-2000:]}")
         text = out.read_text()
@@ -391,4 +391,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -16,6 +16,7 @@ from ..characterize.arcs import arcs, state_condition, unateness
 from ..characterize.bench import load_spec
 from ..characterize.corners import CORNERS, REF_LOAD_PF, REF_SLEW_NS
 from ..characterize.liberty import lib_path
+from ..errors import run_main
 from ..row import load_cells
 from ..writers.atomic import write_atomic
 
@@ -89,4 +90,4 @@ def main(argv: list[str] | None = None) -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(run_main(main))

@@ -15,7 +15,13 @@ writes a Magic `.mag` plus a JSON record of placement and routing. It follows th
 schematic-only) pattern of cicpy's layout flow (`docs/reference/`, copied from `../shared/reference/` by `cp`).
 
 The machine must have what the kit's flow uses: xschem, magic, netgen, klayout, ngspice (and later openroad,
-yosys), with the kit at `$PDK_ROOT` (default `/opt/pdk`). Python packages come from `pyproject.toml`.
+yosys), with the kit at `$PDK_ROOT` (default `/opt/pdk`), `PDK` (default `sky130A`), and OpenROAD-flow-scripts at
+`$FLOW_HOME` (default `/opt/orfs/flow`). Python packages come from `pyproject.toml`. None of the three needs to be
+exported: an unset (or empty) one takes its default, and Lucar gives every tool it runs (Magic, xschem, netgen,
+KLayout, ngspice, OpenROAD, Yosys, ORFS) the values it uses itself, since the kit's magicrc finds the tech file
+through `$PDK_ROOT` (else `~/.ciel`) and the platform's `config.tcl` reads `$FLOW_HOME` (`lucar/checks/kit.py`;
+`tests/test_case_pdkroot_unset.py` builds with them unset). A kit file that is not there stops the run naming it,
+e.g. `the process kit has no /x/sky130A/libs.tech/magic/sky130A.magicrc (PDK_ROOT=/x, PDK=sky130A)`.
 
 ## Commands
 
