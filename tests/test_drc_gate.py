@@ -164,9 +164,8 @@ def test_copy_maps_back_through_every_orientation():
 # ---- make: nothing is published before every cell passes DRC -------------------------------------
 
 def _make(repo, *targets):
-    env = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"), PDK="sky130A")
-    return subprocess.run(["make", "--no-print-directory", "JOBS=2", *targets], cwd=repo, env=env,
-                          capture_output=True, text=True)
+    return subprocess.run(["make", "--no-print-directory", "JOBS=2", *targets], cwd=repo, capture_output=True,
+                          text=True)
 
 
 def _trim_library(repo, keep=("TAP", "INV_1")):

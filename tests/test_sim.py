@@ -12,6 +12,7 @@ import pytest
 
 from conftest import ROOT, as_gds, needs
 from lucar.checks import pex, sim
+from lucar.checks.kit import tool_env
 
 LIB = "lucar_sc"
 BUILD = ROOT / "build" / LIB
@@ -252,5 +253,6 @@ def test_extraction_does_not_follow_the_environment(built, tmp_path, monkeypatch
     The fixed environment gives one netlist; passing the caller's environment through (the damage) gives several."""
     gds = as_gds(BUILD / "FA_1.mag")
     assert len(_extract_with_padded_environment(gds, tmp_path / "fixed", PADS)) == 1
-    monkeypatch.setattr(pex, "fixed_environment", lambda home: dict(os.environ))
+    # the damage is the caller's whole environment (with the kit's variables, which Magic needs to run at all)
+    monkeypatch.setattr(pex, "fixed_environment", lambda home: tool_env())
     assert len(_extract_with_padded_environment(gds, tmp_path / "passed", PADS)) > 1
