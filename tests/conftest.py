@@ -7,6 +7,19 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
+def make(where: Path, *targets: str, env: dict[str, str] | None = None) -> subprocess.CompletedProcess:
+    """make TARGETS in folder WHERE on two jobs, output captured (env: the caller's by default)."""
+    return subprocess.run(["make", "--no-print-directory", "JOBS=2", *targets], cwd=where, env=env,
+                          capture_output=True, text=True)
+
+
+def unexport_kit(mp: pytest.MonkeyPatch) -> pytest.MonkeyPatch:
+    """PDK_ROOT, PDK and FLOW_HOME out of the environment: Lucar must give every tool the README's defaults."""
+    for var in ("PDK_ROOT", "PDK", "FLOW_HOME"):
+        mp.delenv(var, raising=False)
+    return mp
+
+
 def requires(*tools: str):
     """Mark a test as running these tools: a missing one fails the test (pytest_runtest_setup), never skips it."""
     return pytest.mark.requires(*tools)

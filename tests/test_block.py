@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, unexport_kit
 from lucar.block import (STA_CORNER, TOP, CellPins, Paths, access_failures, block_lvs, library_cells,
                          make_netlist, mcon_diagnosis, route_violations, run, verilog, worst_path)
 from lucar.geometry import Rect
@@ -130,9 +130,8 @@ def block(tmp_path_factory):
     assert not missing, f"{missing} not installed: a missing tool fails, it does not skip"
     subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
     out = tmp_path_factory.mktemp("block") / "block"
-    with pytest.MonkeyPatch.context() as env:       # the README's defaults, unexported (tests/test_kit.py)
-        for var in ("PDK_ROOT", "PDK", "FLOW_HOME"):
-            env.delenv(var, raising=False)
+    with pytest.MonkeyPatch.context() as mp:        # the README's defaults, unexported (tests/test_kit.py)
+        unexport_kit(mp)
         rec = run(Paths(LIB, ROOT / "design", ROOT / "build", out), slices=4, threads=2)
     return rec, out
 

@@ -7,20 +7,14 @@ import json
 import re
 import shutil
 import subprocess
-from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, needs
+from conftest import ROOT, make, needs
 
 FIXTURE = ROOT / "tests" / "fixtures" / "c-nand2-w065" / "NAND2_1.sch"
 SHARED = ROOT.parent / "shared" / "cases" / "c-nand2-w065" / "NAND2_1.sch"
 LIB = "lucar_sc"
-
-
-def make(where: Path, *targets: str) -> subprocess.CompletedProcess:
-    return subprocess.run(["make", "--no-print-directory", "JOBS=2", *targets], cwd=where, capture_output=True,
-                          text=True)
 
 
 def test_fixture_is_the_shared_case():

@@ -7,14 +7,13 @@ that PDK_ROOT exported to the default gives. Here every cell's LEF, and one cell
 (sch2mag with its DRC gate, GDS, both DRC decks, LVS, R+C extraction and simulation) in a build folder of its own."""
 import json
 import os
-import subprocess
 from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, needs
+from conftest import ROOT, make, needs
 from lucar.checks.kit import DEFAULT_PDK, DEFAULT_PDK_ROOT
-from lucar.views.lef import row_cells as lef_cells
+from lucar.views.lef import row_cells
 
 LIB = "lucar_sc"
 LEF = ROOT / "build" / LIB / "lef"
@@ -27,15 +26,6 @@ def bare_env(home: Path, **set_: str) -> dict[str, str]:
     return env | {"HOME": str(home)} | set_
 
 
-def make(env: dict[str, str], *targets: str) -> subprocess.CompletedProcess:
-    return subprocess.run(["make", "--no-print-directory", "JOBS=2", *targets], cwd=ROOT, env=env,
-                          capture_output=True, text=True)
-
-
-def row_cells() -> list[str]:
-    return sorted(lef_cells(LIB))
-
-
 @pytest.fixture(scope="module")
 def exported(tmp_path_factory) -> dict[str, bytes]:
     """Every cell's LEF made with PDK_ROOT and PDK exported to the README's defaults."""
@@ -43,21 +33,21 @@ def exported(tmp_path_factory) -> dict[str, bytes]:
     env = bare_env(home, PDK_ROOT=DEFAULT_PDK_ROOT, PDK=DEFAULT_PDK)
     for lef in LEF.glob("*.lef"):
         lef.unlink()
-    run = make(env, "lef-cells")
+    run = make(ROOT, "lef-cells", env=env)
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
-    return {c: (LEF / f"{c}.lef").read_bytes() for c in row_cells()}
+    return {c: (LEF / f"{c}.lef").read_bytes() for c in row_cells(LIB)}
 
 
 @needs["magic"]
 def test_case_every_cell_lef_with_pdk_root_unset(exported, tmp_path):
     for lef in LEF.glob("*.lef"):
         lef.unlink()
-    run = make(bare_env(tmp_path / "home"), "lef-cells")
+    run = make(ROOT, "lef-cells", env=bare_env(tmp_path / "home"))
     assert run.returncode == 0, run.stdout[-3000:] + run.stderr[-3000:]
     assert ".ciel" not in run.stdout + run.stderr
     assert not (tmp_path / "home" / ".ciel").exists()
     differ = [c for c, text in exported.items() if (LEF / f"{c}.lef").read_bytes() != text]
-    assert not differ and len(exported) == len(row_cells()) >= 21, differ
+    assert not differ and len(exported) == len(row_cells(LIB)) >= 21, differ
 
 
 @needs["magic"]
@@ -68,7 +58,7 @@ def test_a_pdk_root_without_the_kit_stops_the_lef_naming_it(exported, tmp_path):
     (LEF / f"{cell}.lef").unlink()
     nokit = tmp_path / "nokit"
     nokit.mkdir()
-    run = make(bare_env(tmp_path / "home", PDK_ROOT=str(nokit)), f"build/{LIB}/lef/{cell}.lef")
+    run = make(ROOT, f"build/{LIB}/lef/{cell}.lef", env=bare_env(tmp_path / "home", PDK_ROOT=str(nokit)))
     out = run.stdout + run.stderr
     assert run.returncode != 0
     assert (f"lucar: error: the process kit has no {nokit}/sky130A/libs.tech/magic/sky130A.magicrc "
@@ -76,7 +66,7 @@ def test_a_pdk_root_without_the_kit_stops_the_lef_naming_it(exported, tmp_path):
     assert "Traceback" not in out
     assert not (LEF / f"{cell}.lef").exists() and not [p for p in LEF.iterdir() if cell in p.name and p.suffix != ".json"]
     # and back, unset: the same LEF again
-    run = make(bare_env(tmp_path / "home"), f"build/{LIB}/lef/{cell}.lef")
+    run = make(ROOT, f"build/{LIB}/lef/{cell}.lef", env=bare_env(tmp_path / "home"))
     assert run.returncode == 0 and (LEF / f"{cell}.lef").read_bytes() == exported[cell], run.stderr[-2000:]
 
 
@@ -92,8 +82,8 @@ def test_one_cell_through_the_flow_with_pdk_root_unset(exported, tmp_path):
     build.mkdir()
     (build / ".installed").touch()          # this checkout runs from PYTHONPATH: no pip install
     b = build / LIB
-    run = make(bare_env(tmp_path / "home"), f"BUILD={build}", f"lvs-{cell}", f"sim-{cell}",
-               f"{b}/drc/{cell}.ok", f"{b}/lef/{cell}.lef")
+    run = make(ROOT, f"BUILD={build}", f"lvs-{cell}", f"sim-{cell}", f"{b}/drc/{cell}.ok", f"{b}/lef/{cell}.lef",
+               env=bare_env(tmp_path / "home"))
     out = run.stdout + run.stderr
     assert run.returncode == 0, out[-3000:]
     assert ".ciel" not in out

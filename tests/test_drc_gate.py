@@ -12,7 +12,7 @@ import time
 import klayout.db as kdb
 import pytest
 
-from conftest import CASES, ROOT, needs
+from conftest import CASES, ROOT, make, needs
 from lucar.checks.arrays import Arrangement, Copy, Slot, sandwich_slots, slot_copy
 from lucar.checks.drc import DeckResult, DrcResult
 from lucar.cli import main
@@ -163,11 +163,6 @@ def test_copy_maps_back_through_every_orientation():
 
 # ---- make: nothing is published before every cell passes DRC -------------------------------------
 
-def _make(repo, *targets):
-    return subprocess.run(["make", "--no-print-directory", "JOBS=2", *targets], cwd=repo, capture_output=True,
-                          text=True)
-
-
 def _trim_library(repo, keep=("TAP", "INV_1")):
     """The clone's library cut to the tap and INV_1 (every other cell's DRC is tests/test_drc.py's)."""
     d = repo / "design" / LIB
@@ -187,9 +182,9 @@ def published(tmp_path_factory):
     _trim_library(repo)
     (repo / "build").mkdir()
     (repo / "build" / ".installed").touch()       # Lucar runs from the clone (PYTHONPATH): no pip install
-    built = _make(repo, "cells", "gds")
+    built = make(repo, "cells", "gds")
     assert built.returncode == 0, built.stdout[-3000:] + built.stderr[-3000:]
-    return repo, _make(repo, "lef")
+    return repo, make(repo, "lef")
 
 
 def _damage_met1(gds, box_nm=(900, 800, 1000, 1800)):
@@ -228,7 +223,7 @@ def test_make_refuses_to_publish_after_a_gds_fails_drc(published, tmp_path):
     later = stamp.stat().st_mtime + 2
     os.utime(gds, (later, later))                      # newer than the stamp, still newer than its .mag
     views = {p.name: p.read_bytes() for p in (repo / "views" / "lef").iterdir()}
-    run = _make(repo, "lef")
+    run = make(repo, "lef")
     out = run.stdout + run.stderr
     assert run.returncode != 0, out[-3000:]
     m = re.search(r"DRC INV_1 .*FAIL .*klayout: m1\.1 x\d+ at \(([-\d.]+), ([-\d.]+)\) um in INV_1", out)

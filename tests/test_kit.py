@@ -6,10 +6,11 @@ import ast
 import os
 import re
 import subprocess
+from pathlib import Path
 
 import pytest
 
-from conftest import ROOT, needs
+from conftest import ROOT, needs, unexport_kit
 from lucar.checks import kit
 
 README = (ROOT / "README.md").read_text()
@@ -17,9 +18,7 @@ README = (ROOT / "README.md").read_text()
 
 @pytest.fixture
 def bare(monkeypatch):
-    for var in ("PDK_ROOT", "PDK", "FLOW_HOME"):
-        monkeypatch.delenv(var, raising=False)
-    return monkeypatch
+    return unexport_kit(monkeypatch)
 
 
 def test_the_readme_states_the_defaults_lucar_uses():
@@ -56,12 +55,11 @@ def test_every_tool_gets_the_values_lucar_uses(bare, tmp_path):
 
 def test_a_missing_kit_file_is_named_with_where_the_kit_was_looked_for(bare, tmp_path):
     with pytest.raises(kit.KitError, match=r"no /nowhere/x \(PDK_ROOT unset: default /opt/pdk, PDK=sky130A\)"):
-        kit.require(kit.Path("/nowhere/x"))
+        kit.require(Path("/nowhere/x"))
     bare.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kit.KitError, match=rf"no {tmp_path}/sky130A/libs.tech/magic/sky130A.magicrc "
                                            rf"\(PDK_ROOT={tmp_path}, PDK=sky130A\)"):
         kit.magic_argv("x.tcl")
-    assert kit.magic_argv.__module__ == "lucar.checks.kit"
 
 
 def _tool_runs_without_env(text: str) -> list[int]:

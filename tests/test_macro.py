@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, needs
+from conftest import ROOT, needs, unexport_kit
 from gds_lvs_case import gds_lvs
 from lucar import macro
 
@@ -27,9 +27,8 @@ pytestmark = [pytest.mark.tools, *(needs[t] for t in ("xschem", "openroad", "mag
 def runs(tmp_path_factory):
     subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
     base = tmp_path_factory.mktemp("macro")
-    with pytest.MonkeyPatch.context() as env:       # the README's defaults, unexported (tests/test_kit.py)
-        for var in ("PDK_ROOT", "PDK", "FLOW_HOME"):
-            env.delenv(var, raising=False)
+    with pytest.MonkeyPatch.context() as mp:        # the README's defaults, unexported (tests/test_kit.py)
+        unexport_kit(mp)
         return {m: (macro.run(LIB, m, design=ROOT / "design", build=BUILD, threads=2, out=base / m), base / m)
                 for m in MACROS}
 

@@ -36,13 +36,9 @@ def flow_home() -> Path:
     return Path(os.environ.get("FLOW_HOME") or DEFAULT_FLOW_HOME)
 
 
-def kit_dir() -> Path:
-    return pdk_root() / pdk()
-
-
 def kit_file(rel: str) -> Path:
     """A file of the kit, e.g. kit_file("libs.tech/magic/sky130A.magicrc")."""
-    return kit_dir() / rel
+    return pdk_root() / pdk() / rel
 
 
 def kit_source() -> str:
