@@ -36,6 +36,21 @@ def pytest_runtest_setup(item):
 
 
 @pytest.fixture(scope="session")
+def routed_macros(tmp_path_factory):
+    """The six macros of design/lucar_mac routed and checked once a session, with the kit variables unexported
+    (the README's defaults): {cell: (run record, output folder)}. tests/test_macro.py and
+    tests/test_case_macro_figures.py share it: routing them is minutes."""
+    from lucar import macro
+    subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
+    base = tmp_path_factory.mktemp("macro")
+    cells = [f"{kind}{bits}" for bits in (16, 32) for kind in ("RCA", "INC", "ARB")]
+    with pytest.MonkeyPatch.context() as mp:        # the README's defaults, unexported (tests/test_kit.py)
+        unexport_kit(mp)
+        return {m: (macro.run("lucar_mac", m, design=ROOT / "design", build=ROOT / "build", threads=2, out=base / m),
+                    base / m) for m in cells}
+
+
+@pytest.fixture(scope="session")
 def tech():
     from lucar.tech import load_tech
     return load_tech()

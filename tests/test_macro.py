@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT, needs, unexport_kit
+from conftest import ROOT, needs
 from gds_lvs_case import gds_lvs
 from lucar import macro
 
@@ -24,13 +24,8 @@ pytestmark = [pytest.mark.tools, *(needs[t] for t in ("xschem", "openroad", "mag
 
 
 @pytest.fixture(scope="module")
-def runs(tmp_path_factory):
-    subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
-    base = tmp_path_factory.mktemp("macro")
-    with pytest.MonkeyPatch.context() as mp:        # the README's defaults, unexported (tests/test_kit.py)
-        unexport_kit(mp)
-        return {m: (macro.run(LIB, m, design=ROOT / "design", build=BUILD, threads=2, out=base / m), base / m)
-                for m in MACROS}
+def runs(routed_macros):
+    return routed_macros
 
 
 @pytest.fixture(scope="module")

@@ -184,6 +184,7 @@ An exception names the cell and the hook. The API:
 | `make sim` | Magic R+C extraction of the cell's GDS, ngspice at tt (1.80 V, 25 C) and ss (1.60 V, 100 C), every input combination | outputs within 10% of the rail after settling; ties: level under 10 uA; tap/fill: < 1 nA between rails |
 | `make lef-check` | LEF regenerated equals `views/lef/`, pins cover their layout, sizes are whole sites | equal |
 | `make views-check` | Liberty, Verilog and datasheets regenerated into `build/` equal the committed ones; one arc per cell re-simulated by a separate bench (`lucar/characterize/resim.py`), and every arc of a cell with more than one output at two grid points with its other outputs unloaded and at the grid's largest load | equal; within 10 % of the table |
+| `make test` (`tests/test_case_liberty_independent.py`) | every Liberty entry type and every datasheet figure, at tt and ss, against a bench that shares no code with Lucar (`tests/liberty_bench.py`: its own Liberty reader, its own Magic R+C extraction of the cell GDS, its own ngspice deck and `.meas`): function and timing_sense (simulated truth table), leakage per state and mean (operating point), pin capacitance (input charge), every arc's delay and transition tables (worst side state) and every internal energy table at two grid points and at the datasheets' point; sizes in the datasheets and `reports/cells.md` against the cell GDS and the kit's LEF | within 10 % (an energy also within 2 % of C VDD^2 of its load, below); sizes to the printed digit |
 | `make originality` | KLayout XOR of diffusion, poly and met1 of every cell against every sky130_fd_sc_hd cell, in R0, MX, MY and R180 | no cell equal to a kit cell |
 | `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS of its flat `extract unique` extraction against the routed netlist; OpenSTA's worst path on `views/lib/lucar_sc__tt_025C_1v80.lib` (global-route parasitics, a 5 ns virtual clock, blocks/block.sdc) | 0 / 0 / match, a worst path reported; cells the router cannot use are left out and named |
 
@@ -266,6 +267,31 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   output's, and the rest is shared equally between the outputs that switch.
 - Whole library, both corners: under 9 min on 6 cores. FA_1 at ss is the longest job (18 runs x 49 points in one
   ngspice run, 450 s on one core), then FA_1 at tt (260 s).
+- What the entries are (the kit's hd conventions): delays at 50 % of VDD, transitions 20-80 %, the input a linear
+  ramp whose 20-80 % time is the table's slew; a delay or transition entry is the worst of the arc's side states; an
+  internal energy (`rise_power` / `fall_power`, pJ per output transition) is the VPWR supply energy (VPB on the same
+  supply) from the input edge to the next edge, less 1/2 C VDD^2 of the output's load, the mean over the pin's side
+  states, so a falling output's entry is about -1/2 C VDD^2; a pin's `rise_capacitance` / `fall_capacitance` is the
+  charge its source delivers over a rising / falling input window / VDD, the mean over every grid point of its
+  runs, and `capacitance` the mean of the two; `leakage_power` is the VPWR power at the DC operating point of each
+  input state, `cell_leakage_power` their mean.
+- Independent check (case `c-liberty-independent`, `tests/test_case_liberty_independent.py`): a bench with no
+  Lucar code re-measures every one of those entry types and every datasheet figure at tt and ss, every logic and tie
+  cell, at the datasheets' point and two grid points (a fast input into the fourth-largest load, a slow input into
+  the third-smallest), each within 10 %; its function and unateness come from its own simulated truth table.
+  Measured: the delays, transitions, capacitances and leakages hold within 3.2 % at tt and 5.0 % at ss but one:
+  BUF_4's `fall_transition` into 54 fF, 9.2 % over the bench at tt (the characterizer's time step grows with the
+  load, 54 ps there, against a 111 ps edge). The internal energies hold within 10 % or within 2 % of C VDD^2 of the
+  load, which is what they are known to: the characterizer ends a window when its outputs are within 2 % of VDD of
+  their rails, which leaves up to that much of a transition's energy to the next window. Entries near zero differ
+  most (GRANT_1's REQ->GNT `fall_power` at ss: 1.44 fJ at the datasheets' point against the bench's 1.20 fJ; at
+  0.079 ns into 4.5 fF 2.10 fJ against a settled 1.85 fJ, where the bench with the characterizer's shorter windows
+  gives 2.10 fJ too). **Not mended:** both shortfalls are the characterizer's (its load-scaled time step, its 2 %
+  settling), and lengthening its windows or shortening its steps would lengthen CI's re-characterization. Damaged
+  copies fail the check in every cell: pin capacitance as rise + fall, `rise_power` and `fall_power` swapped,
+  leakage doubled, `cell_rise` and `cell_fall` swapped, transitions swapped, unateness swapped, a delay halved,
+  internal energy doubled; the best side state taken for the worst fails in AOI21_1, FA_1, MAJ3I_1, MUX2_1 and
+  OAI21_1 (in the others an arc's side states lie within 10 % of each other); an edited datasheet figure fails.
 - The committed views are checked byte for byte against regenerated ones (`tests/test_liberty.py`); OpenSTA, Yosys,
   Icarus and OpenROAD read them in tests.
 - That needs a repeatable R+C netlist. Magic writes (and sums) coupling capacitors in pointer-hash order, so its
@@ -294,14 +320,14 @@ higher group, ANY for the next) are built the same way, and so are the 32-bit wi
 the same schematics with 32-wide buses, one column of 32 tile rows. A core narrower than the platform's 13.8 um met4
 strap pitch gets one narrower VPWR/VGND strap pair (`blocks/macro.tcl`).
 
-| macro | tiles | core (um) | core area (um2) | route violations | Magic | KLayout | LVS | run (6 threads) |
-|---|---|---|---|---|---|---|---|---|
-| RCA16 | 16 FA_1 + 16 TAP | 11.96 x 38.08 | 455.4 | 0 | 0 | 0 | match | 33 s |
-| INC16 | 16 HA_1 + 16 TAP | 5.98 x 38.08 | 227.7 | 0 | 0 | 0 | match | 6 s (2 threads) |
-| ARB16 | 16 GRANT_1 + 16 TAP | 4.14 x 38.08 | 157.7 | 0 | 0 | 0 | match | 9 s |
-| RCA32 | 32 FA_1 + 32 TAP | 11.96 x 76.16 | 910.9 | 0 | 0 | 0 | match | 56 s |
-| INC32 | 32 HA_1 + 32 TAP | 5.98 x 76.16 | 455.4 | 0 | 0 | 0 | match | 8 s (2 threads) |
-| ARB32 | 32 GRANT_1 + 32 TAP | 4.14 x 76.16 | 315.3 | 0 | 0 | 0 | match | 12 s |
+| macro | tiles | core (um) | core area (um2) | route violations | Magic | KLayout | LVS |
+|---|---|---|---|---|---|---|---|
+| RCA16 | 16 FA_1 + 16 TAP | 11.96 x 38.08 | 455.4 | 0 | 0 | 0 | match |
+| INC16 | 16 HA_1 + 16 TAP | 5.98 x 38.08 | 227.7 | 0 | 0 | 0 | match |
+| ARB16 | 16 GRANT_1 + 16 TAP | 4.14 x 38.08 | 157.7 | 0 | 0 | 0 | match |
+| RCA32 | 32 FA_1 + 32 TAP | 11.96 x 76.16 | 910.9 | 0 | 0 | 0 | match |
+| INC32 | 32 HA_1 + 32 TAP | 5.98 x 76.16 | 455.4 | 0 | 0 | 0 | match |
+| ARB32 | 32 GRANT_1 + 32 TAP | 4.14 x 76.16 | 315.3 | 0 | 0 | 0 | match |
 
 Each macro has a reference Verilog beside it (`<CELL>_ref.v`): Yosys proves by SAT that the schematic's leaf
 instances (over the leaves' Verilog models) implement it (`lucar/checks/equiv.py`; a moved connection fails).
@@ -329,13 +355,30 @@ Measured (reports/macros.md):
 | ARB32 | 315.3 | 491.7 | 0.64 | 8.47 / 13.17 | 1.41 / 2.25 |
 
 The Lucar macros are the ripple chains their schematics draw, and their figure is a whole core (taps included, the
-routing over the tiles); ORFS's is its placed cells alone, without the room its router needs (its core is 1.8x that
+routing over the tiles); ORFS's is its placed cells alone, without the room its router needs (its core is 1.8-1.9x that
 at 50 % utilisation). ORFS's timing-driven synthesis
-builds faster structures, so the tiles trade 1.1-6x the carry delay (growing with the width, as a ripple chain's
+builds faster structures, so the tiles trade 1.05-6x the carry delay (growing with the width, as a ripple chain's
 does) for about half the adder's area; the incrementer's core is about ORFS's placed cells (1.05x at 16 bits, 0.92x
 at 32). The whole report takes 23 min on 6 cores
 (the R+C benches of ORFS's 32-bit blocks the longest); the tests run ORFS on ARB16 and the hd gate bench only.
 `FLOW_HOME` must point at OpenROAD-flow-scripts (default `/opt/orfs/flow`).
+
+Case `c-liberty-independent` for the macros (`tests/test_case_macro_figures.py`): every Lucar and hd Yosys figure
+of `reports/macros.md` against a bench with no Lucar code (`tests/macro_bench.py`) on the same routed macros as
+`tests/test_macro.py`: the core and tile areas from the routed DEF and the leaves' LEF, to the printed digit; the hd
+Yosys cells and area from its own Yosys run, exactly; the Lucar R+C carry delays (its own Magic R+C extraction and
+ngspice deck, each window long enough for the output to reach its rail before the next edge) and the hd gate delays,
+within 10 % (measured: within 1.6 %, RCA16 7.10 / 12.07 ns against the report's 7.09 / 12.06). The README's two
+tables must repeat the report's figures and its ratios above follow from them; a report with a delay halved, a
+delay 11 % off, rise given where fall is slower, or an area doubled, and a README row halved, fail. **Not checked
+by the tests:** the hd ORFS columns (synthesized, placed and core area, utilisation, ORFS R+C carry delay) of the
+report and of the table above: they need ORFS's whole flow and an R+C bench on each of the six hd blocks, which do
+not fit CI's hour on two cores (ARB16's alone: 78 s CPU for the flow, 19 s for its benches; it agreed with the
+report, 210.2 / 226.5 / 949.7 um2 and 1.22 / 1.97 ns against 1.23 / 1.98). Those figures are as `make
+macro-report` measured them; the ratio column is checked against the bench's core and the printed ORFS area.
+`lucar/macro_delay.py` runs every macro for a fixed 40 ns (20 ns per edge) without checking that the output
+settled: RCA32's rise at ss takes 24.56 ns, so CO has not yet risen when CI falls; its figure is right only because
+the falling wave trails the rising one (the bench, with settled 32 ns windows: 24.58 ns).
 
 ## Packages
 
