@@ -113,14 +113,14 @@ ORFS_MIN_CORE_UM = 32.0
 ORFS_MARGIN_UM = 5.0
 
 
-def floorplan(synth_um2: float) -> tuple[str, float]:
-    """ORFS floorplan variables for a square core at ORFS_UTILIZATION, or the platform's smallest, and the
-    utilisation that gives."""
+def floorplan(synth_um2: float) -> str:
+    """ORFS floorplan variables for a square core at ORFS_UTILIZATION, or the platform's smallest (ORFS snaps it
+    to its rows and sites: the utilisation is reported from the core it builds)."""
     side = max((synth_um2 * 100 / ORFS_UTILIZATION) ** 0.5, ORFS_MIN_CORE_UM)
     m = ORFS_MARGIN_UM
     text = (f"export CORE_AREA = {m:.2f} {m:.2f} {m + side:.2f} {m + side:.2f}\n"
             f"export DIE_AREA = 0 0 {2 * m + side:.2f} {2 * m + side:.2f}\n")
-    return text, 100 * synth_um2 / side ** 2
+    return text
 
 
 def orfs(ref: Path, cell: str, work: Path) -> dict:
@@ -140,7 +140,7 @@ def orfs(ref: Path, cell: str, work: Path) -> dict:
         (work / "orfs.log").write_text(p.stdout + p.stderr)
         raise RuntimeError(f"ORFS synthesis of {ref} failed (rc={p.returncode}); log {work / 'orfs.log'}")
     synth = float(re.search(r"Chip area for module '\\?\w+': ([\d.]+)", stat.read_text()).group(1))
-    plan, util = floorplan(synth)
+    plan = floorplan(synth)
     with open(work / "config.mk", "a") as f:
         f.write(plan)
     p = subprocess.run(make, env=tool_env(), capture_output=True, text=True, timeout=3600)
@@ -161,4 +161,5 @@ def orfs(ref: Path, cell: str, work: Path) -> dict:
     return {"gds": gds, "synth_um2": synth,
             "stdcell_um2": m("finish__design__instance__area__stdcell"), "core_um2": m("finish__design__core__area"),
             "die_um2": m("finish__design__die__area"), "instances": int(m("finish__design__instance__count")),
-            "route_drc": int(metrics.get("detailedroute__route__drc_errors", -1)), "utilization": round(util, 1)}
+            "route_drc": int(metrics.get("detailedroute__route__drc_errors", -1)),
+            "utilization": 100 * synth / m("finish__design__core__area")}

@@ -19,7 +19,9 @@ from .checks.kit import MAGIC_PRELUDE, model_lib, tool_env, write_spiceinit
 from .checks.pex import rc_commands, read_subckt, run_fixed_magic
 
 SUPPLY = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VDD": "vpwr", "VSS": "0"}   # ORFS: VDD, VSS
-PERIOD_NS = 40.0
+PERIOD_NS = 40.0     # the first try; doubled (up to PERIODS times) until the output reaches its rail before each edge
+PERIODS = 3
+SETTLED = 0.05       # within 5 % of VDD of the rail
 STEP_PS = 10     # the ramp is 167 ps; a 16-stage chain switches over nanoseconds
 
 
@@ -56,10 +58,11 @@ def extract_macro(gds: Path, top: str, out: Path) -> Path:
     return out
 
 
-def deck(netlist: Path, subckt: str, ports: list[str], path: CarryPath, corner, includes: tuple[Path, ...] = ()) -> str:
+def deck(netlist: Path, subckt: str, ports: list[str], path: CarryPath, corner, includes: tuple[Path, ...] = (),
+         period_ns: float = PERIOD_NS) -> str:
     vdd = corner.vdd
     full = REF_SLEW_NS / 0.6          # 20-80 % slew -> a 0-100 % ramp
-    half = PERIOD_NS / 2
+    half = period_ns / 2
     lines = [f"* carry delay of {subckt} at {corner.libname}", f".lib {model_lib()} {corner.name}",
              *(f".include {p.resolve()}" for p in includes),
              f".include {netlist.resolve()}", f".temp {corner.temp:g}", f"VVPWR vpwr 0 {vdd:g}",
@@ -78,9 +81,12 @@ def deck(netlist: Path, subckt: str, ports: list[str], path: CarryPath, corner, 
     o, i = node(path.output), node(path.input)
     lines += [f"CLOAD {o} 0 {REF_LOAD_PF * 1e3:g}f",
               ".options klu",             # the sparse solver: 3.5x faster on RCA16's R+C netlist, same delays
-              f".tran {STEP_PS}p {PERIOD_NS:g}n",
+              f".tran {STEP_PS}p {period_ns:g}n",
               f".meas tran rise TRIG v({i}) VAL={vdd / 2:g} RISE=1 TARG v({o}) VAL={vdd / 2:g} RISE=1",
               f".meas tran fall TRIG v({i}) VAL={vdd / 2:g} FALL=1 TARG v({o}) VAL={vdd / 2:g} FALL=1",
+              # the output's level just before the input falls and at the end: each edge must have settled
+              f".meas tran high FIND v({o}) AT={half - 0.01:g}n",
+              f".meas tran low FIND v({o}) AT={period_ns - 0.01:g}n",
               ".end"]
     return "\n".join(lines) + "\n"
 
@@ -92,14 +98,25 @@ def simulate(netlist: Path, subckt: str, path: CarryPath, corner_name: str,
     missing = [p for p in (path.input, path.output) if p not in ports]
     if missing:
         raise ValueError(f"{subckt}: carry path ports {missing} are not among its ports {ports}")
-    with tempfile.TemporaryDirectory(prefix=f"lucar-carry.{subckt}.") as tmp:
-        run = Path(tmp)
-        write_spiceinit(run)
-        (run / "deck.spice").write_text(deck(netlist, subckt, ports, path, CORNERS[corner_name], includes))
-        p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, env=tool_env(), capture_output=True, text=True,
-                           timeout=1800)
-    vals = {k: float(v) for k, v in re.findall(r"^(rise|fall)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
-    if p.returncode or set(vals) != {"rise", "fall"}:
-        raise RuntimeError(f"{subckt} at {corner_name}: ngspice rc={p.returncode}, measured {vals}\n"
-                           f"{p.stdout[-1500:]}{p.stderr[-1500:]}")
-    return {"rise_ns": vals["rise"] * 1e9, "fall_ns": vals["fall"] * 1e9}
+    corner, period = CORNERS[corner_name], PERIOD_NS
+    for _ in range(PERIODS):
+        with tempfile.TemporaryDirectory(prefix=f"lucar-carry.{subckt}.") as tmp:
+            run = Path(tmp)
+            write_spiceinit(run)
+            (run / "deck.spice").write_text(deck(netlist, subckt, ports, path, corner, includes, period))
+            p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=run, env=tool_env(), capture_output=True,
+                               text=True, timeout=1800)
+        vals = {k: float(v) for k, v in re.findall(r"^(rise|fall|high|low)\s*=\s*([-+0-9.eE]+)", p.stdout, re.M)}
+        if p.returncode or not {"high", "low"} <= set(vals):
+            raise RuntimeError(f"{subckt} at {corner_name}: ngspice rc={p.returncode}, measured {vals}\n"
+                               f"{p.stdout[-1500:]}{p.stderr[-1500:]}")
+        # a chain slower than half the period: the input fell before the output had risen (RCA32 at ss, 24.6 ns
+        # in a 40 ns period, was measured right only because its falling wave trailed the rising one)
+        if vals["high"] > (1 - SETTLED) * corner.vdd and vals["low"] < SETTLED * corner.vdd:
+            if {"rise", "fall"} <= set(vals):
+                return {"rise_ns": vals["rise"] * 1e9, "fall_ns": vals["fall"] * 1e9}
+            raise RuntimeError(f"{subckt} at {corner_name}: delays not measured, {vals}")
+        period *= 2
+    raise RuntimeError(f"{subckt} at {corner_name}: the output had not settled before each edge in a {period / 2:g} "
+                       f"ns period (levels {vals.get('high')} / {vals.get('low')} V before the input's edges), "
+                       f"measured {vals}")

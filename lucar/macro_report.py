@@ -83,8 +83,8 @@ def markdown(lib: str, table: list[dict]) -> str:
              "- hd ORFS: OpenROAD-flow-scripts on sky130hd (its own timing-driven synthesis against a 10 ns "
              "virtual clock, a square core at 50 % of the synthesized area or the platform's smallest, 32 x 32 um, "
              "for its power straps; taps, timing repair, routing; no port buffers, as the Lucar macros have none): "
-             "synthesized cell area, placed standard-cell area (taps and repair buffers included), core area and "
-             "the utilisation it gives.", "",
+             "synthesized cell area, placed standard-cell area (taps and repair buffers included), core area (as ORFS "
+             "built it, snapped to its rows) and the utilisation: synthesized area / core.", "",
              "## Area (um2)", "",
              "| macro | Lucar core | Lucar tiles | hd Yosys cells | hd Yosys area | hd ORFS synth | hd ORFS std cells "
              "| hd ORFS core (util %) | Lucar core / ORFS std cells | equivalent | Lucar routed and checked |",

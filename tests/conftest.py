@@ -51,6 +51,15 @@ def routed_macros(tmp_path_factory):
 
 
 @pytest.fixture(scope="session")
+def orfs_arb16(tmp_path_factory):
+    """ORFS's whole flow on ARB16's reference Verilog, once a session: (lucar.hd_reference.orfs's result, its
+    WORK_HOME). tests/test_macro_delay.py and tests/test_case_macro_figures.py share it: the flow is a minute."""
+    from lucar.hd_reference import orfs
+    work = tmp_path_factory.mktemp("orfs_arb16") / "orfs"
+    return orfs(ROOT / "design" / "lucar_mac" / "ARB16_ref.v", "ARB16", work), work
+
+
+@pytest.fixture(scope="session")
 def tech():
     from lucar.tech import load_tech
     return load_tech()

@@ -1,14 +1,15 @@
 """An independent bench for the Liberty files and the datasheets (case c-liberty-independent), with no Lucar code:
-its own Liberty reader, its own Magic R+C extraction of the cell's GDS, its own ngspice deck measured with ngspice's
-`.meas`, and the conventions stated in the README (Views) and the Liberty's header.
+its own Liberty reader, its own Magic R+C extraction of the cell's GDS, its own ngspice decks measured with
+ngspice's `meas`, and the conventions stated in the README (Views) and the Liberty's header.
 
-One deck per cell and corner holds many copies of the extracted cell, each with its own VPWR source:
-- one copy per input state, for the DC operating point: output levels (the truth table the Liberty's `function` and
-  `timing_sense` must give) and the VPWR leakage power;
-- one copy per sensitizing bench (an input toggling under a side state that toggles an output, found from that
-  truth table), per output it toggles (that output alone loaded, every other output unloaded), per point (input
-  slew, load): the input rises at T1 and falls at T2, each window running to the next edge. Per window: the 50 %
-  delay and 20-80 % transition of the loaded output, the VPWR supply energy and the input source's charge.
+- One operating-point deck per corner holds a copy of every cell per input state, each with its own VPWR source:
+  output levels (the truth table the Liberty's `function` and `timing_sense` must give) and VPWR leakage power.
+- One transient deck per cell and corner: per copy (an input toggling under a side state that toggles an output,
+  found from that truth table; per output it toggles, that output alone loaded; per point of input slew and
+  load) the sources and the load are set and a transient of the copy's own length runs: the input rises at T1 and
+  falls half a period later, each window running to the next edge. Per window: the 50 % delay and 20-80 %
+  transition of the loaded output, the VPWR supply energy and the input source's charge. A copy whose outputs are
+  not at their rails at the end of a window runs again with longer windows.
 
 From those: a delay or transition table entry is the worst (max) over the arc's side states; an internal energy
 entry is supply energy less 1/2 C VDD^2 of the load, the mean over the pin's benches and windows in which the output
@@ -26,6 +27,8 @@ import statistics
 import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from macro_bench import extract_rc, nodes
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")      # the README's defaults
 PDK = os.environ.get("PDK") or "sky130A"
@@ -46,10 +49,10 @@ POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 REF = (0.1, 0.005)                   # the datasheets' point: input slew ns (20-80 %), load pF
 T1 = 0.2e-9                          # first input edge (s)
 LEVEL = 0.1                          # a logic level within 10 % of its rail at the operating point
-SETTLE = 0.02                        # an output within 2 % of its rail at the end of a window
+SETTLE = 0.02                        # the bench's outputs within 2 % of their rails at the end of a window
 
 
-# ---- Liberty ---------------------------------------------------------------------------------------------------
+# ---- Liberty -----------------------------------------------------------------------------------------------------
 
 @dataclass
 class Group:
@@ -159,7 +162,7 @@ def table(g: Group) -> Table:
                  tuple(nums(r) for r in g.lists["values"]))
 
 
-# ---- Boolean expressions (Liberty syntax: ! & | ^ and parentheses, 0 / 1) --------------------------------------------
+# ---- Boolean expressions (Liberty syntax: ! & | ^ and parentheses, 0 / 1) ----------------------------------------
 
 def evaluate(expr: str, env: dict[str, int]) -> int:
     toks = re.findall(r"[A-Za-z_]\w*|[01]|[!&|^()*+']", expr)
@@ -209,7 +212,7 @@ def evaluate(expr: str, env: dict[str, int]) -> int:
     return v
 
 
-# ---- the cell's pins and extraction -----------------------------------------------------------------------------------
+# ---- the cell's pins and extraction ------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Pins:
@@ -224,43 +227,20 @@ def pins(cell: Group) -> Pins:
     return Pins(ins, outs, tuple(p.name for p in cell.sub("pg_pin")))
 
 
-MAGIC_RC = """\
-locking disable
-gds read {gds}
-load {cell}
-select top cell
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice cthresh 0
-ext2spice extresist on
-ext2spice -o {cell}_rc.spice
-quit -noprompt
-"""
-
-
 def extract(gds: Path, cell: str, ports: list[str], work: Path) -> Path:
-    """Magic's R+C extraction of the cell's GDS as a subckt with PORTS (the label names), in WORK."""
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "x.tcl").write_text(MAGIC_RC.format(gds=Path(gds).resolve(), cell=cell))
-    run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(TECH / "magic" / f"{PDK}.magicrc"), "x.tcl"],
-                         cwd=work, env=ENV, capture_output=True, text=True, timeout=600)
-    flat = work / f"{cell}_rc.spice"
-    assert run.returncode == 0 and flat.exists(), f"{cell}: Magic wrote no extraction\n{run.stdout[-2000:]}"
-    body = [ln.replace(" **FLOATING", "") for ln in flat.read_text().splitlines()
+    """Magic's R+C extraction of the cell's GDS (the independent benches' one recipe, macro_bench.extract_rc) as a
+    subckt with PORTS (the label names), in WORK."""
+    flat = extract_rc(gds, cell, work)
+    body = [ln for ln in flat.read_text().splitlines()
             if ln.strip() and not ln.startswith("*") and not ln.lower().startswith(".end")]
-    named = {w for ln in body for w in ln.split()[1:]}
-    missing = [p for p in ports if p not in named]
+    missing = sorted(set(ports) - nodes(flat))
     assert not missing, f"{cell}: the extraction has no net {missing} (its labels)"
     out = work / f"{cell}_sub.spice"
     out.write_text("\n".join([f".subckt {cell}_ind {' '.join(ports)}", *body, ".ends", ""]))
     return out
 
 
-# ---- the bench --------------------------------------------------------------------------------------------------------
+# ---- the bench ---------------------------------------------------------------------------------------------------
 
 @dataclass(frozen=True)
 class Copy:
@@ -348,8 +328,10 @@ def tran_deck(cell: str, sub: Path, ports: list[str], pins_: Pins, corner: Corne
             out_rise = in_rise == (sense == "positive")
             e_in, e_out = ("rise" if in_rise else "fall"), ("rise" if out_rise else "fall")
             lo, hi = (0.2 * vdd, 0.8 * vdd) if out_rise else (0.8 * vdd, 0.2 * vdd)
-            ctl += [f"meas tran d{n}w{w} trig {i} val={vh:g} td={a:.6g} {e_in}=1 targ {o} val={vh:g} td={a:.6g} {e_out}=1",
-                    f"meas tran t{n}w{w} trig {o} val={lo:g} td={a:.6g} {e_out}=1 targ {o} val={hi:g} td={a:.6g} {e_out}=1",
+            ctl += [f"meas tran d{n}w{w} trig {i} val={vh:g} td={a:.6g} {e_in}=1 "
+                    f"targ {o} val={vh:g} td={a:.6g} {e_out}=1",
+                    f"meas tran t{n}w{w} trig {o} val={lo:g} td={a:.6g} {e_out}=1 "
+                    f"targ {o} val={hi:g} td={a:.6g} {e_out}=1",
                     f"meas tran e{n}w{w} integ i(vp) from={a:.6g} to={b:.6g}",
                     f"meas tran q{n}w{w} integ i(vi_{c.pin.lower()}) from={a:.6g} to={b:.6g}"]
             ctl += [f"meas tran s{n}w{w}_{x.lower()} find v({x.lower()}) at={b - 1e-12:.6g}" for x, _ in c.toggled]
@@ -418,6 +400,9 @@ class Result:
         return worst(got)
 
     def energy(self, output: str, pin: str, edge: str, point: tuple[float, float]) -> float:
+        """<edge>_power of OUTPUT related to PIN at POINT (pJ): the mean over the pin's benches and the windows in
+        which the output makes that edge; a bench toggling n outputs gives up (n - 1) / n of its energy at the
+        grid's smallest load, the part shared between them."""
         got = []
         for c in self.at(point):
             if c.output != output or c.pin != pin:
@@ -523,7 +508,7 @@ def simulate(p: Prepared, lib_cell: Group, corner: Corner, op: tuple[dict, dict]
     return Result(p.cell, corner, p.pins, tt, leak, copies, vals, min_load)
 
 
-# ---- the comparisons --------------------------------------------------------------------------------------------
+# ---- the comparisons ---------------------------------------------------------------------------------------------
 
 TOL = 0.10              # every Liberty and datasheet figure within 10 % of the bench
 SETTLED = 0.02          # the characterizer ends a window when its outputs are within 2 % of VDD of their rails

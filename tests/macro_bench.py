@@ -3,7 +3,9 @@ Lucar code: the core and tile areas from the routed DEF and the leaves' LEF, and
 Magic's R+C extraction of the routed merged GDS, each step as the report defines it (the slower of rise and fall
 from the carry input to the carry output at half supply, 0.1 ns 20-80 % input slew, 5 fF on the output; tt =
 models tt, 1.80 V, 25 C; ss = models ss, 1.60 V, 100 C), and the hd reference by its own Yosys run (cell count,
-area, the gates as SPICE over the kit's hd cell netlists). The bench checks that the output sat at its rail before
+area, the gates as SPICE over the kit's hd cell netlists). ORFS's hd block of ARB16 is read from ORFS's own outputs:
+its synth stat report, its final DEF against the kit's hd LEF, and its final GDS through the same R+C bench (on
+ORFS's rails, VDD and VSS). The bench checks that the output sat at its rail before
 each input edge and simulates longer when it did not, so a chain slower than the window is never half measured."""
 from __future__ import annotations
 
@@ -21,7 +23,8 @@ TECH = PDK_ROOT / PDK / "libs.tech"
 ENV = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")   # the magicrc reads $PDK_ROOT
 CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}          # models corner: supply (V), temperature (C)
 SLEW_NS, LOAD_FF = 0.1, 5          # 20-80 % input slew; output load
-TMAX_PS = 50                       # 7.10 ns on RCA16 tt against 7.086 at 10 ps (200 ps gives 7.30: too coarse)
+TMAX_PS = 100                      # RCA16 tt: 7.16 ns against 7.086 at 10 ps (50 ps: 7.10 in 1.5x the time;
+                                   # 200 ps: 7.30); up to 4 % long on the incrementers and arbiters
 T0_NS = 1.0                        # the input's first edge
 SETTLED = 0.05                     # the output within 5 % of supply of its rail before each input edge
 # the first window (half period): per bit of a Lucar ripple chain, generous for its slowest tile (FA_1 at ss,
@@ -45,16 +48,28 @@ def carry_paths(design_lib: Path) -> dict[str, CarryPath]:
 
 # --- areas -------------------------------------------------------------------------------------------------------
 
-def lef_sizes(lef: Path) -> dict[str, tuple[float, float]]:
-    """{macro: (width, height) um} from a LEF's MACRO ... SIZE w BY h lines."""
+def lef_sizes(lef: Path, kind: str = "MACRO") -> dict[str, tuple[float, float]]:
+    """{name: (width, height) um} from a LEF's MACRO (or SITE) ... SIZE w BY h lines."""
     sizes, name = {}, None
     for line in Path(lef).read_text().splitlines():
-        if m := re.match(r"\s*MACRO\s+(\S+)", line):
+        if m := re.match(rf"\s*{kind}\s+(\S+)\s*$", line):     # a definition, not a macro's `SITE unithd ;`
             name = m.group(1)
         elif (m := re.match(r"\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", line)) and name:
             sizes[name] = (float(m.group(1)), float(m.group(2)))
             name = None
     return sizes
+
+
+def lef_classes(lef: Path) -> dict[str, str]:
+    """{macro: its CLASS, 'CORE SPACER'} from a LEF."""
+    classes, name = {}, None
+    for line in Path(lef).read_text().splitlines():
+        if m := re.match(r"\s*MACRO\s+(\S+)\s*$", line):
+            name = m.group(1)
+        elif (m := re.match(r"\s*CLASS\s+([^;]+?)\s*;", line)) and name:
+            classes[name] = m.group(1)
+            name = None
+    return classes
 
 
 def placed(def_path: Path) -> list[tuple[str, str, int, int, str]]:
@@ -98,6 +113,40 @@ def areas(def_path: Path, lef: Path) -> Areas:
     return Areas(((x2 - x1) / dbu, (y2 - y1) / dbu), (x2 - x1) * (y2 - y1) / dbu ** 2, tiles, counts)
 
 
+@dataclass(frozen=True)
+class OrfsAreas:
+    core_um2: float                  # the rows' box: ORFS's core
+    stdcell_um2: float               # every placed cell but the fillers (LEF CLASS CORE SPACER)
+    counts: dict[str, int]           # instances per master, fillers included
+
+
+def orfs_areas(def_path: Path, lef: Path, tech_lef: Path) -> OrfsAreas:
+    """An ORFS block's core and placed standard-cell area from its DEF, the cells' LEF and the sites' tech LEF."""
+    text, dbu = Path(def_path).read_text(), def_units(def_path)
+    site, size, cls = lef_sizes(tech_lef, "SITE"), lef_sizes(lef), lef_classes(lef)
+    rows = []
+    for s, x, y, nx, ny, sx in re.findall(r"^ROW \S+ (\S+) (-?\d+) (-?\d+) \w+ DO (\d+) BY (\d+) STEP (\d+) \d+ ;",
+                                         text, re.M):
+        if int(ny) != 1:
+            raise ValueError(f"{def_path}: a row {ny} sites high")
+        w, h = (round(v * dbu) for v in site[s])
+        rows.append((int(x), int(y), int(x) + (int(nx) - 1) * int(sx) + w, int(y) + h))
+    x1, y1, x2, y2 = (min(r[0] for r in rows), min(r[1] for r in rows), max(r[2] for r in rows),
+                      max(r[3] for r in rows))
+    if sum((r[2] - r[0]) * (r[3] - r[1]) for r in rows) != (x2 - x1) * (y2 - y1):   # rows not one rectangle
+        raise ValueError(f"{def_path}: its rows do not fill their box")
+    counts = {}
+    for _, master, *_ in placed(def_path):
+        counts[master] = counts.get(master, 0) + 1
+    cells = sum(n * size[m][0] * size[m][1] for m, n in counts.items() if cls[m] != "CORE SPACER")
+    return OrfsAreas((x2 - x1) * (y2 - y1) / dbu ** 2, cells, counts)
+
+
+def stat_area(stat: Path) -> float:
+    """The chip area of a Yosys `stat -liberty` report."""
+    return float(re.search(r"Chip area for module '\\?\w+': ([\d.]+)", Path(stat).read_text()).group(1))
+
+
 # --- carry delay -------------------------------------------------------------------------------------------------
 
 MAGIC_RC = """\
@@ -123,8 +172,8 @@ quit -noprompt
 
 def extract_rc(gds: Path, cell: str, work: Path) -> Path:
     """Magic's flat R+C netlist of a GDS (no .subckt: the top cell's port labels name their nets, the leaves'
-    labels come prefixed, FA_1_0.COUT). Substrate caps are written to VGND and marked `**FLOATING`, which ngspice
-    refuses: the mark is dropped."""
+    labels come prefixed, FA_1_0.COUT). Substrate caps of a Lucar macro are written to VGND and marked
+    `**FLOATING`, which ngspice refuses: the mark is dropped."""
     work.mkdir(parents=True, exist_ok=True)
     (work / "x.tcl").write_text(MAGIC_RC.format(gds=Path(gds).resolve(), cell=cell))
     p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(TECH / "magic" / f"{PDK}.magicrc"), "x.tcl"],
@@ -159,16 +208,23 @@ class Bench:
     prefix: str = ""
 
 
-def deck(netlist: Path, benches: list[Bench], corner: str, window_ns: float, includes: tuple[Path, ...] = ()) -> str:
+RAILS = ("VPWR", "VGND")           # supply, ground: the kit's and Lucar's names
+ORFS_RAILS = ("VDD", "VSS")        # ORFS's sky130hd power grid
+
+
+def deck(netlist: Path, benches: list[Bench], corner: str, window_ns: float, includes: tuple[Path, ...] = (),
+         rails: tuple[str, str] = RAILS) -> str:
     """Each bench's input rises at T0_NS and falls window_ns later; the run ends window_ns after that. Its
     measures are named rise<k>, fall<k> and the output's level just before each input edge and at the end."""
     vdd, temp = CORNERS[corner]
     ramp = SLEW_NS / 0.6                     # 20-80 % slew as a 0-100 % ramp
     fall, stop, half = T0_NS + window_ns, T0_NS + 2 * window_ns, vdd / 2
     ports = nodes(netlist)
+    if not set(rails) <= ports:              # a misnamed rail would leave the netlist unpowered
+        raise ValueError(f"rails {rails}: not both nodes of {netlist}")
     lines = [f"* carry delays at {corner}", f".lib {TECH / 'combined' / 'sky130.lib.spice'} {corner}",
              *(f".include {Path(p).resolve()}" for p in (*includes, netlist)), f".temp {temp:g}",
-             f"vp VPWR 0 {vdd:g}", "vg VGND 0 0", ".options klu", f".tran {TMAX_PS}p {stop:g}n"]
+             f"vp {rails[0]} 0 {vdd:g}", f"vg {rails[1]} 0 0", ".options klu", f".tran {TMAX_PS}p {stop:g}n"]
     for k, b in enumerate(benches):
         i, o = b.prefix + b.path.input, b.prefix + b.path.output
         if not {i, o} <= ports:
@@ -207,12 +263,12 @@ class Delay:
 
 
 def simulate(netlist: Path, benches: list[Bench], corner: str, window_ns: float, work: Path,
-             includes: tuple[Path, ...] = ()) -> dict[str, float]:
+             includes: tuple[Path, ...] = (), rails: tuple[str, str] = RAILS) -> dict[str, float]:
     """One ngspice run of the deck: its measures by name (those ngspice could not take left out)."""
     work.mkdir(parents=True, exist_ok=True)
     spinit = (TECH / "ngspice" / "spinit").read_text()
     (work / ".spiceinit").write_text(spinit + "\nset num_threads=1\n")   # benches run in parallel, one core each
-    (work / "deck.spice").write_text(deck(netlist, benches, corner, window_ns, includes))
+    (work / "deck.spice").write_text(deck(netlist, benches, corner, window_ns, includes, rails))
     p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, env=ENV, capture_output=True, text=True,
                        timeout=3600)
     (work / "ngspice.log").write_text(p.stdout + p.stderr)
@@ -223,13 +279,13 @@ def simulate(netlist: Path, benches: list[Bench], corner: str, window_ns: float,
 
 
 def carry_delays(netlist: Path, benches: list[Bench], corner: str, window_ns: float, work: Path,
-                 includes: tuple[Path, ...] = (), tries: int = 4) -> list[Delay]:
+                 includes: tuple[Path, ...] = (), tries: int = 4, rails: tuple[str, str] = RAILS) -> list[Delay]:
     """The carry delay of each bench. The window doubles (TRIES runs in all) until every output has reached its
     rail before each input edge: a window shorter than the chain would time the fall edge against a rise still
     running, or not at all."""
     vdd = CORNERS[corner][0]
     for run in range(1, tries + 1):
-        m = simulate(netlist, benches, corner, window_ns, work / f"w{window_ns:g}", includes)
+        m = simulate(netlist, benches, corner, window_ns, work / f"w{window_ns:g}", includes, rails)
         for k, b in enumerate(benches):
             if not m.get(f"vstart{k}", vdd) < SETTLED * vdd:    # no chain that follows its input: no window helps
                 raise RuntimeError(f"{b.prefix}{b.path.output} of {netlist} starts at {m.get(f'vstart{k}')} V at "
@@ -242,9 +298,10 @@ def carry_delays(netlist: Path, benches: list[Bench], corner: str, window_ns: fl
                        f"{corner} (measured {m})")
 
 
-def carry_delay(netlist: Path, path: CarryPath, corner: str, window_ns: float, work: Path) -> Delay:
+def carry_delay(netlist: Path, path: CarryPath, corner: str, window_ns: float, work: Path,
+                rails: tuple[str, str] = RAILS) -> Delay:
     """The carry delay of a flat netlist of one macro (its ports by name)."""
-    return carry_delays(netlist, [Bench(path)], corner, window_ns, work)[0]
+    return carry_delays(netlist, [Bench(path)], corner, window_ns, work, rails=rails)[0]
 
 
 # --- the hd reference: Yosys onto sky130_fd_sc_hd ---------------------------------------------------------------
@@ -252,6 +309,8 @@ def carry_delay(netlist: Path, path: CarryPath, corner: str, window_ns: float, w
 HD = TECH.parent / "libs.ref" / "sky130_fd_sc_hd"
 HD_LIB = HD / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 HD_SPICE = HD / "spice" / "sky130_fd_sc_hd.spice"
+HD_LEF = HD / "lef" / "sky130_fd_sc_hd.lef"
+HD_TLEF = HD / "techlef" / "sky130_fd_sc_hd__nom.tlef"
 DONT_USE = ("*lpflow*", "*probe*")     # as ORFS's sky130hd platform (config.mk DONT_USE_CELLS)
 RAIL = {"VPWR": "VPWR", "VPB": "VPWR", "VGND": "VGND", "VNB": "VGND"}
 
@@ -274,7 +333,7 @@ def hd_synthesis(ref: Path, cell: str, work: Path, prefix: str = "") -> HdSynthe
     p = subprocess.run(["yosys", "-q", "-p", script], cwd=work, env=ENV, capture_output=True, text=True, timeout=600)
     if p.returncode:
         raise RuntimeError(f"yosys on {ref} failed:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
-    area = float(re.search(r"Chip area for module '\\?\w+': ([\d.]+)", (work / "stat.txt").read_text()).group(1))
+    area = stat_area(work / "stat.txt")
     module = json.loads((work / "gates.json").read_text())["modules"][cell]
     name = {"0": "VGND", "1": "VPWR"}
     # inputs first: an output that is only a wire from an input keeps the input's name

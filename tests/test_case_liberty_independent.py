@@ -45,6 +45,7 @@ pytestmark = [requires("ngspice", "magic"), pytest.mark.tools]
 
 @pytest.fixture(scope="session")
 def gds_made() -> Path:
+    """The cells' shipped GDS (make gds: only what is stale)."""
     made = subprocess.run(["make", "--no-print-directory", "gds"], cwd=ROOT, capture_output=True, text=True)
     assert made.returncode == 0, made.stdout[-2000:] + made.stderr[-2000:]
     return GDS
@@ -252,6 +253,15 @@ def compare_datasheet(text: str, results: dict[str, B.Result]) -> list[str]:
     """Every figure of a page's characterization table: Lucar's against the bench within 10 % (plus the printed
     resolution), hd's equal to the kit's Liberty at the same point (to the printed resolution)."""
     bad = []
+    # the Function section's unateness of each pin and output, against the simulated truth table
+    senses: dict[tuple[str, str], set[str]] = {}
+    for c in results["tt"].copies:
+        for o, sense in c.toggled:
+            senses.setdefault((c.pin, o), set()).add(sense)
+    stated = {(p, o): u for p, o, u in re.findall(r"^- (\w+) -> (\w+): (\w+)$", text, re.M)}
+    simulated = {k: f"{v.pop()}_unate" if len(v) == 1 else "non_unate" for k, v in senses.items()}
+    if stated != simulated:
+        bad.append(f"unateness: page {stated}, simulated {simulated}")
     rows = datasheet_rows(text)
     hd = {c: B.liberty_cell(HD_LIBS[c], hd_name(text)) if hd_name(text) else None for c in ("tt", "ss")}
     for quantity, vals in rows.items():
@@ -278,8 +288,8 @@ def test_datasheet_figures_hold_against_the_bench_and_the_kit(bench, cell):
 
 
 def test_a_damaged_datasheet_fails(bench):
-    """A page with one delay halved, one with rise and fall swapped in a row pair, one with its capacitance doubled,
-    one with an hd figure changed: each fails; the page itself passes."""
+    """A page with its unateness turned, one delay halved, one with rise and fall swapped in a row pair, one with its
+    capacitance doubled, one with an hd figure changed: each fails; the page itself passes."""
     cell = "NAND2_1"
     text = (DOCS / f"{cell}.md").read_text()
     res = {c: bench[(cell, c)] for c in ("tt", "ss")}
@@ -292,7 +302,8 @@ def test_a_damaged_datasheet_fails(bench):
         vals[col] = value
         return text.replace(old, f"| {quantity} | {' | '.join(vals)} |")
     rise, fall = "A -> Y negative_unate: delay, output rise (ps)", "A -> Y negative_unate: delay, output fall (ps)"
-    damaged = [edit(rise, 0, f"{float(rows[rise][0]) / 2:.1f}"),
+    damaged = [text.replace("- A -> Y: negative_unate", "- A -> Y: positive_unate"),
+               edit(rise, 0, f"{float(rows[rise][0]) / 2:.1f}"),
                edit(rise, 0, rows[fall][0]),
                edit("A: input capacitance (fF)", 2, f"{2 * float(rows['A: input capacitance (fF)'][2]):.2f}"),
                edit(rise, 1, f"{float(rows[rise][1]) * 1.2:.1f}")]

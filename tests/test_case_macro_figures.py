@@ -2,14 +2,18 @@
 independent bench (tests/macro_bench.py, no Lucar code) on the routing tests/test_macro.py checks: the core and
 tile areas from the routed DEF and the leaves' LEF, to the printed precision; the carry delay at tt and ss by
 ngspice on Magic's R+C extraction of the routed GDS, within 10 %; the hd Yosys cell count and area, and the delay
-of its gates, by the bench's own Yosys run. The README's tables must repeat the report's figures, and the ratios
-its prose restates must follow from them. Copies with one figure damaged (a delay halved, rise taken where fall is
-slower, an area doubled, a delay 11 % off, a README row halved) fail the same comparison; a delay 9 % off passes.
+of its gates, by the bench's own Yosys run. ARB16's hd ORFS figures, from the ORFS flow tests/test_macro_delay.py
+runs (conftest.orfs_arb16) read without Lucar code: the synthesized area from ORFS's synth stat report, the placed
+standard cells and the core (its rows) from its final DEF and the kit's hd LEF, the utilisation as synthesized area
+over that core, to the printed precision; its R+C carry delay by the same bench on its final GDS, within 10 %. The
+README's tables must repeat the report's figures, and the ratios its prose restates must follow from them. Copies
+with one figure damaged (a delay halved, rise taken where fall is slower, an area doubled, a delay 11 % off, a
+README row halved) fail the same comparison; a delay 9 % off passes.
 
-Not checked: the hd ORFS columns (synthesized, placed and core area, its R+C carry delay): a second ORFS flow and
-R+C bench a macro do not fit the CI budget (ARB16 alone: 78 s CPU for the flow, 19 s for extraction and benches);
-the README's run times; the run records' DRC and LVS counts, which the README must repeat but which are Lucar's own
-checks (tests/test_macro.py requires the fresh run's to be 0 and a match, and runs the independent LVS case)."""
+Not checked: the hd ORFS figures of the other five macros: their ORFS flows and R+C benches do not fit the CI
+budget; the README's run times; the run records' DRC and LVS counts, which the README must repeat but which are
+Lucar's own checks (tests/test_macro.py requires the fresh run's to be 0 and a match, and runs the independent LVS
+case)."""
 from __future__ import annotations
 
 import os
@@ -30,14 +34,17 @@ LEF = ROOT / "views" / "lef" / "lucar_sc.lef"
 DESIGN = ROOT / "design" / "lucar_mac"
 MACROS = [f"{kind}{bits}" for bits in (16, 32) for kind in ("RCA", "INC", "ARB")]
 CORNERS = ("tt", "ss")            # the order of the report's "tt / ss"
-TOL = 0.10                        # catches half and double; the bench's 50 ps step is 0.2 % (RCA16 tt)
+TOL = 0.10                        # catches half and double; the bench's 100 ps step reads up to 4 % long
 TOOLS = [pytest.mark.tools, *(needs[t] for t in ("xschem", "openroad", "magic", "netgen", "klayout", "ngspice",
                                                  "yosys"))]
+ORFS_TOOLS = [pytest.mark.tools, *(needs[t] for t in ("yosys", "openroad", "magic", "ngspice"))]
+ORFS_CELL = "ARB16"               # the one macro whose ORFS flow the tests run (conftest.orfs_arb16)
 
 # the report's columns this test checks, and the README's
 AREA = ("Lucar core", "Lucar tiles", "hd Yosys cells", "hd Yosys area", "hd ORFS std cells",
         "Lucar core / ORFS std cells")
 CARRY = ("Lucar R+C", "hd ORFS R+C", "hd Yosys gates")
+ORFS_AREA = ("hd ORFS synth", "hd ORFS std cells", "hd ORFS core (util %)")
 README_CORE = ("tiles", "core (um)", "core area (um2)", "route violations", "Magic", "KLayout", "LVS")
 README_HD = ("Lucar core um2", "hd ORFS placed std cells um2", "ratio", "carry tt / ss ns: Lucar R+C", "hd ORFS R+C")
 RECORD = re.compile(r"^- MACRO (?P<cell>\w+) (?P<cells>\d+) cells, core (?P<w>[\d.]+) x (?P<h>[\d.]+) um = "
@@ -161,6 +168,28 @@ def report_vs_bench(text: str, bench: dict[str, Measured]) -> list[Figure]:
     return out
 
 
+@dataclass(frozen=True)
+class OrfsMeasured:
+    synth_um2: float
+    areas: mb.OrfsAreas
+    delays: dict[str, mb.Delay]     # by corner
+
+
+def orfs_vs_report(text: str, o: OrfsMeasured) -> list[Figure]:
+    """ARB16's hd ORFS figures of a reports/macros.md text against ORFS's own outputs."""
+    a = by_macro(text, ORFS_AREA).get(ORFS_CELL, {})
+    core = re.fullmatch(r"([\d.]+) \((\d+)\)", a.get("hd ORFS core (util %)", ""))     # "949.7 (22)"
+    out = [figure(f"{ORFS_CELL} hd ORFS synth um2", a.get("hd ORFS synth"), o.synth_um2, to_printed),
+           figure(f"{ORFS_CELL} hd ORFS std cells um2", a.get("hd ORFS std cells"), o.areas.stdcell_um2, to_printed),
+           figure(f"{ORFS_CELL} hd ORFS core um2", core and core[1], o.areas.core_um2, to_printed),
+           # the utilisation: the synthesized cells over the core ORFS built (its IFP-0104)
+           figure(f"{ORFS_CELL} hd ORFS utilisation %", core and core[2], 100 * o.synth_um2 / o.areas.core_um2,
+                  to_printed)]
+    printed = pair(by_macro(text, CARRY).get(ORFS_CELL, {}).get("hd ORFS R+C"))
+    return out + [figure(f"{ORFS_CELL} hd ORFS R+C {k} ns", p, o.delays[k].slower_ns, within)
+                  for k, p in zip(CORNERS, printed)]
+
+
 def readme_vs_report(readme: str, report: str) -> list[Figure]:
     """Every figure of the README's two macro tables that repeats one of the report's, against the report's
     text."""
@@ -192,21 +221,23 @@ def readme_vs_report(readme: str, report: str) -> list[Figure]:
 
 
 def readme_prose_vs_report(readme: str, report: str) -> list[Figure]:
-    """The ratios the README's prose restates from the report: "the tiles trade 1.1-6x the carry delay" (Lucar
+    """The ratios the README's prose restates from the report: "the tiles trade 1.05-6x the carry delay" (Lucar
     over hd ORFS R+C, every macro and corner), "(1.05x at 16 bits, 0.92x at 32)" (the incrementers' core over
-    ORFS's cells) and ORFS's "core is 1.8-1.9x that at 50 % utilisation" (its core over its placed cells there)."""
+    ORFS's cells) and "the adders' cores ... are 1.8-1.9x their placed cells" (ORFS's core over its placed cells, RCA16
+    and RCA32: the blocks large enough for a core sized by utilisation, not the platform's smallest)."""
     area, carry = by_macro(report, AREA + ("hd ORFS core (util %)",)), by_macro(report, CARRY)
     prose = " ".join(readme.split())
     try:
         delay = [float(p) / float(q) for c in carry.values() for p, q in zip(pair(c["Lucar R+C"]),
                                                                                pair(c["hd ORFS R+C"]))]
         core = {cell: float(a["hd ORFS core (util %)"].split()[0]) / float(a["hd ORFS std cells"])
-                for cell, a in area.items() if a["hd ORFS core (util %)"].endswith("(50)")}
+                for cell, a in area.items() if cell.startswith("RCA")}
     except (KeyError, TypeError, ValueError):
         delay, core = [], {}
     trade = re.search(r"trade ([\d.]+)-([\d.]+)x the carry delay", prose)
     inc = re.search(r"placed cells \(([\d.]+)x at 16 bits, ([\d.]+)x at 32\)", prose)
-    orfs = re.search(r"its core is ([\d.]+)-([\d.]+)x that at 50 % utilisation", prose)
+    orfs = re.search(r"the adders' cores, sized for 50 % of the synthesized area, are ([\d.]+)-([\d.]+)x their "
+                     r"placed cells", prose)
     out = [figure("README prose: Lucar / ORFS delay, lowest", trade and trade[1], delay and min(delay), to_printed),
            figure("README prose: Lucar / ORFS delay, highest", trade and trade[2], delay and max(delay), to_printed)]
     out += [figure(f"README prose: {cell} core / ORFS cells", inc and inc[k], area.get(cell, {}).get(
@@ -282,13 +313,37 @@ def bench(routed_macros, tmp_path_factory) -> dict[str, Measured]:
                         {k: done[None, k][MACROS.index(c)] for k in CORNERS}) for c in MACROS}
 
 
+@pytest.fixture(scope="module")
+def orfs_bench(orfs_arb16, tmp_path_factory) -> OrfsMeasured:
+    """ARB16's ORFS block from ORFS's own files in the shared flow's WORK_HOME (not from lucar's result dict)."""
+    _, home = orfs_arb16
+    results, reports = (home / kind / "sky130hd" / ORFS_CELL / "base" for kind in ("results", "reports"))
+    work = tmp_path_factory.mktemp("orfs_figures")
+    start, cpu = time.monotonic(), _cpu()
+    rc = mb.extract_rc(results / "6_final.gds", ORFS_CELL, work)
+    path = mb.carry_paths(DESIGN)[ORFS_CELL]
+
+    def run(corner):                 # a tree of hd gates, as Yosys's: the gates' window
+        return mb.carry_delay(rc, path, corner, mb.GATES_WINDOW_NS[corner], work / corner, mb.ORFS_RAILS)
+    with ThreadPoolExecutor(len(CORNERS)) as pool:
+        delays = dict(zip(CORNERS, pool.map(run, CORNERS)))
+    print(f"ORFS {ORFS_CELL} bench: {time.monotonic() - start:.0f} s wall, {_cpu() - cpu:.0f} s CPU")
+    return OrfsMeasured(mb.stat_area(reports / "synth_stat.txt"),
+                        mb.orfs_areas(results / "6_final.def", mb.HD_LEF, mb.HD_TLEF), delays)
+
+
 # --- the tests ---------------------------------------------------------------------------------------------------
 
-def tools(test):
-    """The bench's tools and the routing's (routed_macros): a missing one fails."""
-    for mark in TOOLS:
-        test = mark(test)
-    return test
+def _marked(marks):
+    def mark_all(test):
+        for mark in marks:
+            test = mark(test)
+        return test
+    return mark_all
+
+
+tools = _marked(TOOLS)            # the bench's tools and the routing's (routed_macros): a missing one fails
+orfs_tools = _marked(ORFS_TOOLS)  # ORFS's flow and the bench's
 
 
 def test_readme_macro_tables_repeat_the_report():
@@ -341,11 +396,11 @@ def test_report_figures_match_the_independent_bench(bench):
     assert not failing(tiles), show(tiles)
 
 
-def _delay_cell(text: str, cell: str, corner: str, value: float) -> str:
-    """TEXT with CELL's Lucar R+C delay at CORNER printed as VALUE, the other corner kept."""
-    tt_ss = pair(by_macro(text, CARRY)[cell]["Lucar R+C"])
+def _delay_cell(text: str, cell: str, corner: str, value: float, column: str = "Lucar R+C") -> str:
+    """TEXT with CELL's delay in COLUMN at CORNER printed as VALUE, the other corner kept."""
+    tt_ss = pair(by_macro(text, CARRY)[cell][column])
     tt_ss[CORNERS.index(corner)] = f"{value:.2f}"
-    return replace_cell(text, CARRY, cell, "Lucar R+C", " / ".join(tt_ss))
+    return replace_cell(text, CARRY, cell, column, " / ".join(tt_ss))
 
 
 @tools
@@ -391,3 +446,41 @@ def test_bench_refuses_a_window_the_output_has_not_settled_in(tmp_path):
     path = mb.carry_paths(DESIGN)["ARB16"]
     with pytest.raises(RuntimeError, match="did not all settle"):
         mb.carry_delays(hd.netlist, [mb.Bench(path)], "tt", 0.5, tmp_path / "tt", (mb.HD_SPICE,), tries=1)
+
+
+@orfs_tools
+def test_arb16_orfs_figures_match_orfs_own_outputs(orfs_bench):
+    figures = orfs_vs_report(REPORT.read_text(), orfs_bench)
+    assert len(figures) == 4 + len(CORNERS)
+    print(show(figures))
+    assert not failing(figures), show(figures)
+
+
+@orfs_tools
+def test_damaged_report_copies_fail_the_orfs_comparison(orfs_bench):
+    """As for the Lucar figures: one ORFS figure changed, only that one fails (set against the report's own
+    failures)."""
+    report = REPORT.read_text()
+    good = failing(orfs_vs_report(report, orfs_bench))
+
+    def new_failures(text):
+        return failing(orfs_vs_report(text, orfs_bench)) - good
+    for corner in CORNERS:
+        d, where = orfs_bench.delays[corner].slower_ns, {f"{ORFS_CELL} hd ORFS R+C {corner} ns"}
+        assert new_failures(_delay_cell(report, ORFS_CELL, corner, d / 2, "hd ORFS R+C")) == where
+        for scale in (1.11, 0.89):
+            assert new_failures(_delay_cell(report, ORFS_CELL, corner, d * scale, "hd ORFS R+C")) == where, scale
+        for scale in (1.09, 0.91):
+            assert new_failures(_delay_cell(report, ORFS_CELL, corner, d * scale, "hd ORFS R+C")) == set(), scale
+    std = by_macro(report, ORFS_AREA)[ORFS_CELL]["hd ORFS std cells"]
+    doubled = replace_cell(report, ORFS_AREA, ORFS_CELL, "hd ORFS std cells", f"{2 * float(std):.1f}")
+    assert new_failures(doubled) == {f"{ORFS_CELL} hd ORFS std cells um2"}
+
+
+@tools
+def test_case_known_answers(bench):
+    """The case's own figures for RCA16's carry (CI -> CO, A all 1, B all 0, R+C extraction of the routed macro):
+    7.04 ns at tt (rise), 11.98 ns at ss; the bench lands within 3 % of each."""
+    rca = bench["RCA16"].lucar
+    assert rca["tt"].rise_ns == pytest.approx(7.04, rel=0.03)
+    assert rca["ss"].slower_ns == pytest.approx(11.98, rel=0.03)

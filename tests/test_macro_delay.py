@@ -6,6 +6,7 @@ import pytest
 
 from conftest import ROOT, needs
 from lucar.hd_reference import _subckt_ports, hd_spice, synthesize, to_spice
+from lucar import macro_delay
 from lucar.macro_delay import CarryPath, carry_paths, simulate
 
 GATES = """
@@ -44,28 +45,39 @@ def test_gate_netlist_as_spice_follows_the_kit_pin_order():
 @needs["yosys"]
 @needs["ngspice"]
 @pytest.mark.tools
-def test_hd_arbiter_chain_is_timed_and_a_stuck_chain_is_refused(tmp_path):
+def test_hd_arbiter_chain_is_timed_and_a_stuck_chain_is_refused(tmp_path, monkeypatch):
+    """The carry bench on the hd arbiter's gates, and its settling check on both sides: the chain (2.8 ns at tt,
+    its falling edge) in a 3 ns period is refused when the bench may not lengthen it, and measured as in 40 ns when
+    it may double it (3, 6 ns); a chain that never switches is refused."""
     hd = synthesize(ROOT / "design" / "lucar_mac" / "ARB16_ref.v", "ARB16")
     net = tmp_path / "ARB16_hd.spice"
     net.write_text(to_spice(hd["verilog"], "ARB16"))
     path = carry_paths(ROOT / "design" / "lucar_mac")["ARB16"]
     d = simulate(net, "ARB16", path, "tt", (hd_spice(),))
     assert 0.05 < d["rise_ns"] < 5 and 0.05 < d["fall_ns"] < 5
-    # a request held present: ANY stays high, so the bench measures nothing and must say so
-    with pytest.raises(RuntimeError, match="measured"):
+    monkeypatch.setattr(macro_delay, "PERIOD_NS", 3.0)
+    monkeypatch.setattr(macro_delay, "PERIODS", 1)
+    with pytest.raises(RuntimeError, match="had not settled"):
+        simulate(net, "ARB16", path, "tt", (hd_spice(),))
+    monkeypatch.setattr(macro_delay, "PERIODS", 3)
+    assert simulate(net, "ARB16", path, "tt", (hd_spice(),)) == pytest.approx(d, rel=0.01)
+    # a request held present: ANY stays high and never settles low (at once: a longer period would not help)
+    monkeypatch.setattr(macro_delay, "PERIOD_NS", 40.0)
+    monkeypatch.setattr(macro_delay, "PERIODS", 1)
+    with pytest.raises(RuntimeError, match="had not settled"):
         simulate(net, "ARB16", CarryPath(path.input, path.output, {"REQ": 1}), "tt", (hd_spice(),))
 
 
 @needs["yosys"]
 @needs["openroad"]
 @pytest.mark.tools
-def test_orfs_routes_the_hd_reference_of_the_arbiter(tmp_path):
+def test_orfs_routes_the_hd_reference_of_the_arbiter(orfs_arb16):
     """The hd side of the comparison: ORFS's whole flow on the reference Verilog gives a routed GDS and areas in
     the order synthesis <= placed standard cells <= core, with no port buffers."""
-    from lucar.hd_reference import orfs
-    r = orfs(ROOT / "design" / "lucar_mac" / "ARB16_ref.v", "ARB16", tmp_path / "orfs")
+    r, work = orfs_arb16
     assert r["gds"].exists() and r["route_drc"] == 0
     assert 0 < r["synth_um2"] <= r["stdcell_um2"] <= r["core_um2"] < r["die_um2"]
     # no port buffers (RSZ-0027/0028), as the Lucar macros have none
-    place = (tmp_path / "orfs" / "logs" / "sky130hd" / "ARB16" / "base" / "3_3_place_gp.log").read_text()
+    place = (work / "logs" / "sky130hd" / "ARB16" / "base" / "3_3_place_gp.log").read_text()
     assert "RSZ-0027" not in place and "RSZ-0028" not in place
+

@@ -355,8 +355,8 @@ Measured (reports/macros.md):
 | ARB32 | 315.3 | 491.7 | 0.64 | 8.47 / 13.17 | 1.41 / 2.25 |
 
 The Lucar macros are the ripple chains their schematics draw, and their figure is a whole core (taps included, the
-routing over the tiles); ORFS's is its placed cells alone, without the room its router needs (its core is 1.8-1.9x that
-at 50 % utilisation). ORFS's timing-driven synthesis
+routing over the tiles); ORFS's is its placed cells alone, without the room its router needs (the adders' cores, sized
+for 50 % of the synthesized area, are 1.8-1.9x their placed cells). ORFS's timing-driven synthesis
 builds faster structures, so the tiles trade 1.05-6x the carry delay (growing with the width, as a ripple chain's
 does) for about half the adder's area; the incrementer's core is about ORFS's placed cells (1.05x at 16 bits, 0.92x
 at 32). The whole report takes 23 min on 6 cores
@@ -368,17 +368,22 @@ of `reports/macros.md` against a bench with no Lucar code (`tests/macro_bench.py
 `tests/test_macro.py`: the core and tile areas from the routed DEF and the leaves' LEF, to the printed digit; the hd
 Yosys cells and area from its own Yosys run, exactly; the Lucar R+C carry delays (its own Magic R+C extraction and
 ngspice deck, each window long enough for the output to reach its rail before the next edge) and the hd gate delays,
-within 10 % (measured: within 1.6 %, RCA16 7.10 / 12.07 ns against the report's 7.09 / 12.06). The README's two
+within 10 % (measured: within 4.1 %, RCA16 7.16 / 12.10 ns against the report's 7.09 / 12.06; the bench's
+100 ps time step reads up to 4 % long, for a third of the time of 50 ps). The README's two
 tables must repeat the report's figures and its ratios above follow from them; a report with a delay halved, a
-delay 11 % off, rise given where fall is slower, or an area doubled, and a README row halved, fail. **Not checked
-by the tests:** the hd ORFS columns (synthesized, placed and core area, utilisation, ORFS R+C carry delay) of the
-report and of the table above: they need ORFS's whole flow and an R+C bench on each of the six hd blocks, which do
-not fit CI's hour on two cores (ARB16's alone: 78 s CPU for the flow, 19 s for its benches; it agreed with the
-report, 210.2 / 226.5 / 949.7 um2 and 1.22 / 1.97 ns against 1.23 / 1.98). Those figures are as `make
-macro-report` measured them; the ratio column is checked against the bench's core and the printed ORFS area.
-`lucar/macro_delay.py` runs every macro for a fixed 40 ns (20 ns per edge) without checking that the output
-settled: RCA32's rise at ss takes 24.56 ns, so CO has not yet risen when CI falls; its figure is right only because
-the falling wave trails the rising one (the bench, with settled 32 ns windows: 24.58 ns).
+delay 11 % off, rise given where fall is slower, or an area doubled, and a README row halved, fail. ARB16's hd ORFS
+figures are checked too, from the ORFS run the tests already make, with no Lucar code: the synthesized area from
+ORFS's synth report, the placed standard cells and the core from its final DEF and the kit's hd LEF, and the
+utilisation (synthesized area over that core), to the printed digit; its R+C carry delay by the same bench on
+ORFS's final GDS, within 10 % (against the report's 1.23 / 1.98 ns; 21 s CPU on top of the flow).
+**Not checked by the tests:** the hd ORFS figures of the other five macros: their ORFS flows and R+C benches do not
+fit CI's time on two cores. Those are as `make macro-report` measured them; the ratio column is checked against the
+bench's core and the printed ORFS area.
+`lucar/macro_delay.py` starts each carry bench at a 40 ns period and doubles it until the output sits at its rail
+before each input edge (`tests/test_macro_delay.py`): RCA32 rises in 24.56 ns at ss, and with the fixed 40 ns it
+once ran, CI fell before CO had risen (its figure was right only because the falling wave trailed the rising one).
+The report's ORFS utilisation is the synthesized area over the core ORFS built (snapped to its rows); it was once
+taken over the core asked for, and rounded twice (ARB16 20 % instead of 22 %).
 
 ## Packages
 

@@ -4,18 +4,18 @@ Made by `make macro-report` (after `make macros`), from each macro's reference V
 
 - Lucar: the macro's core (tiles and taps, the routing lies over them) and its tiles alone.
 - hd Yosys: area-mapped synthesis onto hd, summed cell area (no taps, no placement).
-- hd ORFS: OpenROAD-flow-scripts on sky130hd (its own timing-driven synthesis against a 10 ns virtual clock, a square core at 50 % of the synthesized area or the platform's smallest, 32 x 32 um, for its power straps; taps, timing repair, routing; no port buffers, as the Lucar macros have none): synthesized cell area, placed standard-cell area (taps and repair buffers included), core area and the utilisation it gives.
+- hd ORFS: OpenROAD-flow-scripts on sky130hd (its own timing-driven synthesis against a 10 ns virtual clock, a square core at 50 % of the synthesized area or the platform's smallest, 32 x 32 um, for its power straps; taps, timing repair, routing; no port buffers, as the Lucar macros have none): synthesized cell area, placed standard-cell area (taps and repair buffers included), core area (as ORFS built it, snapped to its rows) and the utilisation: synthesized area / core.
 
 ## Area (um2)
 
 | macro | Lucar core | Lucar tiles | hd Yosys cells | hd Yosys area | hd ORFS synth | hd ORFS std cells | hd ORFS core (util %) | Lucar core / ORFS std cells | equivalent | Lucar routed and checked |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ARB16 | 157.7 | 122.6 | 26 | 173.9 | 210.2 | 226.5 | 949.7 (20) | 0.70 | proved | ok |
-| ARB32 | 315.3 | 245.2 | 59 | 369.1 | 475.5 | 491.7 | 949.7 (46) | 0.64 | proved | ok |
-| INC16 | 227.7 | 192.7 | 36 | 227.7 | 200.2 | 216.5 | 949.7 (20) | 1.05 | proved | ok |
-| INC32 | 455.4 | 385.4 | 68 | 445.4 | 479.2 | 495.5 | 949.7 (47) | 0.92 | proved | ok |
-| RCA16 | 455.4 | 420.4 | 67 | 476.7 | 812.0 | 832.0 | 1524.0 (50) | 0.55 | proved | ok |
-| RCA32 | 910.9 | 840.8 | 149 | 988.4 | 1908.1 | 1968.1 | 3688.5 (50) | 0.46 | proved | ok |
+| ARB16 | 157.7 | 122.6 | 26 | 173.9 | 210.2 | 226.5 | 949.7 (22) | 0.70 | proved | ok |
+| ARB32 | 315.3 | 245.2 | 59 | 369.1 | 475.5 | 491.7 | 949.7 (50) | 0.64 | proved | ok |
+| INC16 | 227.7 | 192.7 | 36 | 227.7 | 200.2 | 216.5 | 949.7 (21) | 1.05 | proved | ok |
+| INC32 | 455.4 | 385.4 | 68 | 445.4 | 479.2 | 495.5 | 949.7 (50) | 0.92 | proved | ok |
+| RCA16 | 455.4 | 420.4 | 67 | 476.7 | 812.0 | 832.0 | 1524.0 (53) | 0.55 | proved | ok |
+| RCA32 | 910.9 | 840.8 | 149 | 988.4 | 1908.1 | 1968.1 | 3688.5 (52) | 0.46 | proved | ok |
 
 ## Carry delay (ns, tt / ss)
 
