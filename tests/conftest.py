@@ -35,6 +35,9 @@ def pytest_runtest_setup(item):
         pytest.fail(f"{' '.join(missing)} not installed: a missing tool fails, it does not skip", pytrace=False)
 
 
+MACRO_CELLS = [f"{kind}{bits}" for bits in (16, 32) for kind in ("RCA", "INC", "ARB")]   # design/lucar_mac
+
+
 @pytest.fixture(scope="session")
 def routed_macros(tmp_path_factory):
     """The six macros of design/lucar_mac routed and checked once a session, with the kit variables unexported
@@ -43,11 +46,10 @@ def routed_macros(tmp_path_factory):
     from lucar import macro
     subprocess.run(["make", "-s", "block-inputs"], cwd=ROOT, check=True, capture_output=True)
     base = tmp_path_factory.mktemp("macro")
-    cells = [f"{kind}{bits}" for bits in (16, 32) for kind in ("RCA", "INC", "ARB")]
     with pytest.MonkeyPatch.context() as mp:        # the README's defaults, unexported (tests/test_kit.py)
         unexport_kit(mp)
         return {m: (macro.run("lucar_mac", m, design=ROOT / "design", build=ROOT / "build", threads=2, out=base / m),
-                    base / m) for m in cells}
+                    base / m) for m in MACRO_CELLS}
 
 
 @pytest.fixture(scope="session")

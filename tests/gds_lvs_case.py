@@ -4,15 +4,12 @@ that is two islands joined only by a shared label shows as two nets (A, A_uq0); 
 xschem LVS netlist under the kit's setup."""
 from __future__ import annotations
 
-import os
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")     # the README's default
-PDK = PDK_ROOT / "sky130A/libs.tech"
-ENV = dict(os.environ, PDK_ROOT=str(PDK_ROOT))                  # the kit's magicrc reads it
+from kit_bench import ENV, MAGICRC, PDK, TECH
 
 SCRIPT = """\
 locking disable
@@ -53,12 +50,12 @@ def _pair(text: str, what: str) -> tuple[int, int]:
 def gds_lvs(gds: Path, cell: str, netlist: Path, work: Path) -> CaseResult:
     work.mkdir(parents=True, exist_ok=True)
     (work / "x.tcl").write_text(SCRIPT.format(gds=Path(gds).resolve(), cell=cell))
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(PDK / "magic/sky130A.magicrc"), "x.tcl"],
+    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "x.tcl"],
                    cwd=work, env=ENV, capture_output=True, text=True, timeout=1800, check=True)
     spice = (work / f"{cell}.spice").read_text()
     report = work / "lvs.out"
     subprocess.run(["netgen", "-batch", "lvs", f"{cell}.spice {cell}_flat", f"{Path(netlist).resolve()} {cell}",
-                    str(PDK / "netgen/sky130A_setup.tcl"), str(report)],
+                    str(TECH / "netgen" / f"{PDK}_setup.tcl"), str(report)],
                    cwd=work, env=ENV, capture_output=True, text=True, timeout=1800, check=True)
     text = report.read_text()
     finals = re.findall(r"Final result:\s*(.*)", text)

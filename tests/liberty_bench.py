@@ -21,30 +21,13 @@ C VDD^2 of its load: energy_floor).
 from __future__ import annotations
 
 import itertools
-import os
 import re
 import statistics
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from macro_bench import extract_rc, nodes
+from kit_bench import MODELS, Corner, extract_rc, nodes, run_ngspice
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")      # the README's defaults
-PDK = os.environ.get("PDK") or "sky130A"
-TECH = PDK_ROOT / PDK / "libs.tech"
-MODELS = TECH / "combined" / "sky130.lib.spice"
-ENV = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")
-
-
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    vdd: float
-    temp: float
-
-
-CORNERS = {"tt": Corner("tt", 1.80, 25.0), "ss": Corner("ss", 1.60, 100.0)}
 POWER = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 REF = (0.1, 0.005)                   # the datasheets' point: input slew ns (20-80 %), load pF
 T1 = 0.2e-9                          # first input edge (s)
@@ -228,7 +211,7 @@ def pins(cell: Group) -> Pins:
 
 
 def extract(gds: Path, cell: str, ports: list[str], work: Path) -> Path:
-    """Magic's R+C extraction of the cell's GDS (the independent benches' one recipe, macro_bench.extract_rc) as a
+    """Magic's R+C extraction of the cell's GDS (the independent benches' one recipe, kit_bench.extract_rc) as a
     subckt with PORTS (the label names), in WORK."""
     flat = extract_rc(gds, cell, work)
     body = [ln for ln in flat.read_text().splitlines()
@@ -343,14 +326,8 @@ VALUE = re.compile(r"^\s*([\w()]+)\s*=\s*([-+0-9.eE]+)", re.M)
 
 
 def run_deck(text: str, work: Path) -> dict[str, float]:
-    work.mkdir(parents=True, exist_ok=True)
-    (work / ".spiceinit").write_text((TECH / "ngspice" / "spinit").read_text() + "set num_threads=1\n")
-    (work / "deck.spice").write_text(text)
-    run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, env=ENV, capture_output=True, text=True,
-                         timeout=3600)
-    (work / "ngspice.log").write_text(run.stdout + run.stderr)
-    assert run.returncode == 0, f"ngspice failed in {work}:\n{run.stdout[-1500:]}{run.stderr[-1500:]}"
-    return {k.lower(): float(v) for k, v in VALUE.findall(run.stdout)}
+    """One ngspice run: every `name = value` it prints."""
+    return {k.lower(): float(v) for k, v in VALUE.findall(run_ngspice(text, work))}
 
 
 @dataclass

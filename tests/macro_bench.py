@@ -10,18 +10,14 @@ each input edge and simulates longer when it did not, so a chain slower than the
 from __future__ import annotations
 
 import json
-import os
 import re
 import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")     # the README's defaults
-PDK = os.environ.get("PDK") or "sky130A"
-TECH = PDK_ROOT / PDK / "libs.tech"
-ENV = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")   # the magicrc reads $PDK_ROOT
-CORNERS = {"tt": (1.80, 25.0), "ss": (1.60, 100.0)}          # models corner: supply (V), temperature (C)
+from kit_bench import CORNERS, ENV, HD, MODELS, nodes, run_ngspice
+
 SLEW_NS, LOAD_FF = 0.1, 5          # 20-80 % input slew; output load
 TMAX_PS = 100                      # RCA16 tt: 7.16 ns against 7.086 at 10 ps (50 ps: 7.10 in 1.5x the time;
                                    # 200 ps: 7.30); up to 4 % long on the incrementers and arbiters
@@ -149,58 +145,6 @@ def stat_area(stat: Path) -> float:
 
 # --- carry delay -------------------------------------------------------------------------------------------------
 
-MAGIC_RC = """\
-locking disable
-gds read {gds}
-load {cell}
-select top cell
-flatten {cell}_flat
-load {cell}_flat
-select top cell
-extract do resistance
-extract all
-ext2sim labels on
-ext2sim
-extresist tolerance 10
-extresist all
-ext2spice cthresh 0
-ext2spice extresist on
-ext2spice -o {cell}_rc.spice
-quit -noprompt
-"""
-
-
-def extract_rc(gds: Path, cell: str, work: Path) -> Path:
-    """Magic's flat R+C netlist of a GDS (no .subckt: the top cell's port labels name their nets, the leaves'
-    labels come prefixed, FA_1_0.COUT). Substrate caps of a Lucar macro are written to VGND and marked
-    `**FLOATING`, which ngspice refuses: the mark is dropped."""
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "x.tcl").write_text(MAGIC_RC.format(gds=Path(gds).resolve(), cell=cell))
-    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(TECH / "magic" / f"{PDK}.magicrc"), "x.tcl"],
-                       cwd=work, env=ENV, capture_output=True, text=True, timeout=1200)
-    out = work / f"{cell}_rc.spice"
-    if p.returncode or not out.exists():
-        raise RuntimeError(f"magic R+C extraction of {gds} failed (rc={p.returncode}):\n{p.stdout[-1500:]}"
-                           f"{p.stderr[-1500:]}")
-    text = out.read_text()
-    if ".subckt" in text.lower():
-        raise RuntimeError(f"{out}: expected a flat netlist")
-    out.write_text(text.replace(" **FLOATING", ""))
-    return out
-
-
-def nodes(netlist: Path) -> set[str]:
-    """Every node of a flat netlist's R, C and X lines but the sub-nodes of its resistor networks (name.t3, name.n0)."""
-    found = set()
-    for line in Path(netlist).read_text().splitlines():
-        words = [w for w in line.split() if "=" not in w]
-        if line[:1] in "RC":
-            found.update(words[1:3])
-        elif line[:1] == "X":
-            found.update(words[1:-1])        # the last word is the subcircuit
-    return {n for n in found if not re.search(r"\.[tn]\d+$", n)}
-
-
 @dataclass(frozen=True)
 class Bench:
     """One carry path in a deck; PREFIX is put before its port names (several benches share a deck)."""
@@ -216,13 +160,13 @@ def deck(netlist: Path, benches: list[Bench], corner: str, window_ns: float, inc
          rails: tuple[str, str] = RAILS) -> str:
     """Each bench's input rises at T0_NS and falls window_ns later; the run ends window_ns after that. Its
     measures are named rise<k>, fall<k> and the output's level just before each input edge and at the end."""
-    vdd, temp = CORNERS[corner]
+    vdd, temp = CORNERS[corner].vdd, CORNERS[corner].temp
     ramp = SLEW_NS / 0.6                     # 20-80 % slew as a 0-100 % ramp
     fall, stop, half = T0_NS + window_ns, T0_NS + 2 * window_ns, vdd / 2
     ports = nodes(netlist)
     if not set(rails) <= ports:              # a misnamed rail would leave the netlist unpowered
         raise ValueError(f"rails {rails}: not both nodes of {netlist}")
-    lines = [f"* carry delays at {corner}", f".lib {TECH / 'combined' / 'sky130.lib.spice'} {corner}",
+    lines = [f"* carry delays at {corner}", f".lib {MODELS} {corner}",
              *(f".include {Path(p).resolve()}" for p in (*includes, netlist)), f".temp {temp:g}",
              f"vp {rails[0]} 0 {vdd:g}", f"vg {rails[1]} 0 0", ".options klu", f".tran {TMAX_PS}p {stop:g}n"]
     for k, b in enumerate(benches):
@@ -265,17 +209,9 @@ class Delay:
 def simulate(netlist: Path, benches: list[Bench], corner: str, window_ns: float, work: Path,
              includes: tuple[Path, ...] = (), rails: tuple[str, str] = RAILS) -> dict[str, float]:
     """One ngspice run of the deck: its measures by name (those ngspice could not take left out)."""
-    work.mkdir(parents=True, exist_ok=True)
-    spinit = (TECH / "ngspice" / "spinit").read_text()
-    (work / ".spiceinit").write_text(spinit + "\nset num_threads=1\n")   # benches run in parallel, one core each
-    (work / "deck.spice").write_text(deck(netlist, benches, corner, window_ns, includes, rails))
-    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, env=ENV, capture_output=True, text=True,
-                       timeout=3600)
-    (work / "ngspice.log").write_text(p.stdout + p.stderr)
-    if p.returncode:
-        raise RuntimeError(f"ngspice failed (rc={p.returncode}) in {work}:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
+    out = run_ngspice(deck(netlist, benches, corner, window_ns, includes, rails), work)
     return {k: float(v) for k, v in re.findall(r"^((?:rise|fall|vstart|vhigh|vend)\d+)\s*=\s*([-+0-9.eE]+)",
-                                               p.stdout, re.M)}
+                                               out, re.M)}
 
 
 def carry_delays(netlist: Path, benches: list[Bench], corner: str, window_ns: float, work: Path,
@@ -283,7 +219,7 @@ def carry_delays(netlist: Path, benches: list[Bench], corner: str, window_ns: fl
     """The carry delay of each bench. The window doubles (TRIES runs in all) until every output has reached its
     rail before each input edge: a window shorter than the chain would time the fall edge against a rise still
     running, or not at all."""
-    vdd = CORNERS[corner][0]
+    vdd = CORNERS[corner].vdd
     for run in range(1, tries + 1):
         m = simulate(netlist, benches, corner, window_ns, work / f"w{window_ns:g}", includes, rails)
         for k, b in enumerate(benches):
@@ -306,7 +242,6 @@ def carry_delay(netlist: Path, path: CarryPath, corner: str, window_ns: float, w
 
 # --- the hd reference: Yosys onto sky130_fd_sc_hd ---------------------------------------------------------------
 
-HD = TECH.parent / "libs.ref" / "sky130_fd_sc_hd"
 HD_LIB = HD / "lib" / "sky130_fd_sc_hd__tt_025C_1v80.lib"
 HD_SPICE = HD / "spice" / "sky130_fd_sc_hd.spice"
 HD_LEF = HD / "lef" / "sky130_fd_sc_hd.lef"

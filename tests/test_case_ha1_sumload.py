@@ -1,6 +1,6 @@
 """Case c-ha1-cout-sumload (../shared/cases/c-ha1-cout-sumload): a Liberty arc must hold whatever load the cell's other
 output carries. Its own steps, with no Lucar code but the paths: a plain ngspice deck on the cell's R+C extraction and
-a bilinear look-up in the committed tt Liberty, read here with a few regular expressions.
+a bilinear look-up in the committed tt Liberty, read by the independent benches' reader (tests/liberty_bench.py).
 
 - HA_1: B at VDD, A a 0.1 ns (20-80 %) ramp, COUT at 5 fF, SUM at 60 fF and at 5 fF; A 50 % -> COUT 50 %, both
   edges, within 10 % of the A->COUT table at (0.1 ns, 5 fF). At 5132e48 (COUT = NOR(SUM, nor)) it gave 0.834 / 1.977
@@ -10,56 +10,27 @@ a bilinear look-up in the committed tt Liberty, read here with a few regular exp
 """
 from __future__ import annotations
 
-import os
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from conftest import ROOT, rc_spice, requires
+from kit_bench import MODELS, run_ngspice
+from liberty_bench import liberty_cell, table
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "sky130A/libs.tech/combined/sky130.lib.spice"
 TT_LIB = ROOT / "views/lib/lucar_sc__tt_025C_1v80.lib"
 VDD = 1.8
 TOL = 0.10
 
 
-def _block(text: str, head: str) -> str:
-    """The text of the group that starts with `head` (up to its closing brace)."""
-    at = text.index(head)
-    depth, k = 0, text.index("{", at)
-    for k in range(k, len(text)):
-        depth += {"{": 1, "}": -1}.get(text[k], 0)
-        if depth == 0:
-            return text[at:k + 1]
-    raise ValueError(head)
-
-
-def _table(cell: str, out: str, pin: str, sense: str, kind: str) -> tuple[list[float], list[float], list[list[float]]]:
-    pin_text = _block(_block(TT_LIB.read_text(), f'cell ("{cell}")'), f'pin ("{out}")')
-    at = pin_text.find("timing () {")
-    while at >= 0:
-        t = _block(pin_text[at:], "timing () {")
-        at = pin_text.find("timing () {", at + len(t))
-        if f'related_pin : "{pin}";' in t and f'timing_sense : "{sense}";' in t:
-            g = _block(t, f"{kind} (")
-            num = lambda s: [float(x) for x in s.split(",")]
-            i1 = num(re.search(r'index_1 \("([^"]*)"\)', g).group(1))
-            i2 = num(re.search(r'index_2 \("([^"]*)"\)', g).group(1))
-            rows = [num(r) for r in re.findall(r'"([^"]*)"', g[g.index("values"):])]
-            return i1, i2, rows
-    raise KeyError(f"{cell} {out} {pin} {sense}")
-
-
 def _lookup(cell, out, pin, sense, kind, slew, load) -> float:
-    i1, i2, v = _table(cell, out, pin, sense, kind)
-    k = max(0, min(len(i1) - 2, sum(x <= slew for x in i1) - 1))
-    m = max(0, min(len(i2) - 2, sum(x <= load for x in i2) - 1))
-    fx, fy = (slew - i1[k]) / (i1[k + 1] - i1[k]), (load - i2[m]) / (i2[m + 1] - i2[m])
-    return ((1 - fx) * (1 - fy) * v[k][m] + fx * (1 - fy) * v[k + 1][m] + (1 - fx) * fy * v[k][m + 1]
-            + fx * fy * v[k + 1][m + 1])
+    """The table KIND of CELL's PIN -> OUT arc of that sense in the committed tt Liberty, bilinear at the point."""
+    timing = [t for t in liberty_cell(TT_LIB, cell).one("pin", out).sub("timing")
+              if t.attrs.get("related_pin") == pin and t.attrs.get("timing_sense") == sense]
+    if not timing:
+        raise KeyError(f"{cell} {out} {pin} {sense}")
+    return table(timing[0].one(kind)).at(slew, load)
 
 
 def bench(tmp: Path, cell: str, held: dict[str, float], toggled: str, out: str, loads: list[dict[str, float]],
@@ -82,12 +53,9 @@ def bench(tmp: Path, cell: str, held: dict[str, float], toggled: str, out: str, 
             meas.append(f".meas tran d{s}_{edge} trig v(a_in) val={VDD / 2} {edge}=1 td={td}n "
                         f"targ v({node[out]}) val={VDD / 2} cross=1 td={td}n")
     deck = "\n".join(lines + meas + [".tran 2p 20n 0 2p", ".end", ""])
-    (tmp / "deck.spice").write_text(deck)
-    (tmp / ".spiceinit").write_text((PDK_ROOT / "sky130A/libs.tech/ngspice/spinit").read_text()
-                                    + "set num_threads=1\n")
-    run = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=tmp, capture_output=True, text=True, timeout=900)
-    got = {k.lower(): float(v) * 1e9 for k, v in re.findall(r"^(d\d+_\w+)\s*=\s*([-+0-9.eE]+)", run.stdout, re.M)}
-    assert run.returncode == 0 and len(got) == 2 * len(loads), run.stdout[-2000:] + run.stderr[-2000:]
+    out = run_ngspice(deck, tmp, timeout=900)
+    got = {k.lower(): float(v) * 1e9 for k, v in re.findall(r"^(d\d+_\w+)\s*=\s*([-+0-9.eE]+)", out, re.M)}
+    assert len(got) == 2 * len(loads), out[-2000:]
     return [{e: got[f"d{s}_{e}"] for e in ("rise", "fall")} for s in range(len(loads))]
 
 

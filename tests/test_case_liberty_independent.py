@@ -22,24 +22,22 @@ from pathlib import Path
 import pytest
 
 import liberty_bench as B
+import macro_bench as mb
 from conftest import ROOT, requires
+from kit_bench import CORNERS, HD
 
 LIB = "lucar_sc"
 LIBS = {"tt": ROOT / "views/lib/lucar_sc__tt_025C_1v80.lib", "ss": ROOT / "views/lib/lucar_sc__ss_100C_1v60.lib"}
-HD_LIBS = {c: B.TECH.parent / "libs.ref/sky130_fd_sc_hd/lib" / f"sky130_fd_sc_hd__{n}.lib"
+HD_LIBS = {c: HD / "lib" / f"sky130_fd_sc_hd__{n}.lib"
            for c, n in (("tt", "tt_025C_1v80"), ("ss", "ss_100C_1v60"))}
 DOCS = ROOT / "docs" / "datasheets"
 GDS = ROOT / "build" / LIB / "gds"
 
 
-def _cells() -> list[str]:
-    """The library's cells with pins (logic and tie), from the committed tt Liberty: tap and fill cells have none."""
-    text = LIBS["tt"].read_text()
-    names = re.findall(r'^\s*cell \("(\w+)"\)', text, re.M)
-    return [c for c in names if B.liberty_cell(LIBS["tt"], c).sub("pin")]
-
-
-CELLS = _cells()
+TT_TEXT = LIBS["tt"].read_text()
+TT_NAMES = re.findall(r'^\s*cell \("(\w+)"\)', TT_TEXT, re.M)
+# the cells with pins (logic and tie): tap and fill cells have none
+CELLS = [c for c in TT_NAMES if B.liberty_cell_from_text(TT_TEXT, c).sub("pin")]
 pytestmark = [requires("ngspice", "magic"), pytest.mark.tools]
 
 
@@ -64,10 +62,10 @@ def bench(gds_made, tmp_path_factory) -> dict[tuple[str, str], B.Result]:
         prep.sort(key=lambda p: -2 ** len(p.pins.inputs) * len(p.pins.outputs))
         jobs = []
         for corner in ("tt", "ss"):
-            ops = B.operating_points(prep, B.CORNERS[corner], work / corner)
+            ops = B.operating_points(prep, CORNERS[corner], work / corner)
             jobs += [(p, corner, ops[p.cell]) for p in prep]
         jobs.sort(key=lambda j: j[1] != "ss")          # ss runs longest
-        results = pool.map(lambda j: B.simulate(j[0], lib[(j[0].cell, j[1])], B.CORNERS[j[1]], j[2], work / j[1]),
+        results = pool.map(lambda j: B.simulate(j[0], lib[(j[0].cell, j[1])], CORNERS[j[1]], j[2], work / j[1]),
                            jobs)
         for (p, corner, _), r in zip(jobs, results):
             out[(p.cell, corner)] = r
@@ -315,7 +313,6 @@ def test_a_damaged_datasheet_fails(bench):
 
 SITE_UM = 0.46
 AREAID_SC = (81, 4)           # the cell box (areaid.standardc, over the whole cell)
-HD_LEF = B.TECH.parent / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
 
 
 def gds_box(cell: str) -> tuple[float, float]:
@@ -327,12 +324,6 @@ def gds_box(cell: str) -> tuple[float, float]:
     box = top.dbbox_per_layer(layout.layer(*AREAID_SC))
     assert not box.empty(), f"{cell}: no areaid.standardc in its GDS"
     return box.width(), box.height()
-
-
-def hd_sizes() -> dict[str, tuple[float, float]]:
-    text = HD_LEF.read_text()
-    return {m.group(1): (float(m.group(2)), float(m.group(3)))
-            for m in re.finditer(r"^MACRO (\S+)\s.*?^\s*SIZE ([\d.]+) BY ([\d.]+)", text, re.M | re.S)}
 
 
 def _close(printed: str, value: float, places: int) -> bool:
@@ -378,7 +369,7 @@ def compare_cells_report(text: str, boxes: dict, hd: dict) -> list[str]:
     return bad + ([f"cells missing from the report: {missing}"] if missing else [])
 
 
-ALL_CELLS = sorted(re.findall(r'^\s*cell \("(\w+)"\)', LIBS["tt"].read_text(), re.M))
+ALL_CELLS = sorted(TT_NAMES)
 
 
 @pytest.fixture(scope="module")
@@ -387,14 +378,14 @@ def boxes(gds_made) -> dict[str, tuple[float, float]]:
 
 
 def test_sizes_of_the_datasheets_and_the_cells_report(boxes):
-    hd = hd_sizes()
+    hd = mb.lef_sizes(mb.HD_LEF)
     bad = [f"{c}: {b}" for c in ALL_CELLS for b in compare_size_table((DOCS / f"{c}.md").read_text(), boxes, hd)]
     bad += compare_cells_report((ROOT / "reports" / "cells.md").read_text(), boxes, hd)
     assert not bad, "\n".join(bad)
 
 
 def test_a_damaged_size_figure_fails(boxes):
-    hd = hd_sizes()
+    hd = mb.lef_sizes(mb.HD_LEF)
     page = (DOCS / "NAND2_1.md").read_text()
     assert compare_size_table(page, boxes, hd) == []
     assert compare_size_table(page.replace("| NAND2_1 | 3 | 1.38 | 2.38 | 3.2844 |",

@@ -26,13 +26,14 @@ from dataclasses import dataclass
 import pytest
 
 import macro_bench as mb
-from conftest import ROOT, needs
+from kit_bench import extract_rc
+from conftest import MACRO_CELLS, ROOT, needs
 
 REPORT = ROOT / "reports" / "macros.md"
 README = ROOT / "README.md"
 LEF = ROOT / "views" / "lef" / "lucar_sc.lef"
 DESIGN = ROOT / "design" / "lucar_mac"
-MACROS = [f"{kind}{bits}" for bits in (16, 32) for kind in ("RCA", "INC", "ARB")]
+MACROS = MACRO_CELLS
 CORNERS = ("tt", "ss")            # the order of the report's "tt / ss"
 TOL = 0.10                        # catches half and double; the bench's 100 ps step reads up to 4 % long
 TOOLS = [pytest.mark.tools, *(needs[t] for t in ("xschem", "openroad", "magic", "netgen", "klayout", "ngspice",
@@ -286,7 +287,7 @@ def bench(routed_macros, tmp_path_factory) -> dict[str, Measured]:
 
     def prepare(cell):
         _, out = routed_macros[cell]
-        return (mb.areas(out / f"{cell}.def", LEF), mb.extract_rc(out / f"{cell}.gds", cell, work / cell),
+        return (mb.areas(out / f"{cell}.def", LEF), extract_rc(out / f"{cell}.gds", cell, work / cell),
                 mb.hd_synthesis(DESIGN / f"{cell}_ref.v", cell, work / cell / "hd", prefix=f"{cell}."))
     with ThreadPoolExecutor(workers) as pool:
         ready = dict(zip(MACROS, pool.map(prepare, MACROS)))
@@ -320,7 +321,7 @@ def orfs_bench(orfs_arb16, tmp_path_factory) -> OrfsMeasured:
     results, reports = (home / kind / "sky130hd" / ORFS_CELL / "base" for kind in ("results", "reports"))
     work = tmp_path_factory.mktemp("orfs_figures")
     start, cpu = time.monotonic(), _cpu()
-    rc = mb.extract_rc(results / "6_final.gds", ORFS_CELL, work)
+    rc = extract_rc(results / "6_final.gds", ORFS_CELL, work)
     path = mb.carry_paths(DESIGN)[ORFS_CELL]
 
     def run(corner):                 # a tree of hd gates, as Yosys's: the gates' window

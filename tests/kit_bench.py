@@ -1,0 +1,93 @@
+"""What the independent benches (gds_lvs_case, liberty_bench, macro_bench: no Lucar code) share: the kit's paths
+with the README's defaults, the corners, one ngspice run and Magic's flat R+C extraction of a GDS."""
+from __future__ import annotations
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")      # the README's defaults
+PDK = os.environ.get("PDK") or "sky130A"
+TECH = PDK_ROOT / PDK / "libs.tech"
+MODELS = TECH / "combined" / "sky130.lib.spice"
+MAGICRC = TECH / "magic" / f"{PDK}.magicrc"
+HD = TECH.parent / "libs.ref" / "sky130_fd_sc_hd"              # the kit's cells the figures are set beside
+# the kit's magicrc reads $PDK_ROOT; one thread per ngspice run, as the benches run in parallel
+ENV = dict(os.environ, PDK_ROOT=str(PDK_ROOT), PDK=PDK, OMP_NUM_THREADS="1")
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str       # models corner
+    vdd: float
+    temp: float
+
+
+CORNERS = {"tt": Corner("tt", 1.80, 25.0), "ss": Corner("ss", 1.60, 100.0)}
+
+
+def run_ngspice(deck: str, work: Path, timeout: int = 3600) -> str:
+    """ngspice -b on DECK in WORK (the kit's spinit, one thread); its output, also kept in WORK/ngspice.log."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / ".spiceinit").write_text((TECH / "ngspice" / "spinit").read_text() + "\nset num_threads=1\n")
+    (work / "deck.spice").write_text(deck)
+    p = subprocess.run(["ngspice", "-b", "deck.spice"], cwd=work, env=ENV, capture_output=True, text=True,
+                       timeout=timeout)
+    (work / "ngspice.log").write_text(p.stdout + p.stderr)
+    if p.returncode:
+        raise RuntimeError(f"ngspice failed (rc={p.returncode}) in {work}:\n{p.stdout[-1500:]}{p.stderr[-1500:]}")
+    return p.stdout
+
+
+MAGIC_RC = """\
+locking disable
+gds read {gds}
+load {cell}
+select top cell
+flatten {cell}_flat
+load {cell}_flat
+select top cell
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o {cell}_rc.spice
+quit -noprompt
+"""
+
+
+def extract_rc(gds: Path, cell: str, work: Path) -> Path:
+    """Magic's flat R+C netlist of a GDS (no .subckt: the top cell's port labels name their nets, the leaves'
+    labels come prefixed, FA_1_0.COUT). Substrate caps are marked `**FLOATING`, which ngspice refuses: the mark is
+    dropped."""
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "x.tcl").write_text(MAGIC_RC.format(gds=Path(gds).resolve(), cell=cell))
+    p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "x.tcl"],
+                       cwd=work, env=ENV, capture_output=True, text=True, timeout=1200)
+    out = work / f"{cell}_rc.spice"
+    if p.returncode or not out.exists():
+        raise RuntimeError(f"magic R+C extraction of {gds} failed (rc={p.returncode}):\n{p.stdout[-1500:]}"
+                           f"{p.stderr[-1500:]}")
+    text = out.read_text()
+    if ".subckt" in text.lower():
+        raise RuntimeError(f"{out}: expected a flat netlist")
+    out.write_text(text.replace(" **FLOATING", ""))
+    return out
+
+
+def nodes(netlist: Path) -> set[str]:
+    """Every node of a flat netlist's R, C and X lines but the sub-nodes of its resistor networks (name.t3, name.n0)."""
+    found = set()
+    for line in Path(netlist).read_text().splitlines():
+        words = [w for w in line.split() if "=" not in w]
+        if line[:1] in "RC":
+            found.update(words[1:3])
+        elif line[:1] == "X":
+            found.update(words[1:-1])        # the last word is the subcircuit
+    return {n for n in found if not re.search(r"\.[tn]\d+$", n)}
