@@ -4,6 +4,16 @@ LIB    ?= lucar_sc
 BUILD  ?= build
 JOBS   ?= $(shell nproc)
 
+# PDK names the kit and so Lucar's rule table (tech/<PDK>.toml; unset or empty: the default kit). A kit without one
+# stops every target here, before any step, in Lucar's own words (lucar/checks/kit.py)
+ifneq ($(PDK),)
+KIT_REFUSAL := $(shell PDK='$(subst ','\'',$(PDK))' PDK_ROOT='$(subst ','\'',$(PDK_ROOT))' \
+                       PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.checks.kit)
+$(if $(KIT_REFUSAL),$(error $(KIT_REFUSAL)))
+endif
+# a cell's layout depends on the rule tables (the kit picks one)
+RULE_TABLES := $(wildcard tech/*.toml)
+
 CELLS := $(sort $(basename $(notdir $(wildcard design/$(LIB)/*.sch))))
 MAGS  := $(CELLS:%=$(BUILD)/$(LIB)/%.mag)
 STAMP := $(BUILD)/.installed
@@ -31,7 +41,7 @@ cells: setup
 # extraction) must not delete it as an intermediate file
 .SECONDARY: $(MAGS)
 
-$(BUILD)/$(LIB)/%.mag: design/$(LIB)/%.sch $(wildcard design/$(LIB)/*.py design/$(LIB)/*.toml) tech/sky130A.toml $(wildcard lucar/*/*.py lucar/*.py)
+$(BUILD)/$(LIB)/%.mag: design/$(LIB)/%.sch $(wildcard design/$(LIB)/*.py design/$(LIB)/*.toml) $(RULE_TABLES) $(wildcard lucar/*/*.py lucar/*.py)
 	$(LUCAR) sch2mag $(LIB) $* --build $(BUILD) --check-connectivity
 
 # the tap cell (kind "tap" in cells.toml): sch2mag checks every other cell between copies of its published .mag

@@ -33,9 +33,10 @@ def main(argv: list[str] | None = None) -> int:
     sp.add_argument("spice", type=Path)
     _common(sp)
     a = ap.parse_args(argv)
-    opts = Options(gbreak=a.gbreak, xspace=a.xspace, yspace=a.yspace, check_connectivity=a.check_connectivity,
-                   design_dir=a.design, build_dir=a.build, leaf_libs=a.leaf_lib)
     try:
+        # first: Options takes the rule table from PDK, and a kit without one stops here, before any file or tool
+        opts = Options(gbreak=a.gbreak, xspace=a.xspace, yspace=a.yspace, check_connectivity=a.check_connectivity,
+                       design_dir=a.design, build_dir=a.build, leaf_libs=a.leaf_lib)
         if a.command == "sch2mag":
             res = sch2mag(a.lib, a.cell, opts)
         else:

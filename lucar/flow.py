@@ -8,6 +8,7 @@ from pathlib import Path
 
 from .checks.connectivity import ConnectivityReport, check_connectivity
 from .checks.gate import refuse_dirty
+from .checks.kit import pdk
 from .errors import LucarError, PlacementError
 from .hooks import load_hooks, run_hook
 from .layout import Instance, Layout, Port
@@ -36,7 +37,7 @@ class Options:
     check_connectivity: bool = False
     design_dir: Path = Path("design")
     build_dir: Path = Path("build")
-    tech: str = "sky130A"
+    tech: str = field(default_factory=pdk)              # the kit's rule table: an unknown PDK is refused here
     leaf_libs: list[str] = field(default_factory=list)   # libraries whose built cells a macro instantiates
 
 

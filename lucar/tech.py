@@ -132,8 +132,17 @@ class Tech:
 _loaded: dict[Path, Tech] = {}
 
 
-def load_tech(name_or_path: str | Path = "sky130A") -> Tech:
-    """Load a rule table by name (tech/<name>.toml) or path; each file is read once per process."""
+def rule_tables() -> list[str]:
+    """The kits Lucar has a rule table for: the names of tech/*.toml."""
+    return sorted(p.stem for p in TECH_DIR.glob("*.toml"))
+
+
+def load_tech(name_or_path: str | Path | None = None) -> Tech:
+    """Load a rule table by name (tech/<name>.toml) or path, by default the kit's (PDK: checks.kit.pdk, which
+    refuses a kit without one); each file is read once per process."""
+    if name_or_path is None:
+        from .checks.kit import pdk        # here, not at the top: the kit module reads this one's rule_tables
+        name_or_path = pdk()
     p = Path(name_or_path)
     if p.suffix != ".toml":
         p = TECH_DIR / f"{name_or_path}.toml"

@@ -20,7 +20,7 @@ CHECKS += drc
 gds: setup
 	@$(MAKE) --no-print-directory -j$(JOBS) $(CELL_GDS)
 
-$(GDS_DIR)/%.gds: $(BUILD)/$(LIB)/%.mag lucar/views/gds.py tech/sky130A.toml $(wildcard design/$(LIB)/*.toml)
+$(GDS_DIR)/%.gds: $(BUILD)/$(LIB)/%.mag lucar/views/gds.py $(RULE_TABLES) $(wildcard design/$(LIB)/*.toml)
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.views.gds $(LIB) $* --build $(BUILD)
 
 drc: setup

@@ -4,13 +4,17 @@ ngspice start-up every bench of Lucar uses.
 The start-up files find the kit and the flow through the environment, not through the paths Lucar hands them:
 the kit's sky130A.magicrc reads $PDK_ROOT and, without it, loads the tech file from ~/.ciel; the platform's
 config.tcl and setRC.tcl read $FLOW_HOME. So the defaults below are not only applied to Lucar's own paths but
-exported to every tool (tool_env): a path and the tool that opens it never name two kits."""
+exported to every tool (tool_env): a path and the tool that opens it never name two kits.
+
+PDK also picks Lucar's rule table (tech/<PDK>.toml): a kit without one is refused by name before any path is made
+from it, so no run follows an unknown kit into its files or pairs one kit's files with another kit's rules."""
 from __future__ import annotations
 
 import os
 from pathlib import Path
 
 from ..errors import LucarError
+from ..tech import TECH_DIR, rule_tables
 from ..writers.atomic import write_atomic
 
 DEFAULT_PDK_ROOT = "/opt/pdk"     # the README's default
@@ -28,7 +32,23 @@ def pdk_root() -> Path:
 
 
 def pdk() -> str:
-    return os.environ.get("PDK") or DEFAULT_PDK
+    """$PDK, or the default when it is unset or empty; a kit Lucar has no rule table for is refused."""
+    name = os.environ.get("PDK") or DEFAULT_PDK
+    known = rule_tables()
+    if name not in known:
+        tables = ", ".join(f"{TECH_DIR.name}/{k}.toml" for k in known)
+        raise KitError(f"{_pdk_source()}: Lucar has rule tables only for {', '.join(known)} ({tables}); "
+                       f"set PDK to one of them or unset it ({_root_source()})")
+    return name
+
+
+def _pdk_source() -> str:
+    return f"PDK={os.environ['PDK']}" if os.environ.get("PDK") else f"PDK unset: default {DEFAULT_PDK}"
+
+
+def _root_source() -> str:
+    return (f"PDK_ROOT={os.environ['PDK_ROOT']}" if os.environ.get("PDK_ROOT")
+            else f"PDK_ROOT unset: default {DEFAULT_PDK_ROOT}")
 
 
 def flow_home() -> Path:
@@ -43,9 +63,7 @@ def kit_file(rel: str) -> Path:
 
 def kit_source() -> str:
     """Where the kit was looked for and why there, for error messages."""
-    root = (f"PDK_ROOT={os.environ['PDK_ROOT']}" if os.environ.get("PDK_ROOT")
-            else f"PDK_ROOT unset: default {DEFAULT_PDK_ROOT}")
-    return f"{root}, PDK={pdk()}"
+    return f"{_root_source()}, PDK={pdk()}"
 
 
 def require(path: Path) -> Path:
@@ -98,3 +116,18 @@ def write_spiceinit(rundir: Path) -> None:
     (twice the CPU time for the same wall time)."""
     spinit = require(kit_file("libs.tech/ngspice/spinit")).read_text()
     write_atomic(Path(rundir) / ".spiceinit", spinit + "set num_threads=1\n")
+
+
+def main() -> int:
+    """`python -m lucar.checks.kit`: silent when PDK names a kit Lucar has rules for, else the refusal on stdout
+    (exit 1). The Makefile runs it at parse time, so make refuses with Lucar's own words."""
+    try:
+        pdk()
+    except KitError as e:
+        print(e)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
