@@ -1,15 +1,38 @@
 """What the independent benches (gds_lvs_case, liberty_bench, macro_bench: no Lucar code) share: the kit's paths
-with the README's defaults, the corners, one ngspice run and Magic's flat R+C extraction of a GDS."""
+with the README's defaults (a PDK the repository has no rule table for is refused), the corners, one ngspice run
+and Magic's flat R+C extraction of a GDS."""
 from __future__ import annotations
 
 import os
 import re
 import subprocess
+from collections.abc import Mapping
 from dataclasses import dataclass
 from pathlib import Path
 
+TABLES = Path(__file__).resolve().parent.parent / "tech"      # the repository's rule tables: one per kit it is for
+
+
+class UnknownKit(RuntimeError):
+    """PDK names a kit the repository has no rule table for."""
+
+
+def kit_name(env: Mapping[str, str]) -> str:
+    """PDK, or the README's default when unset or empty; a kit without a tech/<PDK>.toml is refused (as Lucar
+    refuses it, in its words) rather than followed into its paths."""
+    name = env.get("PDK") or "sky130A"
+    known = sorted(p.stem for p in TABLES.glob("*.toml"))
+    if name not in known:
+        pdk = f"PDK={env['PDK']}" if env.get("PDK") else "PDK unset: default sky130A"
+        root = f"PDK_ROOT={env['PDK_ROOT']}" if env.get("PDK_ROOT") else "PDK_ROOT unset: default /opt/pdk"
+        tables = ", ".join(f"{TABLES.name}/{k}.toml" for k in known)
+        raise UnknownKit(f"{pdk}: Lucar has rule tables only for {', '.join(known)} ({tables}); "
+                         f"set PDK to one of them or unset it ({root})")
+    return name
+
+
 PDK_ROOT = Path(os.environ.get("PDK_ROOT") or "/opt/pdk")      # the README's defaults
-PDK = os.environ.get("PDK") or "sky130A"
+PDK = kit_name(os.environ)
 TECH = PDK_ROOT / PDK / "libs.tech"
 MODELS = TECH / "combined" / "sky130.lib.spice"
 MAGICRC = TECH / "magic" / f"{PDK}.magicrc"
