@@ -399,7 +399,7 @@ def run(paths: Paths, *, slices: int, threads: int) -> dict:
     drc = lvs = None
     if route.ok:
         drc, lvs = check_routed(nl, [c for c in cells if c.name in details["masters"]], paths, work, details)
-    timed = bool(details["worst_path"]) or not paths.liberty     # with a Liberty, a worst path is required
+    timed = timing_met(details["worst_path"], bool(paths.liberty))
     ok = route.ok and drc is not None and drc.ok and details.get("merge_errors") == 0 and lvs["ok"] and timed
     details["seconds"] = round(time.monotonic() - t0, 1)
     rec = {"cell": TOP, "check": "block", "ok": ok, "summary": summary(ok, details, drc, lvs), "details": details}
@@ -407,6 +407,11 @@ def run(paths: Paths, *, slices: int, threads: int) -> dict:
     shutil.rmtree(paths.out, ignore_errors=True)
     os.replace(work, paths.out)
     return rec
+
+
+def timing_met(wp: dict, timed: bool) -> bool:
+    """The block's timing gate: with a Liberty, a worst path whose slack against blocks/block.sdc is not negative."""
+    return not timed or (bool(wp) and wp["slack_ns"] >= 0)
 
 
 def check_routed(nl: Netlist, used: list[CellPins], paths: Paths, work: Path, details: dict):
@@ -446,7 +451,8 @@ def summary(ok: bool, d: dict, drc, lvs) -> str:
         parts.append(f"lvs={'match' if lvs['ok'] else 'FAIL: ' + (lvs['final'] or 'no result')}")
     wp = d.get("worst_path")
     if wp:
-        parts.append(f"worst={wp['arrival_ns']:.3f}ns {wp['from']}->{wp['to']} ({len(wp['stages'])} stages)")
+        parts.append(f"worst={wp['arrival_ns']:.3f}ns slack={wp['slack_ns']:.3f}ns {wp['from']}->{wp['to']} "
+                     f"({len(wp['stages'])} stages)")
     if d["excluded"]:
         parts.append("excluded=" + ",".join(d["excluded"]))
     return " ".join(parts) + (" ok" if ok else " FAIL")

@@ -35,6 +35,19 @@ def pytest_runtest_setup(item):
         pytest.fail(f"{' '.join(missing)} not installed: a missing tool fails, it does not skip", pytrace=False)
 
 
+UNMET = ROOT / "reports" / "unmet.md"     # the one list of figures not yet met (issue 29)
+
+
+def unmet_rows(text: str | None = None) -> dict[str, dict[str, str]]:
+    """The rows of reports/unmet.md by the test that measures them: {test: {figure, target, measured}}."""
+    rows = {}
+    for line in (UNMET.read_text() if text is None else text).splitlines():
+        cols = [c.strip() for c in line.strip().strip("|").split("|")] if line.startswith("|") else []
+        if len(cols) == 4 and cols[0] not in ("figure", "---"):
+            rows[cols[3].strip("`")] = dict(zip(("figure", "target", "measured"), cols[:3]))
+    return rows
+
+
 MACRO_CELLS = [f"{kind}{bits}" for bits in (16, 32) for kind in ("RCA", "INC", "ARB")]   # design/lucar_mac
 
 

@@ -234,6 +234,7 @@ class Copy:
     output: str                       # the loaded output
     slew: float                       # ns
     load: float                       # pF
+    limit: bool = False               # a run at the output's max_capacitance, not a table point
 
 
 def benches(tt: dict[tuple[int, ...], dict[str, int]], pins_: Pins):
@@ -396,20 +397,36 @@ class Result:
     def capacitance(self, pin: str, edge: str) -> float:
         """Input charge / VDD over the pin's runs at every point (rise: the input's rising window)."""
         w = 0 if edge == "rise" else 1
-        got = [self.charge_cap(c, w) for c in self.copies if c.pin == pin and c.load != self.min_load]
+        got = [self.charge_cap(c, w) for c in self.copies if c.pin == pin and c.load != self.min_load and not c.limit]
         return statistics.fmean(got)
 
     def points(self) -> list[tuple[float, float]]:
         """The bench's points (the grid's smallest load is only the base of the shared energy)."""
-        return sorted({(c.slew, c.load) for c in self.copies if c.load != self.min_load})
+        return sorted({(c.slew, c.load) for c in self.copies if c.load != self.min_load and not c.limit})
 
     def at(self, point: tuple[float, float]) -> list[Copy]:
-        return [c for c in self.copies if (c.slew, c.load) == point]
+        return [c for c in self.copies if (c.slew, c.load) == point and not c.limit]
+
+    def limit_transition(self, output: str) -> tuple[float, float, float]:
+        """(slew, load, the worst transition in ns of every bench toggling OUTPUT, both edges) of its limit runs."""
+        runs = [c for c in self.copies if c.limit and c.output == output]
+        if not runs:
+            raise KeyError(f"{self.cell}: no max_capacitance run of {output}")
+        return runs[0].slew, runs[0].load, max(self.transition(c, w) for c in runs for w in (0, 1))
 
     def base(self, c: Copy) -> Copy:
         """The same bench and output at the same slew and the grid's smallest load."""
         return next(b for b in self.copies if (b.pin, b.side, b.output, b.slew, b.load)
                     == (c.pin, c.side, c.output, c.slew, self.min_load))
+
+
+def limit_point(pin: Group, max_transition: float) -> tuple[float, float, float]:
+    """(slew, load, transition) where the output PIN's tables put its worst transition at its max_capacitance, over
+    input slews up to max_transition (the grid's slews below it, and it)."""
+    load = float(pin.attrs["max_capacitance"])
+    tabs = [table(g) for t in pin.sub("timing") for g in t.groups if g.kind.endswith("_transition")]
+    return max(((s, load, tab.at(s, load)) for tab in tabs
+                for s in [x for x in tab.index_1 if x < max_transition] + [max_transition]), key=lambda x: x[2])
 
 
 def points(grid_slews, grid_loads) -> list[tuple[float, float]]:
@@ -469,6 +486,14 @@ def simulate(p: Prepared, lib_cell: Group, corner: Corner, op: tuple[dict, dict]
                     copies.append(Copy(len(copies), pin, side, hits, o, slew, load))
                     if len(hits) > 1:
                         copies.append(Copy(len(copies), pin, side, hits, o, slew, min_load))
+        # every bench of each output once more, where its tables reach their worst transition at max_capacitance
+        limit = float(next(x for x in lib_cell.sub("pin") if x.attrs.get("direction") == "input")
+                      .attrs["max_transition"])
+        for x in lib_cell.sub("pin"):
+            if x.attrs.get("direction") == "output" and x.sub("timing"):
+                slew, load, _ = limit_point(x, limit)
+                copies += [Copy(len(copies) + k, pin, side, hits, x.name, slew, load, True)
+                           for k, (pin, side, hits) in enumerate(b for b in bs if x.name in dict(b[2]))]
     vals: dict[str, float] = {}
     todo, stretch, vdd = copies, 1.0, corner.vdd
     for attempt in range(3):
@@ -583,6 +608,20 @@ def compare_liberty(r: Result, cell: Group) -> list[Row | str]:
                 for pt in r.points():
                     out.append(Row(f"{pin}->{p.name} {g.kind} at {pt[0]:g} ns {pt[1]:g} pF (pJ)", tab.at(*pt),
                                    r.energy(p.name, pin, edge, pt), energy_floor(pt[1], r.corner.vdd)))
+    # max_capacitance: the worst transition its tables give there (max_transition, unless the pin's limit is the
+    # grid's largest load) against the bench's worst over every bench and edge of the output at that point
+    ins_ = [p for p in cell.sub("pin") if p.attrs.get("direction") == "input"]
+    for p in cell.sub("pin"):
+        if p.attrs.get("direction") != "output" or not p.sub("timing"):
+            continue
+        limit = float(ins_[0].attrs["max_transition"])
+        slew, load, claimed = limit_point(p, limit)
+        grid_end = table(p.sub("timing")[0].one("cell_rise")).index_2[-1]
+        if claimed > limit + 1e-4 or (load < grid_end and claimed < limit - 1e-4):
+            out.append(f"{p.name} max_capacitance {load:g} pF: its tables give {claimed:.4f} ns there, not "
+                       f"max_transition {limit:g} ns")
+        out.append(Row(f"{p.name} worst transition at max_capacitance {load:g} pF, slew {slew:g} ns (ns)", claimed,
+                       r.limit_transition(p.name)[2], 0.5e-6))
     for key in sorted(sim_arcs - lib_arcs):
         out.append(f"simulated arc {key[1]}->{key[0]} {key[2]}_unate has no timing group")
     return out

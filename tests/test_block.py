@@ -9,7 +9,7 @@ import pytest
 
 from conftest import ROOT, unexport_kit
 from lucar.block import (STA_CORNER, TOP, CellPins, Paths, access_failures, block_lvs, library_cells,
-                         make_netlist, mcon_diagnosis, route_violations, run, verilog, worst_path)
+                         make_netlist, mcon_diagnosis, route_violations, run, timing_met, verilog, worst_path)
 from lucar.geometry import Rect
 from lucar.views.lef import Macro, Pin
 
@@ -85,6 +85,16 @@ def test_worst_path_from_an_opensta_report():
     assert [c for _, c in wp["stages"]] == ["INV_1", "INV_2", "NAND2_1", "NOR2_1"]
     assert worst_path("No paths found.\n") == {}
     assert worst_path(text.replace("slack (MET)", "slack (VIOLATED)"))["met"] is False
+
+
+@pytest.mark.parametrize("slack, met", [("-0.001", False), ("0.000", True), ("0.001", True)])
+def test_the_timing_gate_at_its_limit(slack, met):
+    """The block's timing gate, just either side of zero slack (the case's report with its slack edited)."""
+    text = (ROOT / "tests" / "cases" / "block" / "worst_path.rpt").read_text()
+    wp = worst_path(text.replace("4.672   slack (MET)", f"{slack}   slack ({'MET' if met else 'VIOLATED'})"))
+    assert wp["slack_ns"] == float(slack)
+    assert timing_met(wp, True) is met
+    assert timing_met({}, True) is False and timing_met({}, False) is True     # no Liberty: nothing to time
 
 
 def test_netlist_needs_a_logic_cell():

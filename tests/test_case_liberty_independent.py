@@ -23,7 +23,7 @@ import pytest
 
 import liberty_bench as B
 import macro_bench as mb
-from conftest import ROOT, requires
+from conftest import ROOT, requires, unmet_rows
 from kit_bench import CORNERS, HD
 
 LIB = "lucar_sc"
@@ -83,9 +83,10 @@ def failures(rows) -> list[str]:
 def test_every_liberty_entry_holds_against_the_independent_bench(bench, cell, corner):
     rows = B.compare_liberty(bench[(cell, corner)], B.liberty_cell(LIBS[corner], cell))
     numbers = [r for r in rows if not isinstance(r, str)]
-    kinds = {k for r in numbers for k in ("leakage", "capacitance", "cell_", "transition", "power") if k in r.what}
+    kinds = {k for r in numbers for k in ("leakage", "capacitance", "cell_", "transition", "power", "max_capacitance")
+             if k in r.what}
     if bench[(cell, corner)].copies:
-        assert kinds == {"leakage", "capacitance", "cell_", "transition", "power"}, kinds
+        assert kinds == {"leakage", "capacitance", "cell_", "transition", "power", "max_capacitance"}, kinds
     bad = failures(rows)
     assert not bad, "\n".join(bad)
     worst = max(numbers, key=lambda r: abs(r.table - r.bench) / (B.TOL * abs(r.bench) + r.floor))
@@ -100,6 +101,22 @@ def test_case_known_answers(bench):
     for corner, (a0, a1) in (("tt", (3.37, 5.82)), ("ss", (8.96, 5.78))):
         leak = bench[("INV_1", corner)].leakage_nw
         assert leak[(0,)] * 1e3 == pytest.approx(a0, rel=0.05) and leak[(1,)] * 1e3 == pytest.approx(a1, rel=0.05)
+
+
+def test_the_unmet_energy_figure(bench):
+    """The row of reports/unmet.md: GRANT_1's REQ->GNT fall_power at ss at the datasheets' point, the Liberty's
+    entry against this bench; still past 10 % (the characterizer's 2 % settling), and what the list says."""
+    row = unmet_rows()["tests/test_case_liberty_independent.py::test_the_unmet_energy_figure"]
+    table_fj, bench_fj, pct = map(float, re.fullmatch(r"([\d.]+) fJ against ([\d.]+) fJ: \+([\d.]+) %",
+                                                     row["measured"]).groups())
+    pin = B.liberty_cell(LIBS["ss"], "GRANT_1").one("pin", "GNT")
+    ip = next(g for g in pin.sub("internal_power") if g.attrs["related_pin"] == "REQ")
+    table = B.table(ip.one("fall_power")).at(*B.REF) * 1e3
+    measured = bench[("GRANT_1", "ss")].energy("GNT", "REQ", "fall", B.REF) * 1e3
+    print(f"GRANT_1 REQ->GNT fall_power ss: table {table:.3f} fJ, bench {measured:.3f} fJ")
+    assert (table - measured) / measured > B.TOL, "met: take the row out of reports/unmet.md"
+    assert (table, measured) == pytest.approx((table_fj, bench_fj), abs=0.0015)
+    assert 100 * (table - measured) / measured == pytest.approx(pct, abs=0.15)
 
 
 # ---- damaged copies fail the same comparison -----------------------------------------------------------------------
@@ -133,6 +150,11 @@ DAMAGES = {
     "unateness swapped": lambda t: _swap(t, "positive_unate", "negative_unate"),
     "cell_rise halved": lambda t: _scale_tables(t, "cell_rise", 0.5),
     "internal power doubled": lambda t: _scale_tables(_scale_tables(t, "rise_power", 2.0), "fall_power", 2.0),
+    # the limits (issue 29): max_capacitance off the load where the transition reaches max_transition, and
+    # max_transition at the tables' reach (5 ns at ss) instead of the kit's 1.5 ns
+    "max_capacitance doubled": lambda t: _scale(t, "max_capacitance", 2.0),
+    "max_capacitance halved": lambda t: _scale(t, "max_capacitance", 0.5),
+    "max_transition tripled": lambda t: _scale(t, "max_transition", 3.0),
 }
 
 
@@ -152,7 +174,8 @@ def test_a_damaged_liberty_fails_the_comparison(bench, damage):
         assert failed, f"{damage} at {corner} passes"
         print(f"{damage} {corner}: fails in {len(failed)} cells of {len(CELLS)}: {' '.join(failed)}")
         if damage in ("capacitance as rise + fall", "leakage doubled", "rise_power and fall_power swapped",
-                      "cell_rise halved", "internal power doubled", "unateness swapped"):
+                      "cell_rise halved", "internal power doubled", "unateness swapped", "max_capacitance doubled",
+                      "max_capacitance halved", "max_transition tripled"):
             assert failed == [c for c in CELLS if bench[(c, corner)].copies], damage
 
 

@@ -6,12 +6,13 @@ of 5132e48 (COUT = NOR(SUM, nor)) is refused and fails the cross-load check, its
 from __future__ import annotations
 
 import dataclasses
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
 
-from conftest import CASES, ROOT, rc_spice, requires
+from conftest import CASES, ROOT, rc_spice, requires, unmet_rows
 from lucar.characterize import bench, liberty, libread, resim
 from lucar.characterize.corners import COMMITTED, CORNERS
 from lucar.row import load_cells
@@ -144,8 +145,10 @@ def test_every_arc_of_a_multi_output_cell_holds_for_any_load_on_the_other_output
     pins = libread.read(LIBS[corner]).one("cell", cell).sub("pin")
     n_timing = sum(len(p.sub("timing")) for p in pins)
     assert len(arcs) == n_timing and len(res) == n_timing * len(resim.CROSS_POINTS) * 2
-    heavy = max(float(p.attrs["max_capacitance"]) for p in pins if p.attrs.get("direction") == "output")
+    # the heavy side load is the grid's largest (hd's max_capacitance), past every output's own max_capacitance
+    heavy = libread.table(next(p for p in pins if p.sub("timing")).sub("timing")[0].one("cell_rise")).index_2[-1]
     assert {r.case.side_load for r in res} == {0.0, heavy}
+    assert all(heavy > float(p.attrs["max_capacitance"]) for p in pins if p.sub("timing"))
     bad = [f"{r.case.pin}->{r.case.output} {r.case.sense} at {r.case.slew:g} ns {r.case.load:g} pF, other outputs "
            f"{r.case.side_load:g} pF: {r.problem}" for r in res if not r.ok]
     assert not bad, "\n".join(bad)
@@ -177,3 +180,27 @@ def test_the_cross_load_tolerance_is_ten_percent_either_way(tolerance_base, scal
     assert again.values == base.values                              # the same deck, the same answer
     assert again.errors == pytest.approx({k: scale - 1 for k in resim.KINDS}, rel=1e-6)
     assert again.ok is ok, again.problem
+
+
+@requires("ngspice", "magic")
+@pytest.mark.tools
+def test_the_unmet_cross_load_figure():
+    """The row of reports/unmet.md: GRANT_1's REQ->GNT fall_transition at 1.5 ns into 0.5 fF with KILL at the grid's
+    largest load and at KILL's own max_capacitance, re-simulated; still past 10 %, and what the list says."""
+    row = unmet_rows()["tests/test_crossload.py::test_the_unmet_cross_load_figure"]
+    listed = [float(x) / 100 for x in re.findall(r"([-+]\d+\.\d+) %", row["measured"])]
+    lib = libread.read(LIBS["tt"])
+    inputs, outputs = resim._pins(lib, "GRANT_1")
+    gnt = next(o for o in outputs if o.name == "GNT")
+    kill = next(o for o in outputs if o.name == "KILL")
+    t = next(t for t in gnt.sub("timing") if t.attrs["related_pin"] == "REQ")
+    grid = libread.table(t.one("cell_rise"))
+    assert (grid.index_1[6], grid.index_2[0]) == (1.5, 0.0005)
+    heavy = (grid.index_2[-1], float(kill.attrs["max_capacitance"]))
+    got = resim.resimulate_all([resim._case("GRANT_1", gnt, t, inputs, (6, 0), side) for side in heavy],
+                               rc_spice("GRANT_1")[0], lib)
+    errors = [r.errors["fall_transition"] for r in got]
+    print("GRANT_1 REQ->GNT fall_transition, KILL at " + ", ".join(f"{1e3 * s:.1f} fF: {100 * e:+.2f} %"
+                                                                  for s, e in zip(heavy, errors)))
+    assert all(e > resim.TOL for e in errors), "met: take the row out of reports/unmet.md"
+    assert errors == pytest.approx(listed, abs=0.003), (errors, listed)

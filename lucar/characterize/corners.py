@@ -52,6 +52,12 @@ def grid(corner: Corner, hd: str) -> Grid:
             return Grid(tab.index_1, tab.index_2, name)
     raise FileNotFoundError(f"no hd Liberty table for {hd} or {DEFAULT_HD} at {corner.libname}")
 
+def max_transition(corner: Corner) -> float:
+    """The kit's limit on a transition at this corner (ns): hd's default_max_transition, 1.5 ns at tt and ss. The
+    tables reach further (hd's grid: 5 ns at ss) so that a slow net is still looked up inside them."""
+    return libread.hd_default(corner.libname, "default_max_transition")
+
+
 # the one point the datasheets and the Verilog specify delays are read at (interpolated in the tables)
 REF_SLEW_NS = 0.1
 REF_LOAD_PF = 0.005

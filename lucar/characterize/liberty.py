@@ -18,7 +18,8 @@ from ..views.lef import UM, parse_lef
 from ..writers.atomic import write_atomic
 from .arcs import liberty_function
 from .bench import ROOT, SIDE_LOAD_PF, result_path
-from .corners import CORNERS, Corner
+from .corners import CORNERS, Corner, max_transition
+from .limits import max_load
 
 # what the tables assume of the cell's other outputs (bench.SIDE_LOAD_PF), said where STA users look
 COMMENT = (f"Each timing and internal_power table of an output pin: that pin loaded by index_2, every other output "
@@ -130,7 +131,8 @@ def related(w: W, power: list[str]) -> None:
     w('related_power_pin : "VPWR";')
 
 
-def cell(w: W, d: dict, area: float) -> None:
+def cell(w: W, d: dict, area: float, limit: float) -> None:
+    """The cell's group; `limit` is the corner's max_transition (ns)."""
     w.open(f'cell ("{d["cell"]}")')
     w(f"area : {num(area, 4)};")
     kind = d["kind"]
@@ -155,7 +157,7 @@ def cell(w: W, d: dict, area: float) -> None:
         w(f"capacitance : {num((c['rise'] + c['fall']) / 2)};")
         w('direction : "input";')
         w(f"fall_capacitance : {num(c['fall'])};")
-        w(f"max_transition : {num(grid['slews'][-1], 4)};")
+        w(f"max_transition : {num(limit, 4)};")
         related(w, d["power_pins"])
         w(f"rise_capacitance : {num(c['rise'])};")
         w.close()
@@ -170,7 +172,8 @@ def cell(w: W, d: dict, area: float) -> None:
             table(w, "rise_power", "energy_7x7", grid, pw["rise_power"])
             w.close()
         if grid:
-            w(f"max_capacitance : {num(grid['loads'][-1], 7)};")
+            tables = [a[k] for a in d.get("arcs", []) if a["output"] == o for k in ("rise_transition", "fall_transition")]
+            w(f"max_capacitance : {num(max_load(d['cell'], o, grid, tables, limit), 7)};")
         related(w, d["power_pins"])
         for arc in (a for a in d.get("arcs", []) if a["output"] == o):
             w.open("timing ()")
@@ -207,10 +210,11 @@ def library(lib: str, corner: Corner, build: Path) -> str:
             raise FileNotFoundError(f"{path}: {c} is not characterized at {corner.name} (make liberty)")
         results[c] = json.loads(path.read_text())
     w = W()
-    header(w, lib_name(lib, corner), corner, max(d["grid"]["slews"][-1] for d in results.values() if "grid" in d))
+    limit = max_transition(corner)
+    header(w, lib_name(lib, corner), corner, limit)
     for c, d in results.items():
         w("")
-        cell(w, d, areas[c])
+        cell(w, d, areas[c], limit)
     w.close()
     return w.text()
 

@@ -174,3 +174,12 @@ def hd_cell(corner_name: str, cell: str) -> Group | None:
         return None
     text = cell_text(_lib_text(path), cell)
     return parse(text) if text else None
+
+
+def hd_default(corner_name: str, attr: str) -> float:
+    """A library-level number of the kit's hd Liberty at that corner, e.g. default_max_transition."""
+    text = _lib_text(hd_lib_path(corner_name))
+    m = re.search(rf"^\s*{re.escape(attr)}\s*:\s*([-+0-9.eE]+)\s*;", text[:text.index("cell (")], re.M)
+    if not m:
+        raise KeyError(f"{hd_lib_path(corner_name)}: no library attribute {attr}")
+    return float(m.group(1))

@@ -10,8 +10,8 @@ cell_rise, cell_fall, rise_transition and fall_transition must each lie within T
 - every cell: the first timing group of the first output pin, at the middle point of its grid (slew
   index_1[n//2], load index_2[m//2]), the other outputs unloaded;
 - every cell with more than one output (`cross_cases`): every timing group of every output at CROSS_POINTS, once
-  with the other outputs unloaded and once with each at the largest load of the grid (the pins'
-  max_capacitance). NLDM indexes an arc by its own output's load alone, so a table holds only if the arc does
+  with the other outputs unloaded and once with each at the largest load of the grid (hd's max_capacitance,
+  beyond the pins' own). NLDM indexes an arc by its own output's load alone, so a table holds only if the arc does
   not depend on what the other outputs carry (HA_1's COUT, once NOR(SUM, nor), was 4x slower with SUM at 60 fF).
 Record: build/<LIB>/resim/<CELL>.json.
 """
@@ -98,7 +98,8 @@ def cross_cases(lib: libread.Group, cell: str) -> list[Case]:
     inputs, outputs = _pins(lib, cell)
     if len(outputs) < 2:
         return []
-    heavy = max(float(o.attrs["max_capacitance"]) for o in outputs)
+    # the grid's largest load, past every pin's max_capacitance: the other outputs at their heaviest tabled load
+    heavy = max(libread.table(t.one("cell_rise")).index_2[-1] for o in outputs for t in o.sub("timing"))
     return [_case(cell, out, t, inputs, point, side)
             for out in outputs for t in out.sub("timing") for point in CROSS_POINTS for side in (0.0, heavy)]
 

@@ -8,6 +8,9 @@ make          # set-up and build: installs Lucar from pyproject.toml (pip), buil
 make test     # runs the tests (pytest): core rules, and every cell through DRC, LVS and extracted simulation
 ```
 
+Figures not yet met, each with its target and measured value, are in one list, `reports/unmet.md`, which CI
+prints at its end; there is no release while it has a row (`tests/test_unmet.py`).
+
 Lucar makes a dense SKY130 standard-cell library and arithmetic macros from xschem schematics. The
 schematic is the source of every cell; Lucar netlists it with xschem, places its devices by their
 instance names, runs the cell's optional physical-intent hooks, routes, paints, checks connectivity, and
@@ -22,6 +25,12 @@ KLayout, ngspice, OpenROAD, Yosys, ORFS) the values it uses itself, since the ki
 through `$PDK_ROOT` (else `~/.ciel`) and the platform's `config.tcl` reads `$FLOW_HOME` (`lucar/checks/kit.py`;
 `tests/test_case_pdkroot_unset.py` builds with them unset). A kit file that is not there stops the run naming it,
 e.g. `the process kit has no /x/sky130A/libs.tech/magic/sky130A.magicrc (PDK_ROOT=/x, PDK=sky130A)`.
+`PDK` also picks Lucar's rule table, `tech/<PDK>.toml`, and the kits Lucar is for are exactly the tables there. A
+kit without one is refused by name before any file is opened or tool run, by `lucar`, by every `make` target
+(`PDK` on make's command line or in the environment) and by the test benches, e.g. `PDK=nokit: Lucar has rule
+tables only for sky130A (tech/sky130A.toml); set PDK to one of them or unset it (PDK_ROOT unset: default
+/opt/pdk)`; Lucar never follows it into the kit's paths or pairs one kit's files with another's rules
+(`lucar/checks/kit.py`, `tests/test_kit.py`).
 
 ## Commands
 
@@ -186,7 +195,7 @@ An exception names the cell and the hook. The API:
 | `make views-check` | Liberty, Verilog and datasheets regenerated into `build/` equal the committed ones; one arc per cell re-simulated by a separate bench (`lucar/characterize/resim.py`), and every arc of a cell with more than one output at two grid points with its other outputs unloaded and at the grid's largest load | equal; within 10 % of the table |
 | `make test` (`tests/test_case_liberty_independent.py`) | every Liberty entry type and every datasheet figure, at tt and ss, against a bench that shares no code with Lucar (`tests/liberty_bench.py`: its own Liberty reader, its own Magic R+C extraction of the cell GDS, its own ngspice deck and `.meas`): function and timing_sense (simulated truth table), leakage per state and mean (operating point), pin capacitance (input charge), every arc's delay and transition tables (worst side state) and every internal energy table at two grid points and at the datasheets' point; sizes in the datasheets and `reports/cells.md` against the cell GDS and the kit's LEF | within 10 % (an energy also within 2 % of C VDD^2 of its load, below); sizes to the printed digit |
 | `make originality` | KLayout XOR of diffusion, poly and met1 of every cell against every sky130_fd_sc_hd cell, in R0, MX, MY and R180 | no cell equal to a kit cell |
-| `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS of its flat `extract unique` extraction against the routed netlist; OpenSTA's worst path on `views/lib/lucar_sc__tt_025C_1v80.lib` (global-route parasitics, a 5 ns virtual clock, blocks/block.sdc) | 0 / 0 / match, a worst path reported; cells the router cannot use are left out and named |
+| `make block` | OpenROAD places and routes a block of every row cell on `lucar_site` (platform/lucar_sc, blocks/flow.tcl); merged GDS through both DRC decks, netgen LVS of its flat `extract unique` extraction against the routed netlist; OpenSTA's worst path on `views/lib/lucar_sc__tt_025C_1v80.lib` (global-route parasitics, a 5 ns virtual clock, blocks/block.sdc; Timing settings below) | 0 / 0 / match, a worst path with a slack of 0 or more (-1 ps fails, 0 and 1 ps pass: `test_the_timing_gate_at_its_limit`); cells the router cannot use are left out and named |
 
 Every sign-off check reads the geometry that ships, and what Magic holds must be what the GDS holds:
 
@@ -227,6 +236,36 @@ that damages a copy and shows the check fails on it (`tests/test_drc.py`, `test_
 `test_lef.py`, `test_fault_*.py`). `reports/cells.md` lists each cell's sites and area against the nearest
 sky130_fd_sc_hd cell.
 
+## Timing settings of the flows
+
+What the flows time with; `tests/test_timing_settings.py` reads each value from the files the flows use and holds
+it to this table (a value is a cell of the second column, word for word).
+
+| setting | value | read from |
+|---|---|---|
+| block clock | virtual `vclk`, period 5 ns | `blocks/block.sdc` |
+| block input and output delay | 0 ns on every input, 0 ns on every output | `blocks/block.sdc` |
+| hd reference clock (ORFS) | virtual `vclk`, period 10 ns | `lucar/hd_reference.py` (`ORFS_SDC`) |
+| hd reference input and output delay | 0 ns on every input, 0 ns on every output | `lucar/hd_reference.py` (`ORFS_SDC`) |
+| timing derates | none | `blocks/`, `platform/lucar_sc/`, `lucar/`, ORFS's `platforms/sky130hd/` |
+| max_transition | 1.5 ns at tt, 1.5 ns at ss | `views/lib` (every input pin and `default_max_transition`) |
+| max_capacitance | per output pin: the largest load at which no arc's transition passes max_transition for an input slew up to max_transition, at most the grid's largest load | `views/lib` (every output pin) |
+| block worst path: corner and RC | tt_025C_1v80 with sky130hd setRC.tcl | `lucar/block.py` (`STA_CORNER`), `platform/lucar_sc/setRC.tcl` |
+| Liberty, `make sim`, re-simulation: corners and RC | tt and ss with Magic R+C extraction | `lucar/characterize/corners.py`, `lucar/checks/pex.py` |
+| macro carry delay: corners and RC | tt and ss with Magic R+C extraction | `lucar/macro_delay.py` |
+
+- max_transition is the kit's own limit (hd's `default_max_transition` at the same corner), not the tables' reach:
+  the tables run to hd's largest slew (1.5 ns at tt, 5 ns at ss) so a slow net is still looked up inside them.
+- max_capacitance follows hd's own rule (an hd output's max_transition is 1.5 ns at its max_capacitance). Until
+  issue 29 it was the grid's largest load, hd's max_capacitance for the nearest hd cell, where Lucar's weaker cells
+  are far past 1.5 ns (INV_1 3.2 ns at 0.1813 pF, tt), and max_transition at ss was the tables' 5 ns. Now e.g.
+  INV_1's Y: 0.0817 pF at tt and 0.0570 pF at ss (hd's inv_1: 0.1813 and 0.4097 pF); the re-simulation's
+  cross-load cases still put the other outputs at the grid's largest load, past every pin's max_capacitance.
+- **Not mended: one RC for every corner.** Every extraction is Magic's (the kit's Magic tech has one, nominal, set
+  of wire resistances and capacitances) and the block's estimate is ORFS's one sky130hd `setRC.tcl`; the kit's
+  RC corners (OpenRCX `rules.openrcx.sky130A.{min,nom,max}`) are not used. So the ss Liberty and ss carry delays
+  pair slow devices with nominal wires, not worst-case ones. The block is timed at tt only.
+
 ## Views (`views/`, `docs/datasheets/`)
 
 ```
@@ -262,7 +301,8 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   INV(nk), GNT = NOR(nk, HG)), so a heavy KILL reaches GNT through nk: REQ->GNT's rise_transition table is then
   up to 9.6 % under the re-simulated value over most of the grid, and at one point of 168 (fall_transition at 1.5 ns
   slew into 0.5 fF) 10.9 % over it; its delays stay within 7.5 %. That one point is past the 10 % that the check
-  holds at its two points: GRANT_1's transitions are good to 11 % when KILL carries far more than GNT.
+  holds at its two points: GRANT_1's transitions are good to 11 % when KILL carries far more than GNT (10.6 % with
+  KILL at its own max_capacitance: a row of `reports/unmet.md`).
   Where a bench switches several outputs, the internal energy that grows with the measured output's load is that
   output's, and the rest is shared equally between the outputs that switch.
 - Whole library, both corners: under 9 min on 6 cores. FA_1 at ss is the longest job (18 runs x 49 points in one
@@ -286,7 +326,7 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   their rails, which leaves up to that much of a transition's energy to the next window. Entries near zero differ
   most (GRANT_1's REQ->GNT `fall_power` at ss: 1.44 fJ at the datasheets' point against the bench's 1.20 fJ; at
   0.079 ns into 4.5 fF 2.10 fJ against a settled 1.85 fJ, where the bench with the characterizer's shorter windows
-  gives 2.10 fJ too). **Not mended:** both shortfalls are the characterizer's (its load-scaled time step, its 2 %
+  gives 2.10 fJ too; the first is a row of `reports/unmet.md`). **Not mended:** both shortfalls are the characterizer's (its load-scaled time step, its 2 %
   settling), and lengthening its windows or shortening its steps would lengthen CI's re-characterization. Damaged
   copies fail the check in every cell: pin capacitance as rise + fall, `rise_power` and `fall_power` swapped,
   leakage doubled, `cell_rise` and `cell_fall` swapped, transitions swapped, unateness swapped, a delay halved,
