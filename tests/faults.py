@@ -1,9 +1,10 @@
 """Damaged copies of a built cell for the planted-fault tests: port labels moved, schematic nets exchanged,
-cuts removed."""
+cuts removed, Liberty entries set."""
 import re
 import subprocess
 
 from conftest import ROOT, as_gds
+from lucar.characterize import libread, liberty
 from lucar.checks import pex, sim
 
 BUILD = ROOT / "build" / "lucar_sc"
@@ -59,6 +60,27 @@ def swap_nets_in_devices(spice_text: str, a: str, b: str) -> str:
             line = re.sub(rf"\b({a}|{b})\b", lambda m: b if m.group(1) == a else a, line)
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+def set_checked_entries(text: str, cell: str, case, values: dict[str, float]) -> str:
+    """The Liberty text with the entry at the checked point (lucar.characterize.resim.pick's case: the first
+    timing group of case.output, at case.slew and case.load) of each table kind in `values` set to that value,
+    written as the characterizer writes (liberty.num)."""
+    block = libread.cell_text(text, cell)
+    timing = libread.parse(block).one("pin", case.output).sub("timing")[0]
+    t_at = block.index("timing ()", block.index(f'pin ("{case.output}")'))
+    new = block
+    for kind, value in values.items():
+        g = libread.table(timing.one(kind))
+        i, j = g.index_1.index(case.slew), g.index_2.index(case.load)
+        v_at = new.index("values (", new.index(f"{kind} (", t_at))     # edits lie after t_at: it stays valid
+        end = new.index(");", v_at)
+        row = list(re.finditer(r'"([^"]*)"', new[v_at:end]))[i]        # by position: two rows may read alike
+        vals = row.group(1).split(", ")
+        vals[j] = liberty.num(value)
+        a, b = v_at + row.start(1), v_at + row.end(1)
+        new = new[:a] + ", ".join(vals) + new[b:]
+    return text.replace(block, new)
 
 
 def run_sim(cell: str, mag, tmp):

@@ -11,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from conftest import requires
+from faults import set_checked_entries
 
 from lucar.characterize import arcs as A
 from lucar.characterize import check as V
@@ -271,19 +272,7 @@ def test_one_arc_resimulates_within_10_percent(resim_good, cell, corner):
 
 def _halve_checked_delay(text: str, cell: str, case: resim.Case) -> str:
     """The Liberty text with cell_rise of the checked arc at the checked point halved."""
-    block = libread.cell_text(text, cell)
-    pin_at = block.index(f'pin ("{case.output}")')
-    t_at = block.index("timing ()", pin_at)
-    c_at = block.index("cell_rise (", t_at)
-    v_at = block.index("values (", c_at)
-    end = block.index(");", v_at)
-    rows = re.findall(r'"([^"]*)"', block[v_at:end])
-    g = libread.table(libread.parse(block).one("pin", case.output).sub("timing")[0].one("cell_rise"))
-    i, j = g.index_1.index(case.slew), g.index_2.index(case.load)
-    vals = rows[i].split(", ")
-    vals[j] = liberty.num(float(vals[j]) / 2)
-    new_values = block[v_at:end].replace(f'"{rows[i]}"', f'"{", ".join(vals)}"', 1)
-    return text.replace(block, block[:v_at] + new_values + block[end:])
+    return set_checked_entries(text, cell, case, {"cell_rise": case.table["cell_rise"] / 2})
 
 
 @needs["ngspice"]

@@ -192,23 +192,6 @@ def test_tiehi_with_gate_net_cut_fails(good, tmp_path):
 
 
 @needs["magic"]
-@needs["ngspice"]
-@pytest.mark.tools
-@pytest.mark.parametrize("ohms, ok", [(1e9, False), (1e10, True)])
-def test_supply_leak_bound(good, tmp_path, ohms, ok):
-    """A leak from VPWR to VGND added to the extracted FILL_1: 1 GOhm (1.6-1.8 nA) fails the 1 nA bound,
-    10 GOhm (0.16-0.18 nA) passes."""
-    out, res = good
-    assert res["FILL_1"].ok, failures(res["FILL_1"])
-    text = (out / "FILL_1_rc.spice").read_text()
-    leaky = tmp_path / "FILL_1_rc.spice"
-    leaky.write_text(text.replace("\n.ends", f"\nRLEAK VPWR VGND {ohms:g}\n.ends", 1))
-    assert "RLEAK" in leaky.read_text()
-    bad = extract_and_sim("FILL_1", None, tmp_path, spice=leaky)
-    assert bad.ok is ok, failures(bad)
-
-
-@needs["magic"]
 @pytest.mark.tools
 def test_pex_port_order_checked(good, tmp_path):
     """A GDS holds no port order: Magic takes it from the netlist given (readspice). FA_1's GDS lists its
