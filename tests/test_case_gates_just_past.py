@@ -55,10 +55,14 @@ TIE_PLANTS = {("TIEHI", 9.0): "tt", ("TIEHI", 11.0): "ss", ("TIELO", 9.0): "ss",
 LEAKS = ("FILL_1", "TAP")
 LEAK_PLANTS = {("FILL_1", 1.1): "tt", ("FILL_1", 0.9): "ss", ("TAP", 1.1): "ss", ("TAP", 0.9): "tt"}   # nA: corner
 RESIM_CELLS = ("INV_1", "MAJ3I_1")
-FACTORS = (1.12, 0.88, 1.08, 0.92)
-# damaged copies, a factor per table in resim.KINDS order: each table meets each factor once; one copy is inside on
-# every table, one past on every table, two are past on two tables (so each table is judged on its own)
-DAMAGE = ((1.08, 0.92, 1.08, 0.92), (1.12, 0.88, 0.92, 1.08), (0.92, 1.08, 1.12, 0.88), (0.88, 1.12, 0.88, 1.12))
+# the case's 12 % / 8 % and a closer half-point pair, so a tolerance moved by 1 point either way fails too
+FACTORS = (1.12, 0.88, 1.08, 0.92, 1.105, 0.895, 1.095, 0.905)
+# damaged copies, a factor per table in resim.KINDS order: each table meets each factor once; of each four copies
+# (12 / 8 %, then 10.5 / 9.5 %) one is inside on every table, one past on every table, two are past on two tables
+# (so each table is judged on its own)
+DAMAGE = ((1.08, 0.92, 1.08, 0.92), (1.12, 0.88, 0.92, 1.08), (0.92, 1.08, 1.12, 0.88), (0.88, 1.12, 0.88, 1.12),
+          (1.105, 0.895, 1.095, 0.905), (1.095, 0.905, 1.105, 0.895), (0.895, 1.105, 0.905, 1.095),
+          (0.905, 1.095, 0.895, 1.105))
 CELLS = ("INV_1", *TIES, *LEAKS, "MAJ3I_1")
 RAILS = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0"}
 

@@ -221,6 +221,18 @@ Every sign-off check reads the geometry that ships, and what Magic holds must be
 - Case `c-fa1-gds-lvs` (`tests/test_case_gds_lvs.py` for every cell, `tests/test_macro.py` for every macro) runs
   those steps with no Lucar code (`tests/gds_lvs_case.py`): FA_1 21 nets and 28 devices on both sides, RCA16 259
   nets; FA_1's GDS without its via1 (26 nets, `A_uq0`) and RCA16's merged GDS without FA_1's via1 (339 nets) fail.
+- Case `c-gates-just-past` (`tests/test_case_gates_just_past.py`): each numeric gate of `make sim` and of the
+  re-simulation fails on a planted case just past its limit and passes on one just inside it, judged by
+  `lucar.checks.sim` and `lucar/characterize/resim.py` themselves, each planted level also found by the test's own
+  operating point (`tests/kit_bench.py`): INV_1's R+C netlist with 75 / 150 kOhm from Y to VGND (Y at 0.864 / 0.932
+  VDD at ss, 0.899 / 0.949 at tt) and 30 / 38 kOhm from Y to VPWR (0.113 / 0.089 VDD at ss); TIEHI and TIELO
+  behind a series resistor with which they give 9 / 11 uA at a 10 % drop (0.111 / 0.091 VDD under 10 uA); FILL_1
+  and TAP with 1.1 / 0.9 nA between the rails; INV_1's and MAJ3I_1's checked Liberty entries at 1.12 and 0.88 /
+  1.08 and 0.92, and at 1.105 and 0.895 / 1.095 and 0.905 times the re-simulated value (fail naming the table /
+  pass). The limits are the test's own numbers: the re-simulation tolerance moved by 1 point either way, the swing
+  tolerance raised by 0.1 point (75 kOhm at tt is 0.1008 VDD off) or lowered by 1 point, the tie load by 1 uA or
+  the leakage bound by 0.2 nA fails it (swing 0.095 and leakage 1.05 nA are not caught). The block's slack gate:
+  `test_the_timing_gate_at_its_limit`.
 
 The route-short / connectivity check runs inside `lucar sch2mag` before any of these, and so does pin access:
 every signal pin of a row cell gets an li1 landing on a site centre where a block router's mcon and met1 keep
