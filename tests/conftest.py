@@ -38,14 +38,24 @@ def pytest_runtest_setup(item):
 UNMET = ROOT / "reports" / "unmet.md"     # the one list of figures not yet met (issue 29)
 
 
+def table_rows(lines, columns: int) -> list[list[str]]:
+    """The body rows of the Markdown tables of `columns` columns among `lines` (header and rule left out)."""
+    rows = []
+    for line in lines:
+        cols = [c.strip() for c in line.strip().strip("|").split("|")] if line.startswith("|") else []
+        if len(cols) != columns:
+            continue
+        if all(c and set(c) <= set("-:") for c in cols):
+            rows.pop()                  # the rule under a header: the row before it was the header
+        else:
+            rows.append(cols)
+    return rows
+
+
 def unmet_rows(text: str | None = None) -> dict[str, dict[str, str]]:
     """The rows of reports/unmet.md by the test that measures them: {test: {figure, target, measured}}."""
-    rows = {}
-    for line in (UNMET.read_text() if text is None else text).splitlines():
-        cols = [c.strip() for c in line.strip().strip("|").split("|")] if line.startswith("|") else []
-        if len(cols) == 4 and cols[0] not in ("figure", "---"):
-            rows[cols[3].strip("`")] = dict(zip(("figure", "target", "measured"), cols[:3]))
-    return rows
+    return {cols[3].strip("`"): dict(zip(("figure", "target", "measured"), cols[:3]))
+            for cols in table_rows((UNMET.read_text() if text is None else text).splitlines(), 4)}
 
 
 MACRO_CELLS = [f"{kind}{bits}" for bits in (16, 32) for kind in ("RCA", "INC", "ARB")]   # design/lucar_mac

@@ -15,7 +15,7 @@ from pathlib import Path
 import pytest
 
 import liberty_bench as B
-from conftest import ROOT
+from conftest import ROOT, table_rows
 from kit_bench import HD
 
 ORFS_PLATFORM = Path(os.environ.get("FLOW_HOME") or "/opt/orfs/flow") / "platforms" / "sky130hd"   # README default
@@ -27,15 +27,8 @@ MAX_CAP_RULE = ("per output pin: the largest load at which no arc's transition p
 
 def readme_table(text: str) -> dict[str, str]:
     """setting -> value of the README's "Timing settings of the flows" table."""
-    at = text.index("## Timing settings of the flows")
-    rows = {}
-    for line in text[at:].splitlines()[1:]:
-        if line.startswith("## "):
-            break
-        cols = [c.strip() for c in line.strip().strip("|").split("|")] if line.startswith("|") else []
-        if len(cols) == 3 and cols[0] not in ("setting", "---"):
-            rows[cols[0]] = cols[1]
-    return rows
+    section = text[text.index("## Timing settings of the flows"):].split("\n## ")[0]
+    return {cols[0]: cols[1] for cols in table_rows(section.splitlines(), 3)}
 
 
 def constant(py: Path, name: str):
