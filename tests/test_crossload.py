@@ -14,7 +14,7 @@ import pytest
 
 from conftest import CASES, ROOT, rc_spice, requires, unmet_rows
 from lucar.characterize import bench, liberty, libread, resim
-from lucar.characterize.corners import COMMITTED, CORNERS
+from lucar.characterize.corners import COMMITTED, CORNERS, max_transition
 from lucar.row import load_cells
 
 LIB = "lucar_sc"
@@ -77,8 +77,9 @@ def _liberty(tmp_path: Path, netlist: Path) -> Path:
     d = bench.characterize(_spec(), corner, netlist, tmp_path / f"run_{netlist.stem}")
     d = {**d, "power_pins": ["VGND", "VNB", "VPB", "VPWR"]}
     w = liberty.W()
-    liberty.header(w, f"case__{corner.libname}", corner, d["grid"]["slews"][-1])
-    liberty.cell(w, d, 1.0)
+    limit = max_transition(corner)
+    liberty.header(w, f"case__{corner.libname}", corner, limit)
+    liberty.cell(w, d, 1.0, limit)
     w.close()
     path = tmp_path / f"{netlist.stem}.lib"
     path.write_text(w.text())
