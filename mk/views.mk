@@ -11,6 +11,10 @@ VIEWS_DIR  := $(BUILD)/$(LIB)/views
 LIB_CORNERS := tt ss
 CHAR_TT    := $(CELLS:%=$(BUILD)/$(LIB)/char/tt/%.json)
 CHAR_SS    := $(CELLS:%=$(BUILD)/$(LIB)/char/ss/%.json)
+# the largest schematics first, each at ss (the slower corner) then tt: make -j starts the longest jobs first and
+# does not end on FA_1 at ss alone (about a minute of CI's two cores)
+CHAR_ORDER := $(foreach c,$(basename $(notdir $(shell ls -S design/$(LIB)/*.sch))),\
+                $(BUILD)/$(LIB)/char/ss/$(c).json $(BUILD)/$(LIB)/char/tt/$(c).json)
 CHAR_FF    := $(CELLS:%=$(BUILD)/$(LIB)/char/ff/%.json)
 VIEW_LEFS  := $(CELLS:%=$(BUILD)/$(LIB)/lef/%.lef)
 VIEW_PEX   := $(CELLS:%=$(BUILD)/$(LIB)/pex/%_rc.spice)
@@ -29,7 +33,7 @@ $(BUILD)/$(LIB)/char/ff/%.json: $(BUILD)/$(LIB)/pex/%_rc.spice $(CHAR_SRC) $(wil
 
 # every cell and corner in parallel; the LEFs give the areas; the re-simulation check needs the extractions
 characterize: cells
-	@$(MAKE) --no-print-directory -j$(JOBS) $(VIEW_PEX) $(CHAR_TT) $(CHAR_SS) $(VIEW_LEFS)
+	@$(MAKE) --no-print-directory -j$(JOBS) $(VIEW_PEX) $(CHAR_ORDER) $(VIEW_LEFS)
 
 liberty: characterize drc-passed
 	PYTHONPATH=$(CURDIR) $(PYTHON) -m lucar.characterize.liberty $(LIB) --build $(BUILD) --out views/lib

@@ -89,11 +89,12 @@ def _liberty(tmp_path: Path, netlist: Path) -> Path:
 @pytest.fixture(scope="module")
 def planted(tmp_path_factory):
     tmp = tmp_path_factory.mktemp("crossload")
-    out = {}
-    for kind in ("nor", "inv"):
+
+    def one(kind: str):
         netlist = CASES / "crossload" / f"HA_1_{kind}.spice"
-        out[kind] = resim.cross_check(_liberty(tmp, netlist), "HA_1", netlist, jobs=4)
-    return out
+        return resim.cross_check(_liberty(tmp, netlist), "HA_1", netlist, jobs=2)
+    with ThreadPoolExecutor(2) as pool:         # the two half adders side by side
+        return dict(zip(("nor", "inv"), pool.map(one, ("nor", "inv"))))
 
 
 @requires("ngspice")
