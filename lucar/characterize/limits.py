@@ -14,19 +14,11 @@ from __future__ import annotations
 import math
 
 from ..errors import LucarError
+from .libread import Table
 
 
 class LimitError(LucarError):
     """An output that exceeds max_transition at the smallest load of its grid."""
-
-
-def _at_slew(slews: list[float], rows: list[list[float]], s: float) -> list[float]:
-    """The table's row at input slew `s` (linear between the two grid rows round it)."""
-    k = max(i for i, x in enumerate(slews) if x <= s)
-    if slews[k] == s or k == len(slews) - 1:
-        return list(rows[k])
-    f = (s - slews[k]) / (slews[k + 1] - slews[k])
-    return [a + f * (b - a) for a, b in zip(rows[k], rows[k + 1])]
 
 
 def max_load(cell: str, output: str, grid: dict, tables: list[list[list[float]]], max_transition: float) -> float:
@@ -37,8 +29,9 @@ def max_load(cell: str, output: str, grid: dict, tables: list[list[list[float]]]
     at = [s for s in slews if s < max_transition] + [max_transition]
     best = loads[-1]
     for rows in tables:
+        tab = Table(tuple(slews), tuple(loads), tuple(map(tuple, rows)))
         for s in at:
-            row = _at_slew(slews, rows, s)
+            row = [tab.at(s, c) for c in loads]     # as STA reads it, linear between the slew rows
             if row[0] > max_transition:
                 raise LimitError(f"{cell}: output {output}'s transition is {row[0]:.3f} ns at input slew {s:g} ns "
                                  f"into {loads[0]:g} pF, past max_transition {max_transition:g} ns at the grid's "
