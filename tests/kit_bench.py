@@ -1,6 +1,6 @@
 """What the independent benches (gds_lvs_case, liberty_bench, macro_bench: no Lucar code) share: the kit's paths
-with the README's defaults (a PDK the repository has no rule table for is refused), the corners, one ngspice run
-and Magic's flat R+C extraction of a GDS."""
+with the README's defaults (a PDK the repository has no rule table for is refused), the corners, one ngspice run,
+Magic's flat R+C extraction of a GDS and a subcircuit's port order."""
 from __future__ import annotations
 
 import os
@@ -102,6 +102,11 @@ def extract_rc(gds: Path, cell: str, work: Path) -> Path:
         raise RuntimeError(f"{out}: expected a flat netlist")
     out.write_text(text.replace(" **FLOATING", ""))
     return out
+
+
+def ports(text: str, cell: str) -> list[str]:
+    """The port order of `cell`'s .subckt line in a netlist's text."""
+    return re.search(rf"^\.subckt {re.escape(cell)} (.*)$", text, re.M | re.I).group(1).split()
 
 
 def nodes(netlist: Path) -> set[str]:

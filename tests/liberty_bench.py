@@ -420,13 +420,18 @@ class Result:
                     == (c.pin, c.side, c.output, c.slew, self.min_load))
 
 
-def limit_point(pin: Group, max_transition: float) -> tuple[float, float, float]:
+def max_transition(cell: Group) -> float:
+    """The cell's max_transition (ns), as its first input pin states it."""
+    return float(next(p for p in cell.sub("pin") if p.attrs.get("direction") == "input").attrs["max_transition"])
+
+
+def limit_point(pin: Group, limit: float) -> tuple[float, float, float]:
     """(slew, load, transition) where the output PIN's tables put its worst transition at its max_capacitance, over
-    input slews up to max_transition (the grid's slews below it, and it)."""
+    input slews up to `limit`, the cell's max_transition (the grid's slews below it, and it)."""
     load = float(pin.attrs["max_capacitance"])
     tabs = [table(g) for t in pin.sub("timing") for g in t.groups if g.kind.endswith("_transition")]
     return max(((s, load, tab.at(s, load)) for tab in tabs
-                for s in [x for x in tab.index_1 if x < max_transition] + [max_transition]), key=lambda x: x[2])
+                for s in [x for x in tab.index_1 if x < limit] + [limit]), key=lambda x: x[2])
 
 
 def points(grid_slews, grid_loads) -> list[tuple[float, float]]:
@@ -487,8 +492,7 @@ def simulate(p: Prepared, lib_cell: Group, corner: Corner, op: tuple[dict, dict]
                     if len(hits) > 1:
                         copies.append(Copy(len(copies), pin, side, hits, o, slew, min_load))
         # every bench of each output once more, where its tables reach their worst transition at max_capacitance
-        limit = float(next(x for x in lib_cell.sub("pin") if x.attrs.get("direction") == "input")
-                      .attrs["max_transition"])
+        limit = max_transition(lib_cell)
         for x in lib_cell.sub("pin"):
             if x.attrs.get("direction") == "output" and x.sub("timing"):
                 slew, load, _ = limit_point(x, limit)
@@ -610,11 +614,10 @@ def compare_liberty(r: Result, cell: Group) -> list[Row | str]:
                                    r.energy(p.name, pin, edge, pt), energy_floor(pt[1], r.corner.vdd)))
     # max_capacitance: the worst transition its tables give there (max_transition, unless the pin's limit is the
     # grid's largest load) against the bench's worst over every bench and edge of the output at that point
-    ins_ = [p for p in cell.sub("pin") if p.attrs.get("direction") == "input"]
     for p in cell.sub("pin"):
         if p.attrs.get("direction") != "output" or not p.sub("timing"):
             continue
-        limit = float(ins_[0].attrs["max_transition"])
+        limit = max_transition(cell)
         slew, load, claimed = limit_point(p, limit)
         grid_end = table(p.sub("timing")[0].one("cell_rise")).index_2[-1]
         if claimed > limit + 1e-4 or (load < grid_end and claimed < limit - 1e-4):

@@ -31,7 +31,7 @@ import pytest
 
 from conftest import ROOT, rc_spice, requires
 from faults import set_checked_entries
-from kit_bench import CORNERS, MODELS, run_ngspice
+from kit_bench import CORNERS, MODELS, ports, run_ngspice
 from lucar.characterize import libread, resim
 from lucar.checks import sim
 
@@ -88,10 +88,6 @@ def behind_resistor(text: str, port: str, ohms: float) -> str:
         lines.append(line)
     assert moved, f"{port} is not in the subckt body"
     return add_inside("\n".join(lines) + "\n", f"RPLANT {inner} {port} {ohms:.9g}")
-
-
-def ports(text: str, cell: str) -> list[str]:
-    return re.search(rf"^\.subckt {cell} (.*)$", text, re.M | re.I).group(1).split()
 
 
 def write(text: str, cell: str, where: Path) -> Path:

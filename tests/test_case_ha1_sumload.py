@@ -16,7 +16,7 @@ from pathlib import Path
 import pytest
 
 from conftest import ROOT, rc_spice, requires
-from kit_bench import MODELS, run_ngspice
+from kit_bench import MODELS, ports, run_ngspice
 from liberty_bench import liberty_cell, table
 
 TT_LIB = ROOT / "views/lib/lucar_sc__tt_025C_1v80.lib"
@@ -37,7 +37,7 @@ def bench(tmp: Path, cell: str, held: dict[str, float], toggled: str, out: str, 
            slew_ns: float) -> list[dict[str, float]]:
     """50 % delays toggled -> out, rise and fall of out, for each load set (pF per output pin): one DUT each."""
     rc, = rc_spice(cell)
-    ports = re.search(rf"^\.subckt {cell} (.*)$", rc.read_text(), re.M | re.I).group(1).split()
+    order = ports(rc.read_text(), cell)
     ramp = slew_ns / 0.6
     lines = [f"* case c-ha1-cout-sumload {cell}", f".lib {MODELS} tt", f".include {rc}", ".temp 25",
              f"vdd vdd 0 {VDD}", f"vin a_in 0 pwl(0 0 1n 0 {1 + ramp}n {VDD} 11n {VDD} {11 + ramp}n 0)"]
@@ -46,7 +46,7 @@ def bench(tmp: Path, cell: str, held: dict[str, float], toggled: str, out: str, 
         node = {"VPWR": "vdd", "VPB": "vdd", "VGND": "0", "VNB": "0", toggled: "a_in"}
         node.update({p: f"h{s}_{p}" for p in held})
         node.update({p: f"o{s}_{p}" for p in load})
-        lines.append(f"x{s} {' '.join(node[p] for p in ports)} {cell}")
+        lines.append(f"x{s} {' '.join(node[p] for p in order)} {cell}")
         lines += [f"v{s}_{p} {node[p]} 0 {v * VDD}" for p, v in held.items()]
         lines += [f"c{s}_{p} {node[p]} 0 {c}p" for p, c in load.items() if c]
         for edge, td in (("rise", 0), ("fall", 10)):

@@ -114,9 +114,9 @@ def settings(root: Path, orfs_platform: Path = ORFS_PLATFORM) -> dict[str, str]:
         t, caps = lib_limits(lib)
         assert len(t) == 1, f"{name}: max_transition {sorted(t)}: one value per corner"
         trans[corner] = t.pop()
-        wrong = [f"{c}/{o}: {v} pF, rule {transition_limit_load(lib.one('cell', c).one('pin', o), trans[corner]):.7f}"
-                 for (c, o), v in caps.items()
-                 if abs(v - transition_limit_load(lib.one("cell", c).one("pin", o), trans[corner])) > 2e-7]
+        rule = {(c, o): transition_limit_load(lib.one("cell", c).one("pin", o), trans[corner]) for c, o in caps}
+        wrong = [f"{c}/{o}: {v} pF, rule {rule[(c, o)]:.7f}" for (c, o), v in caps.items()
+                 if abs(v - rule[(c, o)]) > 2e-7]
         if wrong:
             out["max_capacitance"] = f"{corner}: not the rule: " + "; ".join(wrong)
     out["max_transition"] = ", ".join(f"{v:g} ns at {c}" for c, v in trans.items())
