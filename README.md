@@ -263,8 +263,8 @@ it to this table (a value is a cell of the second column, word for word).
 | max_transition | 1.5 ns at tt, 1.5 ns at ss | `views/lib` (every input pin and `default_max_transition`) |
 | max_capacitance | per output pin: the largest load at which no arc's transition passes max_transition for an input slew up to max_transition, at most the grid's largest load | `views/lib` (every output pin) |
 | block worst path: corner and RC | tt_025C_1v80 with sky130hd setRC.tcl | `lucar/block.py` (`STA_CORNER`), `platform/lucar_sc/setRC.tcl` |
-| Liberty, `make sim`, re-simulation: corners and RC | tt and ss with Magic R+C extraction | `lucar/characterize/corners.py`, `lucar/checks/pex.py` |
-| macro carry delay: corners and RC | tt and ss with Magic R+C extraction | `lucar/macro_delay.py` |
+| Liberty, `make sim`, re-simulation: corners and RC | tt and ss with Magic R+C extraction | `lucar/characterize/corners.py` (`COMMITTED`), `lucar/checks/sim.py`, `lucar/checks/pex.py` |
+| macro carry delay: corners and RC | tt and ss with Magic R+C extraction | `lucar/macro_report.py` (`COMMITTED`, `extract_macro` of `lucar/macro_delay.py`) |
 
 - max_transition is the kit's own limit (hd's `default_max_transition` at the same corner), not the tables' reach:
   the tables run to hd's largest slew (1.5 ns at tt, 5 ns at ss) so a slow net is still looked up inside them.
@@ -338,12 +338,13 @@ make symbols      # design/lucar_sc/<CELL>.sym: xschem's own `make_symbol` of ea
   their rails, which leaves up to that much of a transition's energy to the next window. Entries near zero differ
   most (GRANT_1's REQ->GNT `fall_power` at ss: 1.44 fJ at the datasheets' point against the bench's 1.20 fJ; at
   0.079 ns into 4.5 fF 2.10 fJ against a settled 1.85 fJ, where the bench with the characterizer's shorter windows
-  gives 2.10 fJ too; the first is a row of `reports/unmet.md`). **Not mended:** both shortfalls are the characterizer's (its load-scaled time step, its 2 %
-  settling), and lengthening its windows or shortening its steps would lengthen CI's re-characterization. Damaged
-  copies fail the check in every cell: pin capacitance as rise + fall, `rise_power` and `fall_power` swapped,
-  leakage doubled, `cell_rise` and `cell_fall` swapped, transitions swapped, unateness swapped, a delay halved,
-  internal energy doubled; the best side state taken for the worst fails in AOI21_1, FA_1, MAJ3I_1, MUX2_1 and
-  OAI21_1 (in the others an arc's side states lie within 10 % of each other); an edited datasheet figure fails.
+  gives 2.10 fJ too; the first is a row of `reports/unmet.md`). **Not mended:** both shortfalls are the
+  characterizer's (its load-scaled time step, its 2 % settling), and lengthening its windows or shortening its steps
+  would lengthen CI's re-characterization. Damaged copies fail the check in every cell: pin capacitance as rise +
+  fall, `rise_power` and `fall_power` swapped, leakage doubled, `cell_rise` and `cell_fall` swapped, transitions
+  swapped, unateness swapped, a delay halved, internal energy doubled; the best side state taken for the worst fails
+  in AOI21_1, FA_1, MAJ3I_1, MUX2_1 and OAI21_1 (in the others an arc's side states lie within 10 % of each other); an
+  edited datasheet figure fails.
 - The committed views are checked byte for byte against regenerated ones (`tests/test_liberty.py`); OpenSTA, Yosys,
   Icarus and OpenROAD read them in tests.
 - That needs a repeatable R+C netlist. Magic writes (and sums) coupling capacitors in pointer-hash order, so its
